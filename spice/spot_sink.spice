@@ -1,15 +1,15 @@
 * ============================================================================
 * spot_sink.spice: baseline sink copying a replica pixel at VRST
 * ============================================================================
-* Junction areas and perimeters: one finger, 0.34 um diffusion each side.
+* Junction areas and perimeters by the kit rule: 0.34 um end, 0.38 um shared.
 
 .subckt spot_sink COL VDD VRST EN ENB SMP SMPB PD PDB VBN VSS
 
 * ---------------------------------------------------------------- replica pixel
 * Same AMP and READ as spot_pixel. READ is driven by PDB as the row line drives
 * SEL, so the replica runs exactly while the channel is awake.
-XRAMP   VDD   VRST  RMID  VSS  sg13_hv_nmos w=20u l=5u   ng=1 as=6.8p   ad=6.8p   ps=40.68u pd=40.68u
-XRREAD  RMID  PDB   RCOL  VSS  sg13_hv_nmos w=1u  l=2u   ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XRAMP   VDD   VRST  RMID  VSS  sg13_hv_nmos w=20u   l=5u    ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XRREAD  RMID  PDB   RCOL  VSS  sg13_hv_nmos w=1u    l=2u    ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ---------------------------------------------------------------- master
 * Degeneration alone gives tens of megaohms of output resistance, so no cascode
@@ -17,37 +17,37 @@ XRREAD  RMID  PDB   RCOL  VSS  sg13_hv_nmos w=1u  l=2u   ng=1 as=0.34p  ad=0.34p
 * foot, below the resistor, so that switching the sink moves its source node
 * and not COL; the master has the same device, always on while awake.
 * 50 um2 for matching against the output device
-XMAS    RCOL  GATE  MS    VSS  sg13_hv_nmos w=10u l=5u   ng=1 as=3.4p   ad=3.4p   ps=20.68u pd=20.68u
+XMAS    RCOL  GATE  MS    VSS  sg13_hv_nmos w=10u   l=5u    ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 * about 0.3 V at 3 uA: degeneration sets the sink noise and keeps headroom
 XRMAS   MS    MF    VSS  rhigh w=0.5u l=34u
-XMSW    MF    PDB   VSS   VSS  sg13_hv_nmos w=4u  l=0.5u ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+XMSW    MF    PDB   VSS   VSS  sg13_hv_nmos w=4u    l=0.5u  ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * ---------------------------------------------------------------- output, gated by EN
-XOUT    COL   GATE  OS    VSS  sg13_hv_nmos w=10u l=5u   ng=1 as=3.4p   ad=3.4p   ps=20.68u pd=20.68u
+XOUT    COL   GATE  OS    VSS  sg13_hv_nmos w=10u   l=5u    ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 * 1.5% shorter than the master's resistor: a deliberate excess of about 45 nA
 XROUT   OS    OF    VSS  rhigh w=0.5u l=33.5u
-XOSW    OF    EN    VSS   VSS  sg13_hv_nmos w=4u  l=0.5u ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+XOSW    OF    EN    VSS   VSS  sg13_hv_nmos w=4u    l=0.5u  ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * ---------------------------------------------------------------- sampled gate
 * 5 pF keeps the sampled kT/C of the array case near 115 e
 XCG     GATE  VSS  cap_cmim w=57.7u l=57.7u
-XSN     AOUT  SMP   GATE  VSS  sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-XSP     AOUT  SMPB  GATE  VDD  sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XSN     AOUT  SMP   GATE  VSS  sg13_hv_nmos w=0.5u  l=0.5u  ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSP     AOUT  SMPB  GATE  VDD  sg13_hv_pmos w=0.5u  l=0.5u  ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ---------------------------------------------------------------- auxiliary amplifier
 * Runs only while SMP is high. Input at RCOL, reference at COL, which the
 * integrator holds at its own reset level while SMP is high.
-XABN    ABN   VBN   VSS   VSS  sg13_hv_nmos w=2u  l=4u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-XABEN   ABP   SMP   ABN   VSS  sg13_hv_nmos w=1u  l=0.5u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XABP    ABP   ABP   VDD   VDD  sg13_hv_pmos w=4u  l=4u   ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
-XABOFF  ABP   SMP   VDD   VDD  sg13_hv_pmos w=1u  l=0.5u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XABN    ABN   VBN   VSS   VSS  sg13_hv_nmos w=2u    l=4u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XABEN   ABP   SMP   ABN   VSS  sg13_hv_nmos w=1u    l=0.5u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XABP    ABP   ABP   VDD   VDD  sg13_hv_pmos w=4u    l=4u    ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XABOFF  ABP   SMP   VDD   VDD  sg13_hv_pmos w=1u    l=0.5u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * tail, 40 uA: acquires the 5 pF from 0 V within wake A
-XATAIL  ATAIL ABP   VDD   VDD  sg13_hv_pmos w=80u l=4u   ng=1 as=27.2p  ad=27.2p  ps=160.68u pd=160.68u
+XATAIL  ATAIL ABP   VDD   VDD  sg13_hv_pmos w=80u   l=4u    ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u
 * input pair, 400 um2 each for about 0.5 mV of offset, wide for gm
-XAIP    AD1   RCOL  ATAIL VDD  sg13_hv_pmos w=100u l=4u  ng=1 as=34p    ad=34p    ps=200.68u pd=200.68u
-XAIN    AOUT  COL   ATAIL VDD  sg13_hv_pmos w=100u l=4u  ng=1 as=34p    ad=34p    ps=200.68u pd=200.68u
+XAIP    AD1   RCOL  ATAIL VDD  sg13_hv_pmos w=100u  l=4u    ng=10 as=22p ad=19p ps=124.4u pd=103.8u
+XAIN    AOUT  COL   ATAIL VDD  sg13_hv_pmos w=100u  l=4u    ng=10 as=22p ad=19p ps=124.4u pd=103.8u
 * mirror load, long for matching
-XALD    AD1   AD1   VSS   VSS  sg13_hv_nmos w=10u l=10u  ng=1 as=3.4p   ad=3.4p   ps=20.68u pd=20.68u
-XALO    AOUT  AD1   VSS   VSS  sg13_hv_nmos w=10u l=10u  ng=1 as=3.4p   ad=3.4p   ps=20.68u pd=20.68u
+XALD    AD1   AD1   VSS   VSS  sg13_hv_nmos w=10u   l=10u   ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XALO    AOUT  AD1   VSS   VSS  sg13_hv_nmos w=10u   l=10u   ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 .ends spot_sink

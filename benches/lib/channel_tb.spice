@@ -1,0 +1,60 @@
+* ============================================================================
+* channel_tb.spice: whole-channel testbench around one column
+* ============================================================================
+* Shared by the channel-level decks. Each deck adds what drives the control
+* lines, the photocurrent IPH, the analysis and its measurements.
+.include ../../spice/spot_pixel.spice
+.include ../../spice/spot_vrst.spice
+.include ../../spice/spot_column.spice
+.include column_load.spice
+.include row_line.spice
+.include row_driver.spice
+
+* ---------------------------------------------------------------- supplies
+VDD     vdd     0  {vdd}
+VDDROW  vddrow  0  {vdd}
+VDDRST  vddrst  0  {vdd}
+VDDLV   vdd_lv  0  {vdd_lv}
+
+* ---------------------------------------------------------------- references
+* VREF through 1 kOhm with 100 pF; currents with 10 MOhm in parallel
+VREFS   vref_src 0  0.6
+RREF    vref_src vref 1k
+CREF    vref     0   100p
+IREF    0  iref      2u
+RIREF   iref 0       10Meg
+IREFRST 0  iref_rst  2u
+RIRST   iref_rst 0   10Meg
+
+* ---------------------------------------------------------------- reset-level servo and line
+* Array line with 10 nF of decoupling. The row's other 999 pixels are reset
+* from it too: their RESET devices, and detector nodes that 1 nA in all
+* discharges between resets.
+XVRST   iref_rst vref vrst vddrst 0 spot_vrst
+CVRST   vrst 0 10n
+XROWRES vrst rst_far pix_row 0 sg13_hv_nmos w=0.6u  l=0.6u  ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u m=999
+CROWPIX pix_row 0 1.15n
+IROWPIX pix_row 0 1n
+
+* ---------------------------------------------------------------- row drivers
+* The vdd_lv control lines (pd_lv, rst_lv, sel_lv, en_lv, irst_lv, smp_lv,
+* shr_lv, shs_lv) come from the sequencer in spot_logic or from a deck's own
+* sources.
+XDRST   rst_lv rst_near vdd_lv vddrow 0 spot_row_driver
+XDSEL   sel_lv sel_near vdd_lv vddrow 0 spot_row_driver
+XLRST   rst_near rst_far 0 spot_row_line
+XLSEL   sel_near sel_far 0 spot_row_line
+
+* ---------------------------------------------------------------- pixel and detector
+* 1 pF detector; its photocurrent IPH is each deck's own. 1 POhm keeps the
+* operating point of the floating node solvable.
+CDET    pix 0 1p
+RDET    pix 0 1e15
+XPIX    pix col_far vdd vrst rst_far sel_far 0 spot_pixel
+XLOAD   col_far col vrst vdd 0 spot_column_load
+
+* ---------------------------------------------------------------- column
+XCOL    col vref vrst iref pd_lv en_lv irst_lv smp_lv shr_lv shs_lv out outr outs vdd vdd_lv 0 spot_column
+* next stage: 2 pF on each output
+XLOADR  outr 0 cap_cmim w=36.5u l=36.5u
+XLOADS  outs 0 cap_cmim w=36.5u l=36.5u
