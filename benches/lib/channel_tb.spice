@@ -1,20 +1,15 @@
 * ============================================================================
 * channel_tb.spice: whole-channel testbench around one column
 * ============================================================================
-* Shared by the channel-level decks. Each deck adds what drives the control
-* lines, the photocurrent IPH, the analysis and its measurements.
+* Shared by the channel-level decks. Each deck adds the supplies (vdd, vddrow,
+* vddrst, vdd_lv), what drives the control lines, the photocurrent IPH, the
+* analysis and its measurements.
 .include ../../spice/spot_pixel.spice
 .include ../../spice/spot_vrst.spice
 .include ../../spice/spot_column.spice
 .include column_load.spice
 .include row_line.spice
 .include row_driver.spice
-
-* ---------------------------------------------------------------- supplies
-VDD     vdd     0  {vdd}
-VDDROW  vddrow  0  {vdd}
-VDDRST  vddrst  0  {vdd}
-VDDLV   vdd_lv  0  {vdd_lv}
 
 * ---------------------------------------------------------------- references
 * VREF through 1 kOhm with 100 pF; currents with 10 MOhm in parallel
@@ -50,7 +45,9 @@ XLSEL   sel_near sel_far 0 spot_row_line
 * operating point of the floating node solvable.
 CDET    pix 0 1p
 RDET    pix 0 1e15
-XPIX    pix col_far vdd vrst rst_far sel_far 0 spot_pixel
+XPIX    pix col_pix vdd vrst rst_far sel_far 0 spot_pixel
+* ammeter for the pixel's column current
+VPIXI   col_pix col_far 0
 XLOAD   col_far col vrst vdd 0 spot_column_load
 
 * ---------------------------------------------------------------- column
