@@ -2,8 +2,10 @@ channel: whole channel through its five phases at 100,000 electrons
 * ============================================================================
 * channel.sp: whole channel, one cycle at full scale
 * ============================================================================
+.include lib/supplies.spice
 .include lib/channel_tb.spice
 .include lib/sequencer_drive.spice
+.include lib/sleep_state.spice
 
 * ---------------------------------------------------------------- cycle
 * Starts at 0.3 us (wake A, reset read) and 10.3 us (wake B, signal read),
@@ -21,17 +23,27 @@ VTS1    ts1 0 {vdd_lv}
 VTS0    ts0 0 {vdd_lv}
 IPH     pix 0 pwl(0 0 5.5u 0 {5.5u+tedge} {qin/(tflat+tedge)} {5.5u+tedge+tflat} {qin/(tflat+tedge)} {5.5u+2*tedge+tflat} 0)
 
-.tran 5n 15.4u
+* ---------------------------------------------------------------- figures
+* C_F is the corner's own: the cap_cmim of spot_integrator (14.6 um square),
+* area and fringe at this corner's capacitance (cap_carea is per um2).
+.param cf = {14.6*14.6*cap_carea + 4*14.6*40e-18}
+.meas tran outr_v           find v(outr) at=15.3u
+.meas tran outs_v           find v(outs) at=15.3u
+.meas tran reset_v          find v(out)  at=0.29u
+.meas tran ds_fullscale_v   param='outs_v - outr_v'
+.meas tran reset_residual_v param='outr_v - reset_v'
+.meas tran charge_gain      param='ds_fullscale_v * cf / qin'
+.meas tran cf_ff            param='cf * 1e15'
+
+.tran 5n 15.4u 0 25n
 
 .control
+* XSPICE would cut trtol to 1, which slows the run without changing a figure
+set xtrtol=7
 save v(outr) v(outs) v(out) v(col) v(pix) v(vrst) v(pd_lv) v(sel_far) v(rst_far) v(en_lv) v(irst_lv) v(shr_lv) v(shs_lv) v(smp_lv) v(valid)
 run
 write channel.raw
-meas tran outr_v   find v(outr) at=15.3u
-meas tran outs_v   find v(outs) at=15.3u
-meas tran reset_v  find v(out)  at=0.29u
-let ds_fullscale_v = outs_v - outr_v
-let reset_residual_v = outr_v - reset_v
-print ds_fullscale_v reset_residual_v
+* batch mode would run the analysis a second time
+quit
 .endc
 .end

@@ -5,6 +5,7 @@ inl: six charges from 1,000 to 100,000 electrons in one run
 .include lib/supplies.spice
 .include lib/channel_tb.spice
 .include lib/sequencer_drive.spice
+.include lib/sleep_state.spice
 
 * ---------------------------------------------------------------- cycles
 * A start every 6 us: cycle k starts at 0.3 + 12k us (reset read) and
@@ -32,9 +33,11 @@ IPH4    pix 0 pulse(0 {q4/tq} {5.3u+3*tcyc} 10n 10n 2.7u 1)
 IPH5    pix 0 pulse(0 {q5/tq} {5.3u+4*tcyc} 10n 10n 2.7u 1)
 IPH6    pix 0 pulse(0 {q6/tq} {5.3u+5*tcyc} 10n 10n 2.7u 1)
 
-.tran 5n 72u
+.tran 5n 72u 0 25n
 
 .control
+* XSPICE would cut trtol to 1, which slows the run without changing a figure
+set xtrtol=7
 save v(outr) v(outs)
 run
 echo "charge_0_e = 1000"
@@ -52,5 +55,7 @@ while k < 6
   echo "ds_$&k = $&ds"
   let k = k + 1
 end
+* batch mode would run the analysis a second time
+quit
 .endc
 .end

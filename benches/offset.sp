@@ -5,6 +5,7 @@ offset: double-sampled output with no signal, one short cycle
 .include lib/supplies.spice
 .include lib/channel_tb.spice
 .include lib/sequencer_drive.spice
+.include lib/sleep_state.spice
 
 * ---------------------------------------------------------------- cycle
 * Starts at 0.3 us and 5.3 us, ts_code 7, no photocurrent
@@ -18,14 +19,18 @@ VTS1    ts1 0 {vdd_lv}
 VTS0    ts0 0 {vdd_lv}
 IPH     pix 0 0
 
-.tran 5n 10.3u
+.tran 5n 10.3u 0 25n
 
 .control
+* XSPICE would cut trtol to 1, which slows the run without changing a figure
+set xtrtol=7
 save v(outr) v(outs)
 run
 meas tran outr_v find v(outr) at=10.25u
 meas tran outs_v find v(outs) at=10.25u
 let ds_offset_mv = (outs_v - outr_v) * 1000
 print ds_offset_mv
+* batch mode would run the analysis a second time
+quit
 .endc
 .end

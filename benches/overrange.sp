@@ -5,6 +5,7 @@ overrange: recovery after a cycle at three times full scale
 .include lib/supplies.spice
 .include lib/channel_tb.spice
 .include lib/sequencer_drive.spice
+.include lib/sleep_state.spice
 
 * ---------------------------------------------------------------- cycles
 * Timing as in the inl deck: cycle k starts at 0.3 + 12k us and 6.3 + 12k us.
@@ -23,9 +24,11 @@ IPH1    pix 0 pulse(0 {qfs/tq}   {5.3u+0*tcyc} 10n 10n 2.7u 1)
 IPH2    pix 0 pulse(0 {3*qfs/tq} {5.3u+1*tcyc} 10n 10n 2.7u 1)
 IPH3    pix 0 pulse(0 {qfs/tq}   {5.3u+2*tcyc} 10n 10n 2.7u 1)
 
-.tran 5n 36u
+.tran 5n 36u 0 25n
 
 .control
+* XSPICE would cut trtol to 1, which slows the run without changing a figure
+set xtrtol=7
 save v(outr) v(outs)
 run
 meas tran outr_0 find v(outr) at=11.9u
@@ -39,5 +42,7 @@ let ds_overrange_v = outs_1 - outr_1
 let ds_after_v = outs_2 - outr_2
 let recovery_error_pct = abs(ds_after_v - ds_before_v) / ds_before_v * 100
 print ds_before_v ds_overrange_v ds_after_v recovery_error_pct
+* batch mode would run the analysis a second time
+quit
 .endc
 .end

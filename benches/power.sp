@@ -5,6 +5,7 @@ power: average current of one column over a 33.3 us row
 .include lib/supplies.spice
 .include lib/channel_tb.spice
 .include lib/sequencer_drive.spice
+.include lib/sleep_state.spice
 
 * ---------------------------------------------------------------- one row
 * A row holds one reset read and one signal read. The row drivers and the
@@ -20,9 +21,11 @@ VTS1    ts1 0 {vdd_lv}
 VTS0    ts0 0 {vdd_lv}
 IPH     pix 0 pwl(0 0 6u 0 6.01u 2n 10u 2n 10.01u 0)
 
-.tran 5n 33.63u
+.tran 5n 33.63u 0 25n
 
 .control
+* XSPICE would cut trtol to 1, which slows the run without changing a figure
+set xtrtol=7
 save i(vdd) i(vddlv) i(vddrow) i(vddrst)
 run
 meas tran column_i  avg i(vdd)    from=0.3u to=33.63u
@@ -31,5 +34,7 @@ meas tran row_i     avg i(vddrow) from=0.3u to=33.63u
 meas tran servo_i   avg i(vddrst) from=0.3u to=33.63u
 let average_ua = (-column_i - logic_i + 2u + (-row_i - servo_i + 2u) / 1000) * 1e6
 print average_ua
+* batch mode would run the analysis a second time
+quit
 .endc
 .end

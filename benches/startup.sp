@@ -55,5 +55,7 @@ foreach order 1 0
 end
 let first_wake_us = worst
 print first_wake_us
+* batch mode would run the analysis a second time
+quit
 .endc
 .end

@@ -34,5 +34,7 @@ let last_out = vecmax(outside * time)
 let late = last_out - pd_edge
 let wake_us = (late + abs(late)) / 2 * 1e6
 print settled_v wake_us
+* batch mode would run the analysis a second time
+quit
 .endc
 .end

@@ -2,10 +2,12 @@
 # noise.py: input-referred noise of the channel from .noise
 # ============================================================================
 """Inputs in $SIGNOFF_DIR: noise.raw holds the noise1 plot of a .noise run in the
-read state (onoise_spectrum in V/sqrt(Hz) at the integrator output, frequency from
-at most 1/t_frame to at least 10/t_s). noise.txt holds `name = value` lines, plain
-numbers in SI units, for cf, t_s, t_frame, charge_gain, c_col, temp_c, c_sink_hold
-and sink_gm. The figures are an estimate from .noise, printed as `name = value`.
+read state, whose input source is a current source at the column, so that
+inoise_spectrum is the column current density in A/sqrt(Hz), over a frequency grid
+from at most 1/t_frame to at least 10/t_s. noise.txt holds `name = value` lines,
+plain numbers in SI units, for t_s, t_frame, charge_gain, c_col, temp_c,
+c_sink_hold and sink_gm. The figures are an estimate from .noise, printed as
+`name = value`.
 """
 
 import math
@@ -19,8 +21,7 @@ from spot.raw import RawError, read_plot
 
 BOLTZMANN = 1.380649e-23
 ELECTRON = 1.602176634e-19
-SCALARS = ("cf", "t_s", "t_frame", "charge_gain", "c_col", "temp_c",
-           "c_sink_hold", "sink_gm")
+SCALARS = ("t_s", "t_frame", "charge_gain", "c_col", "temp_c", "c_sink_hold", "sink_gm")
 
 # Fine grids resolve the sin^2 terms up to these many periods, then take their mean.
 PERIODS_RESOLVED = 200
@@ -63,13 +64,13 @@ def read_spectrum(path):
     try:
         plot = read_plot(path, "noise spectral")
         frequency = np.asarray(plot["frequency"], dtype=float)
-        density = np.abs(np.asarray(plot["onoise_spectrum"]))
+        density = np.abs(np.asarray(plot["inoise_spectrum"]))
     except RawError as error:
         raise NoiseError(str(error)) from None
     if frequency.size < 2 or np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
         raise NoiseError(f"{path}: frequency grid is not positive and increasing")
     if not np.all(np.isfinite(density)):
-        raise NoiseError(f"{path}: onoise_spectrum holds non-finite values")
+        raise NoiseError(f"{path}: inoise_spectrum holds non-finite values")
     return frequency, density
 
 
@@ -133,9 +134,9 @@ def to_electrons(charge_variance, charge_gain):
     return math.sqrt(charge_variance) / charge_gain / ELECTRON
 
 
-def estimate(frequency, output_density, scalars):
-    """Input-referred figures in electrons rms."""
-    current_psd = output_density ** 2 * (2 * np.pi * frequency * scalars["cf"]) ** 2
+def estimate(frequency, current_density, scalars):
+    """Input-referred figures in electrons rms, from the column current density."""
+    current_psd = current_density ** 2
     read = read_charge_variance(frequency, current_psd, scalars["t_s"], scalars["t_frame"])
     reset = reset_charge_variance(scalars["c_col"], scalars["temp_c"])
     sink = sink_charge_variance(scalars["c_sink_hold"], scalars["sink_gm"],

@@ -17,16 +17,16 @@ KT_300 = 1.380649e-23 * 300.15
 Q = 1.602176634e-19
 
 SCALARS = {
-    "cf": 320e-15, "t_s": 1e-6, "t_frame": 33.3e-3, "charge_gain": 20.0,
+    "t_s": 1e-6, "t_frame": 33.3e-3, "charge_gain": 20.0,
     "c_col": 13e-12, "temp_c": 27.0, "c_sink_hold": 5e-12, "sink_gm": 10e-6,
 }
 FREQUENCY = np.geomspace(0.1, 1e10, 1101)
 S_I = 1e-26
 
 
-def white_current_density(psd=S_I, cf=SCALARS["cf"]):
-    """Output density that an ideal integrator gives for a white column current."""
-    return np.sqrt(psd) / (2 * np.pi * FREQUENCY * cf)
+def white_current_density(psd=S_I):
+    """Column current density of a white current, in A/sqrt(Hz)."""
+    return np.full_like(FREQUENCY, np.sqrt(psd))
 
 
 def write_raw(path, frequency, density):
@@ -68,7 +68,7 @@ def test_white_current_double_sampled():
     assert variance == pytest.approx(S_I * 1e-6, rel=1e-3)
 
 
-def test_white_current_through_the_output_density():
+def test_white_current_through_the_column_density():
     figures = noise.estimate(FREQUENCY, white_current_density(), SCALARS)
     assert figures["noise_read_e"] == pytest.approx(math.sqrt(S_I * 1e-6) / 20 / Q, rel=1e-3)
 
