@@ -4,6 +4,7 @@ channel: whole channel through its five phases at 100,000 electrons
 * ============================================================================
 .include lib/supplies.spice
 .include lib/channel_tb.spice
+.include lib/servo_line.spice
 .include lib/sequencer_drive.spice
 .include lib/sleep_state.spice
 

@@ -4,6 +4,7 @@ inl: six charges from 1,000 to 100,000 electrons in one run
 * ============================================================================
 .include lib/supplies.spice
 .include lib/channel_tb.spice
+.include lib/servo_line.spice
 .include lib/sequencer_drive.spice
 .include lib/sleep_state.spice
 

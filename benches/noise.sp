@@ -6,48 +6,89 @@ noise: column current noise in the read state, for the double-sampled estimate
 .include lib/channel_tb.spice
 
 * ---------------------------------------------------------------- read state
-* Awake, pixel selected, sink enabled, IRST closed for a defined operating
-* point. ITEST at the column is the .noise input, so inoise_spectrum is the
-* column current noise that the read integrates. SMP stays closed: the
-* auxiliary amplifier's noise then reaches the column as running noise,
-* where the cycle would freeze it in one sample for both reads, which makes
-* the estimate pessimistic.
+* Awake, pixel selected, sink enabled, IRST open as in a read, both holds
+* closed. ITEST at the column is the .noise input, so inoise_spectrum is the
+* column current noise that the read integrates. RFB gives the integrator a
+* DC path for the operating point; its 10 MOhm adds under 1% of the pixel's
+* noise power and does not change the noise referred to the column current.
 VPD    pd_lv   0 0
 VEN    en_lv   0 {vdd_lv}
 VSELL  sel_lv  0 {vdd_lv}
 VRSTL  rst_lv  0 0
-VIRST  irst_lv 0 {vdd_lv}
+VIRST  irst_lv 0 0
+RFB    out     col 10Meg
 VSMP   smp_lv  0 {vdd_lv}
-VSHR   shr_lv  0 0
-VSHS   shs_lv  0 0
+VSHR   shr_lv  0 {vdd_lv}
+VSHS   shs_lv  0 {vdd_lv}
 ITEST  0 col   dc 0 ac 1
-* The floating detector node is held at the reset level through 10 TOhm, whose
-* corner (0.01 Hz) lies far below the frame rate. IPH carries the ac drive that
-* gives the pixel's charge gain.
-RHOLD  pix vrst 1e13
-IPH    0 pix  dc 0 ac 0
+
+* The detector node and the VRST line are held at the servo's typical level
+* (1.475 V, from the servo bench). The pixel's reset noise is frozen on its
+* node and common to both reads of a cycle, so the node carries none here.
+* The servo's noise is common to the pixel and the replica and frozen in the
+* sampled sink gate. SMP stays closed for the operating point, so the noise
+* of the replica, master and auxiliary amplifier reaches the column through
+* the sink gate as running noise. The cycle freezes it there in one sample
+* for both reads, so the script takes those devices out (noise_frozen.txt).
+* The amplifiers' noise (noise_output.txt) is sampled on the holds as a
+* voltage, so the output is OUTS with its hold closed, where the hold
+* buffer's bandwidth limits it. The rest is a column current that the read
+* window integrates.
+VPIXS  pix     0 1.475
+VVRST  vrst_src 0 1.475
+RVRST  vrst_src vrst 10
+CVRST  vrst 0 10n
 
 .control
+* The loops of the sink and the integrator defeat the Newton search for the
+* operating point, so it is taken from a transient of 20 us.
+optran 0 0 0 10n 20u 0
 op
-noise v(out) itest dec 20 0.1 1g
+noise v(outs) itest dec 20 0.1 1g 1
+* the trailing 1 (points per summary) makes ngspice keep each device's part
 setplot noise1
-write noise.raw inoise_spectrum onoise_spectrum
-setplot dc1
+write noise.raw
+echo "n.xcol.xsink.xramp." > noise_frozen.txt
+echo "n.xcol.xsink.xrread." >> noise_frozen.txt
+echo "n.xcol.xsink.xmas." >> noise_frozen.txt
+echo "n.xcol.xsink.xrmas." >> noise_frozen.txt
+echo "n.xcol.xsink.xmsw." >> noise_frozen.txt
+echo "n.xcol.xsink.xsn." >> noise_frozen.txt
+echo "n.xcol.xsink.xsp." >> noise_frozen.txt
+echo "n.xcol.xsink.xabn." >> noise_frozen.txt
+echo "n.xcol.xsink.xaben." >> noise_frozen.txt
+echo "n.xcol.xsink.xabp." >> noise_frozen.txt
+echo "n.xcol.xsink.xatail." >> noise_frozen.txt
+echo "n.xcol.xsink.xaip." >> noise_frozen.txt
+echo "n.xcol.xsink.xain." >> noise_frozen.txt
+echo "n.xcol.xsink.xald." >> noise_frozen.txt
+echo "n.xcol.xsink.xalo." >> noise_frozen.txt
+echo "n.xcol.xint." > noise_output.txt
+echo "n.xcol.xbias." >> noise_output.txt
+echo "n.xcol.xhold." >> noise_output.txt
+echo "rref" >> noise_output.txt
 
-* charge gain of the pixel: column current per unit charge on the detector node
-alter @iph[acmag] = 1
+* charge gain: column current per volt on the detector node over the node's
+* capacitance, both from the ac current of its source, times T_S
+alter @vpixs[acmag] = 1
 alter @itest[acmag] = 0
 ac lin 1 10k 10k
-let pixel_gain = abs(i(vpixi)) * 2 * 3.14159265 * 10e3 * 1e-6
-let charge_gain = mean(pixel_gain)
+let c_pix = mean(abs(i(vpixs))) / (2 * 3.14159265 * 10e3)
+let gm_pix = mean(abs(i(vpixi)))
+let charge_gain = gm_pix * 1e-6 / c_pix
 echo "t_s = 1e-6" > noise.txt
 echo "t_frame = 33.3e-3" >> noise.txt
 echo "charge_gain = $&charge_gain" >> noise.txt
+* C_F of spot_integrator at typical, 14.6 um square of cap_cmim
+echo "cf = 322.08e-15" >> noise.txt
+echo "r_fb = 10e6" >> noise.txt
 echo "c_col = 13.1e-12" >> noise.txt
 echo "temp_c = $temp" >> noise.txt
 echo "c_sink_hold = 5e-12" >> noise.txt
 echo "sink_gm = 8e-6" >> noise.txt
-shell cat noise.txt
+let c_pix_ff = c_pix * 1e15
+let gm_pix_us = gm_pix * 1e6
+print c_pix_ff gm_pix_us
 * batch mode would run the analysis a second time
 quit
 .endc

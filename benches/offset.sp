@@ -4,6 +4,7 @@ offset: double-sampled output with no signal, one short cycle
 * ============================================================================
 .include lib/supplies.spice
 .include lib/channel_tb.spice
+.include lib/servo_line.spice
 .include lib/sequencer_drive.spice
 .include lib/sleep_state.spice
 

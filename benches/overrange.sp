@@ -4,6 +4,7 @@ overrange: recovery after a cycle at three times full scale
 * ============================================================================
 .include lib/supplies.spice
 .include lib/channel_tb.spice
+.include lib/servo_line.spice
 .include lib/sequencer_drive.spice
 .include lib/sleep_state.spice
 

@@ -4,6 +4,7 @@ power: average current of one column over a 33.3 us row
 * ============================================================================
 .include lib/supplies.spice
 .include lib/channel_tb.spice
+.include lib/servo_line.spice
 .include lib/sequencer_drive.spice
 .include lib/sleep_state.spice
 

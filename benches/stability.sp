@@ -7,12 +7,13 @@ stability: integrator loops and hold buffer loop, return ratio by .ac
 .include ../spice/spot_hold.spice
 
 * Each loop is opened for AC at the amplifier's non-inverting input: the test
-* signal drives VREF (or the buffer's IN), and the return ratio is
-* T = V(INN) / (V(VREF) - V(INN)). This equals a series voltage injection at
-* the differential input, up to the common-mode response of the pair; against
-* a copy of the integrator with its input gate broken out it read 1.5 degrees
-* high at every corner. DC paths stay closed, so each copy keeps its own
-* operating point. Every copy has its own bias block.
+* signal drives VREF, and the return ratio is T = V(INN) / (V(VREF) - V(INN)),
+* which equals a series voltage injection at the differential input up to the
+* common-mode response of the pair. Against a copy of the integrator with its
+* input gate broken out by 1 GH and 1 F, this read the phase margin 1.2 to 1.7
+* degrees high at the three corners. The hold buffer's loop is read the same
+* way, from its input OUT and its output BUF. DC paths stay closed, so each
+* copy keeps its own operating point, and every copy has its own bias block.
 
 * ---------------------------------------------------------------- column model
 * wire of 10 pF and 0.4 kOhm in four sections, 3 pF of unselected pixels
@@ -29,14 +30,15 @@ XC4     C4    VSS   cparasitic c=2.5p
 .ends bench_column
 
 * ---------------------------------------------------------------- one integrator with its load
-* IRST high closes the reset loop. The hold buffer at OUT is awake with both
-* holds closed onto their loads; 20 fF stands for the wire from OUT to it.
-.subckt bench_loop INN VREF OUT IRST IRSTB VDD VSS
+* IRST high closes the reset loop. The hold buffer at OUT is awake, its holds
+* closed onto their 2 pF loads when SH is high; 20 fF stands for the wire from
+* OUT to it.
+.subckt bench_loop INN VREF OUT IRST IRSTB SH SHB VDD VSS
 IREF    VSS   IREF  2u
 RIREF   IREF  VSS   10Meg
 XBIAS   IREF  VSS   VDD   VBP   VBPC  VBN   VBNC  VDD   VSS   spot_bias
 XINT    INN   VREF  OUT   IRST  IRSTB VSS   VDD   VBP   VBPC  VBN   VBNC  VDD VSS spot_integrator
-XHOLD   OUT   VDD   VSS   VDD   VSS   VSS   VDD   VBP   VBN   OUTR  OUTS  VDD VSS spot_hold
+XHOLD   OUT   SH    SHB   SH    SHB   VSS   VDD   VBP   VBN   OUTR  OUTS  VDD VSS spot_hold
 XLOADR  OUTR  VSS   cap_cmim w=36.5u l=36.5u
 XLOADS  OUTS  VSS   cap_cmim w=36.5u l=36.5u
 XWOUT   OUT   VSS   cparasitic c=20f
@@ -46,59 +48,29 @@ XCOL    INN   VSS   bench_column
 VDD     vdd   0     {vdd}
 VREF    vref  0     dc 0.6 ac 1
 
+* Four high-gain loops and the open holds, whose nodes have no DC path but the
+* switches, made the operating point fail at fast_hot. 1 TOhm from every node
+* to ground fixes it and moves no loop gain above 1 Hz.
+.option rshunt=1e12
+
 * ---------------------------------------------------------------- integrating loop at three output levels
-* OUT is held at VREF + VSHIFT for DC by 1 GH; C_F alone closes the loop for AC.
-XINTA   inn_a vref  out_a 0     vdd   vdd 0 bench_loop
+* OUT is held at VREF + VSHIFT for DC by 1 GH; C_F alone closes the loop for
+* AC. The holds are closed at 0.6 V and 2.3 V and open at 1.5 V.
+XINTA   inn_a vref  out_a 0     vdd   vdd 0   vdd 0 bench_loop
 LDCA    out_a sh_a  1G
 VSHA    sh_a  inn_a 0
-XINTB   inn_b vref  out_b 0     vdd   vdd 0 bench_loop
+XINTB   inn_b vref  out_b 0     vdd   0   vdd vdd 0 bench_loop
 LDCB    out_b sh_b  1G
 VSHB    sh_b  inn_b 0.9
-XINTC   inn_c vref  out_c 0     vdd   vdd 0 bench_loop
+XINTC   inn_c vref  out_c 0     vdd   vdd 0   vdd 0 bench_loop
 LDCC    out_c sh_c  1G
 VSHC    sh_c  inn_c 1.7
 
-* ---------------------------------------------------------------- reset loop
-XRST    inn_r vref  out_r vdd   0     vdd 0 bench_loop
-
-* ---------------------------------------------------------------- hold buffer alone
-* driven at IN, one hold closed with its 2 pF and both holds open, at the
-* bottom and top of the range
-IREFH   0     iref_h  2u
-RIREFH  iref_h 0      10Meg
-XBIASH  iref_h 0 vdd vbp_h vbpc_h vbn_h vbnc_h vdd 0 spot_bias
-VHLO    hin_lo 0  dc 0.6 ac 1
-VHHI    hin_hi 0  dc 2.2 ac 1
-XHCL    hin_lo 0   vdd vdd 0   0 vdd vbp_h vbn_h hr_cl hs_cl vdd 0 spot_hold
-XHOL    hin_lo 0   vdd 0   vdd 0 vdd vbp_h vbn_h hr_ol hs_ol vdd 0 spot_hold
-XHCH    hin_hi 0   vdd vdd 0   0 vdd vbp_h vbn_h hr_ch hs_ch vdd 0 spot_hold
-XHOH    hin_hi 0   vdd 0   vdd 0 vdd vbp_h vbn_h hr_oh hs_oh vdd 0 spot_hold
-XLHCL   hs_cl 0 cap_cmim w=36.5u l=36.5u
-XLHCH   hs_ch 0 cap_cmim w=36.5u l=36.5u
-* open holds float at DC: 1 TOhm gives them an operating point
-RDCRCL  hr_cl 0 1T
-RDCRCH  hr_ch 0 1T
-RDCROL  hr_ol 0 1T
-RDCSOL  hs_ol 0 1T
-RDCROH  hr_oh 0 1T
-RDCSOH  hs_oh 0 1T
-
-* ---------------------------------------------------------------- reset switch resistance
-* 1 mV across the closed switch. The copy is awake with its bias lines at the
-* rails, so every branch is off but no node floats, and only the switch and
-* leakage carry the current.
-VTGIN   inn_t  0      0.75
-VTGD    inn_t  out_t  1m
-XTG     inn_t  vref   out_t vdd 0 0 vdd vdd vdd 0 0 vdd 0 spot_integrator
+* ---------------------------------------------------------------- reset loop, holds open
+XRST    inn_r vref  out_r vdd   0     0   vdd vdd 0 bench_loop
 
 .control
 set num_threads=1
-
-* ---------------------------------------------------------------- switch resistance, 0.5 to 1.0 V
-dc VTGIN 0.5 1.0 0.05
-let tg_kohm = 1m / abs(i(vtgd)) / 1k
-let tg_max_kohm = vecmax(tg_kohm)
-print tg_max_kohm
 
 * ---------------------------------------------------------------- loop gains
 op
@@ -109,10 +81,9 @@ let t_a = v(inn_a) / (v(vref) - v(inn_a))
 let t_b = v(inn_b) / (v(vref) - v(inn_b))
 let t_c = v(inn_c) / (v(vref) - v(inn_c))
 let t_r = v(inn_r) / (v(vref) - v(inn_r))
-let t_hcl = v(xhcl.buf) / (v(hin_lo) - v(xhcl.buf))
-let t_hol = v(xhol.buf) / (v(hin_lo) - v(xhol.buf))
-let t_hch = v(xhch.buf) / (v(hin_hi) - v(xhch.buf))
-let t_hoh = v(xhoh.buf) / (v(hin_hi) - v(xhoh.buf))
+let t_ha = v(xinta.xhold.buf) / (v(out_a) - v(xinta.xhold.buf))
+let t_hb = v(xintb.xhold.buf) / (v(out_b) - v(xintb.xhold.buf))
+let t_hc = v(xintc.xhold.buf) / (v(out_c) - v(xintc.xhold.buf))
 
 * unity-gain frequency and phase there, for each loop
 let mag_t_a = db(t_a)
@@ -131,22 +102,18 @@ let mag_t_r = db(t_r)
 let ph_t_r = 180 / pi * cph(t_r)
 meas ac fu_t_r when mag_t_r=0 fall=1
 meas ac phu_t_r find ph_t_r at=fu_t_r
-let mag_t_hcl = db(t_hcl)
-let ph_t_hcl = 180 / pi * cph(t_hcl)
-meas ac fu_t_hcl when mag_t_hcl=0 fall=1
-meas ac phu_t_hcl find ph_t_hcl at=fu_t_hcl
-let mag_t_hol = db(t_hol)
-let ph_t_hol = 180 / pi * cph(t_hol)
-meas ac fu_t_hol when mag_t_hol=0 fall=1
-meas ac phu_t_hol find ph_t_hol at=fu_t_hol
-let mag_t_hch = db(t_hch)
-let ph_t_hch = 180 / pi * cph(t_hch)
-meas ac fu_t_hch when mag_t_hch=0 fall=1
-meas ac phu_t_hch find ph_t_hch at=fu_t_hch
-let mag_t_hoh = db(t_hoh)
-let ph_t_hoh = 180 / pi * cph(t_hoh)
-meas ac fu_t_hoh when mag_t_hoh=0 fall=1
-meas ac phu_t_hoh find ph_t_hoh at=fu_t_hoh
+let mag_t_ha = db(t_ha)
+let ph_t_ha = 180 / pi * cph(t_ha)
+meas ac fu_t_ha when mag_t_ha=0 fall=1
+meas ac phu_t_ha find ph_t_ha at=fu_t_ha
+let mag_t_hb = db(t_hb)
+let ph_t_hb = 180 / pi * cph(t_hb)
+meas ac fu_t_hb when mag_t_hb=0 fall=1
+meas ac phu_t_hb find ph_t_hb at=fu_t_hb
+let mag_t_hc = db(t_hc)
+let ph_t_hc = 180 / pi * cph(t_hc)
+meas ac fu_t_hc when mag_t_hc=0 fall=1
+meas ac phu_t_hc find ph_t_hc at=fu_t_hc
 
 * lower of two: (x + y - |x - y|) / 2
 let pm_a = 180 + phu_t_a
@@ -161,14 +128,13 @@ let fu_reset_mhz = fu_t_r / 1e6
 print pm_a pm_b pm_c
 print pm_integrating_deg pm_reset_deg phase_margin_deg fu_integrating_mhz fu_reset_mhz
 
-let pm_hold_closed_lo = 180 + phu_t_hcl
-let pm_hold_open_lo = 180 + phu_t_hol
-let pm_hold_closed_hi = 180 + phu_t_hch
-let pm_hold_open_hi = 180 + phu_t_hoh
-let pm_lo = (pm_hold_closed_lo + pm_hold_open_lo - abs(pm_hold_closed_lo - pm_hold_open_lo)) / 2
-let pm_hi = (pm_hold_closed_hi + pm_hold_open_hi - abs(pm_hold_closed_hi - pm_hold_open_hi)) / 2
-let pm_hold_deg = (pm_lo + pm_hi - abs(pm_lo - pm_hi)) / 2
-let fu_hold_closed_mhz = fu_t_hcl / 1e6
-print pm_hold_closed_lo pm_hold_open_lo pm_hold_closed_hi pm_hold_open_hi pm_hold_deg fu_hold_closed_mhz
+let pm_hold_closed_lo = 180 + phu_t_ha
+let pm_hold_open_mid = 180 + phu_t_hb
+let pm_hold_closed_hi = 180 + phu_t_hc
+let pm_hold_ab = (pm_hold_closed_lo + pm_hold_open_mid - abs(pm_hold_closed_lo - pm_hold_open_mid)) / 2
+let pm_hold_deg = (pm_hold_ab + pm_hold_closed_hi - abs(pm_hold_ab - pm_hold_closed_hi)) / 2
+let fu_hold_closed_mhz = fu_t_ha / 1e6
+let fu_hold_open_mhz = fu_t_hb / 1e6
+print pm_hold_closed_lo pm_hold_open_mid pm_hold_closed_hi pm_hold_deg fu_hold_closed_mhz fu_hold_open_mhz
 .endc
 .end

@@ -3,6 +3,7 @@ startup: supply ramps from 0 V, then the first wake
 * startup.sp: first wake after a supply ramp, both ramp orders
 * ============================================================================
 .include lib/channel_tb.spice
+.include lib/servo_line.spice
 .include lib/sequencer_drive.spice
 .param trelease = 21u
 

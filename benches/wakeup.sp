@@ -4,6 +4,7 @@ wakeup: integrator and column from the power-up edge to the reset level
 * ============================================================================
 .include lib/supplies.spice
 .include lib/channel_tb.spice
+.include lib/servo_line.spice
 
 * ---------------------------------------------------------------- control lines
 * Asleep until 2 us, then awake with IRST closed and the sink sampling, as in

@@ -2,17 +2,25 @@
 # noise.py: input-referred noise of the channel from .noise
 # ============================================================================
 """Inputs in $SIGNOFF_DIR: noise.raw holds the noise1 plot of a .noise run in the
-read state, whose input source is a current source at the column, so that
-inoise_spectrum is the column current density in A/sqrt(Hz), over a frequency grid
-from at most 1/t_frame to at least 10/t_s. noise.txt holds `name = value` lines,
-plain numbers in SI units, for t_s, t_frame, charge_gain, c_col, temp_c,
-c_sink_hold and sink_gm. The figures are an estimate from .noise, printed as
-`name = value`.
+read state, with each device's part (ngspice keeps them when the noise command
+has a points-per-summary count). Its input source is a current source at the
+column, so inoise_spectrum is the column current density in A/sqrt(Hz); the
+frequency grid spans at most 1/t_frame to at least 10/t_s. noise.txt holds
+`name = value` lines, plain numbers in SI units, for t_s, t_frame, charge_gain,
+cf, r_fb (the bench's DC path across C_F), c_col, temp_c, c_sink_hold and
+sink_gm. Two files name instance paths, one a
+line (such as n.xcol.xsink.xramp.). noise_frozen.txt: devices whose noise reaches
+the column only through the sampled sink gate, which the cycle freezes for both
+reads, so they are left out. noise_output.txt: devices of the amplifiers, whose
+noise is sampled on the holds as a voltage at OUT rather than integrated as a
+column current over the window. Every other device feeds the column. The figures
+are an estimate from .noise, printed as `name = value`.
 """
 
 import math
 import os
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -21,7 +29,8 @@ from spot.raw import RawError, read_plot
 
 BOLTZMANN = 1.380649e-23
 ELECTRON = 1.602176634e-19
-SCALARS = ("t_s", "t_frame", "charge_gain", "c_col", "temp_c", "c_sink_hold", "sink_gm")
+SCALARS = ("t_s", "t_frame", "charge_gain", "cf", "r_fb", "c_col", "temp_c", "c_sink_hold",
+           "sink_gm")
 
 # Fine grids resolve the sin^2 terms up to these many periods, then take their mean.
 PERIODS_RESOLVED = 200
@@ -60,18 +69,87 @@ def read_scalars(path):
     return values
 
 
-def read_spectrum(path):
+def read_paths(path):
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise NoiseError(f"cannot read {path}: {error.strerror}") from None
+    prefixes = [line.strip().lower() for line in lines if line.strip()]
+    for prefix in prefixes:
+        if any(character.isspace() for character in prefix):
+            raise NoiseError(f"{path}: '{prefix}' is not an instance path")
+    return prefixes
+
+
+def device_totals(names, prefix):
+    """Noise vectors of the devices under prefix, each device's total once.
+
+    ngspice writes a device's total as onoise_PATH and its parts as
+    onoise_PATH_flicker, onoise_PATH_idid and so on."""
+    found = [name for name in names if name.lower().startswith("onoise_" + prefix)]
+    return [name for name in found
+            if not any(other != name and name.lower().startswith(other.lower() + "_")
+                       for other in found)]
+
+
+@dataclass
+class Spectrum:
+    """Column current density (A/sqrt(Hz)), output density at OUT (V/sqrt(Hz)),
+    and the share of the output noise power of each class of device."""
+
+    frequency: np.ndarray
+    current: np.ndarray
+    output: np.ndarray
+    frozen: np.ndarray
+    at_output: np.ndarray
+
+    @property
+    def column(self):
+        return np.clip(1 - self.frozen - self.at_output, 0, 1)
+
+    def loop_gain_squared(self, c_f, r_fb):
+        """|H|^2 of the column current that reaches the feedback network: the
+        transimpedance over the feedback impedance, near 1 inside the loop's
+        bandwidth and falling above it."""
+        transimpedance = self.output / np.maximum(self.current, np.finfo(float).tiny)
+        admittance = (1 / r_fb) ** 2 + (2 * np.pi * self.frequency * c_f) ** 2
+        return transimpedance ** 2 * admittance
+
+
+def _share(plot, prefixes, total, path):
+    power = np.zeros_like(total)
+    for prefix in prefixes:
+        devices = device_totals(plot.names, prefix)
+        if not devices:
+            raise NoiseError(f"{path}: no noise vector under {prefix}")
+        for name in devices:
+            power += np.abs(np.asarray(plot[name])) ** 2
+    return power / total
+
+
+def read_spectrum(path, frozen=(), at_output=()):
     try:
         plot = read_plot(path, "noise spectral")
         frequency = np.asarray(plot["frequency"], dtype=float)
-        density = np.abs(np.asarray(plot["inoise_spectrum"]))
+        current = np.abs(np.asarray(plot["inoise_spectrum"]))
+        output = np.abs(np.asarray(plot["onoise_spectrum"]))
+        total = output ** 2
+        if not (np.all(np.isfinite(current)) and np.all(np.isfinite(total))):
+            raise NoiseError(f"{path}: a noise density holds non-finite values")
+        if np.any(total <= 0):
+            raise NoiseError(f"{path}: onoise_spectrum is not positive")
+        frozen_share = _share(plot, frozen, total, path)
+        output_share = _share(plot, at_output, total, path)
     except RawError as error:
         raise NoiseError(str(error)) from None
     if frequency.size < 2 or np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
         raise NoiseError(f"{path}: frequency grid is not positive and increasing")
-    if not np.all(np.isfinite(density)):
-        raise NoiseError(f"{path}: inoise_spectrum holds non-finite values")
-    return frequency, density
+    if not (np.all(np.isfinite(frozen_share)) and np.all(np.isfinite(output_share))):
+        raise NoiseError(f"{path}: a device's noise holds non-finite values")
+    if np.any(frozen_share + output_share > 1 + 1e-9):
+        raise NoiseError(f"{path}: the named devices exceed the total output noise")
+    return Spectrum(frequency, current, output, frozen_share, output_share)
 
 
 # ============================================================================
@@ -120,6 +198,24 @@ def read_charge_variance(frequency, current_psd, t_s, t_frame, double_sampling=T
     return total
 
 
+def sampled_voltage_variance(frequency, voltage_psd, t_frame):
+    """Variance (V^2) of the difference of two samples of OUT one frame apart,
+    from a one-sided density S_v (V^2/Hz): the integral of S_v*4 sin^2(pi f
+    T_frame), with the frame term resolved up to PERIODS_RESOLVED/T_frame and
+    replaced by its mean above."""
+    f_low, f_high = frequency[0], frequency[-1]
+    if f_low > 1 / t_frame:
+        raise NoiseError(f"spectrum starts at {f_low:g} Hz, above {1 / t_frame:g} Hz")
+    edge = min(f_high, PERIODS_RESOLVED / t_frame)
+    fine = np.linspace(f_low, edge, PERIODS_RESOLVED * POINTS_PER_PERIOD + 1)
+    total = np.trapezoid(_loglog(frequency, voltage_psd, fine)
+                         * 4 * np.sin(np.pi * fine * t_frame) ** 2, fine)
+    if f_high > edge:
+        coarse = np.geomspace(edge, f_high, 4001)
+        total += np.trapezoid(_loglog(frequency, voltage_psd, coarse) * 2, coarse)
+    return total
+
+
 def reset_charge_variance(c_col, temp_c, resets=2):
     """Column reset noise frozen when IRST opens, k*T*C_COL per reset."""
     return resets * BOLTZMANN * (temp_c + 273.15) * c_col
@@ -134,20 +230,26 @@ def to_electrons(charge_variance, charge_gain):
     return math.sqrt(charge_variance) / charge_gain / ELECTRON
 
 
-def estimate(frequency, current_density, scalars):
-    """Input-referred figures in electrons rms, from the column current density."""
-    current_psd = current_density ** 2
-    read = read_charge_variance(frequency, current_psd, scalars["t_s"], scalars["t_frame"])
+def estimate(spectrum, scalars):
+    """Input-referred figures in electrons rms."""
+    t_s, t_frame = scalars["t_s"], scalars["t_frame"]
+    current_psd = spectrum.current ** 2 * spectrum.loop_gain_squared(scalars["cf"], scalars["r_fb"])
+    read = read_charge_variance(spectrum.frequency, current_psd * spectrum.column, t_s, t_frame)
+    frozen = read_charge_variance(spectrum.frequency, current_psd * spectrum.frozen, t_s, t_frame)
+    amplifier = scalars["cf"] ** 2 * sampled_voltage_variance(
+        spectrum.frequency, spectrum.output ** 2 * spectrum.at_output, t_frame)
     reset = reset_charge_variance(scalars["c_col"], scalars["temp_c"])
-    sink = sink_charge_variance(scalars["c_sink_hold"], scalars["sink_gm"],
-                                scalars["t_s"], scalars["temp_c"])
+    sink = sink_charge_variance(scalars["c_sink_hold"], scalars["sink_gm"], t_s,
+                                scalars["temp_c"])
     gain = scalars["charge_gain"]
     figures = {
-        "input_noise_e": to_electrons(read + reset, gain),
-        "array_noise_e": to_electrons(read + reset + sink, gain),
+        "input_noise_e": to_electrons(read + amplifier + reset, gain),
+        "array_noise_e": to_electrons(read + amplifier + reset + sink, gain),
         "noise_read_e": to_electrons(read, gain),
+        "noise_amplifier_e": to_electrons(amplifier, gain),
         "noise_reset_e": to_electrons(reset, gain),
         "noise_sink_sample_e": to_electrons(sink, gain),
+        "noise_sampled_loop_e": to_electrons(frozen, gain),
     }
     for name, value in figures.items():
         if not math.isfinite(value) or value < 0:
@@ -161,8 +263,10 @@ def main():
         if not folder:
             raise NoiseError("SIGNOFF_DIR is not set")
         scalars = read_scalars(Path(folder) / "noise.txt")
-        frequency, density = read_spectrum(Path(folder) / "noise.raw")
-        figures = estimate(frequency, density, scalars)
+        frozen = read_paths(Path(folder) / "noise_frozen.txt")
+        at_output = read_paths(Path(folder) / "noise_output.txt")
+        spectrum = read_spectrum(Path(folder) / "noise.raw", frozen, at_output)
+        figures = estimate(spectrum, scalars)
     except NoiseError as error:
         print(f"spot.noise: {error}", file=sys.stderr)
         return 1

@@ -17,7 +17,7 @@ KT_300 = 1.380649e-23 * 300.15
 Q = 1.602176634e-19
 
 SCALARS = {
-    "t_s": 1e-6, "t_frame": 33.3e-3, "charge_gain": 20.0,
+    "cf": 320e-15, "r_fb": 1e15, "t_s": 1e-6, "t_frame": 33.3e-3, "charge_gain": 20.0,
     "c_col": 13e-12, "temp_c": 27.0, "c_sink_hold": 5e-12, "sink_gm": 10e-6,
 }
 FREQUENCY = np.geomspace(0.1, 1e10, 1101)
@@ -29,20 +29,41 @@ def white_current_density(psd=S_I):
     return np.full_like(FREQUENCY, np.sqrt(psd))
 
 
+# Output noise of three devices, a sampled-loop one (xramp) with its flicker
+# part, an amplifier one (xinn) and a column one (xamp), sharing the total
+# power 1 : 1 : 2 at every frequency.
+DEVICES = {"onoise_n.xcol.xsink.xramp.nsg13_hv_nmos": 0.5,
+           "onoise_n.xcol.xsink.xramp.nsg13_hv_nmos_flicker": 0.3,
+           "onoise_n.xcol.xint.xinn.nsg13_hv_pmos": 0.5,
+           "onoise_n.xpix.xamp.nsg13_hv_nmos": math.sqrt(2) / 2}
+OUTPUT_DENSITY = 1e-8
+
+
+def ideal_output(current):
+    """Output density of an ideal integrator on C_F for a column density."""
+    return current / (2 * np.pi * FREQUENCY * SCALARS["cf"])
+
+
 def write_raw(path, frequency, density):
+    names = ["inoise_spectrum", "onoise_spectrum", *DEVICES]
     lines = ["Title: * noise of the read state", "Date: none",
              "Plotname: Noise Spectral Density Curves", "Flags: real",
-             "No. Variables: 3", f"No. Points: {len(frequency)}", "Variables:",
-             "\t0\tfrequency\tfrequency", "\t1\tinoise_spectrum\tvoltage-density",
-             "\t2\tonoise_spectrum\tvoltage-density", "Values:"]
+             f"No. Variables: {len(names) + 1}", f"No. Points: {len(frequency)}", "Variables:",
+             "\t0\tfrequency\tfrequency"]
+    lines += [f"\t{k + 1}\t{name}\tvoltage-density" for k, name in enumerate(names)]
+    lines += ["Values:"]
     for index, (f, value) in enumerate(zip(frequency, density)):
-        lines += [f" {index}\t{f:.15e}", f"\t{value:.15e}", f"\t{value:.15e}", ""]
+        output = value / (2 * np.pi * f * SCALARS["cf"])
+        row = [value, output, *(output * share for share in DEVICES.values())]
+        lines += [f" {index}\t{f:.15e}"] + [f"\t{item:.15e}" for item in row] + [""]
     path.write_text("\n".join(lines) + "\n")
 
 
-def write_inputs(folder, density=None, scalars=SCALARS):
+def write_inputs(folder, density=None, scalars=SCALARS, frozen="", at_output=""):
     density = white_current_density() if density is None else density
     write_raw(folder / "noise.raw", FREQUENCY, density)
+    (folder / "noise_frozen.txt").write_text(frozen)
+    (folder / "noise_output.txt").write_text(at_output)
     (folder / "noise.txt").write_text("".join(f"{name} = {value!r}\n"
                                               for name, value in scalars.items()))
 
@@ -68,20 +89,42 @@ def test_white_current_double_sampled():
     assert variance == pytest.approx(S_I * 1e-6, rel=1e-3)
 
 
+def column_only(density=None):
+    density = white_current_density() if density is None else density
+    zero = np.zeros_like(FREQUENCY)
+    return noise.Spectrum(FREQUENCY, density, ideal_output(density), zero, zero)
+
+
+def test_column_noise_above_the_loop_bandwidth_is_not_integrated():
+    # A loop with one pole at 1 MHz passes a white column current to C_F as
+    # 1/(1 + (f/fc)^2): the double-sampled window of 1 us then holds less.
+    corner = 1e6
+    current = white_current_density()
+    output = ideal_output(current) / np.sqrt(1 + (FREQUENCY / corner) ** 2)
+    zero = np.zeros_like(FREQUENCY)
+    limited = noise.estimate(noise.Spectrum(FREQUENCY, current, output, zero, zero), SCALARS)
+    full = noise.estimate(column_only(), SCALARS)
+    grid = np.geomspace(1e3, 1e10, 200001)
+    window = np.sin(np.pi * grid * 1e-6) ** 2 / (np.pi * grid) ** 2
+    ratio = np.trapezoid(window / (1 + (grid / corner) ** 2), grid) / np.trapezoid(window, grid)
+    assert limited["noise_read_e"] == pytest.approx(full["noise_read_e"] * math.sqrt(ratio), rel=2e-2)
+    assert ratio < 0.9
+
+
 def test_white_current_through_the_column_density():
-    figures = noise.estimate(FREQUENCY, white_current_density(), SCALARS)
+    figures = noise.estimate(column_only(), SCALARS)
     assert figures["noise_read_e"] == pytest.approx(math.sqrt(S_I * 1e-6) / 20 / Q, rel=1e-3)
 
 
 def test_reset_term_is_kt_c():
-    figures = noise.estimate(FREQUENCY, white_current_density(), SCALARS)
+    figures = noise.estimate(column_only(), SCALARS)
     assert figures["noise_reset_e"] == pytest.approx(math.sqrt(2 * KT_300 * 13e-12) / 20 / Q,
                                                      rel=1e-9)
     assert figures["noise_reset_e"] == pytest.approx(102.44, abs=0.01)
 
 
 def test_sink_sample_term_and_sums():
-    figures = noise.estimate(FREQUENCY, white_current_density(), SCALARS)
+    figures = noise.estimate(column_only(), SCALARS)
     sink = math.sqrt(2 * KT_300 / 5e-12) * 10e-6 * 1e-6 / 20 / Q
     assert figures["noise_sink_sample_e"] == pytest.approx(sink, rel=1e-9)
     assert figures["input_noise_e"] == pytest.approx(
@@ -105,7 +148,7 @@ def test_script_prints_figures(tmp_path):
     result = run(tmp_path)
     assert result.returncode == 0, result.stderr
     printed = dict(line.split(" = ") for line in result.stdout.splitlines())
-    expected = noise.estimate(FREQUENCY, white_current_density(), SCALARS)
+    expected = noise.estimate(column_only(), SCALARS)
     assert set(printed) == set(expected)
     for name, value in expected.items():
         assert float(printed[name]) == pytest.approx(value, rel=1e-3)
@@ -115,6 +158,59 @@ def test_script_fails_on_missing_files(tmp_path):
     assert run(tmp_path).returncode != 0
     write_inputs(tmp_path)
     (tmp_path / "noise.raw").unlink()
+    assert run(tmp_path).returncode != 0
+    write_inputs(tmp_path)
+    (tmp_path / "noise_frozen.txt").unlink()
+    assert run(tmp_path).returncode != 0
+    write_inputs(tmp_path)
+    (tmp_path / "noise_output.txt").unlink()
+    assert run(tmp_path).returncode != 0
+
+
+def test_device_totals_skip_parts():
+    names = ["onoise_spectrum", *DEVICES, "onoise_n.xcol.xsink.xrampx.nsg13_hv_nmos"]
+    assert noise.device_totals(names, "n.xcol.xint.") == [
+        "onoise_n.xcol.xint.xinn.nsg13_hv_pmos"]
+    assert noise.device_totals(names, "n.xcol.xsink.xramp.") == [
+        "onoise_n.xcol.xsink.xramp.nsg13_hv_nmos"]
+
+
+def test_device_classes_split_the_noise(tmp_path):
+    write_inputs(tmp_path, frozen="n.xcol.xsink.xramp.\n", at_output="n.xcol.xint.\n")
+    spectrum = noise.read_spectrum(tmp_path / "noise.raw",
+                                   noise.read_paths(tmp_path / "noise_frozen.txt"),
+                                   noise.read_paths(tmp_path / "noise_output.txt"))
+    assert spectrum.frozen == pytest.approx(np.full_like(FREQUENCY, 0.25), rel=1e-9)
+    assert spectrum.at_output == pytest.approx(np.full_like(FREQUENCY, 0.25), rel=1e-9)
+    assert spectrum.column == pytest.approx(np.full_like(FREQUENCY, 0.5), rel=1e-9)
+    result = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    printed = {name: float(value) for name, value in
+               (line.split(" = ") for line in result.stdout.splitlines())}
+    whole = noise.estimate(column_only(), SCALARS)
+    assert printed["noise_read_e"] == pytest.approx(whole["noise_read_e"] * math.sqrt(0.5), rel=1e-3)
+    assert printed["noise_sampled_loop_e"] == pytest.approx(whole["noise_read_e"] * 0.5, rel=1e-3)
+    assert printed["input_noise_e"] == pytest.approx(math.sqrt(
+        printed["noise_read_e"] ** 2 + printed["noise_amplifier_e"] ** 2
+        + printed["noise_reset_e"] ** 2), rel=1e-3)
+
+
+def test_amplifier_noise_is_sampled_at_the_output():
+    # A Lorentzian output density S/(1 + (f/fc)^2) holds pi*S*fc/2 in all; two
+    # samples a frame apart double it, and C_F turns volts into charge.
+    corner = 1e6
+    density = np.sqrt(1e-16 / (1 + (FREQUENCY / corner) ** 2))
+    zero = np.zeros_like(FREQUENCY)
+    spectrum = noise.Spectrum(FREQUENCY, white_current_density(), density, zero,
+                              np.ones_like(FREQUENCY))
+    figures = noise.estimate(spectrum, SCALARS)
+    charge = 320e-15 * math.sqrt(math.pi * 1e-16 * corner)
+    assert figures["noise_amplifier_e"] == pytest.approx(charge / 20 / Q, rel=1e-2)
+    assert figures["noise_read_e"] < 1e-6
+
+
+def test_frozen_path_that_matches_nothing_fails(tmp_path):
+    write_inputs(tmp_path, frozen="n.xcol.xsink.xnone.\n")
     assert run(tmp_path).returncode != 0
 
 

@@ -5,7 +5,6 @@
 * vddrst, vdd_lv), what drives the control lines, the photocurrent IPH, the
 * analysis and its measurements.
 .include ../../spice/spot_pixel.spice
-.include ../../spice/spot_vrst.spice
 .include ../../spice/spot_column.spice
 .include column_load.spice
 .include row_line.spice
@@ -21,15 +20,14 @@ RIREF   iref 0       10Meg
 IREFRST 0  iref_rst  2u
 RIRST   iref_rst 0   10Meg
 
-* ---------------------------------------------------------------- reset-level servo and line
-* Array line with 10 nF of decoupling. The row's other 999 pixels are reset
-* from it too: their RESET devices, and detector nodes that 1 nA in all
+* ---------------------------------------------------------------- reset-level line
+* The line is driven by spot_vrst (servo_line.spice) or, in the noise deck,
+* by a source at its level. The row's other 999 pixels are reset from it
+* too: their RESET devices, and detector nodes that about 1 nA in all
 * discharges between resets.
-XVRST   iref_rst vref vrst vddrst 0 spot_vrst
-CVRST   vrst 0 10n
 XROWRES vrst rst_far pix_row 0 sg13_hv_nmos w=0.6u  l=0.6u  ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u m=999
 CROWPIX pix_row 0 1.15n
-IROWPIX pix_row 0 1n
+RROWPIX pix_row 0 1.5G
 
 * ---------------------------------------------------------------- row drivers
 * The vdd_lv control lines (pd_lv, rst_lv, sel_lv, en_lv, irst_lv, smp_lv,
