@@ -44,6 +44,10 @@ CVRST  vrst 0 10n
 * operating point, so it is taken from a transient of 20 us.
 optran 0 0 0 10n 20u 0
 op
+let col_op = v(col)
+let out_op = v(out)
+set col_v = "$&col_op"
+set out_v = "$&out_op"
 noise v(outs) itest dec 20 0.1 1g 1
 * the trailing 1 (points per summary) makes ngspice keep each device's part
 setplot noise1
@@ -82,6 +86,9 @@ echo "charge_gain = $&charge_gain" >> noise.txt
 * C_F of spot_integrator at typical, 14.6 um square of cap_cmim
 echo "cf = 322.08e-15" >> noise.txt
 echo "r_fb = 10e6" >> noise.txt
+echo "col_v = $col_v" >> noise.txt
+echo "vref_v = 0.6" >> noise.txt
+echo "out_v = $out_v" >> noise.txt
 echo "c_col = 13.1e-12" >> noise.txt
 echo "temp_c = $temp" >> noise.txt
 echo "c_sink_hold = 5e-12" >> noise.txt

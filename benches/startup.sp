@@ -1,4 +1,4 @@
-startup: supply ramps from 0 V, then the first wake
+startup: supply ramps from 0 V, then the first wake, both ramp orders
 * ============================================================================
 * startup.sp: first wake after a supply ramp, both ramp orders
 * ============================================================================
@@ -6,25 +6,26 @@ startup: supply ramps from 0 V, then the first wake
 .include lib/servo_line.spice
 .include lib/sequencer_drive.spice
 .param trelease = 21u
+.param tagain = 26u
+.param trelease2 = 49u
 
 * ---------------------------------------------------------------- supplies
-* The first supply ramps over 0 to 10 us, the second over 10 to 20 us;
-* lvfirst = 1 brings vdd_lv up first, 0 brings VDD up first.
-.param lvfirst = 1
-.param thv = {10u*lvfirst}
-.param tlv = {10u*(1-lvfirst)}
-VDD     vdd     0  pwl(0 0 {thv} 0 {thv+10u} {vdd})
-VDDROW  vddrow  0  pwl(0 0 {thv} 0 {thv+10u} {vdd})
-VDDRST  vddrst  0  pwl(0 0 {thv} 0 {thv+10u} {vdd})
-VDDLV   vdd_lv  0  pwl(0 0 {tlv} 0 {tlv+10u} {vdd_lv})
+* First power-up (0 to 26 us): vdd_lv ramps over 0 to 10 us, then VDD over
+* 10 to 20 us. Both fall to 0 V at 26 us. Second power-up (28 to 54 us): VDD
+* ramps over 28 to 38 us, then vdd_lv over 38 to 48 us.
+VDD     vdd     0  pwl(0 0 10u 0 20u {vdd} 26u {vdd} 27u 0 28u 0 38u {vdd})
+VDDROW  vddrow  0  pwl(0 0 10u 0 20u {vdd} 26u {vdd} 27u 0 28u 0 38u {vdd})
+VDDRST  vddrst  0  pwl(0 0 10u 0 20u {vdd} 26u {vdd} 27u 0 28u 0 38u {vdd})
+VDDLV   vdd_lv  0  pwl(0 0 10u {vdd_lv} 26u {vdd_lv} 27u 0 38u 0 48u {vdd_lv})
 
 * ---------------------------------------------------------------- sequence
-* The sequencer stays in reset until 21 us. The first cycle starts at 22 us,
-* its signal read at 28 us, and the next cycle at 34 us, whose wake gives the
-* settled reset level.
+* The sequencer is held in reset through each ramp and released at 21 us and
+* 49 us; the first start follows at 22 us and 50 us. The settled reset level
+* is the one that OUT holds at the end of that wake, before IRST opens. The
+* VRST line takes milliseconds to charge after power-up, so the level still
+* drifts slowly; the drift over the last 0.5 us of the wake is printed too.
 VSTART  start_src 0 pwl(0 0 22u 0 22.002u {vdd_lv} 22.25u {vdd_lv} 22.252u 0
-+                       28u 0 28.002u {vdd_lv} 28.25u {vdd_lv} 28.252u 0
-+                       34u 0 34.002u {vdd_lv} 34.25u {vdd_lv} 34.252u 0)
++                       50u 0 50.002u {vdd_lv} 50.25u {vdd_lv} 50.252u 0)
 RSTART  start_src start 100
 CSTART  start 0 20f
 VTS3    ts3 0 0
@@ -33,27 +34,41 @@ VTS1    ts1 0 {vdd_lv}
 VTS0    ts0 0 {vdd_lv}
 IPH     pix 0 0
 
+.tran 5n 52.5u 0 25n uic
+
 .control
+* XSPICE would cut trtol to 1, which slows the run without changing a figure
+set xtrtol=7
 save v(out) v(pd_lv) v(irst_lv)
+run
 let worst = 0
-foreach order 1 0
-  alterparam lvfirst = $order
-  reset
-  tran 5n 36.2u
-  * first wake: PD falls, IRST opens 16 ticks later
-  meas tran pd_fall   when v(pd_lv)=0.6 fall=1 td=21u
-  meas tran irst_open when v(irst_lv)=0.6 fall=1 td=21u
-  meas tran settled_v find v(out) at=36.1u
+let drift = 0
+let k = 0
+while k < 2
+  let t_release = 21e-6 + k * 28e-6
+  meas tran pd_fall   when v(pd_lv)=0.6 fall=1 td=$&t_release
+  meas tran irst_open when v(irst_lv)=0.6 fall=1 td=$&t_release
+  let t_settled = irst_open - 10e-9
+  let t_before = t_settled - 0.5e-6
+  meas tran settled_v find v(out) at=$&t_settled
+  meas tran before_v  find v(out) at=$&t_before
   let band = abs(v(out) - settled_v)
-  let outside = (band gt 1m) and (time gt pd_fall) and (time lt irst_open)
-  let last_out = vecmax(outside * time)
-  let late = last_out - pd_fall
-  let first_wake_us = (late + abs(late)) / 2 * 1e6
-  echo "first_wake_us_lvfirst$order = $&first_wake_us"
-  if first_wake_us > worst
-    let worst = first_wake_us
+  let outside = (band gt 1m) and (time gt pd_fall) and (time lt t_settled)
+  let late = vecmax(outside * time) - pd_fall
+  let wake = (late + abs(late)) / 2 * 1e6
+  let end_drift = abs(settled_v - before_v) * 1e3
+  echo "first_wake_us_$&k = $&wake"
+  echo "end_drift_mv_$&k = $&end_drift"
+  if wake > worst
+    let worst = wake
   end
+  if end_drift > drift
+    let drift = end_drift
+  end
+  let k = k + 1
 end
+let end_drift_mv = drift
+print end_drift_mv
 let first_wake_us = worst
 print first_wake_us
 * batch mode would run the analysis a second time

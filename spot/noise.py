@@ -7,8 +7,9 @@ has a points-per-summary count). Its input source is a current source at the
 column, so inoise_spectrum is the column current density in A/sqrt(Hz); the
 frequency grid spans at most 1/t_frame to at least 10/t_s. noise.txt holds
 `name = value` lines, plain numbers in SI units, for t_s, t_frame, charge_gain,
-cf, r_fb (the bench's DC path across C_F), c_col, temp_c, c_sink_hold and
-sink_gm. Two files name instance paths, one a
+cf, r_fb (the bench's DC path across C_F), c_col, temp_c, c_sink_hold,
+sink_gm, and col_v, vref_v and out_v of the operating point, which must be the
+read state: the column within 20 mV of VREF and OUT inside 0.3 to 3.0 V. Two files name instance paths, one a
 line (such as n.xcol.xsink.xramp.). noise_frozen.txt: devices whose noise reaches
 the column only through the sampled sink gate, which the cycle freezes for both
 reads, so they are left out. noise_output.txt: devices of the amplifiers, whose
@@ -30,7 +31,7 @@ from spot.raw import RawError, read_plot
 BOLTZMANN = 1.380649e-23
 ELECTRON = 1.602176634e-19
 SCALARS = ("t_s", "t_frame", "charge_gain", "cf", "r_fb", "c_col", "temp_c", "c_sink_hold",
-           "sink_gm")
+           "sink_gm", "col_v", "vref_v", "out_v")
 
 # Fine grids resolve the sin^2 terms up to these many periods, then take their mean.
 PERIODS_RESOLVED = 200
@@ -66,6 +67,10 @@ def read_scalars(path):
     for name in SCALARS:
         if not math.isfinite(values[name]) or (name != "temp_c" and values[name] <= 0):
             raise NoiseError(f"{path}: {name} = {values[name]} is not a positive number")
+    if abs(values["col_v"] - values["vref_v"]) > 0.02 or not 0.3 <= values["out_v"] <= 3.0:
+        raise NoiseError(f"{path}: the operating point is not the read state (COL "
+                         f"{values['col_v']:.3f} V against VREF {values['vref_v']:.3f} V, "
+                         f"OUT {values['out_v']:.3f} V)")
     return values
 
 

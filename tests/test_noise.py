@@ -19,6 +19,7 @@ Q = 1.602176634e-19
 SCALARS = {
     "cf": 320e-15, "r_fb": 1e15, "t_s": 1e-6, "t_frame": 33.3e-3, "charge_gain": 20.0,
     "c_col": 13e-12, "temp_c": 27.0, "c_sink_hold": 5e-12, "sink_gm": 10e-6,
+    "col_v": 0.6003, "vref_v": 0.6, "out_v": 1.2,
 }
 FREQUENCY = np.geomspace(0.1, 1e10, 1101)
 S_I = 1e-26
@@ -212,6 +213,14 @@ def test_amplifier_noise_is_sampled_at_the_output():
 def test_frozen_path_that_matches_nothing_fails(tmp_path):
     write_inputs(tmp_path, frozen="n.xcol.xsink.xnone.\n")
     assert run(tmp_path).returncode != 0
+
+
+@pytest.mark.parametrize("state", [{"col_v": 0.356}, {"out_v": 3.29}, {"out_v": 0.1}])
+def test_script_fails_off_the_read_state(tmp_path, state):
+    write_inputs(tmp_path, scalars=dict(SCALARS, **state))
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "read state" in result.stderr
 
 
 @pytest.mark.parametrize("damage", ["missing", "garbled", "nan", "negative"])

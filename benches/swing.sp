@@ -1,0 +1,78 @@
+swing: reset reads and full scale against the linear swing of OUT, OUTR and OUTS
+* ============================================================================
+* swing.sp: needed output range against the measured linear swing
+* ============================================================================
+.include lib/supplies.spice
+.include lib/channel_tb.spice
+.include lib/servo_line.spice
+.include lib/sleep_state.spice
+
+* ---------------------------------------------------------------- control lines
+* Driven by sources at the sequencer's ticks (125 ns) from 0.5 us, as the
+* sequencer bench checks them, so that the ramp can follow in the same run.
+* Cycle at code 7 (T_S = 8 ticks): wake A at tick 0, reset read at 16, wake
+* B at 80, signal read at 96. Cycle at code 15 (T_S = 16 ticks): wake A at
+* 130, reset read at 146. Ramp from tick 180: wake, IRST opens at tick 196,
+* both holds track.
+.param tk = 125n
+.param t0 = 0.5u
+.param lv = {vdd_lv}
+VPD   pd_src   0 pwl(0 {lv} {t0} {lv} {t0+2n} 0 {t0+37*tk} 0 {t0+37*tk+2n} {lv}
++                    {t0+80*tk} {lv} {t0+80*tk+2n} 0 {t0+117*tk} 0 {t0+117*tk+2n} {lv}
++                    {t0+130*tk} {lv} {t0+130*tk+2n} 0 {t0+175*tk} 0 {t0+175*tk+2n} {lv}
++                    {t0+180*tk} {lv} {t0+180*tk+2n} 0)
+VIRST irst_src 0 pwl(0 {lv} {t0+16*tk} {lv} {t0+16*tk+2n} 0 {t0+37*tk} 0 {t0+37*tk+2n} {lv}
++                    {t0+96*tk} {lv} {t0+96*tk+2n} 0 {t0+117*tk} 0 {t0+117*tk+2n} {lv}
++                    {t0+146*tk} {lv} {t0+146*tk+2n} 0 {t0+175*tk} 0 {t0+175*tk+2n} {lv}
++                    {t0+196*tk} {lv} {t0+196*tk+2n} 0)
+VSMP  smp_src  0 pwl(0 0 {t0} 0 {t0+2n} {lv} {t0+13*tk} {lv} {t0+13*tk+2n} 0
++                    {t0+130*tk} 0 {t0+130*tk+2n} {lv} {t0+143*tk} {lv} {t0+143*tk+2n} 0)
+VRSTL rst_src  0 pwl(0 0 {t0+4*tk} 0 {t0+4*tk+2n} {lv} {t0+12*tk} {lv} {t0+12*tk+2n} 0
++                    {t0+134*tk} 0 {t0+134*tk+2n} {lv} {t0+142*tk} {lv} {t0+142*tk+2n} 0)
+VSEL  sel_src  0 pwl(0 0 {t0+3*tk} 0 {t0+3*tk+2n} {lv} {t0+14*tk} {lv} {t0+14*tk+2n} 0
++                    {t0+16*tk} 0 {t0+16*tk+2n} {lv} {t0+24*tk} {lv} {t0+24*tk+2n} 0
++                    {t0+83*tk} 0 {t0+83*tk+2n} {lv} {t0+94*tk} {lv} {t0+94*tk+2n} 0
++                    {t0+96*tk} 0 {t0+96*tk+2n} {lv} {t0+104*tk} {lv} {t0+104*tk+2n} 0
++                    {t0+133*tk} 0 {t0+133*tk+2n} {lv} {t0+144*tk} {lv} {t0+144*tk+2n} 0
++                    {t0+146*tk} 0 {t0+146*tk+2n} {lv} {t0+162*tk} {lv} {t0+162*tk+2n} 0)
+VSHR  shr_src  0 pwl(0 0 {t0+24*tk} 0 {t0+24*tk+2n} {lv} {t0+36*tk} {lv} {t0+36*tk+2n} 0
++                    {t0+162*tk} 0 {t0+162*tk+2n} {lv} {t0+174*tk} {lv} {t0+174*tk+2n} 0
++                    {t0+196*tk} 0 {t0+196*tk+2n} {lv})
+VSHS  shs_src  0 pwl(0 0 {t0+104*tk} 0 {t0+104*tk+2n} {lv} {t0+116*tk} {lv} {t0+116*tk+2n} 0
++                    {t0+196*tk} 0 {t0+196*tk+2n} {lv})
+RPD   pd_src   pd_lv   100
+RIRSTL irst_src irst_lv 100
+RSMP  smp_src  smp_lv  100
+RRSTL rst_src  rst_lv  100
+RSEL  sel_src  sel_lv  100
+REN   sel_src  en_lv   100
+RSHR  shr_src  shr_lv  100
+RSHS  shs_src  shs_lv  100
+
+* ---------------------------------------------------------------- signals
+* 100,000 electrons over ticks 45 to 75 of the code-7 cycle. The ramp
+* current pushes OUT to its floor for 1.5 us, then pulls it up through the
+* whole swing at about 0.3 V/us.
+.param qfs = {100000*1.602177e-19}
+IPH   pix 0 pwl(0 0 {t0+45*tk} 0 {t0+45*tk+10n} {qfs/(30*tk)} {t0+75*tk} {qfs/(30*tk)} {t0+75*tk+10n} 0)
+IRAMP 0 col pwl(0 0 {t0+196*tk} 0 {t0+196*tk+10n} 0.2u {t0+196*tk+1.5u} 0.2u {t0+196*tk+1.51u} -0.1u)
+
+.tran 5n 36.5u 0 25n
+
+.control
+save v(out) v(outr) v(outs)
+run
+* ticks 35.9, 115.9 and 173.9 from 0.5 us
+meas tran reset7_v  find v(out) at=4.9875u
+meas tran signal7_v find v(out) at=14.9875u
+meas tran reset15_v find v(out) at=22.2375u
+echo "reset7_v = $&reset7_v" > swing.txt
+echo "signal7_v = $&signal7_v" >> swing.txt
+echo "reset15_v = $&reset15_v" >> swing.txt
+echo "ramp_start = 26.5e-6" >> swing.txt
+echo "ramp_stop = 36.5e-6" >> swing.txt
+write swing.raw v(out) v(outr) v(outs)
+* batch mode would run the analysis a second time
+quit
+.endc
+.end
