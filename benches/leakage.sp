@@ -2,21 +2,24 @@ leakage: the 999 unselected pixels on the column at 70 C
 * ============================================================================
 * leakage.sp: off-pixel leakage into the column
 * ============================================================================
-.include lib/column_load.spice
+.include ../spice/spot_pixel.spice
 
+* ---------------------------------------------------------------- one unselected pixel
+* Column held at its reset level, row lines low, detector node dark at the
+* reset level. The column carries 999 such pixels.
 VDD   vdd  0 {vdd}
-* column held at its reset level, unselected pixels dark at the reset level
 VCOL  col  0 0.6
-VFAR  far  0 0.6
-VPIX  vpix 0 1.55
-XLOAD far col vpix vdd 0 spot_column_load
+VPIX  pix  0 1.55
+VRST  vrst 0 1.55
+XPIX  pix col vdd vrst 0 0 0 spot_pixel
 
 .op
 
 .control
 run
-let leak = abs(i(vcol) + i(vfar))
-let column_leak_na = leak * 1e9
+let column_leak_na = 999 * abs(i(vcol)) * 1e9
 print column_leak_na
+* batch mode would run the analysis a second time
+quit
 .endc
 .end
