@@ -9,14 +9,15 @@ noise: column current noise in the read state, for the double-sampled estimate
 * Awake, pixel selected, sink enabled, IRST open as in a read, both holds
 * closed. ITEST at the column is the .noise input, so inoise_spectrum is the
 * column current noise that the read integrates. RFB gives the integrator a
-* DC path for the operating point; its 10 MOhm adds under 1% of the pixel's
-* noise power and does not change the noise referred to the column current.
+* DC path for the operating point, low enough that a pixel-to-sink mismatch
+* of a microampere still leaves the read state. It is the bench's own, so its
+* noise is left out with the frozen devices.
 VPD    pd_lv   0 0
 VEN    en_lv   0 {vdd_lv}
 VSELL  sel_lv  0 {vdd_lv}
 VRSTL  rst_lv  0 0
 VIRST  irst_lv 0 0
-RFB    out     col 10Meg
+RFB    out     col 1Meg
 VSMP   smp_lv  0 {vdd_lv}
 VSHR   shr_lv  0 {vdd_lv}
 VSHS   shs_lv  0 {vdd_lv}
@@ -30,10 +31,11 @@ ITEST  0 col   dc 0 ac 1
 * of the replica, master and auxiliary amplifier reaches the column through
 * the sink gate as running noise. The cycle freezes it there in one sample
 * for both reads, so the script takes those devices out (noise_frozen.txt).
-* The amplifiers' noise (noise_output.txt) is sampled on the holds as a
-* voltage, so the output is OUTS with its hold closed, where the hold
-* buffer's bandwidth limits it. The rest is a column current that the read
-* window integrates.
+* The integrator's noise (noise_output.txt) is taken once when IRST opens
+* and again when the hold opens, and the hold buffer's (noise_hold.txt) as it
+* is; the output is OUTS with its hold closed, so that the hold buffer's
+* bandwidth limits both. The rest is a column current that the read window
+* integrates.
 VPIXS  pix     0 1.475
 VVRST  vrst_src 0 1.475
 RVRST  vrst_src vrst 10
@@ -67,10 +69,11 @@ echo "n.xcol.xsink.xaip." >> noise_frozen.txt
 echo "n.xcol.xsink.xain." >> noise_frozen.txt
 echo "n.xcol.xsink.xald." >> noise_frozen.txt
 echo "n.xcol.xsink.xalo." >> noise_frozen.txt
+echo "rfb" >> noise_frozen.txt
 echo "n.xcol.xint." > noise_output.txt
 echo "n.xcol.xbias." >> noise_output.txt
-echo "n.xcol.xhold." >> noise_output.txt
 echo "rref" >> noise_output.txt
+echo "n.xcol.xhold." > noise_hold.txt
 
 * charge gain: column current per volt on the detector node over the node's
 * capacitance, both from the ac current of its source, times T_S
@@ -85,11 +88,14 @@ echo "t_frame = 33.3e-3" >> noise.txt
 echo "charge_gain = $&charge_gain" >> noise.txt
 * C_F of spot_integrator at typical, 14.6 um square of cap_cmim
 echo "cf = 322.08e-15" >> noise.txt
-echo "r_fb = 10e6" >> noise.txt
+echo "r_fb = 1e6" >> noise.txt
 echo "col_v = $col_v" >> noise.txt
 echo "vref_v = 0.6" >> noise.txt
 echo "out_v = $out_v" >> noise.txt
+* column capacitance: 10 pF of wire and about 3 pF of devices, an estimate
 echo "c_col = 13.1e-12" >> noise.txt
+* IRST opens T_S plus 12 ticks before the hold opens
+echo "delta_s = 2.5e-6" >> noise.txt
 echo "temp_c = $temp" >> noise.txt
 echo "c_sink_hold = 5e-12" >> noise.txt
 echo "sink_gm = 8e-6" >> noise.txt

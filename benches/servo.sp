@@ -27,8 +27,12 @@ meas tran vrst_low   min  v(vrst) from=20u to=2m
 meas tran vrst_high  max  v(vrst) from=21u to=2m
 meas tran replica_col_v find v(xvrst.rcol) at=19u
 let dip_mv = (vrst_v - vrst_low) * 1000
-let overshoot_pct = 100 * (vrst_high - vrst_v) / (vrst_v - vrst_low)
-print dip_mv overshoot_pct
-meas tran recover_us when v(vrst)=vrst_v-100u rise=1 td=21u
+let above = 100 * (vrst_high - vrst_v) / (vrst_v - vrst_low)
+let overshoot_pct = (above + abs(above)) / 2
+meas tran recover_s when v(vrst)=vrst_v-100u rise=1 td=21u
+let recover_us = (recover_s - 20e-6) * 1e6
+print dip_mv overshoot_pct recover_us
+* batch mode would run the analysis a second time
+quit
 .endc
 .end

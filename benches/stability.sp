@@ -75,7 +75,12 @@ set num_threads=1
 * ---------------------------------------------------------------- loop gains
 op
 print v(out_a) v(out_b) v(out_c) v(out_r)
+* An operating point that failed into a transient one leaves the outputs
+* elsewhere; the margins are then printed as 0.
+let op_ok = (abs(v(out_a) - 0.6) lt 0.01) and (abs(v(out_b) - 1.5) lt 0.01) and (abs(v(out_c) - 2.3) lt 0.01) and (abs(v(out_r) - 0.6) lt 0.01)
+set op_ok = "$&op_ok"
 ac dec 50 1k 1g
+let op_ok = $op_ok
 
 let t_a = v(inn_a) / (v(vref) - v(inn_a))
 let t_b = v(inn_b) / (v(vref) - v(inn_b))
@@ -116,12 +121,12 @@ meas ac fu_t_hc when mag_t_hc=0 fall=1
 meas ac phu_t_hc find ph_t_hc at=fu_t_hc
 
 * lower of two: (x + y - |x - y|) / 2
-let pm_a = 180 + phu_t_a
-let pm_b = 180 + phu_t_b
-let pm_c = 180 + phu_t_c
+let pm_a = (180 + phu_t_a) * op_ok
+let pm_b = (180 + phu_t_b) * op_ok
+let pm_c = (180 + phu_t_c) * op_ok
 let pm_ab = (pm_a + pm_b - abs(pm_a - pm_b)) / 2
 let pm_integrating_deg = (pm_ab + pm_c - abs(pm_ab - pm_c)) / 2
-let pm_reset_deg = 180 + phu_t_r
+let pm_reset_deg = (180 + phu_t_r) * op_ok
 let phase_margin_deg = (pm_integrating_deg + pm_reset_deg - abs(pm_integrating_deg - pm_reset_deg)) / 2
 let fu_integrating_mhz = fu_t_a / 1e6
 let fu_reset_mhz = fu_t_r / 1e6

@@ -7,14 +7,17 @@ has a points-per-summary count). Its input source is a current source at the
 column, so inoise_spectrum is the column current density in A/sqrt(Hz); the
 frequency grid spans at most 1/t_frame to at least 10/t_s. noise.txt holds
 `name = value` lines, plain numbers in SI units, for t_s, t_frame, charge_gain,
-cf, r_fb (the bench's DC path across C_F), c_col, temp_c, c_sink_hold,
+cf, r_fb (the bench's DC path across C_F), c_col, delta_s, temp_c, c_sink_hold,
 sink_gm, and col_v, vref_v and out_v of the operating point, which must be the
 read state: the column within 20 mV of VREF and OUT inside 0.3 to 3.0 V. Two files name instance paths, one a
 line (such as n.xcol.xsink.xramp.). noise_frozen.txt: devices whose noise reaches
 the column only through the sampled sink gate, which the cycle freezes for both
-reads, so they are left out. noise_output.txt: devices of the amplifiers, whose
-noise is sampled on the holds as a voltage at OUT rather than integrated as a
-column current over the window. Every other device feeds the column. The figures
+reads, and the bench's own DC path; they are left out. noise_output.txt: devices
+of the integrator and its references, a voltage noise at the amplifier's input
+that the read takes at IRST opening and again delta_s later, when the hold
+opens. noise_hold.txt: devices of the hold buffer, sampled on the holds as they
+are. Every other device feeds the column as a current that the window
+integrates. The figures
 are an estimate from .noise, printed as `name = value`.
 """
 
@@ -30,8 +33,8 @@ from spot.raw import RawError, read_plot
 
 BOLTZMANN = 1.380649e-23
 ELECTRON = 1.602176634e-19
-SCALARS = ("t_s", "t_frame", "charge_gain", "cf", "r_fb", "c_col", "temp_c", "c_sink_hold",
-           "sink_gm", "col_v", "vref_v", "out_v")
+SCALARS = ("t_s", "t_frame", "charge_gain", "cf", "r_fb", "c_col", "delta_s", "temp_c",
+           "c_sink_hold", "sink_gm", "col_v", "vref_v", "out_v")
 
 # Fine grids resolve the sin^2 terms up to these many periods, then take their mean.
 PERIODS_RESOLVED = 200
@@ -108,10 +111,29 @@ class Spectrum:
     output: np.ndarray
     frozen: np.ndarray
     at_output: np.ndarray
+    at_hold: np.ndarray = None
+
+    def __post_init__(self):
+        if self.at_hold is None:
+            self.at_hold = np.zeros_like(self.frequency)
 
     @property
     def column(self):
-        return np.clip(1 - self.frozen - self.at_output, 0, 1)
+        return np.clip(1 - self.frozen - self.at_output - self.at_hold, 0, 1)
+
+    def amplifier_transfer_squared(self, c_f, r_fb, c_col, delta):
+        """|H|^2 from the amplifier's output noise in the bench to the read.
+
+        A voltage noise e at the amplifier's input reaches OUT as
+        (1 + r)*e(t) - r*e(t0) with r = C_col/C_F, since the column keeps the
+        charge that e(t0) left on it when IRST opened; the hold opens delta
+        after that. In the bench, with r_fb across C_F, it reaches OUT through
+        the noise gain 1 + Y_col*Z_F, the column taken as its capacitance."""
+        omega = 2 * np.pi * self.frequency
+        ratio = c_col / c_f
+        read = 1 + ratio * (1 - np.exp(-1j * omega * delta))
+        bench = 1 + 1j * omega * c_col * r_fb / (1 + 1j * omega * r_fb * c_f)
+        return np.abs(read / bench) ** 2
 
     def loop_gain_squared(self, c_f, r_fb):
         """|H|^2 of the column current that reaches the feedback network: the
@@ -133,7 +155,7 @@ def _share(plot, prefixes, total, path):
     return power / total
 
 
-def read_spectrum(path, frozen=(), at_output=()):
+def read_spectrum(path, frozen=(), at_output=(), at_hold=()):
     try:
         plot = read_plot(path, "noise spectral")
         frequency = np.asarray(plot["frequency"], dtype=float)
@@ -146,15 +168,17 @@ def read_spectrum(path, frozen=(), at_output=()):
             raise NoiseError(f"{path}: onoise_spectrum is not positive")
         frozen_share = _share(plot, frozen, total, path)
         output_share = _share(plot, at_output, total, path)
+        hold_share = _share(plot, at_hold, total, path)
     except RawError as error:
         raise NoiseError(str(error)) from None
     if frequency.size < 2 or np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
         raise NoiseError(f"{path}: frequency grid is not positive and increasing")
-    if not (np.all(np.isfinite(frozen_share)) and np.all(np.isfinite(output_share))):
+    shares = frozen_share + output_share + hold_share
+    if not np.all(np.isfinite(shares)):
         raise NoiseError(f"{path}: a device's noise holds non-finite values")
-    if np.any(frozen_share + output_share > 1 + 1e-9):
+    if np.any(shares > 1 + 1e-9):
         raise NoiseError(f"{path}: the named devices exceed the total output noise")
-    return Spectrum(frequency, current, output, frozen_share, output_share)
+    return Spectrum(frequency, current, output, frozen_share, output_share, hold_share)
 
 
 # ============================================================================
@@ -241,8 +265,10 @@ def estimate(spectrum, scalars):
     current_psd = spectrum.current ** 2 * spectrum.loop_gain_squared(scalars["cf"], scalars["r_fb"])
     read = read_charge_variance(spectrum.frequency, current_psd * spectrum.column, t_s, t_frame)
     frozen = read_charge_variance(spectrum.frequency, current_psd * spectrum.frozen, t_s, t_frame)
-    amplifier = scalars["cf"] ** 2 * sampled_voltage_variance(
-        spectrum.frequency, spectrum.output ** 2 * spectrum.at_output, t_frame)
+    transfer = spectrum.amplifier_transfer_squared(scalars["cf"], scalars["r_fb"], scalars["c_col"],
+                                                   scalars["delta_s"])
+    output_psd = spectrum.output ** 2 * (spectrum.at_output * transfer + spectrum.at_hold)
+    amplifier = scalars["cf"] ** 2 * sampled_voltage_variance(spectrum.frequency, output_psd, t_frame)
     reset = reset_charge_variance(scalars["c_col"], scalars["temp_c"])
     sink = sink_charge_variance(scalars["c_sink_hold"], scalars["sink_gm"], t_s,
                                 scalars["temp_c"])
@@ -270,7 +296,8 @@ def main():
         scalars = read_scalars(Path(folder) / "noise.txt")
         frozen = read_paths(Path(folder) / "noise_frozen.txt")
         at_output = read_paths(Path(folder) / "noise_output.txt")
-        spectrum = read_spectrum(Path(folder) / "noise.raw", frozen, at_output)
+        at_hold = read_paths(Path(folder) / "noise_hold.txt")
+        spectrum = read_spectrum(Path(folder) / "noise.raw", frozen, at_output, at_hold)
         figures = estimate(spectrum, scalars)
     except NoiseError as error:
         print(f"spot.noise: {error}", file=sys.stderr)

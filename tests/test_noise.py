@@ -18,7 +18,7 @@ Q = 1.602176634e-19
 
 SCALARS = {
     "cf": 320e-15, "r_fb": 1e15, "t_s": 1e-6, "t_frame": 33.3e-3, "charge_gain": 20.0,
-    "c_col": 13e-12, "temp_c": 27.0, "c_sink_hold": 5e-12, "sink_gm": 10e-6,
+    "c_col": 13e-12, "delta_s": 2.5e-6, "temp_c": 27.0, "c_sink_hold": 5e-12, "sink_gm": 10e-6,
     "col_v": 0.6003, "vref_v": 0.6, "out_v": 1.2,
 }
 FREQUENCY = np.geomspace(0.1, 1e10, 1101)
@@ -60,11 +60,12 @@ def write_raw(path, frequency, density):
     path.write_text("\n".join(lines) + "\n")
 
 
-def write_inputs(folder, density=None, scalars=SCALARS, frozen="", at_output=""):
+def write_inputs(folder, density=None, scalars=SCALARS, frozen="", at_output="", at_hold=""):
     density = white_current_density() if density is None else density
     write_raw(folder / "noise.raw", FREQUENCY, density)
     (folder / "noise_frozen.txt").write_text(frozen)
     (folder / "noise_output.txt").write_text(at_output)
+    (folder / "noise_hold.txt").write_text(at_hold)
     (folder / "noise.txt").write_text("".join(f"{name} = {value!r}\n"
                                               for name, value in scalars.items()))
 
@@ -166,6 +167,9 @@ def test_script_fails_on_missing_files(tmp_path):
     write_inputs(tmp_path)
     (tmp_path / "noise_output.txt").unlink()
     assert run(tmp_path).returncode != 0
+    write_inputs(tmp_path)
+    (tmp_path / "noise_hold.txt").unlink()
+    assert run(tmp_path).returncode != 0
 
 
 def test_device_totals_skip_parts():
@@ -196,13 +200,27 @@ def test_device_classes_split_the_noise(tmp_path):
         + printed["noise_reset_e"] ** 2), rel=1e-3)
 
 
+def test_amplifier_noise_through_reset_and_sample():
+    # Slow noise is taken at IRST opening and again at the hold, so it cancels
+    # (|H| near 1 against a bench noise gain near 1 at 0.1 Hz); fast noise adds
+    # (1 + r)^2 + r^2 on average against the bench's (1 + r)^2.
+    zero = np.zeros_like(FREQUENCY)
+    spectrum = noise.Spectrum(FREQUENCY, zero, zero, zero, zero)
+    transfer = spectrum.amplifier_transfer_squared(320e-15, 1e6, 13e-12, 2.5e-6)
+    ratio = 13e-12 / 320e-15
+    assert transfer[0] == pytest.approx(1, rel=1e-2)
+    band = (FREQUENCY > 1e8) & (FREQUENCY < 1e9)
+    expected = ((1 + ratio) ** 2 + ratio ** 2) / (1 + ratio) ** 2
+    assert transfer[band].mean() == pytest.approx(expected, rel=0.1)
+
+
 def test_amplifier_noise_is_sampled_at_the_output():
     # A Lorentzian output density S/(1 + (f/fc)^2) holds pi*S*fc/2 in all; two
     # samples a frame apart double it, and C_F turns volts into charge.
     corner = 1e6
     density = np.sqrt(1e-16 / (1 + (FREQUENCY / corner) ** 2))
     zero = np.zeros_like(FREQUENCY)
-    spectrum = noise.Spectrum(FREQUENCY, white_current_density(), density, zero,
+    spectrum = noise.Spectrum(FREQUENCY, white_current_density(), density, zero, zero,
                               np.ones_like(FREQUENCY))
     figures = noise.estimate(spectrum, SCALARS)
     charge = 320e-15 * math.sqrt(math.pi * 1e-16 * corner)
