@@ -35,6 +35,10 @@ IPH     pix 0 pwl(0 0 5.5u 0 {5.5u+tedge} {qin/(tflat+tedge)} {5.5u+tedge+tflat}
 .meas tran reset_residual_v param='outr_v - reset_v'
 .meas tran charge_gain      param='ds_fullscale_v * cf / qin'
 .meas tran cf_ff            param='cf * 1e15'
+* column left off its level when SHS opens, against the level as IRST opens
+.meas tran col_start        find v(col)  at=12.37u
+.meas tran col_hold         find v(col)  at=14.87u
+.meas tran col_residue_mv   param='(col_hold - col_start) * 1000'
 
 .tran 5n 15.4u 0 25n
 

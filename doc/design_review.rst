@@ -1,0 +1,244 @@
+=============================
+Design review of the channel
+=============================
+
+1. Findings and their cover
+===========================
+
+The plan was reviewed before design by reviewers who had no part in it, and a
+second reading of the plan followed. Each finding is kept below with the
+failing case, its severity, the fix taken in the design (or the reason for
+none) and the bench, test or run that covers it. Figures quoted are schematic
+figures from ``signoff sim`` or ``signoff run`` of this design at the corner
+named; where a cover is not built yet, the item stands in ``signoff/pending``.
+
+1.1 Ordinary operation
+----------------------
+
+The table below holds the findings on ordinary operation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - O1
+     - With the holds and their 2 pF on the integrator, COL rises by K times the
+       net current during the window and only 60 to 65% of the charge flows.
+     - serious
+     - spot_hold buffers the holds, so the integrator drives C_F and the buffer
+       input only. The holds close only after SEL falls.
+     - channel bench: gain_typ and gain_corners (18.3 at typ, 17.7 to 18.3 over
+       the corners). The collected fraction is fitted by the model bench, which
+       is not built yet.
+   * - O2
+     - SEL rising draws the AMP's channel charge from the floating PIX, which the
+       replica never loses, and the signal read clips.
+     - serious
+     - The pixel is reset with SEL and EN high, and both stay high until RST has
+       fallen and SMP has opened.
+     - channel bench prints the reset-read residual (0.34 V at typ); swing bench.
+   * - O3
+     - Integrator and auxiliary-amplifier offsets, times g, push the residual
+       out of the swing.
+     - moderate
+     - The auxiliary amplifier compares the replica's column node with COL
+       itself while the integrator holds it in wake A, so the integrator's
+       offset drops out. Its input pair is 400 um2 each.
+     - swing bench, 30 mismatch samples at slow_cold.
+   * - O4
+     - An undegenerated sink leaves saturation at COL = 0.6 V at fast and hot.
+     - moderate
+     - rhigh degeneration of about 0.3 V and a wide, short output device
+       (20/2.5 um).
+     - sink bench, row sink_headroom: 0.4 to 1.6% less current with COL 0.1 V
+       low, every corner.
+   * - O5
+     - A width difference between SEL at the pixel and EN at the sink adds
+       8.5 mV of residual per ns.
+     - moderate
+     - SEL and EN leave the same flip-flop edge; the row driver tapers into the
+       line.
+     - sequencer bench, row row_line_skew: -0.1 ns at typ, -0.4 ns at slow_cold.
+   * - O6
+     - Re-sampling the sink for each read of the array adds sampled noise.
+     - moderate
+     - The row is judged on the channel's cycle; the array figure is printed
+       beside it.
+     - noise bench: array_noise_e.
+   * - O7
+     - Twelve ticks of settling leave charge on the column; the gain drifts at
+       the swing ends.
+     - minor
+     - The settling count is a parameter of the sequencer; DC gain of at least
+       70 dB is an integrator target.
+     - integrator bench (DC gain); model bench (e_settle), not built yet.
+   * - O8
+     - PD in the tick in which SHS opens lets OUT collapse into OUTS.
+     - minor
+     - PD is asserted one tick after each hold opens.
+     - sequencer bench, row pd_after_hold (123 ns); logic bench, not built yet.
+
+1.2 Limits, errors and mode changes
+-----------------------------------
+
+The table below holds the findings on limits and mode changes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - L1
+     - A hold buffer with one input pair clips OUTS at slow and cold while the
+       swing taken at OUT passes.
+     - serious
+     - spot_hold has a complementary input pair; the swing is taken at OUT,
+       OUTR and OUTS.
+     - swing bench at slow_cold, 30 samples.
+   * - L2
+     - At ss, 0 C, VDD 3.6 V and vdd_lv 1.08 V a weak shifter never flips, and
+       with VDD up first PD can come up released.
+     - serious
+     - spot_lvlshift has wide pull-downs and a deliberately skewed latch with
+       keepers, so that it powers up with Y high and PD asserted.
+     - startup bench, both ramp orders. The crossing run of the shifter is in
+       the list of crossings, open.
+   * - L3
+     - At code 15 the residual doubles and the reset read leaves the swing; no
+       bench shows recovery from an overrange read.
+     - serious
+     - A deliberate sink excess (1.5% shorter output resistor); the datasheet
+       gives full scale per code; an overrange bench.
+     - swing bench (code-15 reset read); overrange bench, row
+       overrange_recovery (0.23% at typ).
+   * - L4
+     - With VRST fixed the gain leaves 14 to 26 at the crossings.
+     - serious
+     - spot_vrst sets VRST so that a replica pixel carries 3 uA, with a clamp
+       one body-affected threshold below VDD (about 1.78 V at slow_cold).
+     - channel bench at every corner; servo bench. The crossing runs are open.
+   * - L5
+     - PD on the same edge as SHR opens disturbs OUTR alone.
+     - moderate
+     - PD is asserted one tick after SHR opens, as after SHS.
+     - sequencer bench; offset bench; logic bench, not built yet.
+
+1.3 Budgets
+-----------
+
+The table below holds the findings on the budgets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - B1
+     - With about 0.2 pF on PIX and the collected fraction near 0.9, a pixel
+       sized for 21 uS gives G_i near 17.
+     - serious
+     - The pixel is sized by spot.size for the composite gm with C_par and the
+       collected fraction; the channel bench measures it.
+     - channel bench, gain_typ (18.3); tests/test_size.py holds the netlist to
+       spot.size; model bench not built yet.
+   * - B2
+     - The noise table left out the column reset noise and mixed the cycle with
+       the array.
+     - serious
+     - The noise script adds kT times C_COL for each reset, takes the
+       integrator's noise through reset and sample, and prints the array figure
+       beside the row.
+     - noise bench (289 e at typ, array 308 e); tests/test_noise.py.
+   * - B3
+     - The settling after SEL falls was taken as a fixed 2%.
+     - moderate
+     - The settling count is a sequencer parameter; the channel bench prints
+       the column's residue when the hold opens.
+     - channel bench; model bench, not built yet.
+   * - B4
+     - The swing table left out the SEL-to-EN width term and the amplifier
+       offsets.
+     - serious
+     - Offsets drop out or are sized (O3); edges agree within a nanosecond (O5).
+     - swing bench, 30 samples at slow_cold.
+   * - B5
+     - Sizing the sink for noise alone puts it in triode at fast and hot.
+     - moderate
+     - Noise and headroom sized together: 0.3 V of rhigh drop.
+     - noise bench; sink bench (sink_headroom).
+   * - B6
+     - The power bench would count the row drivers in full.
+     - minor
+     - Row drivers and the servo have their own supplies, and a thousandth of
+       their current is counted.
+     - power bench (22.8 uA at typ).
+   * - B7
+     - About 100 mismatch runs bring CI near 30 minutes before faults.
+     - minor
+     - Offset and swing benches run one short cycle each.
+     - CI time printed by .ci/run.
+   * - B8
+     - The reset loop loses its margin if the TG exceeds 13 kOhm.
+     - moderate
+     - The TG is sized well under that.
+     - stability bench, reset loop.
+
+1.4 Second reading of the plan
+------------------------------
+
+A second reading found five more cases, each checked against this design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 50
+
+   * - Case
+     - Failing case
+     - Status
+     - Note
+   * - 1
+     - The column moves during the window, so about 30% of the charge stays
+       in the pixel.
+     - fixed
+     - The case assumes 3 pF on OUT and 0.3 mS. Here the hold buffer keeps the
+       holds off OUT, and SHR and SHS close only after SEL falls. The channel
+       bench gives G_i = 18.3 at typ against 19.8 with an ideal integrator
+       (schematic), so the loss is about 7%.
+   * - 2
+     - SEL and EN rising shift the floating pixel and sink gates after they
+       were sampled.
+     - fixed
+     - The sequencer keeps SEL and EN high until RST has fallen and SMP has
+       opened, and lowers them before IRST opens, so both gates are sampled in
+       their read state.
+   * - 3
+     - The noise estimate omits the sink's re-sampling for the two reads and
+       the amplifier noise frozen on the column.
+     - fixed, array figure open
+     - The script adds both; the binding row stays on the cycle, and the array
+       figure (308 e) is above 300 e and listed.
+   * - 4
+     - gain_corners is judged on schematic netlists.
+     - not built yet
+     - The core is not drawn. Once it is, the channel bench runs with the
+       extracted spot_sink and spot_integrator, and the layouts stand in the
+       list until then.
+   * - 5
+     - ts_code may change between the two reads of one cycle.
+     - fixed, test open
+     - The sequencer latches ts_code at the start that begins a cycle and uses
+       it for both reads. The logic bench, which changes the code between the
+       starts, is not built yet.
