@@ -101,9 +101,9 @@ set num_threads=1
 * ---------------------------------------------------------------- DC gain over 0.5 to 2.2 V
 op
 let vmid = v(inn_fb)
-let lo = vmid - 0.5m
-let hi = vmid + 0.5m
-dc VOL $&lo $&hi 0.5u
+let lo = vmid - 0.25m
+let hi = vmid + 0.25m
+dc VOL $&lo $&hi 1u
 let gain = -deriv(v(out_ol)) / deriv(v(inn_ol))
 let inside = (v(out_ol) ge 0.5) and (v(out_ol) le 2.2)
 let covered = (vecmax(v(out_ol)) gt 2.2) and (vecmin(v(out_ol)) lt 0.5)
@@ -112,7 +112,7 @@ let dc_gain_db = 20 * log10(vecmin(gmask)) * covered
 print dc_gain_db
 
 * ---------------------------------------------------------------- static hold transfer
-dc VHIN 0.2 3.0 10m
+dc VHIN 0.2 3.0 20m
 let hg = deriv(v(outs_dc)) / deriv(v(hin))
 let nh = length(hg)
 let k = 0
@@ -146,7 +146,7 @@ print hold_swing_lo_v hold_swing_hi_v
 
 * ---------------------------------------------------------------- transient
 save v(out) v(outs) v(outr) v(inn) i(vmint) i(vmhold) i(vmbias)
-tran 1n 20.6u 0 4n
+tran 1n 20.6u 0 5n
 
 * supply, asleep and awake
 meas tran i_int_sleep  avg i(vmint)  from=5u     to=6.5u

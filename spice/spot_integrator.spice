@@ -1,0 +1,50 @@
+* ============================================================================
+* spot_integrator.spice: folded-cascode charge integrator with reset
+* ============================================================================
+* Junction areas and perimeters by the kit rule: 0.34 um end, 0.38 um shared.
+
+.subckt spot_integrator INN VREF OUT IRST IRSTB PD PDB VBP VBPC VBN VBNC VDD VSS
+
+* ---------------------------------------------------------------- power-down switches
+* The tail and the folding sinks are opened at their drains, so their sources
+* and gates stay put and the bias lines see little of the edge; the output
+* mirror, whose gate is its own node, is opened at its sources. A few
+* millivolts across each at the branch currents.
+XTSW    TAIL  PD    TAILD VDD   sg13_hv_pmos w=20u  l=0.5u ng=4  as=5.3p  ad=3.8p  ps=32.12u  pd=21.52u
+XSSWN   FOLDN PDB   SINKN VSS   sg13_hv_nmos w=20u  l=0.5u ng=4  as=5.3p  ad=3.8p  ps=32.12u  pd=21.52u
+XSSWP   FOLDP PDB   SINKP VSS   sg13_hv_nmos w=20u  l=0.5u ng=4  as=5.3p  ad=3.8p  ps=32.12u  pd=21.52u
+XHEAD   VDDI  PD    VDD   VDD   sg13_hv_pmos w=8u   l=0.5u ng=2  as=2.72p ad=1.52p ps=17.36u  pd=8.76u
+
+* ---------------------------------------------------------------- input pair
+* 44 uA tail, 22x the VBP reference
+XTAIL   TAILD VBP   VDD   VDD   sg13_hv_pmos w=88u  l=2u   ng=8  as=20.02p ad=16.72p ps=113.64u pd=91.04u
+* weak inversion for gm (0.42 mS at typical); 210 um2 each against flicker
+* noise at a noise gain of 42
+XINN    FOLDN INN   TAIL  TAIL  sg13_hv_pmos w=300u l=0.7u ng=12 as=64.5p ad=57p   ps=355.16u pd=304.56u
+XINP    FOLDP VREF  TAIL  TAIL  sg13_hv_pmos w=300u l=0.7u ng=12 as=64.5p ad=57p   ps=355.16u pd=304.56u
+
+* ---------------------------------------------------------------- folding sinks and cascodes
+* 13.75x the VBN reference, about 25 uA each, leaving 3.5 to 4 uA in each
+* output branch
+XSINKN  SINKN VBN   VSS   VSS   sg13_hv_nmos w=110u l=2u   ng=10 as=24.2p ad=20.9p ps=136.4u  pd=113.8u
+XSINKP  SINKP VBN   VSS   VSS   sg13_hv_nmos w=110u l=2u   ng=10 as=24.2p ad=20.9p ps=136.4u  pd=113.8u
+* wide for a low saturation voltage at the 0.40 V end of the swing
+XNCASN  OUT   VBNC  FOLDN VSS   sg13_hv_nmos w=80u  l=2u   ng=8  as=18.2p ad=15.2p ps=103.64u pd=83.04u
+XNCASP  MIR   VBNC  FOLDP VSS   sg13_hv_nmos w=80u  l=2u   ng=8  as=18.2p ad=15.2p ps=103.64u pd=83.04u
+
+* ---------------------------------------------------------------- output mirror
+* long sources for output resistance at 3.5 to 4 uA, with about 0.3 V across
+* them; short cascodes, saturated with 0.13 V, for the 2.50 V end of the swing
+XPSRCN  UPN   MIR   VDDI  VDD   sg13_hv_pmos w=40u  l=2u   ng=4  as=10.6p ad=7.6p  ps=62.12u  pd=41.52u
+XPSRCP  UPP   MIR   VDDI  VDD   sg13_hv_pmos w=40u  l=2u   ng=4  as=10.6p ad=7.6p  ps=62.12u  pd=41.52u
+XPCASN  OUT   VBPC  UPN   VDD   sg13_hv_pmos w=20u  l=1u   ng=4  as=5.3p  ad=3.8p  ps=32.12u  pd=21.52u
+XPCASP  MIR   VBPC  UPP   VDD   sg13_hv_pmos w=20u  l=1u   ng=4  as=5.3p  ad=3.8p  ps=32.12u  pd=21.52u
+
+* ---------------------------------------------------------------- feedback capacitor and reset
+* C_F, 320 fF at typical
+XCF     INN   OUT   cap_cmim w=14.6u l=14.6u
+* at most 2.8 kOhm over 0.5 to 1.0 V at slow_cold; small to keep injection low
+XTGN    INN   IRST  OUT   VSS   sg13_hv_nmos w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u   pd=2.68u
+XTGP    INN   IRSTB OUT   VDD   sg13_hv_pmos w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u   pd=2.68u
+
+.ends spot_integrator
