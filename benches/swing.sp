@@ -51,13 +51,15 @@ RSHS  shs_src  shs_lv  100
 
 * ---------------------------------------------------------------- signals
 * 100,000 electrons over ticks 45 to 75 of the code-7 cycle. The ramp
-* current pushes OUT to its floor for 1.5 us, then pulls it up through the
-* whole swing at about 0.3 V/us.
+* current pushes OUT to its floor for 1.5 us, then lifts it in 15 equal steps
+* of 70 fC (about 0.22 V on C_F), each followed by 1.3 us at rest, so that OUT,
+* OUTR and OUTS are read settled at the end of every step.
 .param qfs = {100000*1.602177e-19}
 IPH   pix 0 pwl(0 0 {t0+45*tk} 0 {t0+45*tk+10n} {qfs/(30*tk)} {t0+75*tk} {qfs/(30*tk)} {t0+75*tk+10n} 0)
-IRAMP 0 col pwl(0 0 {t0+196*tk} 0 {t0+196*tk+10n} 0.2u {t0+196*tk+1.5u} 0.2u {t0+196*tk+1.51u} -0.1u)
+IPUSH 0 col pwl(0 0 {t0+196*tk} 0 {t0+196*tk+10n} 0.2u {t0+196*tk+1.5u} 0.2u {t0+196*tk+1.51u} 0)
+ISTEP col 0 pulse(0 0.1u {t0+196*tk+1.6u} 10n 10n 0.69u 2u 15)
 
-.tran 5n 36.5u 0 25n
+.tran 5n 56.7u 0 25n
 
 .control
 save v(out) v(outr) v(outs)
@@ -69,8 +71,10 @@ meas tran reset15_v find v(out) at=22.2375u
 echo "reset7_v = $&reset7_v" > swing.txt
 echo "signal7_v = $&signal7_v" >> swing.txt
 echo "reset15_v = $&reset15_v" >> swing.txt
-echo "ramp_start = 26.5e-6" >> swing.txt
-echo "ramp_stop = 36.5e-6" >> swing.txt
+* the steps start 1.6 us after IRST opens (ticks 196 from 0.5 us)
+echo "step_start = 26.6e-6" >> swing.txt
+echo "step_period = 2e-6" >> swing.txt
+echo "steps = 15" >> swing.txt
 write swing.raw v(out) v(outr) v(outs)
 * batch mode would run the analysis a second time
 quit

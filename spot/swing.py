@@ -3,11 +3,13 @@
 # ============================================================================
 """Reads $SIGNOFF_DIR/swing.txt (`name = value` lines: reset7_v, signal7_v and
 reset15_v, the integrator output at the end of the code-7 reset read, the
-code-7 full-scale signal read and the code-15 reset read; ramp_start and
-ramp_stop in seconds) and swing.raw (the transient with out, outr and outs).
-Over the ramp it finds each node's linear swing, where the incremental gain
-stays within 1% of its mid-range value, and prints `margin_v`: the least room
-that the needed range leaves at either end, over OUT, OUTR and OUTS."""
+code-7 full-scale signal read and the code-15 reset read; step_start,
+step_period and steps of a staircase of equal charges into the column) and
+swing.raw (the transient with out, outr and outs). Each node is read settled
+before the first step and at the end of every step. Its linear swing is the
+range over which the step in volts, that is the incremental gain, stays within
+1% of its mid-range value. `margin_v` is the least room that the needed range
+leaves at either end, over OUT, OUTR and OUTS."""
 
 import math
 import os
@@ -16,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-from spot.measure import MeasureError, linear_swing
+from spot.measure import MeasureError, Swing, value_at
 from spot.raw import RawError, read_plot
 
 LEVELS = ("reset7_v", "signal7_v", "reset15_v")
@@ -41,25 +43,50 @@ def read_levels(path):
                 values[name] = float(text)
             except ValueError:
                 raise SwingError(f"{path}: garbled value in '{line.strip()}'") from None
-    missing = [name for name in (*LEVELS, "ramp_start", "ramp_stop") if name not in values]
+    missing = [name for name in (*LEVELS, "step_start", "step_period", "steps") if name not in values]
     if missing:
         raise SwingError(f"{path}: missing {', '.join(missing)}")
     if not all(math.isfinite(value) for value in values.values()):
         raise SwingError(f"{path}: a value is not a number")
+    if values["steps"] < 5 or values["steps"] != int(values["steps"]) or values["step_period"] <= 0:
+        raise SwingError(f"{path}: the staircase needs at least 5 whole steps of positive length")
     return values
+
+
+def staircase_swing(levels, tolerance=0.01):
+    """Linear swing from the settled levels of a staircase of equal steps."""
+    levels = np.asarray(levels, dtype=float)
+    steps = np.diff(levels)
+    middle = int(np.argmin(np.abs(0.5 * (levels[:-1] + levels[1:])
+                                  - 0.5 * (levels.min() + levels.max()))))
+    if steps[middle] == 0:
+        raise SwingError("no gain at mid-range")
+    inside = np.abs(steps / steps[middle] - 1) <= tolerance
+    first = last = middle
+    while first > 0 and inside[first - 1]:
+        first -= 1
+    while last < steps.size - 1 and inside[last + 1]:
+        last += 1
+    ends = sorted((levels[first], levels[last + 1]))
+    return Swing(float(ends[0]), float(ends[1]), float(steps[middle]))
+
+
+def settled_levels(time, waveform, levels):
+    """The node before the first step and at the end of each step, 20 ns early."""
+    times = [levels["step_start"] - 20e-9]
+    times += [levels["step_start"] + (k + 1) * levels["step_period"] - 20e-9
+              for k in range(int(levels["steps"]))]
+    if times[-1] > time[-1] or times[0] < time[0]:
+        raise SwingError("the staircase runs past the end of the transient")
+    return [value_at(time, waveform, at) for at in times]
 
 
 def margins(time, waveforms, levels):
     """(margin, {node: Swing}) with the needed range taken from the levels."""
     needed_low = min(levels[name] for name in LEVELS)
     needed_high = max(levels[name] for name in LEVELS)
-    window = (time >= levels["ramp_start"]) & (time <= levels["ramp_stop"])
-    if window.sum() < 20:
-        raise SwingError("the ramp window holds too few points")
-    # The fit window is 15 grid points, and a knee shows up half a window early,
-    # so a fine grid keeps that error near 10 mV.
-    swings = {node: linear_swing(time[window], waveforms[node][window], points=2001)
-              for node in waveforms}
+    swings = {node: staircase_swing(settled_levels(time, waveform, levels))
+              for node, waveform in waveforms.items()}
     margin = min(min(needed_low - swing.low, swing.high - needed_high) for swing in swings.values())
     return margin, swings
 

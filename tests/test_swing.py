@@ -6,49 +6,69 @@ import pytest
 
 from spot import swing
 
+PERIOD = 1.3e-6
+STEPS = 15
 LEVELS = {"reset7_v": 0.9, "signal7_v": 2.0, "reset15_v": 0.7,
-          "ramp_start": 0.0, "ramp_stop": 10e-6}
+          "step_start": 1e-6, "step_period": PERIOD, "steps": STEPS}
 
 
-def clipped_ramp(time, low, high):
-    """A 0.3 V/us ramp from 0.1 V that runs linearly between low and high and
-    bends smoothly into saturation outside them."""
-    linear = 0.1 + 0.3e6 * time
-    soft = 0.004
+def clipped(linear, low, high, soft=0.004):
+    """linear between low and high, bending smoothly into saturation outside."""
     upper = linear - soft * np.log1p(np.exp((linear - high) / soft))
     return low + soft * np.log1p(np.exp((upper - low) / soft))
 
 
+def staircase(time, low, high):
+    """A node that climbs 0.2 V in each step from 0.1 V, held between steps."""
+    count = np.clip(np.floor((time - LEVELS["step_start"]) / PERIOD + 0.5), 0, STEPS)
+    return clipped(0.1 + 0.2 * count, low, high)
+
+
 def waveforms(time, ranges):
-    return {node: clipped_ramp(time, *ranges[node]) for node in swing.NODES}
+    return {node: staircase(time, *ranges[node]) for node in swing.NODES}
+
+
+TIME = np.linspace(0, 1e-6 + (STEPS + 1) * PERIOD, 20001)
+
+
+def test_staircase_swing_finds_the_bends():
+    levels = clipped(0.1 + 0.2 * np.arange(STEPS + 1), 0.45, 2.5)
+    found = swing.staircase_swing(levels)
+    # levels are 0.2 V apart; the step that reaches the bend at 2.5 V is short
+    # by the bend's own rounding, so the ends are the last levels fully inside
+    assert found.low == pytest.approx(0.5, abs=1e-3)
+    assert found.high == pytest.approx(2.3, abs=1e-3)
+    assert found.gain_mid == pytest.approx(0.2, rel=1e-6)
 
 
 def test_margin_is_the_tighter_end_of_the_tighter_node():
-    time = np.linspace(0, 10e-6, 4001)
-    ranges = {"out": (0.35, 2.6), "outr": (0.45, 2.5), "outs": (0.4, 2.3)}
-    margin, swings = swing.margins(time, waveforms(time, ranges), LEVELS)
-    for node, (low, high) in ranges.items():
-        assert swings[node].low == pytest.approx(low, abs=0.03)
-        assert swings[node].high == pytest.approx(high, abs=0.03)
-    # OUTS tops out near 2.3 V against 2.0 V needed; OUTR starts near 0.45 V
-    # against 0.7 V needed, so the top of OUTS binds at about 0.3 V
-    assert margin == pytest.approx(min(0.7 - 0.45, 2.3 - 2.0), abs=0.03)
+    ranges = {"out": (0.25, 2.9), "outr": (0.45, 2.6), "outs": (0.35, 2.35)}
+    margin, swings = swing.margins(TIME, waveforms(TIME, ranges), LEVELS)
+    assert swings["outr"].low == pytest.approx(0.5, abs=1e-3)
+    assert swings["outs"].high == pytest.approx(2.3, abs=0.02)
+    assert margin == pytest.approx(min(0.7 - 0.5, 2.3 - 2.0), abs=0.02)
 
 
 def test_level_order_does_not_matter():
-    time = np.linspace(0, 10e-6, 4001)
-    ranges = {"out": (0.35, 2.6), "outr": (0.45, 2.5), "outs": (0.4, 2.3)}
-    swapped = dict(LEVELS, reset7_v=LEVELS["reset15_v"], reset15_v=LEVELS["reset7_v"])
-    first = swing.margins(time, waveforms(time, ranges), LEVELS)[0]
-    second = swing.margins(time, waveforms(time, ranges), swapped)[0]
+    ranges = {"out": (0.25, 2.9), "outr": (0.45, 2.6), "outs": (0.35, 2.35)}
+    swapped = dict(LEVELS, reset7_v=LEVELS["reset15_v"], reset15_v=LEVELS["reset7_v"],
+                   signal7_v=2.0)
+    first = swing.margins(TIME, waveforms(TIME, ranges), LEVELS)[0]
+    second = swing.margins(TIME, waveforms(TIME, ranges), swapped)[0]
     assert first == pytest.approx(second, rel=1e-12)
 
 
 def test_needed_range_outside_the_swing_gives_a_negative_margin():
-    time = np.linspace(0, 10e-6, 4001)
-    ranges = {"out": (0.35, 2.6), "outr": (0.45, 1.8), "outs": (0.4, 2.3)}
-    margin = swing.margins(time, waveforms(time, ranges), LEVELS)[0]
-    assert margin == pytest.approx(1.8 - 2.0, abs=0.03)
+    ranges = {"out": (0.25, 2.9), "outr": (0.45, 1.8), "outs": (0.35, 2.6)}
+    margin = swing.margins(TIME, waveforms(TIME, ranges), LEVELS)[0]
+    assert margin == pytest.approx(1.7 - 2.0, abs=0.02)
+
+
+def test_staircase_past_the_run_fails():
+    short = TIME[TIME < 10e-6]
+    ranges = {"out": (0.25, 2.9), "outr": (0.45, 2.6), "outs": (0.35, 2.35)}
+    with pytest.raises(swing.SwingError):
+        swing.margins(short, waveforms(short, ranges), LEVELS)
 
 
 def test_missing_level_fails(tmp_path):
