@@ -20,9 +20,12 @@ XBND    VBNCH VBNCH VSSH  VSS   sg13_hv_nmos w=1u   l=12u  ng=1 as=0.34p ad=0.34
 * ---------------------------------------------------------------- complementary input pairs
 * The PMOS pair covers the input up to about 1.9 V and the NMOS pair from
 * about 1.0 V at slow_cold, 3.0 V; the output BUF is the inverting input.
-* 2 uA tails, the size of the references
-XPT     PTAIL VBP   VDDH  VDD   sg13_hv_pmos w=4u   l=2u   ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u
-XNT     NTAIL VBN   VSSH  VSS   sg13_hv_nmos w=8u   l=2u   ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* At either end of the range one pair works alone and must follow the
+* integrator's ramp into both closed holds, then settle within 1.3 us. Tails
+* of twice and one and a half times the reference (about 3.3 and 2.7 uA at
+* typical) give it the slew and the gm to do so.
+XPT     PTAIL VBP   VDDH  VDD   sg13_hv_pmos w=8u   l=2u   ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XNT     NTAIL VBN   VSSH  VSS   sg13_hv_nmos w=12u  l=2u   ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 * Kept at 10 um: where a pair turns off, its gate capacitance on IN changes,
 * and at twice this width that moved the integrator's ramp by more than 1%
 * near 2.4 V at the 3.0 V crossings.
@@ -32,23 +35,23 @@ XNINA   FTA   IN    NTAIL VSS   sg13_hv_nmos w=10u  l=1u   ng=1 as=3.4p  ad=3.4p
 XNINB   FTB   BUF   NTAIL VSS   sg13_hv_nmos w=10u  l=1u   ng=1 as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
 
 * ---------------------------------------------------------------- folded cascode
-* 4.5 uA sources: the output slews at about 1 V/us into a closed hold and its
-* 2 pF load
-XPSA    FTA   VBP   VDDH  VDD   sg13_hv_pmos w=11u  l=2u   ng=1 as=3.74p ad=3.74p ps=22.68u pd=22.68u
-XPSB    FTB   VBP   VDDH  VDD   sg13_hv_pmos w=11u  l=2u   ng=1 as=3.74p ad=3.74p ps=22.68u pd=22.68u
+* 3.7 uA sources, above the NMOS tail, so that the fully steered pair never
+* starves its cascode
+XPSA    FTA   VBP   VDDH  VDD   sg13_hv_pmos w=9u   l=2u   ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
+XPSB    FTB   VBP   VDDH  VDD   sg13_hv_pmos w=9u   l=2u   ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
 * cascodes saturated with about 0.15 V at these currents
 XPCA    MIRH  VBPCH FTA   VDD   sg13_hv_pmos w=6u   l=1u   ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XPCB    BUF   VBPCH FTB   VDD   sg13_hv_pmos w=6u   l=1u   ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XNCA    MIRH  VBNCH FBA   VSS   sg13_hv_nmos w=12u  l=1u   ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 XNCB    BUF   VBNCH FBB   VSS   sg13_hv_nmos w=12u  l=1u   ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
-* mirror, long for its output resistance at about 4.5 uA
+* mirror, long for its output resistance at about 4 uA
 XNBA    FBA   MIRH  VSSH  VSS   sg13_hv_nmos w=12u  l=2u   ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 XNBB    FBB   MIRH  VSSH  VSS   sg13_hv_nmos w=12u  l=2u   ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 
 * ---------------------------------------------------------------- output compensation
-* 0.22 pF keeps the buffer stable with both holds open, when nothing else
+* 0.34 pF keeps the buffer stable with both holds open, when nothing else
 * loads BUF
-XCC     BUF   VSS   cap_cmim w=12u l=12u
+XCC     BUF   VSS   cap_cmim w=15u l=15u
 
 * ---------------------------------------------------------------- holds
 * The two switches and capacitors are identical, so that their injection
