@@ -6,6 +6,8 @@ rather than return a figure from data that cannot give one."""
 
 from dataclasses import dataclass
 
+from pathlib import Path
+
 import numpy as np
 from scipy.signal import savgol_filter
 
@@ -206,3 +208,27 @@ def settling_time(t, y, *, start, band, final=None):
         raise MeasureError("waveform never settles within the band")
     t0, t1, e0, e1 = t[last], t[last + 1], excess[last], excess[last + 1]
     return float(t0 + e0 * (t1 - t0) / (e0 - e1) - start)
+
+
+# ============================================================================
+# Bench value files
+# ============================================================================
+
+def read_values(path):
+    """{name: number} from the `name = value` lines that a deck writes with echo;
+    other lines are skipped, and a value that is not a number fails."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    values = {}
+    for line in lines:
+        if "=" not in line:
+            continue
+        name, text = (part.strip() for part in line.split("=", 1))
+        try:
+            values[name.lower()] = float(text.split()[0])
+        except (ValueError, IndexError):
+            raise MeasureError(f"{path}: garbled value in '{line.strip()}'") from None
+    return values

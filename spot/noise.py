@@ -29,6 +29,7 @@ from pathlib import Path
 
 import numpy as np
 
+from spot.measure import MeasureError, read_values
 from spot.raw import RawError, read_plot
 
 BOLTZMANN = 1.380649e-23
@@ -50,20 +51,10 @@ class NoiseError(ValueError):
 # ============================================================================
 
 def read_scalars(path):
-    path = Path(path)
     try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise NoiseError(f"cannot read {path}: {error.strerror}") from None
-    values = {}
-    for line in lines:
-        if "=" not in line:
-            continue
-        name, text = (part.strip() for part in line.split("=", 1))
-        try:
-            values[name.lower()] = float(text.split()[0])
-        except (ValueError, IndexError):
-            raise NoiseError(f"{path}: garbled value in '{line.strip()}'") from None
+        values = read_values(path)
+    except MeasureError as error:
+        raise NoiseError(str(error)) from None
     missing = [name for name in SCALARS if name not in values]
     if missing:
         raise NoiseError(f"{path}: missing {', '.join(missing)}")

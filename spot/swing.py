@@ -18,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-from spot.measure import MeasureError, Swing, value_at
+from spot.measure import MeasureError, Swing, read_values, value_at
 from spot.raw import RawError, read_plot
 
 LEVELS = ("reset7_v", "signal7_v", "reset15_v")
@@ -30,19 +30,10 @@ class SwingError(ValueError):
 
 
 def read_levels(path):
-    path = Path(path)
     try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise SwingError(f"cannot read {path}: {error.strerror}") from None
-    values = {}
-    for line in lines:
-        if "=" in line:
-            name, text = (part.strip() for part in line.split("=", 1))
-            try:
-                values[name] = float(text)
-            except ValueError:
-                raise SwingError(f"{path}: garbled value in '{line.strip()}'") from None
+        values = read_values(path)
+    except MeasureError as error:
+        raise SwingError(str(error)) from None
     missing = [name for name in (*LEVELS, "step_start", "step_period", "steps") if name not in values]
     if missing:
         raise SwingError(f"{path}: missing {', '.join(missing)}")
