@@ -8,6 +8,8 @@ startup: supply ramps from 0 V, then the first wake, both ramp orders
 .param trelease = 21u
 .param tagain = 26u
 .param trelease2 = 49u
+* the sequencer sits in reset through the first ramp, so its clock starts late
+.param tclock = 20u
 
 * ---------------------------------------------------------------- supplies
 * First power-up (0 to 26 us): vdd_lv ramps over 0 to 10 us, then VDD over

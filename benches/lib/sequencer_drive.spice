@@ -1,13 +1,14 @@
 * ============================================================================
 * sequencer_drive.spice: clock, reset and sequencer for channel decks
 * ============================================================================
-* 8 MHz clock and rst_n at vdd_lv through 100 Ohm with 2 ns edges; rst_n is
+* 8 MHz clock from tclock and rst_n at vdd_lv through 100 Ohm with 2 ns edges; rst_n is
 * released at trelease, and a deck may assert it again at tagain and release
 * it at trelease2. A deck gives the start and ts code sources (start, ts3 to
 * ts0) itself.
 .include ../../spice/spot_logic.spice
 
-VCLK    clk_src   0 pulse(0 {vdd_lv} 0 2n 2n 60.5n 125n)
+.param tclock = 0
+VCLK    clk_src   0 pulse(0 {vdd_lv} {tclock} 2n 2n 60.5n 125n)
 RCLK    clk_src   clk 100
 CCLK    clk       0   20f
 .param trelease = 0.2u
