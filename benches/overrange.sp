@@ -18,7 +18,7 @@ IPH1    pix 0 pulse(0 {qfs/tq}   {t0+38*tk+0*tper} 10n 10n {20*tk} 1)
 IPH2    pix 0 pulse(0 {3*qfs/tq} {t0+38*tk+1*tper} 10n 10n {20*tk} 1)
 IPH3    pix 0 pulse(0 {qfs/tq}   {t0+38*tk+2*tper} 10n 10n {20*tk} 1)
 
-.tran 5n 33.4u 0 50n
+.tran 5n 33.4u 0 25n
 
 .control
 save v(outr) v(outs)

@@ -36,6 +36,15 @@ fix. Figures are schematic figures from ``signoff sim`` at the corner named.
    the crossing. Fix: skewed cross-coupled keepers (powers up with Y high,
    PD asserted) and 10 um pull-downs (switching down to about 0.85 V).
 
+1.6 Hold outputs settled too slowly at the ends of the swing
+   Cause: at each end only one input pair of the hold buffer works, at about
+   0.8 uA a device at slow_cold, so with both holds closed the loop fell to
+   320 kHz and OUTR was still 8 to 10 mV off after 1.3 us. Fix: twice the
+   PMOS tail and 1.5 times the NMOS tail at the same total current, and a
+   0.34 pF compensation cap; OUTR is linear over 0.34 to 2.51 V at slow_cold
+   without mismatch. With mismatch the pairs hand over with offsets 3 to 4 mV
+   apart, which is still open.
+
 2. Benches
 ==========
 
@@ -67,3 +76,8 @@ fix. Figures are schematic figures from ``signoff sim`` at the corner named.
    transmission gates' resistance, so OUTR looked linear over 1.1 to 1.7 V
    only. Fix: a staircase of equal charges, read after 1.3 us at rest; OUTR
    is linear over 0.73 to 2.51 V at slow_cold.
+
+2.5 Coincident edges stopped a transient
+   Cause: the overrange deck, driven by pulse sources at the sequencer's
+   ticks with a 50 ns largest step, stopped at fast_hot with a time step too
+   small where several lines switch on one tick. Fix: a 25 ns largest step.

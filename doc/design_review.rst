@@ -103,7 +103,9 @@ The table below holds the findings on limits and mode changes.
      - serious
      - spot_hold has a complementary input pair; the swing is taken at OUT,
        OUTR and OUTS.
-     - swing bench at slow_cold, 30 samples.
+     - swing bench at slow_cold, 30 samples: the holds are linear over 0.34
+       to 2.51 V without mismatch, but the two input pairs hand over with
+       different offsets; the row is open.
    * - L2
      - At ss, 0 C, VDD 3.6 V and vdd_lv 1.08 V a weak shifter never flips, and
        with VDD up first PD can come up released.
@@ -119,7 +121,7 @@ The table below holds the findings on limits and mode changes.
      - A deliberate sink excess (1.5% shorter output resistor); the datasheet
        gives full scale per code; an overrange bench.
      - swing bench (code-15 reset read); overrange bench, row
-       overrange_recovery (0.23% at typ).
+       overrange_recovery (0.07% at typ, 0.04% at fast_hot).
    * - L4
      - With VRST fixed the gain leaves 14 to 26 at the crossings.
      - serious
@@ -161,7 +163,7 @@ The table below holds the findings on the budgets.
      - The noise script adds kT times C_COL for each reset, takes the
        integrator's noise through reset and sample, and prints the array figure
        beside the row.
-     - noise bench (289 e at typ, array 308 e); tests/test_noise.py.
+     - noise bench (297 e at typ, array figure above 300 e); tests/test_noise.py.
    * - B3
      - The settling after SEL falls was taken as a fixed 2%.
      - moderate
@@ -184,7 +186,7 @@ The table below holds the findings on the budgets.
      - minor
      - Row drivers and the servo have their own supplies, and a thousandth of
        their current is counted.
-     - power bench (22.8 uA at typ).
+     - power bench (24.1 uA at typ).
    * - B7
      - About 100 mismatch runs bring CI near 30 minutes before faults.
      - minor
@@ -228,8 +230,8 @@ A second reading found five more cases, each checked against this design.
      - The noise estimate omits the sink's re-sampling for the two reads and
        the amplifier noise frozen on the column.
      - fixed, array figure open
-     - The script adds both; the binding row stays on the cycle, and the array
-       figure (308 e) is above 300 e and listed.
+     - The script adds both; the binding row stays on the cycle (297 e), and
+       the array figure is above 300 e and listed.
    * - 4
      - gain_corners is judged on schematic netlists.
      - not built yet
