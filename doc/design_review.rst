@@ -121,7 +121,7 @@ The table below holds the findings on limits and mode changes.
      - A deliberate sink excess (1.5% shorter output resistor); the datasheet
        gives full scale per code; an overrange bench.
      - swing bench (code-15 reset read); overrange bench, row
-       overrange_recovery (0.07% at typ, 0.04% at fast_hot).
+       overrange_recovery (at most 0.22% over the corners).
    * - L4
      - With VRST fixed the gain leaves 14 to 26 at the crossings.
      - serious

@@ -46,11 +46,9 @@ The blocks are listed below, one hand-written subcircuit a file.
 ## 2 Results
 
 The table below gives every row of the specification from
-`signoff run signoff/spot.toml` on 2026-12-22 (its report is
-`build/signoff/spot/report.json`). All figures are schematic: no block is
-drawn yet, so nothing is extracted. That run stopped the overrange bench at
-fast_hot with a time step too small; the deck's time step was then halved,
-and a `signoff sim` of it at fast_hot gives 0.04% recovery error. The rows that are not met or
+`signoff run signoff/spot.toml` that `.ci/run` made on a clean clone on
+2026-12-22 (its report is `build/signoff/spot/report.json`). All figures are
+schematic: no block is drawn yet, so nothing is extracted. The rows that are not met or
 not built are in `signoff/pending` with their reasons.
 
 | row | limit | figure | corner |
@@ -63,7 +61,7 @@ not built are in `signoff/pending` with their reasons.
 | noise, estimate from .noise | at most 300 e | 297 e (the array figure is above 300 e) | typ |
 | wakeup | at most 2 us | 0.89 to 1.36 us | all |
 | current, per column over a 33.3 us row | at most 30 uA | 24.1 uA | typ |
-| offset, sigma of 40 samples | at most 10 mV | 0.21 mV | typ |
+| offset, sigma of 40 samples | at most 10 mV | 0.15 mV | typ |
 | phase_margin | at least 60 deg | 76.3 to 78.7 deg | all |
 | swing, 3 sigma of 30 samples | at least 0 V | -0.52 V, not met | slow_cold |
 | leakage at 70 C | at most 1 nA | 0.0008 nA | all |
@@ -73,7 +71,7 @@ not built are in `signoff/pending` with their reasons.
 The stretch rows are printed and gate nothing: the noise is above 200 e, and
 the gain stays within 17 to 23 at every corner. The project's own rows
 (sink, servo, sequencer timing, integrator gain, hold settling, overrange
-recovery) are met in the same run, but for the overrange run noted above. The five phases of one cycle at typ are
+recovery) are met in the same run. The five phases of one cycle at typ are
 plotted in `doc/channel_typ.png`, which `make sim CORNER=typ` writes as
 `build/sim/channel_typ.png`.
 
