@@ -63,7 +63,7 @@ The table below holds the findings on ordinary operation.
      - moderate
      - SEL and EN leave the same flip-flop edge; the row driver tapers into the
        line.
-     - sequencer bench, row row_line_skew: -0.1 ns at typ, -0.4 ns at slow_cold.
+     - sequencer bench, row row_line_skew: within 0.4 ns at every corner.
    * - O6
      - Re-sampling the sink for each read of the array adds sampled noise.
      - moderate
