@@ -94,8 +94,9 @@ def device_totals(names, prefix):
 
 @dataclass
 class Spectrum:
-    """Column current density (A/sqrt(Hz)), output density at OUT (V/sqrt(Hz)),
-    and the share of the output noise power of each class of device."""
+    """Column current density (A/sqrt(Hz)), density at the bench's output node
+    (V/sqrt(Hz)), and the share of the output noise power of each class of
+    device."""
 
     frequency: np.ndarray
     current: np.ndarray

@@ -158,18 +158,10 @@ def test_script_prints_figures(tmp_path):
 
 def test_script_fails_on_missing_files(tmp_path):
     assert run(tmp_path).returncode != 0
-    write_inputs(tmp_path)
-    (tmp_path / "noise.raw").unlink()
-    assert run(tmp_path).returncode != 0
-    write_inputs(tmp_path)
-    (tmp_path / "noise_frozen.txt").unlink()
-    assert run(tmp_path).returncode != 0
-    write_inputs(tmp_path)
-    (tmp_path / "noise_output.txt").unlink()
-    assert run(tmp_path).returncode != 0
-    write_inputs(tmp_path)
-    (tmp_path / "noise_hold.txt").unlink()
-    assert run(tmp_path).returncode != 0
+    for name in ("noise.raw", "noise_frozen.txt", "noise_output.txt", "noise_hold.txt"):
+        write_inputs(tmp_path)
+        (tmp_path / name).unlink()
+        assert run(tmp_path).returncode != 0, name
 
 
 def test_device_totals_skip_parts():
