@@ -30,9 +30,7 @@ IPH     pix 0 pwl(0 0 5.5u 0 {5.5u+tedge} {qin/(tflat+tedge)} {5.5u+tedge+tflat}
 .param cf = {14.6*14.6*cap_carea + 4*14.6*40e-18}
 .meas tran outr_v           find v(outr) at=15.3u
 .meas tran outs_v           find v(outs) at=15.3u
-.meas tran reset_v          find v(out)  at=0.29u
 .meas tran ds_fullscale_v   param='outs_v - outr_v'
-.meas tran reset_residual_v param='outr_v - reset_v'
 .meas tran charge_gain      param='ds_fullscale_v * cf / qin'
 .meas tran cf_ff            param='cf * 1e15'
 * column left off its level when SHS opens, against the level as IRST opens
@@ -48,6 +46,13 @@ set xtrtol=7
 save v(outr) v(outs) v(out) v(col) v(pix) v(vrst) v(pd_lv) v(sel_far) v(rst_far) v(en_lv) v(irst_lv) v(shr_lv) v(shs_lv) v(smp_lv) v(valid)
 run
 write channel.raw
+* reset level: OUT 10 ns before IRST opens for the reset read, as the run left it
+meas tran irst_open when v(irst_lv)=0.5 fall=1
+let before_open = irst_open - 10n
+meas tran reset_v find v(out) at=$&before_open
+meas tran reset_hold find v(outr) at=15.3u
+let reset_residual_v = reset_hold - reset_v
+print reset_residual_v
 * batch mode would run the analysis a second time
 quit
 .endc
