@@ -5,7 +5,7 @@ PYTHON ?= python3
 CORNER ?= typ
 BUILD  := build
 
-.PHONY: all rtl tables sim test clean
+.PHONY: all rtl tables sim crossings test clean
 
 # corner names of the sign-off configuration
 corner_typ  := typ
@@ -40,6 +40,10 @@ sim: rtl
 	grep -q '^channel .*ds_fullscale_v=' $(BUILD)/sim/channel.log
 	$(PYTHON) -m spot.phases $(BUILD)/signoff/spot.sim.channel/spec/channel $(SIM_PNG) \
 	    --title "channel, schematic, corner $(SIM_CORNER)$(if $(TEMP), at $(TEMP) C)"
+
+# ---------------------------------------------------------------- crossing runs, outside CI
+crossings: rtl
+	$(PYTHON) -m spot.crossings
 
 # ---------------------------------------------------------------- tests
 test: rtl
