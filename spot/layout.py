@@ -1,0 +1,575 @@
+# ============================================================================
+# layout.py: drawn core, placement and straight wiring with gdstk
+# ============================================================================
+"""python -m spot.layout BLOCK [--out build/layout]: draws spot_integrator or
+spot_sink from the devices of its netlist. The devices are the kit's PCells,
+made by KLayout (spot/pcells.py); this module places them in rows, joins
+their gates, sources and drains with bars, and wires the nets with straight
+Metal2 tracks and Metal3 risers."""
+
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# ---------------------------------------------------------------- layers (IHP SG13G2)
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL1_PIN = (8, 2)
+METAL1_TEXT = (8, 25)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+METAL2_PIN = (10, 2)
+METAL2_TEXT = (10, 25)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+METAL3_PIN = (30, 2)
+METAL3_TEXT = (30, 25)
+NWELL = (31, 0)
+THICK_OXIDE = (44, 0)
+
+# ---------------------------------------------------------------- rules, um
+CONT_SIZE = 0.16
+CONT_PITCH = 0.34
+VIA_SIZE = 0.19
+VIA_PITCH = 0.41
+BAR = 0.30          # Metal2 bar height: a via with 0.055 around it
+TRACK = 0.30        # Metal2 track and Metal3 riser width
+TRACK_PITCH = 0.60
+GRID = 0.005
+
+
+class LayoutError(ValueError):
+    """A netlist or placement that the layout cannot draw."""
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
+                             layer=layer[0], datatype=layer[1]))
+
+
+# ============================================================================
+# Netlist
+# ============================================================================
+
+@dataclass
+class Device:
+    name: str
+    nodes: list
+    model: str
+    params: dict
+
+    @property
+    def kind(self):
+        if self.model in ("sg13_hv_nmos", "sg13_hv_pmos"):
+            return "mos"
+        if self.model == "cap_cmim":
+            return "cap"
+        if self.model in ("rhigh", "rppd", "rsil"):
+            return "res"
+        raise LayoutError(f"{self.name}: no layout for model {self.model}")
+
+
+def number(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", text)
+    if not match:
+        raise LayoutError(f"not a number: {text}")
+    scale = {"": 1, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "m": 1e-3}
+    suffix = match[2].lower()
+    if suffix not in scale:
+        raise LayoutError(f"unknown suffix in {text}")
+    return float(match[1]) * scale[suffix]
+
+
+def read_subckt(path, name):
+    """Devices and ports of subcircuit name in a hand-written netlist."""
+    lines = []
+    for raw in Path(path).read_text().splitlines():
+        line = raw.split("$")[0].rstrip()
+        if not line or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    ports, devices, inside = None, [], False
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1] == name:
+            ports, inside = words[2:], True
+        elif words[0].lower() == ".ends" and inside:
+            break
+        elif inside and words[0][0] in "Xx":
+            params = dict(word.split("=", 1) for word in words if "=" in word)
+            positional = [word for word in words[1:] if "=" not in word]
+            devices.append(Device(words[0], positional[:-1], positional[-1], params))
+    if ports is None:
+        raise LayoutError(f"{path}: no subcircuit {name}")
+    return ports, devices
+
+
+# ============================================================================
+# Kit cells
+# ============================================================================
+
+def make_pcells(entries, folder):
+    """Runs KLayout once for every PCell variant that entries name."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spec, gds = folder / "pcells.json", folder / "pcells.gds"
+    spec.write_text(json.dumps(entries, indent=1))
+    environment = dict(os.environ)
+    environment["KLAYOUT_PATH"] = str(Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+                                      / "ihp-sg13g2" / "libs.tech" / "klayout")
+    result = subprocess.run(["klayout", "-zz", "-rd", f"spec={spec}", "-rd", f"out={gds}",
+                             "-r", str(ROOT / "spot" / "pcells.py")],
+                            env=environment, capture_output=True, text=True)
+    if result.returncode != 0 or not gds.exists():
+        raise LayoutError(f"KLayout failed on the PCells:\n{result.stdout}{result.stderr}")
+    return {cell.name: cell for cell in gdstk.read_gds(str(gds)).cells}
+
+
+def shapes_on(cell, layer):
+    """Bounding boxes of cell's polygons on layer, as (x0, y0, x1, y1)."""
+    found = []
+    for polygon in cell.polygons:
+        if (polygon.layer, polygon.datatype) == layer:
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            found.append((x0, y0, x1, y1))
+    return sorted(found)
+
+
+def um(text):
+    return round(number(text) * 1e6, 4)
+
+
+def micron_text(value):
+    return f"{value:.4f}".rstrip("0").rstrip(".") + "u"
+
+
+# ============================================================================
+# Transistor units
+# ============================================================================
+
+@dataclass
+class Bar:
+    """A Metal2 bar of one net, where risers may land."""
+    net: str
+    x0: float
+    x1: float
+    y0: float
+    y1: float
+
+
+@dataclass
+class Unit:
+    """Fingers of one device (or a dummy) drawn as one PCell with its bars."""
+    name: str
+    cell: gdstk.Cell
+    width: float
+    bottom: float
+    top: float
+    bars: list = field(default_factory=list)
+    overhang: float = 0.3
+
+
+def mos_unit(name, pcell, gate, source, drain, least_bar=2.4):
+    """Adds the gate bar (poly, contacts, Metal1, vias, Metal2) above the
+    fingers, the source bar (Metal1 strips run down, vias, Metal2) below them
+    and a drain bar of Metal2 across their middle. Even strips are the
+    source, odd ones the drain."""
+    cell = gdstk.Cell(name)
+    cell.add(gdstk.Reference(pcell))
+    activ = [shape for shape in shapes_on(pcell, ACTIV) if shape[3] - shape[1] > 0.31]
+    x_left, y_bottom, x_right, y_top = activ[0]
+    gates = shapes_on(pcell, GATPOLY)
+    strips = sorted(shapes_on(pcell, METAL1))
+    poly_top = max(shape[3] for shape in gates)
+    poly_left, poly_right = gates[0][0], gates[-1][2]
+
+    # gate bar
+    box(cell, GATPOLY, poly_left, poly_top - 0.01, poly_right, poly_top + 0.46)
+    x = poly_left + 0.07
+    while x + CONT_SIZE <= poly_right - 0.07 + 1e-6:
+        box(cell, CONT, x, poly_top + 0.15, x + CONT_SIZE, poly_top + 0.31)
+        x += CONT_PITCH
+    box(cell, METAL1, poly_left, poly_top + 0.10, poly_right, poly_top + 0.36)
+    gate_y = poly_top + 0.23
+    # a bar spans at least three riser columns
+    overhang = max(0.3, (least_bar - (x_right - x_left)) / 2)
+    bar_left, bar_right = x_left - overhang, x_right + overhang
+    vias_along(cell, VIA1, poly_left + 0.05, poly_right - 0.05, gate_y)
+    box(cell, METAL2, bar_left, gate_y - BAR / 2, bar_right, gate_y + BAR / 2)
+    bars = [Bar(gate, bar_left, bar_right, gate_y - BAR / 2, gate_y + BAR / 2)]
+
+    # source bar: even strips run down past the poly ends
+    source_y = y_bottom - 0.18 - 0.55
+    sources = strips[0::2]
+    for x0, y0, x1, y1 in sources:
+        box(cell, METAL1, x0, source_y - 0.13, x1, y0 + 0.01)
+    left, right = sources[0][0], sources[-1][2]
+    if right - left < VIA_SIZE + 0.1:
+        middle = (left + right) / 2
+        left, right = middle - (VIA_SIZE + 0.1) / 2, middle + (VIA_SIZE + 0.1) / 2
+    box(cell, METAL1, left, source_y - 0.13, right, source_y + 0.13)
+    vias_along(cell, VIA1, left + 0.05, right - 0.05, source_y)
+    box(cell, METAL2, bar_left, source_y - BAR / 2, bar_right, source_y + BAR / 2)
+    bars.append(Bar(source, bar_left, bar_right, source_y - BAR / 2, source_y + BAR / 2))
+
+    # drain bar across the middle, a via on every odd strip
+    drain_y = snap((y_bottom + y_top) / 2)
+    for x0, y0, x1, y1 in strips[1::2]:
+        middle = (x0 + x1) / 2
+        box(cell, METAL1, middle - 0.105, drain_y - 0.145, middle + 0.105, drain_y + 0.145)
+        box(cell, VIA1, middle - VIA_SIZE / 2, drain_y - VIA_SIZE / 2,
+            middle + VIA_SIZE / 2, drain_y + VIA_SIZE / 2)
+    box(cell, METAL2, bar_left, drain_y - BAR / 2, bar_right, drain_y + BAR / 2)
+    bars.append(Bar(drain, bar_left, bar_right, drain_y - BAR / 2, drain_y + BAR / 2))
+    return Unit(name, cell, x_right - x_left, source_y - BAR / 2, gate_y + BAR / 2, bars,
+                overhang)
+
+
+def cap_unit(name, cap, stack_top, stack_bottom, top_net, bottom_net):
+    """A cap_cmim with its top plate brought out on TopMetal1 to the right and
+    its bottom plate on Metal5 to the left, each down a via stack to a Metal2
+    bar."""
+    cell = gdstk.Cell(name)
+    mim = shapes_on(cap, (36, 0))[0]
+    top_plate = shapes_on(cap, (126, 0))[0]
+    plate = shapes_on(cap, (67, 0))[0]
+    middle = (mim[1] + mim[3]) / 2
+    # Each stack carries its own vias, so the bar that takes a riser runs
+    # beside the stack and not over it.
+    bottom_x = 3.6
+    shift = bottom_x + 1.2 - plate[0]
+    cell.add(gdstk.Reference(cap, (snap(shift), 0)))
+
+    # bottom plate to the left
+    box(cell, (67, 0), bottom_x - 0.35, middle - 0.5, plate[0] + shift + 0.01, middle + 0.5)
+    cell.add(gdstk.Reference(stack_bottom, (snap(bottom_x), snap(middle))))
+    box(cell, METAL2, 0, middle - BAR / 2, bottom_x + 0.35, middle + BAR / 2)
+    bars = [Bar(bottom_net, 0, 2.4, middle - BAR / 2, middle + BAR / 2)]
+
+    # top plate to the right
+    stack_x = plate[2] + shift + 2.1
+    box(cell, (126, 0), top_plate[2] + shift - 1.2, middle - 1.05, stack_x + 1.05, middle + 1.05)
+    cell.add(gdstk.Reference(stack_top, (snap(stack_x), snap(middle))))
+    box(cell, METAL2, stack_x - 0.35, middle - BAR / 2, stack_x + 3.3, middle + BAR / 2)
+    bars.append(Bar(top_net, stack_x + 0.9, stack_x + 3.3, middle - BAR / 2, middle + BAR / 2))
+    # the Unit's width is its Activ-free extent; the bars sit inside it
+    return Unit(name, cell, stack_x + 3.3, min(plate[1], -1.2), plate[3], bars, 0.0)
+
+
+def vias_along(cell, layer, x0, x1, y):
+    """A row of vias centred on y between x0 and x1 (at least one)."""
+    count = max(1, int((x1 - x0 - VIA_SIZE) / VIA_PITCH) + 1)
+    span = (count - 1) * VIA_PITCH + VIA_SIZE
+    start = (x0 + x1) / 2 - span / 2
+    for index in range(count):
+        left = start + index * VIA_PITCH
+        box(cell, layer, left, y - VIA_SIZE / 2, left + VIA_SIZE, y + VIA_SIZE / 2)
+
+
+# ============================================================================
+# Rows
+# ============================================================================
+
+UNIT_GAP = 1.2      # between the Activ of neighbouring units
+TAP_GAP = 0.9       # from a unit's outer bar to the tap's Activ
+
+
+@dataclass
+class Row:
+    cell: gdstk.Cell
+    width: float
+    height: float
+    bars: list
+
+
+def tap_strip(cells, kind, length):
+    """A ptap1 (n rows) or ntap1 (p rows) strip of length um."""
+    name = f"{kind}tap_{micron_text(length)}"
+    if name not in cells:
+        raise LayoutError(f"PCell {name} was not made")
+    return cells[name]
+
+
+def tap_entries(kind, length):
+    pcell = "ptap1" if kind == "n" else "ntap1"
+    height = "0.78u" if kind == "n" else "1u"
+    return {"name": f"{kind}tap_{micron_text(length)}", "pcell": pcell,
+            "params": {"w": micron_text(length), "l": height}}
+
+
+def row_length(units):
+    x = 0.0
+    for position, unit in enumerate(units):
+        if position:
+            x += max(UNIT_GAP, units[position - 1].overhang + unit.overhang + 0.4)
+        x = snap(x) + unit.width
+    return snap(x)
+
+
+def build_row(name, kind, body, units, cells):
+    """Units left to right between two tap strips of the body net."""
+    row = gdstk.Cell(name)
+    bars, x = [], 0.0
+    bottom = min(unit.bottom for unit in units)
+    top = max(unit.top for unit in units)
+    for position, unit in enumerate(units):
+        if position:
+            # Activ apart by UNIT_GAP, bars apart by 0.4 um
+            x += max(UNIT_GAP, units[position - 1].overhang + unit.overhang + 0.4)
+        x = snap(x)
+        row.add(gdstk.Reference(unit.cell, (x, 0)))
+        for bar in unit.bars:
+            bars.append(Bar(bar.net, bar.x0 + x, bar.x1 + x, bar.y0, bar.y1))
+        x += unit.width
+    length = snap(x)
+    strip = tap_strip(cells, kind, length)
+    tap_height = 0.78 if kind == "n" else 1.0
+    for y in (bottom - TAP_GAP - tap_height, top + TAP_GAP):
+        row.add(gdstk.Reference(strip, (0, snap(y))))
+        middle = y + tap_height / 2
+        vias_along(row, VIA1, 0.2, length - 0.2, middle)
+        box(row, METAL2, -0.3, middle - BAR / 2, length + 0.3, middle + BAR / 2)
+        bars.append(Bar(body, -0.3, length + 0.3, middle - BAR / 2, middle + BAR / 2))
+    low, high = bottom - TAP_GAP - tap_height, top + TAP_GAP + tap_height
+    # one thick-oxide region for the row, since separate ones must keep 0.86 um apart
+    box(row, THICK_OXIDE, -0.9, low - 0.9, length + 0.9, high + 0.9)
+    if kind == "p":
+        box(row, NWELL, -0.8, low - 0.8, length + 0.8, high + 0.8)
+    return Row(row, length, high - low, bars), low
+
+
+# ============================================================================
+# Blocks
+# ============================================================================
+# Each row: its kind (n or p), its body net, and its units left to right as
+# (device, fingers). A unit named "dummy" copies the device after it in finger
+# width and length, with every terminal on the body net.
+
+BLOCKS = {
+    "spot_integrator": {
+        "netlist": "spice/spot_integrator.spice",
+        "rows": [
+            ("n", "VSS", [("dummy", 1), ("XSINKN", 5), ("XSINKP", 5), ("XSINKP", 5),
+                          ("XSINKN", 5), ("dummy", 1), ("XSSWN", 4), ("XSSWP", 4), ("XTGN", 1)]),
+            ("n", "VSS", [("dummy", 1), ("XNCASN", 4), ("XNCASP", 4), ("XNCASP", 4),
+                          ("XNCASN", 4), ("dummy", 1), ("XCF", None)]),
+            ("p", "TAIL", [("dummy", 1), ("XINN", 3), ("XINP", 3), ("XINP", 3), ("XINN", 3),
+                           ("XINN", 3), ("XINP", 3), ("XINP", 3), ("XINN", 3), ("dummy", 1)]),
+            ("p", "VDD", [("XTAIL", 8), ("XTSW", 4), ("XHEAD", 2), ("dummy", 1), ("XPSRCN", 2),
+                          ("XPSRCP", 2), ("XPSRCP", 2), ("XPSRCN", 2), ("dummy", 1),
+                          ("XPCASN", 2), ("XPCASP", 2), ("XPCASP", 2), ("XPCASN", 2), ("XTGP", 1)]),
+        ],
+    },
+}
+
+
+STACKS = {
+    "stack_m2_tm1": {"name": "stack_m2_tm1", "pcell": "via_stack",
+                     "params": {"b_layer": "Metal2", "t_layer": "TopMetal1", "vn_columns": 2,
+                                "vn_rows": 2, "vt1_columns": 2, "vt1_rows": 2}},
+    "stack_m2_m5": {"name": "stack_m2_m5", "pcell": "via_stack",
+                    "params": {"b_layer": "Metal2", "t_layer": "Metal5", "vn_columns": 2,
+                               "vn_rows": 2}},
+}
+
+
+def make_unit(name, variant, nets, cells):
+    if variant.startswith("cmim_"):
+        return cap_unit(name, cells[variant], cells["stack_m2_tm1"], cells["stack_m2_m5"], *nets)
+    return mos_unit(name, cells[variant], *nets)
+
+
+def unit_specs(block, devices):
+    """(unit name, device, fingers, nets) for every slot of every row, and the
+    PCell variants that they need."""
+    by_name = {device.name: device for device in devices}
+    rows, entries = [], {}
+    for index, (kind, body, slots) in enumerate(block["rows"]):
+        units = []
+        for position, (name, fingers) in enumerate(slots):
+            reference = name
+            if name == "dummy":
+                transistors = [slot[0] for slot in slots if slot[1] is not None]
+                following = [slot[0] for slot in slots[position + 1:]
+                             if slot[0] != "dummy" and slot[0] in transistors]
+                preceding = [slot[0] for slot in slots[:position]
+                             if slot[0] != "dummy" and slot[0] in transistors]
+                reference = (following or preceding[::-1])[0]
+            device = by_name.get(reference)
+            if device is not None and device.kind == "cap":
+                variant = f"cmim_{device.params['w']}_{device.params['l']}"
+                entries[variant] = {"name": variant, "pcell": "cmim",
+                                    "params": {"w": device.params["w"], "l": device.params["l"]}}
+                entries.update(STACKS)
+                units.append((f"{name}_{index}_{position}", variant, tuple(device.nodes)))
+                continue
+            if device is None or device.kind != "mos":
+                raise LayoutError(f"row {index}: {reference} is no transistor of the netlist")
+            finger = um(device.params["w"]) / int(device.params["ng"])
+            length = um(device.params["l"])
+            pcell = "nmosHV" if device.model == "sg13_hv_nmos" else "pmosHV"
+            variant = f"{pcell}_{micron_text(finger * fingers)}_{micron_text(length)}_{fingers}"
+            entries[variant] = {"name": variant, "pcell": pcell,
+                                "params": {"w": micron_text(finger * fingers),
+                                           "l": micron_text(length), "ng": fingers}}
+            if name == "dummy":
+                nets = (body, body, body)
+            else:
+                drain, gate, source, _ = device.nodes
+                nets = (gate, source, drain)
+            units.append((f"{name}_{index}_{position}", variant, nets))
+        rows.append((kind, body, units))
+    return rows, entries
+
+
+def check_fingers(block, devices):
+    """Every transistor of the netlist is drawn with exactly its fingers."""
+    drawn = {}
+    for _, _, slots in block["rows"]:
+        for name, fingers in slots:
+            if name != "dummy":
+                drawn[name] = drawn.get(name, 0) + (fingers or 1)
+    for device in devices:
+        if device.kind == "cap" and drawn.get(device.name) != 1:
+            raise LayoutError(f"{device.name}: drawn {drawn.get(device.name, 0)} times, not once")
+        if device.kind == "mos" and drawn.get(device.name) != int(device.params["ng"]):
+            raise LayoutError(f"{device.name}: {drawn.get(device.name, 0)} fingers drawn, "
+                              f"{device.params['ng']} in the netlist")
+
+
+# ============================================================================
+# Wiring
+# ============================================================================
+# Every bar rises on Metal3 to the channel above its row, where each net has
+# one Metal2 track. Nets found in more than one channel are joined by Metal3
+# spines left of the rows. Risers of one row take distinct grid columns.
+
+CHANNEL_MARGIN = 0.8
+
+
+def via2_at(cell, x, y):
+    box(cell, VIA2, x - VIA_SIZE / 2, y - VIA_SIZE / 2, x + VIA_SIZE / 2, y + VIA_SIZE / 2)
+
+
+def pick_columns(bars):
+    """A riser column for every bar, distinct within the row."""
+    taken, columns = set(), {}
+    for index in sorted(range(len(bars)), key=lambda i: bars[i].x1 - bars[i].x0):
+        bar = bars[index]
+        first = int((bar.x0 + TRACK / 2 + 0.06) / TRACK_PITCH + 0.999)
+        last = int((bar.x1 - TRACK / 2 - 0.06) / TRACK_PITCH)
+        middle = (bar.x0 + bar.x1) / 2 / TRACK_PITCH
+        options = sorted(range(first, last + 1), key=lambda k: abs(k - middle))
+        free = [k for k in options if k not in taken and k - 1 not in taken
+                and k + 1 not in taken] or [k for k in options if k not in taken]
+        if not free:
+            raise LayoutError(f"no riser column left for {bar.net} at {bar.x0:.2f} um")
+        taken.add(free[0])
+        columns[index] = free[0] * TRACK_PITCH
+    return columns
+
+
+def draw(block_name, folder):
+    """The block's cell with every transistor, tap and wire."""
+    block = BLOCKS[block_name]
+    ports, devices = read_subckt(ROOT / block["netlist"], block_name)
+    check_fingers(block, devices)
+    rows, entries = unit_specs(block, devices)
+    cells = make_pcells(list(entries.values()), Path(folder) / "devices")
+    units = [[make_unit(name, variant, nets, cells) for name, variant, nets in row_units]
+             for _, _, row_units in rows]
+    taps = [tap_entries(kind, row_length(row_units)) for (kind, _, _), row_units in zip(rows, units)]
+    cells.update(make_pcells(taps, Path(folder) / "taps"))
+
+    top = gdstk.Cell(block_name)
+    base, channels = 0.0, []
+    for index, ((kind, body, _), row_units) in enumerate(zip(rows, units)):
+        row, low = build_row(f"{block_name}_row{index}", kind, body, row_units, cells)
+        shift = base - low
+        top.add(gdstk.Reference(row.cell, (0, snap(shift))))
+        bars = [Bar(bar.net, bar.x0, bar.x1, bar.y0 + shift, bar.y1 + shift) for bar in row.bars]
+        nets = sorted({bar.net for bar in bars})
+        channel_base = base + row.height + CHANNEL_MARGIN
+        tracks = {net: channel_base + TRACK / 2 + position * TRACK_PITCH
+                  for position, net in enumerate(nets)}
+        columns = pick_columns(bars)
+        for position, bar in enumerate(bars):
+            x, y = columns[position], (bar.y0 + bar.y1) / 2
+            box(top, METAL3, x - TRACK / 2, y - TRACK / 2, x + TRACK / 2,
+                tracks[bar.net] + TRACK / 2)
+            via2_at(top, x, y)
+            via2_at(top, x, tracks[bar.net])
+        channels.append((tracks, {net: [columns[i] for i, bar in enumerate(bars)
+                                        if bar.net == net] for net in nets}))
+        base = channel_base + len(nets) * TRACK_PITCH + CHANNEL_MARGIN
+
+    # spines for nets in more than one channel
+    spanning = sorted({net for tracks, _ in channels for net in tracks
+                       if sum(net in other for other, _ in channels) > 1})
+    spine_x = {net: -2.0 - position * TRACK_PITCH for position, net in enumerate(spanning)}
+    for tracks, columns in channels:
+        for net, y in tracks.items():
+            left = min(columns[net]) - TRACK / 2
+            if net in spine_x:
+                left = spine_x[net] - TRACK / 2
+                via2_at(top, spine_x[net], y)
+            right = max(max(columns[net]) + TRACK / 2, left + 1.0)
+            box(top, METAL2, left, y - TRACK / 2, right, y + TRACK / 2)
+    for net, x in spine_x.items():
+        levels = [tracks[net] for tracks, _ in channels if net in tracks]
+        box(top, METAL3, x - TRACK / 2, min(levels) - TRACK / 2, x + TRACK / 2,
+            max(levels) + TRACK / 2)
+
+    # port labels on the first track of each port
+    for port in ports:
+        placed = [(tracks[port], columns[port]) for tracks, columns in channels if port in tracks]
+        if not placed:
+            raise LayoutError(f"port {port} reaches no device")
+        y, xs = placed[0]
+        x = spine_x.get(port, min(xs))
+        box(top, METAL2_PIN, x - TRACK / 2, y - TRACK / 2, x + TRACK / 2, y + TRACK / 2)
+        top.add(gdstk.Label(port, (snap(x), snap(y)), layer=METAL2_TEXT[0],
+                            texttype=METAL2_TEXT[1]))
+    return top
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m spot.layout")
+    parser.add_argument("block", choices=sorted(BLOCKS))
+    parser.add_argument("--out", default=str(ROOT / "build" / "layout"))
+    arguments = parser.parse_args(argv)
+    try:
+        top = draw(arguments.block, Path(arguments.out) / arguments.block)
+    except LayoutError as error:
+        print(f"layout: {error}", file=sys.stderr)
+        return 1
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(top, *top.dependencies(True))
+    path = Path(arguments.out) / f"{arguments.block}.gds"
+    library.write_gds(str(path))
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"{arguments.block}: {x1 - x0:.1f} x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0):.0f} um2, "
+          f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
