@@ -274,6 +274,28 @@ def cap_unit(name, cap, stack_top, stack_bottom, top_net, bottom_net):
     return Unit(name, cell, stack_x + 3.3, min(plate[1], -1.2), plate[3], bars, 0.0)
 
 
+def res_unit(name, resistor, first, second):
+    """A straight kit resistor standing upright, its lower contact on a bar
+    below it and its upper contact on a bar above it."""
+    cell = gdstk.Cell(name)
+    cell.add(gdstk.Reference(resistor))
+    pads = shapes_on(resistor, METAL1)
+    x_left = min(pad[0] for pad in pads)
+    x_right = max(pad[2] for pad in pads)
+    middle = (x_left + x_right) / 2
+    bars = []
+    for pad, net in zip(sorted(pads, key=lambda pad: pad[1]), (first, second)):
+        y = (pad[1] + pad[3]) / 2
+        box(cell, VIA1, middle - VIA_SIZE / 2, y - VIA_SIZE / 2, middle + VIA_SIZE / 2,
+            y + VIA_SIZE / 2)
+        box(cell, METAL2, middle - 1.2, y - BAR / 2, middle + 1.2, y + BAR / 2)
+        bars.append(Bar(net, middle - 1.2, middle + 1.2, y - BAR / 2, y + BAR / 2))
+    low = min(bar.y0 for bar in bars)
+    high = max(bar.y1 for bar in bars)
+    overhang = 1.2 - (x_right - x_left) / 2
+    return Unit(name, cell, x_right - x_left, low, high, bars, overhang)
+
+
 def vias_along(cell, layer, x0, x1, y):
     """A row of vias centred on y between x0 and x1 (at least one)."""
     count = max(1, int((x1 - x0 - VIA_SIZE) / VIA_PITCH) + 1)
@@ -392,6 +414,8 @@ STACKS = {
 
 
 def make_unit(name, variant, nets, cells):
+    if variant.startswith("rhigh_") or variant.startswith("rppd_"):
+        return res_unit(name, cells[variant], *nets[:2])
     if variant.startswith("cmim_"):
         return cap_unit(name, cells[variant], cells["stack_m2_tm1"], cells["stack_m2_m5"], *nets)
     return mos_unit(name, cells[variant], *nets)
@@ -414,15 +438,24 @@ def unit_specs(block, devices):
                              if slot[0] != "dummy" and slot[0] in transistors]
                 reference = (following or preceding[::-1])[0]
             device = by_name.get(reference)
-            if device is not None and device.kind == "cap":
+            if device is None:
+                raise LayoutError(f"row {index}: {reference} is not in the netlist")
+            if device.kind == "res":
+                variant = f"{device.model}_{device.params['w']}_{device.params['l']}"
+                entries[variant] = {"name": variant, "pcell": device.model,
+                                    "params": {"w": device.params["w"],
+                                               "l": device.params["l"], "b": 0}}
+                units.append((f"{name}_{index}_{position}", variant, tuple(device.nodes)))
+                continue
+            if device.kind == "cap":
                 variant = f"cmim_{device.params['w']}_{device.params['l']}"
                 entries[variant] = {"name": variant, "pcell": "cmim",
                                     "params": {"w": device.params["w"], "l": device.params["l"]}}
                 entries.update(STACKS)
                 units.append((f"{name}_{index}_{position}", variant, tuple(device.nodes)))
                 continue
-            if device is None or device.kind != "mos":
-                raise LayoutError(f"row {index}: {reference} is no transistor of the netlist")
+            if fingers is None:
+                raise LayoutError(f"row {index}: {reference} is a transistor and needs fingers")
             finger = um(device.params["w"]) / int(device.params["ng"])
             length = um(device.params["l"])
             pcell = "nmosHV" if device.model == "sg13_hv_nmos" else "pmosHV"
@@ -448,7 +481,7 @@ def check_fingers(block, devices):
             if name != "dummy":
                 drawn[name] = drawn.get(name, 0) + (fingers or 1)
     for device in devices:
-        if device.kind == "cap" and drawn.get(device.name) != 1:
+        if device.kind in ("cap", "res") and drawn.get(device.name) != 1:
             raise LayoutError(f"{device.name}: drawn {drawn.get(device.name, 0)} times, not once")
         if device.kind == "mos" and drawn.get(device.name) != int(device.params["ng"]):
             raise LayoutError(f"{device.name}: {drawn.get(device.name, 0)} fingers drawn, "
@@ -539,10 +572,14 @@ def draw(block_name, folder):
             max(levels) + TRACK / 2)
 
     # port labels on the first track of each port
+    spare_x = min(spine_x.values(), default=-2.0) - 2.0
     for port in ports:
         placed = [(tracks[port], columns[port]) for tracks, columns in channels if port in tracks]
         if not placed:
-            raise LayoutError(f"port {port} reaches no device")
+            # a port that no device uses still needs its labelled pin
+            box(top, METAL2, spare_x - TRACK / 2, -0.5, spare_x + TRACK / 2, 0.5)
+            placed = [(0.0, [spare_x])]
+            spare_x -= TRACK_PITCH
         y, xs = placed[0]
         x = spine_x.get(port, min(xs))
         box(top, METAL2_PIN, x - TRACK / 2, y - TRACK / 2, x + TRACK / 2, y + TRACK / 2)
