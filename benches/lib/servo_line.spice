@@ -1,8 +1,11 @@
 * ============================================================================
 * servo_line.spice: reset-level servo on the array's VRST line
 * ============================================================================
-* spot_vrst drives the array line, which has 10 nF of decoupling.
+* spot_vrst drives the array line. A full-scale row draws 16 pC within tens of
+* ns as RESET closes, faster than any servo answers, so the line's decoupling
+* alone holds the drop: 33 nF keeps it near 0.5 mV, where 10 nF would drop
+* 1.6 mV, over the 1 mV that the servo row allows.
 .include ../../spice/spot_vrst.spice
 
 XVRST   iref_rst vref vrst vddrst 0 spot_vrst
-CVRST   vrst 0 10n
+CVRST   vrst 0 33n
