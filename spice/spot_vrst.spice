@@ -17,22 +17,22 @@ XBAMP   VDD   VRST  BMID  VSS  sg13_hv_nmos w=20u   l=5u    ng=2 as=6.8p ad=3.8p
 XBREAD  BMID  VDD   BCOL  VSS  sg13_hv_nmos w=1u    l=2u    ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ---------------------------------------------------------------- unit mirror
-* IREF_RST into two units, 1 uA each; long for matching
-XREF1   IREF_RST IREF_RST VSS VSS sg13_hv_nmos w=2u  l=8u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XREF2   IREF_RST IREF_RST VSS VSS sg13_hv_nmos w=2u  l=8u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* IREF_RST into two units, 1 uA each, 64 um2 for matching
+XREF1   IREF_RST IREF_RST VSS VSS sg13_hv_nmos w=4u  l=16u   ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XREF2   IREF_RST IREF_RST VSS VSS sg13_hv_nmos w=4u  l=16u   ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * DI, two units. The gain goes nearly as DI / DV, so it trims by the count of
 * units here or, finely, by the length of XRT.
-XDI1    BCOL  IREF_RST VSS VSS sg13_hv_nmos w=2u    l=8u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XDI2    BCOL  IREF_RST VSS VSS sg13_hv_nmos w=2u    l=8u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDI1    BCOL  IREF_RST VSS VSS sg13_hv_nmos w=4u    l=16u   ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XDI2    BCOL  IREF_RST VSS VSS sg13_hv_nmos w=4u    l=16u   ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * 1 uA into the PMOS bias diode
 XPBN    PB    IREF_RST VSS VSS sg13_hv_nmos w=2u    l=8u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPB     PB    PB    VDD   VDD  sg13_hv_pmos w=2u    l=4u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ---------------------------------------------------------------- tracking sinks
 * equal currents under both replicas, 2.4 to 6.3 uA over the corners; W/L of
-* 2 keeps them saturated at BCOL, 128 um2 each because their mismatch adds to DI
-XTRA    RCOL  VX    VSS   VSS  sg13_hv_nmos w=16u   l=8u    ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-XTRB    BCOL  VX    VSS   VSS  sg13_hv_nmos w=16u   l=8u    ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+* 2 keeps them saturated at BCOL, 512 um2 each because their mismatch adds to DI
+XTRA    RCOL  VX    VSS   VSS  sg13_hv_nmos w=32u   l=16u   ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+XTRB    BCOL  VX    VSS   VSS  sg13_hv_nmos w=32u   l=16u   ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 
 * ---------------------------------------------------------------- tap, DV near VREF / 12.5
 * 1.3 MOhm from VREF in units of 100 kOhm, whose ratio holds over the corners
@@ -57,13 +57,14 @@ XRB12   T11   VSS   VSS  rhigh w=1u l=72u
 * the VRST loop's margin can be read with this one closed.
 XGT1    GS1   PB    VDD   VDD  sg13_hv_pmos w=2u    l=16u   ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XGT2    GS2   PB    VDD   VDD  sg13_hv_pmos w=2u    l=16u   ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* pairs of 100 um2, since their offset adds to DV
-XGA     GD    RCOL  GS1   VDD  sg13_hv_pmos w=20u   l=5u    ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XGB     VX    BCOL  GS1   VDD  sg13_hv_pmos w=20u   l=5u    ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XGC     VX    VREF  GS2   VDD  sg13_hv_pmos w=20u   l=5u    ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XGD     GD    TAP   GS2   VDD  sg13_hv_pmos w=20u   l=5u    ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XGL     GD    GD    VSS   VSS  sg13_hv_nmos w=2u    l=16u   ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XGO     VX    GD    VSS   VSS  sg13_hv_nmos w=2u    l=16u   ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* pairs of 400 um2 and long loads at the current density of XTRA, because
+* this amplifier's offset adds to DV directly
+XGA     GD    RCOL  GS1   VDD  sg13_hv_pmos w=40u   l=10u   ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XGB     VX    BCOL  GS1   VDD  sg13_hv_pmos w=40u   l=10u   ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XGC     VX    VREF  GS2   VDD  sg13_hv_pmos w=40u   l=10u   ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XGD     GD    TAP   GS2   VDD  sg13_hv_pmos w=40u   l=10u   ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XGL     GD    GD    VSS   VSS  sg13_hv_nmos w=4u    l=64u   ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XGO     VX    GD    VSS   VSS  sg13_hv_nmos w=4u    l=64u   ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XCX     VX    VSS   cap_cmim w=163u l=163u
 
 * ---------------------------------------------------------------- VRST amplifier
