@@ -3,7 +3,7 @@
 * ============================================================================
 * Junction areas and perimeters by the kit rule: 0.34 um end, 0.38 um shared.
 
-.subckt spot_sink COL VDD VRST EN ENB SMP SMPB PD PDB VBN VSS
+.subckt spot_sink COL VDD VRST EN ENB SMP SMPB ACQ ACQB PD PDB VBN VSS
 
 * ---------------------------------------------------------------- replica pixel
 * Same AMP and READ as spot_pixel. READ is driven by PDB as the row line drives
@@ -12,28 +12,51 @@ XRAMP   VDD   VRST  RMID  VSS  sg13_hv_nmos w=20u   l=5u    ng=2 as=6.8p ad=3.8p
 XRREAD  RMID  PDB   RCOL  VSS  sg13_hv_nmos w=1u    l=2u    ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ---------------------------------------------------------------- master
-* No cascode fits above the 0.3 V degeneration drop at COL = 0.6 V, so the
-* master and output rely on degeneration and a wide, short device that stays
-* saturated down to COL = 0.5 V. The enable device sits at the foot, below the
-* resistor, so that switching the sink moves its source node and not COL; the
-* master has the same device, always on while awake.
-* 50 um2 for matching against the output device, W/L 8 for a low saturation voltage
-XMAS    RCOL  GATE  MS    VSS  sg13_hv_nmos w=20u   l=2.5u  ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-* about 0.3 V at 3 uA: degeneration sets the sink noise and keeps headroom
-XRMAS   MS    MF    VSS  rhigh w=0.5u l=34u
+* The auxiliary amplifier drives the master's gate MG, not the held gate of
+* the output. The enable device sits at the foot, below the resistor, so that
+* switching the sink moves its source node and not COL; the master has the
+* same device, always on while awake.
+* weak inversion, 0.1 V of saturation at COL = 0.5 V
+XMASC   RCOL  VCAS  MD    VSS  sg13_hv_nmos w=40u   l=1u    ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+* 200 um2 against mismatch and flicker, W/L 8 for a low saturation voltage
+XMAS    MD    MG    MS    VSS  sg13_hv_nmos w=40u   l=2.5u   ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+* about 0.25 V at 3 uA, re-split with the cascode against the sink's noise
+XRMAS   MS    MF    VSS  rhigh w=0.5u l=21.7u
 XMSW    MF    PDB   VSS   VSS  sg13_hv_nmos w=4u    l=0.5u  ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * ---------------------------------------------------------------- output, gated by EN
-XOUT    COL   GATE  OS    VSS  sg13_hv_nmos w=20u   l=2.5u  ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-* 1.5% shorter than the master's resistor: a deliberate excess of about 45 nA
-XROUT   OS    OF    VSS  rhigh w=0.5u l=33.5u
+XOUTC   COL   VCAS  OD    VSS  sg13_hv_nmos w=40u   l=1u    ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XOUT    OD    GATE  OS    VSS  sg13_hv_nmos w=40u   l=2.5u   ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+* 2.8% shorter than the master's resistor: a deliberate excess near 85 nA
+XROUT   OS    OF    VSS  rhigh w=0.5u l=21.1u
 XOSW    OF    EN    VSS   VSS  sg13_hv_nmos w=4u    l=0.5u  ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
+* ---------------------------------------------------------------- cascode bias
+* VCAS is a diode on a resistor of the same kind as the degeneration, so the
+* cascodes' sources follow the resistor corner. 1 uA from VBN, off asleep.
+XCBN    CBP   VBN   CBS   VSS  sg13_hv_nmos w=4u    l=2u    ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XCBSW   CBS   PDB   VSS   VSS  sg13_hv_nmos w=1u    l=0.5u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCBP    CBP   CBP   VDD   VDD  sg13_hv_pmos w=2u    l=4u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCBM    VCAS  CBP   VDD   VDD  sg13_hv_pmos w=2u    l=4u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCD     VCAS  VCAS  CR    VSS  sg13_hv_nmos w=4u    l=1u    ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRC     CR    VSS   VSS  rhigh w=0.5u l=85u
+
 * ---------------------------------------------------------------- sampled gate
-* 5 pF keeps the sampled kT/C of the array case near 115 e
-XCG     GATE  VSS  cap_cmim w=57.7u l=57.7u
-XSN     AOUT  SMP   GATE  VSS  sg13_hv_nmos w=0.5u  l=0.5u  ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XSP     AOUT  SMPB  GATE  VDD  sg13_hv_pmos w=0.5u  l=0.5u  ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Normal rows: Cs follows MG while SMP is high and shares its charge with the
+* held gate when SMP falls, so the gate moves by about 1.5% of its error in
+* each row and the loop's sampled noise is averaged over many rows. With ACQ
+* high (first wake after power-up) Cs, MG and the gate are joined and the
+* loop acquires the gate directly.
+XCG     GATE  VSS  cap_cmim w=81.6u l=81.6u
+XCS     SH    VSS  cap_cmim w=10u   l=10u
+* compensation of the loop in normal rows, when MG carries no hold
+XCM     MG    VSS  cap_cmim w=44.7u l=44.7u
+XSAN    MG    SMP   SH    VSS  sg13_hv_nmos w=0.5u  l=0.5u  ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSAP    MG    SMPB  SH    VDD  sg13_hv_pmos w=0.5u  l=0.5u  ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSHN    SH    SMPB  GATE  VSS  sg13_hv_nmos w=0.5u  l=0.5u  ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSHP    SH    SMP   GATE  VDD  sg13_hv_pmos w=0.5u  l=0.5u  ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSQN    MG    ACQ   GATE  VSS  sg13_hv_nmos w=2u    l=0.5u  ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSQP    MG    ACQB  GATE  VDD  sg13_hv_pmos w=2u    l=0.5u  ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ---------------------------------------------------------------- auxiliary amplifier
 * Runs only while SMP is high. XABN copies the VBN reference (2 uA), the tail
@@ -43,13 +66,16 @@ XABN    ABN   VBN   VSS   VSS  sg13_hv_nmos w=8u    l=2u    ng=1 as=2.72p ad=2.7
 XABEN   ABP   SMP   ABN   VSS  sg13_hv_nmos w=1u    l=0.5u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XABP    ABP   ABP   VDD   VDD  sg13_hv_pmos w=4u    l=4u    ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XABOFF  ABP   SMP   VDD   VDD  sg13_hv_pmos w=1u    l=0.5u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* tail, 40 uA: acquires the 5 pF from 0 V within wake A
-XATAIL  ATAIL ABP   VDD   VDD  sg13_hv_pmos w=80u   l=4u    ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u
+* tail, 8 uA in normal rows, where MG carries only Cs and XCM, and 40 uA
+* with ACQ high, to acquire the 10 pF gate from 0 V within the first wake
+XATAIL  ATAIL ABP   VDD   VDD  sg13_hv_pmos w=16u   l=4u    ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+XATACQ  ATACQ ABP   VDD   VDD  sg13_hv_pmos w=64u   l=4u    ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u
+XATSW   ATAIL ACQB  ATACQ VDD  sg13_hv_pmos w=8u    l=0.5u  ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 * input pair, 400 um2 each for about 0.5 mV of offset, wide for gm
-XAIP    AD1   RCOL  ATAIL VDD  sg13_hv_pmos w=100u  l=4u    ng=10 as=22p ad=19p ps=124.4u pd=103.8u
-XAIN    AOUT  COL   ATAIL VDD  sg13_hv_pmos w=100u  l=4u    ng=10 as=22p ad=19p ps=124.4u pd=103.8u
+XAIP    AD1   RCOL  ATAIL VDD  sg13_hv_pmos w=400u  l=1u    ng=20 as=82p ad=76p ps=448.2u pd=407.6u
+XAIN    MG    COL   ATAIL VDD  sg13_hv_pmos w=400u  l=1u    ng=20 as=82p ad=76p ps=448.2u pd=407.6u
 * mirror load, long for matching
 XALD    AD1   AD1   VSS   VSS  sg13_hv_nmos w=10u   l=10u   ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XALO    AOUT  AD1   VSS   VSS  sg13_hv_nmos w=10u   l=10u   ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XALO    MG    AD1   VSS   VSS  sg13_hv_nmos w=10u   l=10u   ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 .ends spot_sink
