@@ -32,7 +32,7 @@ RTS1   ts1 vlv 1k
 RTS0   ts0 vlv 1k
 
 XLOGIC clk rstn start ts3 ts2 ts1 ts0
-+ pd_lv rst_lv sel_lv en_lv irst_lv smp_lv shr_lv shs_lv valid
++ pd_lv rst_lv sel_lv en_lv irst_lv smp_lv acq_lv shr_lv shs_lv valid
 + vlv 0 spot_logic vlogic={vdd_lv}
 
 * ---------------------------------------------------------------- level shifters and row drivers
@@ -41,6 +41,7 @@ XLPD   pd_lv   pd   pdb   vlv vdd 0 spot_lvlshift
 XLEN   en_lv   en   enb   vlv vdd 0 spot_lvlshift
 XLIRST irst_lv irst irstb vlv vdd 0 spot_lvlshift
 XLSMP  smp_lv  smp  smpb  vlv vdd 0 spot_lvlshift
+XLACQ  acq_lv  acq  acqb  vlv vdd 0 spot_lvlshift
 XLSHR  shr_lv  shr  shrb  vlv vdd 0 spot_lvlshift
 XLSHS  shs_lv  shs  shsb  vlv vdd 0 spot_lvlshift
 XDRST  rst_lv  rst  vlv vdd 0 spot_row_driver
@@ -57,6 +58,8 @@ XCIRST  irst  0 cparasitic c=50f
 XCIRSTB irstb 0 cparasitic c=50f
 XCSMP   smp   0 cparasitic c=50f
 XCSMPB  smpb  0 cparasitic c=50f
+XCACQ   acq   0 cparasitic c=50f
+XCACQB  acqb  0 cparasitic c=50f
 XCSHR   shr   0 cparasitic c=50f
 XCSHRB  shrb  0 cparasitic c=50f
 XCSHS   shs   0 cparasitic c=50f
@@ -74,6 +77,13 @@ XCVALID valid 0 cparasitic c=50f
 .meas tran width_skew_ns param='(sel_width-en_width)*1e9'
 .meas tran shr_open_to_pd_ns param='shr_to_pd*1e9'
 .meas tran t_s_ns       param='lv_width*1e9'
+* ACQ goes with SMP in the first wake A (ticks 6 to 19) and never after
+.meas tran acq_first    max v(acq) from={6*tick} to={20*tick}
+.meas tran acq_later    max v(acq) from={20*tick} to=20.8u
+.meas tran acq_rise     TRIG v(smp) VAL={vdd/2} RISE=1 TARG v(acq) VAL={vdd/2} RISE=1
+.meas tran acq_fall     TRIG v(smp) VAL={vdd/2} FALL=1 TARG v(acq) VAL={vdd/2} FALL=1
+.meas tran acq_first_wake param='(acq_first > 0.9*vdd) * (acq_later < 0.1*vdd)'
+.meas tran acq_skew_ns  param='max(abs(acq_rise), abs(acq_fall))*1e9'
 
 .tran 1n 20.8u 0 25n
 
@@ -82,7 +92,7 @@ set num_threads=1
 * XSPICE would cut trtol to 1, which makes the run 1.7 times slower for no
 * change in the figures
 set xtrtol=7
-save v(pd) v(pdb) v(rst) v(sel) v(en) v(enb) v(irst) v(irstb) v(smp) v(smpb)
+save v(pd) v(pdb) v(rst) v(sel) v(en) v(enb) v(irst) v(irstb) v(smp) v(smpb) v(acq) v(acqb)
 + v(shr) v(shrb) v(shs) v(shsb) v(valid) v(sel_far) v(rst_far) v(sel_lv) v(vdd) v(vlv)
 run
 
@@ -91,7 +101,7 @@ let window = (time ge 400n) and (time le 700n)
 let high = vecmax(v(vdd))
 let high_lv = vecmax(v(vlv))
 let between = 0
-foreach node pd pdb rst sel en enb irst irstb smp smpb shr shrb shs shsb sel_far rst_far
+foreach node pd pdb rst sel en enb irst irstb smp smpb acq acqb shr shrb shs shsb sel_far rst_far
   let between = between + vecmax(window and (v($node) gt 0.1*high) and (v($node) lt 0.9*high))
 end
 let between = between + vecmax(window and (v(valid) gt 0.1*high_lv) and (v(valid) lt 0.9*high_lv))

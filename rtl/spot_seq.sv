@@ -14,6 +14,7 @@ module spot_seq #(
     output logic       en,
     output logic       irst,
     output logic       smp,
+    output logic       acq,
     output logic       shr,
     output logic       shs,
     output logic       valid
@@ -37,6 +38,7 @@ module spot_seq #(
     logic [COUNT_BITS-1:0] count, count_next;
     logic                  signal, signal_next;
     logic [4:0]            window, window_next;
+    logic                  first, first_next;
     logic                  accept;
 
     // ------------------------------------------------------------ next state
@@ -49,6 +51,7 @@ module spot_seq #(
         count_next  = count + 1'b1;
         signal_next = signal;
         window_next = window;
+        first_next  = first;
 
         case (phase)
             SLEEP: begin
@@ -64,6 +67,8 @@ module spot_seq #(
                 if (count == COUNT_BITS'(WAKE_TICKS - 1)) begin
                     phase_next = READ;
                     count_next = '0;
+                    if (!signal)
+                        first_next = 1'b0;
                 end
             end
 
@@ -86,7 +91,7 @@ module spot_seq #(
     // Outputs are decoded from the next state and registered with it, so every
     // line leaves a flip-flop.
     logic pd_next, rst_next, sel_next, en_next, irst_next;
-    logic smp_next, shr_next, shs_next, valid_next;
+    logic smp_next, acq_next, shr_next, shs_next, valid_next;
     logic hold_next;
 
     always_comb begin
@@ -125,6 +130,9 @@ module spot_seq #(
         if (accept)
             valid_next = 1'b0;
 
+        // The sink gate is acquired directly only in the first wake A after
+        // reset; later wakes update it by charge sharing.
+        acq_next = smp_next && first_next;
         en_next  = sel_next;
         shr_next = hold_next && !signal_next;
         shs_next = hold_next && signal_next;
@@ -137,12 +145,14 @@ module spot_seq #(
             count  <= '0;
             signal <= 1'b0;
             window <= 5'd1;
+            first  <= 1'b1;
             pd     <= 1'b1;
             rst    <= 1'b0;
             sel    <= 1'b0;
             en     <= 1'b0;
             irst   <= 1'b1;
             smp    <= 1'b0;
+            acq    <= 1'b0;
             shr    <= 1'b0;
             shs    <= 1'b0;
             valid  <= 1'b0;
@@ -151,12 +161,14 @@ module spot_seq #(
             count  <= count_next;
             signal <= signal_next;
             window <= window_next;
+            first  <= first_next;
             pd     <= pd_next;
             rst    <= rst_next;
             sel    <= sel_next;
             en     <= en_next;
             irst   <= irst_next;
             smp    <= smp_next;
+            acq    <= acq_next;
             shr    <= shr_next;
             shs    <= shs_next;
             valid  <= valid_next;

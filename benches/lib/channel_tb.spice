@@ -31,12 +31,17 @@ RROWPIX pix_row 0 1.5G
 
 * ---------------------------------------------------------------- row drivers
 * The vdd_lv control lines (pd_lv, rst_lv, sel_lv, en_lv, irst_lv, smp_lv,
-* shr_lv, shs_lv) come from the sequencer in spot_logic or from a deck's own
-* sources.
+* acq_lv, shr_lv, shs_lv) come from the sequencer in spot_logic or from a
+* deck's own sources.
 XDRST   rst_lv rst_near vdd_lv vddrow 0 spot_row_driver
 XDSEL   sel_lv sel_near vdd_lv vddrow 0 spot_row_driver
 XLRST   rst_near rst_far 0 spot_row_line
 XLSEL   sel_near sel_far 0 spot_row_line
+
+* A deck that leaves ACQ undriven holds it high through 1 GOhm, so the sink
+* acquires its gate directly in every wake, as a first wake after reset does.
+VACQDEF acq_default 0 {vdd_lv}
+RACQDEF acq_default acq_lv 1G
 
 * ---------------------------------------------------------------- pixel and detector
 * 1 pF detector; its photocurrent IPH is each deck's own. 1 POhm keeps the
@@ -49,7 +54,7 @@ VPIXI   col_pix col_far 0
 XLOAD   col_far col vrst vdd 0 spot_column_load
 
 * ---------------------------------------------------------------- column
-XCOL    col vref vrst iref pd_lv en_lv irst_lv smp_lv shr_lv shs_lv out outr outs vdd vdd_lv 0 spot_column
+XCOL    col vref vrst iref pd_lv en_lv irst_lv smp_lv acq_lv shr_lv shs_lv out outr outs vdd vdd_lv 0 spot_column
 * next stage: 2 pF on each output
 XLOADR  outr 0 cap_cmim w=36.5u l=36.5u
 XLOADS  outs 0 cap_cmim w=36.5u l=36.5u

@@ -19,5 +19,5 @@ VRSTN   rst_n_src 0 pwl(0 0 {trelease} 0 {trelease+2n} {vdd_lv}
 RRSTN   rst_n_src rst_n 100
 CRSTN   rst_n     0   20f
 
-XLOGIC  clk rst_n start ts3 ts2 ts1 ts0 pd_lv rst_lv sel_lv en_lv irst_lv smp_lv shr_lv shs_lv valid
+XLOGIC  clk rst_n start ts3 ts2 ts1 ts0 pd_lv rst_lv sel_lv en_lv irst_lv smp_lv acq_lv shr_lv shs_lv valid
 +       vdd_lv 0 spot_logic vlogic={vdd_lv}

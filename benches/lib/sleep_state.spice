@@ -11,4 +11,5 @@
 + v(xcol.xbias.s1)=0 v(xcol.xbias.s2)=0 v(xcol.xbias.s3)={vdd}
 + v(xcol.xhold.buf)=0.6 v(xcol.xhold.vddh)={vdd}
 + v(xcol.xint.upn)={vdd-0.3} v(xcol.xint.upp)={vdd-0.3} v(xcol.xint.vddi)={vdd}
-+ v(xcol.xsink.aout)=1.15 v(xcol.xsink.atail)={vdd-1.3} v(xcol.xsink.gate)=1.15 v(xcol.xsink.rmid)=0.63
++ v(xcol.xsink.mg)=0.88 v(xcol.xsink.atail)={vdd-1.3} v(xcol.xsink.gate)=0.88 v(xcol.xsink.sh)=0.88
++ v(xcol.xsink.rmid)=0.63 v(xcol.xsink.vcas)=0.97

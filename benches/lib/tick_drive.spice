@@ -23,6 +23,8 @@ VIR2   irst_src irst_b pulse(0 {-lv} {t0+tb+16*tk} 2n 2n {21*tk-2n} {tper})
 * sink sampled and pixel reset in wake A
 VSMP   smp_src  0      pulse(0 {lv} {t0}       2n 2n {13*tk-2n} {tper})
 VRSTL  rst_src  0      pulse(0 {lv} {t0+4*tk}  2n 2n {8*tk-2n}  {tper})
+* direct acquisition of the sink gate in the first wake A only, as after reset
+VACQ   acq_src  0      pwl(0 0 {t0} 0 {t0+2n} {lv} {t0+13*tk} {lv} {t0+13*tk+2n} 0)
 * SEL and EN: wake A, reset read, wake B, signal read
 VSE1   sel_a    0      pulse(0 {lv} {t0+3*tk}  2n 2n {11*tk-2n} {tper})
 VSE2   sel_b    sel_a  pulse(0 {lv} {t0+16*tk} 2n 2n {8*tk-2n}  {tper})
@@ -35,6 +37,7 @@ VSHS   shs_src  0      pulse(0 {lv} {t0+tb+24*tk} 2n 2n {12*tk-2n} {tper})
 RTPD   pd_src   pd_lv   100
 RTIRST irst_src irst_lv 100
 RTSMP  smp_src  smp_lv  100
+RTACQ  acq_src  acq_lv  100
 RTRST  rst_src  rst_lv  100
 RTSEL  sel_src  sel_lv  100
 RTEN   sel_src  en_lv   100
