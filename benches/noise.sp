@@ -1,107 +1,237 @@
-noise: column current noise in the read state, for the double-sampled estimate
+noise: input-referred noise in array operation, an estimate from .noise
 * ============================================================================
-* noise.sp: .noise of the channel in its read state
+* noise.sp: .noise of the channel in three states, and a transient read
 * ============================================================================
 .include lib/supplies.spice
 .include lib/channel_tb.spice
+.include ../spice/spot_vrst.spice
 
-* ---------------------------------------------------------------- read state
-* Awake, pixel selected, sink enabled, IRST open as in a read, both holds
-* closed. ITEST at the column is the .noise input, so inoise_spectrum is the
-* column current noise that the read integrates. RFB gives the integrator a
-* DC path for the operating point, low enough that a pixel-to-sink mismatch
-* of a microampere still leaves the read state. It is the bench's own, so its
-* noise is left out with the frozen devices.
-VPD    pd_lv   0 0
-VEN    en_lv   0 {vdd_lv}
-VSELL  sel_lv  0 {vdd_lv}
-VRSTL  rst_lv  0 0
-VIRST  irst_lv 0 0
+* spot_vrst sets VRST, and VPIXS holds the detector node at that level, which
+* the control section reads from the operating point. The pixel's reset
+* noise is common to both reads of a row, so the node carries none here.
+VPIXS  pix_src 0 dc 1.5
+VPIXD  pix     pix_src pwl(0 0 4.2u 0 4.21u -5m)
+
+* spot_vrst on the array's line with its decoupling; VSTEP moves VRST by 10 mV
+* for the normal row at the end of the transient
+XVRST  iref_rst vref vrst_servo vddrst 0 spot_vrst
+CVRST  vrst_servo 0 10n
+VSTEP  vrst vrst_servo pwl(0 0 7.6u 0 7.61u 10m)
+
+* The held sink gate and Cs have no DC path while SMP is high in a normal
+* row, the state whose noise the gate samples, so every node gets 1 TOhm.
+.option rshunt=1e12
+
+* ---------------------------------------------------------------- control lines
+* Each line is a DC source, which sets the state of an operating point, in
+* series with a PWL source that is 0 V at t = 0 and drives the transient read.
+* The DC sources start in wake A with the sink acquiring directly (SMP and ACQ
+* high, IRST closed, SEL and EN high). Transient, in us:
+*   1.0 SMP and ACQ open, 1.1 SEL and EN fall
+*   1.5 IRST opens, SEL and EN high for T_S, OUT read at 4.0 (first read)
+*   4.0 IRST closes, 4.2 the detector node falls by dvpix
+*   5.0 IRST opens, SEL and EN high for T_S, OUT read at 7.5 (second read)
+*   7.5 IRST closes, 7.6 VRST rises by 10 mV, 8.0 to 9.5 SMP high with ACQ low
+*       (one normal row, whose step of the held gate gives the share fraction)
+.param lv = {vdd_lv}
+VPDD    pd_d    0       0
+VPDT    pd_lv   pd_d    0
+VIRD    irst_d  0       {lv}
+VIRT    irst_t  irst_d  pwl(0 0 1.5u 0 1.502u {-lv} 4u {-lv} 4.002u 0 5u 0 5.002u {-lv} 7.5u {-lv} 7.502u 0)
+VSMD    smp_d   0       {lv}
+VSMT    smp_t   smp_d   pwl(0 0 1u 0 1.002u {-lv} 8u {-lv} 8.002u 0 9.5u 0 9.502u {-lv})
+VACD    acq_d   0       {lv}
+VACT    acq_t   acq_d   pwl(0 0 1u 0 1.002u {-lv})
+VSLD    sel_d   0       {lv}
+VSLT    sel_t   sel_d   pwl(0 0 1.1u 0 1.102u {-lv} 1.5u {-lv} 1.502u 0 2.5u 0 2.502u {-lv}
++                           5u {-lv} 5.002u 0 6u 0 6.002u {-lv} 7.8u {-lv} 7.802u 0)
+VRSD    rst_lv  0       0
+VSHR    shr_lv  0       {lv}
+VSHS    shs_lv  0       {lv}
+RTIRST  irst_t  irst_lv 100
+RTSMP   smp_t   smp_lv  100
+RTACQ   acq_t   acq_lv  100
+RTSEL   sel_t   sel_lv  100
+RTEN    sel_t   en_lv   100
+
+* ---------------------------------------------------------------- read-state helpers
+* ITEST at the column is the .noise input, so inoise_spectrum is the column
+* current noise that a read integrates. RFB gives the integrator a DC path
+* with IRST open, low enough that a pixel-to-sink mismatch of a microampere
+* still leaves the read state; it is the bench's own, so its noise is left
+* out with the frozen devices, and it is 1 TOhm in the transient.
 RFB    out     col 1Meg
-VSMP   smp_lv  0 {vdd_lv}
-VSHR   shr_lv  0 {vdd_lv}
-VSHS   shs_lv  0 {vdd_lv}
-ITEST  0 col   dc 0 ac 1
-
-* The detector node and the VRST line are held at the servo's typical level
-* (1.475 V, from the servo bench). The pixel's reset noise is frozen on its
-* node and common to both reads of a cycle, so the node carries none here.
-* The servo's noise is common to the pixel and the replica and frozen in the
-* sampled sink gate. SMP stays closed for the operating point, so the noise
-* of the replica, master and auxiliary amplifier reaches the column through
-* the sink gate as running noise. The cycle freezes it there in one sample
-* for both reads, so the script takes those devices out (noise_frozen.txt).
-* The integrator's noise (noise_output.txt) is taken once when IRST opens
-* and again when the hold opens, and the hold buffer's (noise_hold.txt) as it
-* is; the output is OUTS with its hold closed, so that the hold buffer's
-* bandwidth limits both. The rest is a column current that the read window
-* integrates.
-VPIXS  pix     0 1.475
-VVRST  vrst_src 0 1.475
-RVRST  vrst_src vrst 10
-CVRST  vrst 0 10n
+ITEST  0 col   dc 0 ac 0
 
 .control
-* The loops of the sink and the integrator defeat the Newton search for the
-* operating point, so it is taken from a transient of 20 us.
-optran 0 0 0 10n 20u 0
+* ---------------------------------------------------------------- detector node at VRST
+op
+let vrst_op = v(vrst)
+let lv_op = v(vdd_lv)
+set vrst_v = "$&vrst_op"
+set lv_v = "$&lv_op"
+alter @vpixs[dc] = $vrst_v
+
+* ---------------------------------------------------------------- transient read
+* The pixel's charge is C_pix times the 5 mV step of VPIXD, C_pix from the
+* ac current of VPIXS in the read state below.
+alter @rfb[resistance] = 1e12
+tran 5n 9.8u
+meas tran out_first  find v(out) at=3.95u
+meas tran out_second find v(out) at=7.45u
+meas tran gate_before find v(xcol.xsink.gate) at=9.45u
+meas tran mg_end      find v(xcol.xsink.mg)   at=9.45u
+meas tran gate_after  find v(xcol.xsink.gate) at=9.75u
+let read_step = out_second - out_first
+let share_fraction = (gate_after - gate_before) / (mg_end - gate_before)
+set read_step_v = "$&read_step"
+set share_v = "$&share_fraction"
+alter @rfb[resistance] = 1e6
+
+* ---------------------------------------------------------------- read state
+* Awake, pixel selected, sink enabled, IRST open, holds closed, and the sink
+* loop closed onto the gate (SMP and ACQ high) so that the gate has a level.
+* The loop's devices reach the column only through that gate, which a read
+* holds, so the script leaves them out here and takes the gate's sampled
+* noise from the third state.
+alter @vird[dc] = 0
 op
 let col_op = v(col)
 let out_op = v(out)
+let cf_op = @c.xcol.xint.xcf.c1[capacitance]
+let cs_op = @c.xcol.xsink.xcs.c1[capacitance]
+let gm_out = @n.xcol.xsink.xout.nsg13_hv_nmos[gm]
+let gmb_out = @n.xcol.xsink.xout.nsg13_hv_nmos[gmb]
+let r_source = v(xcol.xsink.os) / @n.xcol.xsink.xout.nsg13_hv_nmos[ids]
+let sink_gm = gm_out / (1 + (gm_out + gmb_out) * r_source)
 set col_v = "$&col_op"
 set out_v = "$&out_op"
+set cf_v = "$&cf_op"
+set cs_v = "$&cs_op"
+set sink_gm_v = "$&sink_gm"
+alter @itest[acmag] = 1
 noise v(outs) itest dec 20 0.1 1g 1
 * the trailing 1 (points per summary) makes ngspice keep each device's part
-setplot noise1
+setplot previous
 write noise.raw
-echo "n.xcol.xsink.xramp." > noise_frozen.txt
-echo "n.xcol.xsink.xrread." >> noise_frozen.txt
-echo "n.xcol.xsink.xmas." >> noise_frozen.txt
-echo "n.xcol.xsink.xrmas." >> noise_frozen.txt
-echo "n.xcol.xsink.xmsw." >> noise_frozen.txt
-echo "n.xcol.xsink.xsn." >> noise_frozen.txt
-echo "n.xcol.xsink.xsp." >> noise_frozen.txt
-echo "n.xcol.xsink.xabn." >> noise_frozen.txt
-echo "n.xcol.xsink.xaben." >> noise_frozen.txt
-echo "n.xcol.xsink.xabp." >> noise_frozen.txt
-echo "n.xcol.xsink.xatail." >> noise_frozen.txt
-echo "n.xcol.xsink.xaip." >> noise_frozen.txt
-echo "n.xcol.xsink.xain." >> noise_frozen.txt
-echo "n.xcol.xsink.xald." >> noise_frozen.txt
-echo "n.xcol.xsink.xalo." >> noise_frozen.txt
-echo "rfb" >> noise_frozen.txt
-echo "n.xcol.xint." > noise_output.txt
-echo "n.xcol.xbias." >> noise_output.txt
-echo "rref" >> noise_output.txt
-echo "n.xcol.xhold." > noise_hold.txt
 
-* charge gain: column current per volt on the detector node over the node's
-* capacitance, both from the ac current of its source, times T_S
-alter @vpixs[acmag] = 1
+* charge per volt on the detector node: C_pix from VPIXS's ac current
 alter @itest[acmag] = 0
+alter @vpixs[acmag] = 1
 ac lin 1 10k 10k
-let c_pix = mean(abs(i(vpixs))) / (2 * 3.14159265 * 10e3)
-let gm_pix = mean(abs(i(vpixi)))
-let charge_gain = gm_pix * 1e-6 / c_pix
+let c_pix = mean(abs(i(vpixs))) / (2 * pi * 10e3)
+set c_pix_v = "$&c_pix"
+alter @vpixs[acmag] = 0
+
+* column capacitance from VREF to OUT at 100 kHz: OUT/VREF = 1 + Y_col * Z_F
+alter @vrefs[acmag] = 1
+ac lin 1 100k 100k
+let omega = 2 * pi * 100e3
+let z_f = 1 / (1 / 1e6 + j(omega * $cf_v))
+let y_col = (v(out) / v(vref) - 1) / z_f
+let c_col = mean(imag(y_col)) / omega
+set c_col_v = "$&c_col"
+alter @vrefs[acmag] = 0
+
+* ---------------------------------------------------------------- reset state
+* The state in which IRST opens: awake, IRST closed, SEL, EN and SMP low.
+* The held gate keeps only the level that rshunt gives it, which EN low keeps
+* off COL.
+alter @vird[dc] = $lv_v
+alter @vsld[dc] = 0
+alter @vsmd[dc] = 0
+alter @vacd[dc] = 0
+alter @itest[acmag] = 1
+noise v(col) itest dec 20 0.1 1g 1
+setplot previous
+write noise_reset.raw
+
+* ---------------------------------------------------------------- sampling state
+* The state in which SMP opens in a normal row: IRST closed, SEL and EN high,
+* SMP high and ACQ low, so Cs follows MG and the held gate is apart.
+alter @vsld[dc] = $lv_v
+alter @vsmd[dc] = $lv_v
+noise v(xcol.xsink.sh) itest dec 20 0.1 1g 1
+setplot previous
+write noise_sample.raw
+
+* ---------------------------------------------------------------- scalars
+let charge_gain = $read_step_v * $cf_v / ($c_pix_v * 5m)
 echo "t_s = 1e-6" > noise.txt
 echo "t_frame = 33.3e-3" >> noise.txt
+echo "t_row = 33.3e-6" >> noise.txt
 echo "charge_gain = $&charge_gain" >> noise.txt
-* C_F of spot_integrator at typical, 14.6 um square of cap_cmim
-echo "cf = 322.08e-15" >> noise.txt
+echo "cf = $cf_v" >> noise.txt
 echo "r_fb = 1e6" >> noise.txt
 echo "col_v = $col_v" >> noise.txt
 echo "vref_v = 0.6" >> noise.txt
 echo "out_v = $out_v" >> noise.txt
-* column capacitance: 10 pF of wire and about 3 pF of devices, an estimate
-echo "c_col = 13.1e-12" >> noise.txt
+echo "c_col = $c_col_v" >> noise.txt
 * IRST opens T_S plus 12 ticks before the hold opens
 echo "delta_s = 2.5e-6" >> noise.txt
 echo "temp_c = $temp" >> noise.txt
-echo "c_sink_hold = 5e-12" >> noise.txt
-echo "sink_gm = 8e-6" >> noise.txt
-let c_pix_ff = c_pix * 1e15
-let gm_pix_us = gm_pix * 1e6
-print c_pix_ff gm_pix_us
+echo "sink_gm = $sink_gm_v" >> noise.txt
+echo "share_fraction = $share_v" >> noise.txt
+echo "c_share = $cs_v" >> noise.txt
+
+* devices whose noise reaches the column only through the sink gate
+echo "n.xcol.xsink.xramp." > noise_frozen.txt
+echo "n.xcol.xsink.xrread." >> noise_frozen.txt
+echo "n.xcol.xsink.xmasc." >> noise_frozen.txt
+echo "n.xcol.xsink.xmas." >> noise_frozen.txt
+echo "n.xcol.xsink.xrmas." >> noise_frozen.txt
+echo "n.xcol.xsink.xmsw." >> noise_frozen.txt
+echo "n.xcol.xsink.xsan." >> noise_frozen.txt
+echo "n.xcol.xsink.xshn." >> noise_frozen.txt
+echo "n.xcol.xsink.xsip." >> noise_frozen.txt
+echo "n.xcol.xsink.xsin." >> noise_frozen.txt
+echo "n.xcol.xsink.xsqn." >> noise_frozen.txt
+echo "n.xcol.xsink.xsqp." >> noise_frozen.txt
+echo "n.xcol.xsink.xabn." >> noise_frozen.txt
+echo "n.xcol.xsink.xaben." >> noise_frozen.txt
+echo "n.xcol.xsink.xabp." >> noise_frozen.txt
+echo "n.xcol.xsink.xaboff." >> noise_frozen.txt
+echo "n.xcol.xsink.xatail." >> noise_frozen.txt
+echo "n.xcol.xsink.xatacq." >> noise_frozen.txt
+echo "n.xcol.xsink.xatsw." >> noise_frozen.txt
+echo "n.xcol.xsink.xaip." >> noise_frozen.txt
+echo "n.xcol.xsink.xain." >> noise_frozen.txt
+echo "n.xcol.xsink.xald." >> noise_frozen.txt
+echo "n.xcol.xsink.xalo." >> noise_frozen.txt
+echo "n.xcol.xsink.xadoff." >> noise_frozen.txt
+* VRST reaches the column through the replica only, and the pixel's reset
+* level keeps the VRST of its own reset
+echo "n.xvrst." >> noise_frozen.txt
+echo "rfb" >> noise_frozen.txt
+* the integrator's amplifier and its references
+echo "n.xcol.xint." > noise_output.txt
+echo "n.xcol.xbias." >> noise_output.txt
+echo "rref" >> noise_output.txt
+echo "n.xcol.xhold." > noise_hold.txt
+* the same amplifier in the reset state, apart from the reset switch
+echo "n.xcol.xbias." > noise_reset_amplifier.txt
+echo "rref" >> noise_reset_amplifier.txt
+echo "n.xcol.xint.xtsw." >> noise_reset_amplifier.txt
+echo "n.xcol.xint.xsswn." >> noise_reset_amplifier.txt
+echo "n.xcol.xint.xsswp." >> noise_reset_amplifier.txt
+echo "n.xcol.xint.xhead." >> noise_reset_amplifier.txt
+echo "n.xcol.xint.xtail." >> noise_reset_amplifier.txt
+echo "n.xcol.xint.xinn." >> noise_reset_amplifier.txt
+echo "n.xcol.xint.xinp." >> noise_reset_amplifier.txt
+echo "n.xcol.xint.xsinkn." >> noise_reset_amplifier.txt
+echo "n.xcol.xint.xsinkp." >> noise_reset_amplifier.txt
+echo "n.xcol.xint.xncasn." >> noise_reset_amplifier.txt
+echo "n.xcol.xint.xncasp." >> noise_reset_amplifier.txt
+echo "n.xcol.xint.xpsrcn." >> noise_reset_amplifier.txt
+echo "n.xcol.xint.xpsrcp." >> noise_reset_amplifier.txt
+echo "n.xcol.xint.xpcasn." >> noise_reset_amplifier.txt
+echo "n.xcol.xint.xpcasp." >> noise_reset_amplifier.txt
+
+let c_pix_ff = $c_pix_v * 1e15
+let c_col_pf = $c_col_v * 1e12
+let sink_gm_us = $sink_gm_v * 1e6
+let vrst_level = $vrst_v
+print c_pix_ff c_col_pf sink_gm_us vrst_level
 * batch mode would run the analysis a second time
 quit
 .endc

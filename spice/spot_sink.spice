@@ -21,14 +21,14 @@ XMASC   RCOL  VCAS  MD    VSS  sg13_hv_nmos w=40u   l=1u    ng=4 as=10.6p ad=7.6
 * 200 um2 against mismatch and flicker, W/L 8 for a low saturation voltage
 XMAS    MD    MG    MS    VSS  sg13_hv_nmos w=40u   l=2.5u   ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 * about 0.25 V at 3 uA, re-split with the cascode against the sink's noise
-XRMAS   MS    MF    VSS  rhigh w=0.5u l=21.7u
+XRMAS   MS    MF    VSS  rhigh w=0.5u l=28u
 XMSW    MF    PDB   VSS   VSS  sg13_hv_nmos w=4u    l=0.5u  ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * ---------------------------------------------------------------- output, gated by EN
 XOUTC   COL   VCAS  OD    VSS  sg13_hv_nmos w=40u   l=1u    ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 XOUT    OD    GATE  OS    VSS  sg13_hv_nmos w=40u   l=2.5u   ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 * 2.8% shorter than the master's resistor: a deliberate excess near 85 nA
-XROUT   OS    OF    VSS  rhigh w=0.5u l=21.1u
+XROUT   OS    OF    VSS  rhigh w=0.5u l=27.3u
 XOSW    OF    EN    VSS   VSS  sg13_hv_nmos w=4u    l=0.5u  ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * ---------------------------------------------------------------- cascode bias
@@ -39,7 +39,7 @@ XCBSW   CBS   PDB   VSS   VSS  sg13_hv_nmos w=1u    l=0.5u  ng=1 as=0.34p ad=0.3
 XCBP    CBP   CBP   VDD   VDD  sg13_hv_pmos w=2u    l=4u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCBM    VCAS  CBP   VDD   VDD  sg13_hv_pmos w=2u    l=4u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCD     VCAS  VCAS  CR    VSS  sg13_hv_nmos w=4u    l=1u    ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XRC     CR    VSS   VSS  rhigh w=0.5u l=85u
+XRC     CR    VSS   VSS  rhigh w=0.5u l=110u
 
 * ---------------------------------------------------------------- sampled gate
 * Normal rows: Cs follows MG while SMP is high and shares its charge with the
@@ -51,10 +51,16 @@ XCG     GATE  VSS  cap_cmim w=81.6u l=81.6u
 XCS     SH    VSS  cap_cmim w=10u   l=10u
 * compensation of the loop in normal rows, when MG carries no hold
 XCM     MG    VSS  cap_cmim w=44.7u l=44.7u
+* The gate sits 0.7 to 1.2 V from VSS, so NMOS switches suffice. SHB, the
+* share switch's gate, is SMP inverted here with a slow rise, because SMPB
+* from the level shifter leads SMP by a few nanoseconds and would join MG
+* to the gate while the amplifier still drives it.
 XSAN    MG    SMP   SH    VSS  sg13_hv_nmos w=0.5u  l=0.5u  ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XSAP    MG    SMPB  SH    VDD  sg13_hv_pmos w=0.5u  l=0.5u  ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XSHN    SH    SMPB  GATE  VSS  sg13_hv_nmos w=0.5u  l=0.5u  ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XSHP    SH    SMP   GATE  VDD  sg13_hv_pmos w=0.5u  l=0.5u  ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSHN    SH    SHB   GATE  VSS  sg13_hv_nmos w=0.5u  l=0.5u  ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* weak pull-up into 25 fF, about 20 ns of delay
+XSIP    SHB   SMP   VDD   VDD  sg13_hv_pmos w=0.5u  l=10u   ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSIN    SHB   SMP   VSS   VSS  sg13_hv_nmos w=1u    l=0.5u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCSHB   SHB   VSS  cap_cmim w=4u l=4u
 XSQN    MG    ACQ   GATE  VSS  sg13_hv_nmos w=2u    l=0.5u  ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XSQP    MG    ACQB  GATE  VDD  sg13_hv_pmos w=2u    l=0.5u  ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
@@ -77,5 +83,8 @@ XAIN    MG    COL   ATAIL VDD  sg13_hv_pmos w=400u  l=1u    ng=20 as=82p ad=76p 
 * mirror load, long for matching
 XALD    AD1   AD1   VSS   VSS  sg13_hv_nmos w=10u   l=10u   ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XALO    MG    AD1   VSS   VSS  sg13_hv_nmos w=10u   l=10u   ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* Turns the mirror off with the tail, so that MG keeps its level between
+* rows instead of being pulled down; a normal row then starts near its target.
+XADOFF  AD1   SMPB  VSS   VSS  sg13_hv_nmos w=0.5u  l=5u    ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 .ends spot_sink

@@ -1,24 +1,40 @@
 # ============================================================================
 # noise.py: input-referred noise of the channel from .noise
 # ============================================================================
-"""Inputs in $SIGNOFF_DIR: noise.raw holds the noise1 plot of a .noise run in the
-read state, with each device's part (ngspice keeps them when the noise command
-has a points-per-summary count). Its input source is a current source at the
-column, so inoise_spectrum is the column current density in A/sqrt(Hz); the
-frequency grid spans at most 1/t_frame to at least 10/t_s. noise.txt holds
-`name = value` lines, plain numbers in SI units, for t_s, t_frame, charge_gain,
-cf, r_fb (the bench's DC path across C_F), c_col, delta_s, temp_c, c_sink_hold,
-sink_gm, and col_v, vref_v and out_v of the operating point, which must be the
-read state: the column within 20 mV of VREF and OUT inside 0.3 to 3.0 V. Two files name instance paths, one a
-line (such as n.xcol.xsink.xramp.). noise_frozen.txt: devices whose noise reaches
-the column only through the sampled sink gate, which the cycle freezes for both
-reads, and the bench's own DC path; they are left out. noise_output.txt: devices
-of the integrator and its references, a voltage noise at the amplifier's input
-that the read takes at IRST opening and again delta_s later, when the hold
-opens. noise_hold.txt: devices of the hold buffer, sampled on the holds as they
-are. Every other device feeds the column as a current that the window
-integrates. The figures
-are an estimate from .noise, printed as `name = value`.
+"""Inputs in $SIGNOFF_DIR come from three .noise runs of the noise deck, each
+written with each device's part (ngspice keeps them when the noise command has
+a points-per-summary count), and the deck's scalars.
+
+noise.raw is the read state. Its input is a current source at the column, so
+inoise_spectrum is the column current density in A/sqrt(Hz); the grid spans at
+most 1/t_frame to at least 10/t_s. noise_reset.raw is the state in which IRST
+opens, with the column as its output. noise_sample.raw is the state in which
+SMP opens in a normal row, with the sink's sampling capacitor as its output.
+
+noise.txt holds `name = value` lines, plain numbers in SI units, for t_s,
+t_frame, t_row, charge_gain (from the deck's transient read), cf, r_fb (the
+bench's DC path across C_F), c_col, delta_s, temp_c, sink_gm (the output
+device's transconductance with its degeneration), share_fraction (the held
+gate's step per row over its error), c_share (the sampling capacitor), and
+col_v, vref_v and out_v of the read state's operating point: the column within
+20 mV of VREF and OUT inside 0.3 to 3.0 V.
+
+Four files name instance paths, one a line (such as n.xcol.xsink.xramp.).
+noise_frozen.txt: devices whose noise reaches the column only through the held
+sink gate, and the bench's own DC path; the read leaves them out.
+noise_output.txt: the integrator and its references, a voltage noise at the
+amplifier's input that the read takes at IRST opening and again delta_s later,
+when the hold opens. noise_hold.txt: the hold buffer, sampled on the holds as
+it is. Every other device feeds the column as a current that the window
+integrates. noise_reset_amplifier.txt: the integrator's amplifier in the reset
+state, whose part of the column's reset noise the amplifier term already
+carries; the rest of the column's reset noise is frozen on C_COL when IRST
+opens.
+
+The held sink gate takes a share_fraction of its error in each row, so the
+sampled noise reaches it through a first-order filter at the row rate, and
+opening the share switch adds k*T*a^2/(C_s*(1 - a)) a row. The figures are an
+estimate from .noise, printed as `name = value`.
 """
 
 import math
@@ -34,12 +50,14 @@ from spot.raw import RawError, read_plot
 
 BOLTZMANN = 1.380649e-23
 ELECTRON = 1.602176634e-19
-SCALARS = ("t_s", "t_frame", "charge_gain", "cf", "r_fb", "c_col", "delta_s", "temp_c",
-           "c_sink_hold", "sink_gm", "col_v", "vref_v", "out_v")
+SCALARS = ("t_s", "t_frame", "t_row", "charge_gain", "cf", "r_fb", "c_col", "delta_s",
+           "temp_c", "sink_gm", "share_fraction", "c_share", "col_v", "vref_v", "out_v")
 
 # Fine grids resolve the sin^2 terms up to these many periods, then take their mean.
 PERIODS_RESOLVED = 200
 POINTS_PER_PERIOD = 40
+# Rows of the held gate's filter resolved before its mean is taken.
+LOW_ROWS = 10
 
 
 class NoiseError(ValueError):
@@ -61,6 +79,8 @@ def read_scalars(path):
     for name in SCALARS:
         if not math.isfinite(values[name]) or (name != "temp_c" and values[name] <= 0):
             raise NoiseError(f"{path}: {name} = {values[name]} is not a positive number")
+    if not 0 < values["share_fraction"] <= 1:
+        raise NoiseError(f"{path}: share_fraction = {values['share_fraction']} is outside 0 to 1")
     if abs(values["col_v"] - values["vref_v"]) > 0.02 or not 0.3 <= values["out_v"] <= 3.0:
         raise NoiseError(f"{path}: the operating point is not the read state (COL "
                          f"{values['col_v']:.3f} V against VREF {values['vref_v']:.3f} V, "
@@ -173,6 +193,26 @@ def read_spectrum(path, frozen=(), at_output=(), at_hold=()):
     return Spectrum(frequency, current, output, frozen_share, output_share, hold_share)
 
 
+def read_output_density(path, excluded=()):
+    """Frequency and the output noise density (V/sqrt(Hz)) of a .noise run,
+    less the devices under the excluded prefixes."""
+    try:
+        plot = read_plot(path, "noise spectral")
+        frequency = np.asarray(plot["frequency"], dtype=float)
+        output = np.abs(np.asarray(plot["onoise_spectrum"]))
+        total = output ** 2
+        if not np.all(np.isfinite(total)) or np.any(total <= 0):
+            raise NoiseError(f"{path}: onoise_spectrum is not positive and finite")
+        share = _share(plot, excluded, total, path)
+    except RawError as error:
+        raise NoiseError(str(error)) from None
+    if frequency.size < 2 or np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise NoiseError(f"{path}: frequency grid is not positive and increasing")
+    if not np.all(np.isfinite(share)) or np.any(share > 1 + 1e-9):
+        raise NoiseError(f"{path}: the named devices exceed the total output noise")
+    return frequency, output * np.sqrt(np.clip(1 - share, 0, 1))
+
+
 # ============================================================================
 # Terms
 # ============================================================================
@@ -237,42 +277,72 @@ def sampled_voltage_variance(frequency, voltage_psd, t_frame):
     return total
 
 
-def reset_charge_variance(c_col, temp_c, resets=2):
-    """Column reset noise frozen when IRST opens, k*T*C_COL per reset."""
-    return resets * BOLTZMANN * (temp_c + 273.15) * c_col
+def shared_gate_variance(frequency, voltage_psd, share, t_row, t_frame):
+    """Variance (V^2) of the difference of the held gate one frame apart, from
+    the one-sided density S_v (V^2/Hz) of the node that is sampled once a row
+    and shared into the gate by a fraction a: the integral of S_v*|H|^2*4
+    sin^2(pi f T_frame), |H|^2 = a^2/|1 - (1 - a)exp(-j 2 pi f T_row)|^2.
+
+    Both factors repeat every 1/T_row when T_frame is a whole number of rows,
+    so above LOW_ROWS/T_row each is replaced by its mean, 2a/(2 - a)."""
+    f_low, f_high = frequency[0], frequency[-1]
+    if f_low > 1 / t_frame:
+        raise NoiseError(f"spectrum starts at {f_low:g} Hz, above {1 / t_frame:g} Hz")
+    if not 0 < share <= 1:
+        raise NoiseError(f"share fraction {share} is outside 0 to 1")
+    edge = min(f_high, LOW_ROWS / t_row)
+    # resolve both the frame term and the filter's peaks, each at least 40 points
+    step = min(1 / t_frame, share / (2 * np.pi * t_row)) / POINTS_PER_PERIOD
+    fine = np.linspace(f_low, edge, int(np.ceil((edge - f_low) / step)) + 1)
+    filter_squared = share ** 2 / np.abs(1 - (1 - share) * np.exp(-2j * np.pi * fine * t_row)) ** 2
+    total = np.trapezoid(_loglog(frequency, voltage_psd, fine) * filter_squared
+                         * 4 * np.sin(np.pi * fine * t_frame) ** 2, fine)
+    if f_high > edge:
+        coarse = np.geomspace(edge, f_high, 4001)
+        total += 2 * share / (2 - share) * np.trapezoid(_loglog(frequency, voltage_psd, coarse), coarse)
+    return total
 
 
-def sink_charge_variance(c_hold, sink_gm, t_s, temp_c, samples=2):
-    """Sink gate sampled on its hold, k*T/C_hold, integrated as gm*T_S."""
-    return samples * (sink_gm * t_s) ** 2 * BOLTZMANN * (temp_c + 273.15) / c_hold
+def partition_variance(c_share, share, temp_c, samples=2):
+    """Held gate variance (V^2) from opening the share switch, k*T*a^2/(C_s*(1 - a))
+    a row, summed over the rows that the gate remembers, for each sample."""
+    per_row = BOLTZMANN * (temp_c + 273.15) * share ** 2 / (c_share * (1 - share))
+    return samples * per_row / (1 - (1 - share) ** 2)
 
 
 def to_electrons(charge_variance, charge_gain):
     return math.sqrt(charge_variance) / charge_gain / ELECTRON
 
 
-def estimate(spectrum, scalars):
-    """Input-referred figures in electrons rms."""
+def estimate(spectrum, scalars, reset=None, sample=None):
+    """Input-referred figures in electrons rms. reset and sample are
+    (frequency, density) of the column in the reset state, less the
+    integrator's amplifier, and of the sampling capacitor in the sampling
+    state."""
     t_s, t_frame = scalars["t_s"], scalars["t_frame"]
     current_psd = spectrum.current ** 2 * spectrum.loop_gain_squared(scalars["cf"], scalars["r_fb"])
     read = read_charge_variance(spectrum.frequency, current_psd * spectrum.column, t_s, t_frame)
-    frozen = read_charge_variance(spectrum.frequency, current_psd * spectrum.frozen, t_s, t_frame)
     transfer = spectrum.amplifier_transfer_squared(scalars["cf"], scalars["r_fb"], scalars["c_col"],
                                                    scalars["delta_s"])
     output_psd = spectrum.output ** 2 * (spectrum.at_output * transfer + spectrum.at_hold)
     amplifier = scalars["cf"] ** 2 * sampled_voltage_variance(spectrum.frequency, output_psd, t_frame)
-    reset = reset_charge_variance(scalars["c_col"], scalars["temp_c"])
-    sink = sink_charge_variance(scalars["c_sink_hold"], scalars["sink_gm"], t_s,
-                                scalars["temp_c"])
+    column = 0.0
+    if reset is not None:
+        column = scalars["c_col"] ** 2 * sampled_voltage_variance(reset[0], reset[1] ** 2, t_frame)
+    share = scalars["share_fraction"]
+    gate = partition_variance(scalars["c_share"], share, scalars["temp_c"]) if share < 1 else 0.0
+    if sample is not None:
+        gate += shared_gate_variance(sample[0], sample[1] ** 2, share, scalars["t_row"], t_frame)
+    sink = (scalars["sink_gm"] * t_s) ** 2 * gate
     gain = scalars["charge_gain"]
     figures = {
-        "input_noise_e": to_electrons(read + amplifier + reset, gain),
-        "array_noise_e": to_electrons(read + amplifier + reset + sink, gain),
+        "input_noise_e": to_electrons(read + amplifier + column + sink, gain),
+        "short_cycle_noise_e": to_electrons(read + amplifier + column, gain),
         "noise_read_e": to_electrons(read, gain),
         "noise_amplifier_e": to_electrons(amplifier, gain),
-        "noise_reset_e": to_electrons(reset, gain),
+        "noise_reset_e": to_electrons(column, gain),
         "noise_sink_sample_e": to_electrons(sink, gain),
-        "noise_sampled_loop_e": to_electrons(frozen, gain),
+        "sink_gate_uv": math.sqrt(gate / 2) * 1e6,
     }
     for name, value in figures.items():
         if not math.isfinite(value) or value < 0:
@@ -289,8 +359,11 @@ def main():
         frozen = read_paths(Path(folder) / "noise_frozen.txt")
         at_output = read_paths(Path(folder) / "noise_output.txt")
         at_hold = read_paths(Path(folder) / "noise_hold.txt")
+        reset_amplifier = read_paths(Path(folder) / "noise_reset_amplifier.txt")
         spectrum = read_spectrum(Path(folder) / "noise.raw", frozen, at_output, at_hold)
-        figures = estimate(spectrum, scalars)
+        reset = read_output_density(Path(folder) / "noise_reset.raw", reset_amplifier)
+        sample = read_output_density(Path(folder) / "noise_sample.raw")
+        figures = estimate(spectrum, scalars, reset, sample)
     except NoiseError as error:
         print(f"spot.noise: {error}", file=sys.stderr)
         return 1

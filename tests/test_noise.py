@@ -17,9 +17,9 @@ KT_300 = 1.380649e-23 * 300.15
 Q = 1.602176634e-19
 
 SCALARS = {
-    "cf": 320e-15, "r_fb": 1e15, "t_s": 1e-6, "t_frame": 33.3e-3, "charge_gain": 20.0,
-    "c_col": 13e-12, "delta_s": 2.5e-6, "temp_c": 27.0, "c_sink_hold": 5e-12, "sink_gm": 10e-6,
-    "col_v": 0.6003, "vref_v": 0.6, "out_v": 1.2,
+    "cf": 320e-15, "r_fb": 1e15, "t_s": 1e-6, "t_frame": 33.3e-3, "t_row": 33.3e-6,
+    "charge_gain": 20.0, "c_col": 13e-12, "delta_s": 2.5e-6, "temp_c": 27.0, "sink_gm": 10e-6,
+    "share_fraction": 0.02, "c_share": 100e-15, "col_v": 0.6003, "vref_v": 0.6, "out_v": 1.2,
 }
 FREQUENCY = np.geomspace(0.1, 1e10, 1101)
 S_I = 1e-26
@@ -45,6 +45,31 @@ def ideal_output(current):
     return current / (2 * np.pi * FREQUENCY * SCALARS["cf"])
 
 
+def lorentzian(total, corner):
+    """Density (V/sqrt(Hz)) of a one-pole noise whose variance is total."""
+    return np.sqrt(total * 2 / (np.pi * corner) / (1 + (FREQUENCY / corner) ** 2))
+
+
+def write_output_raw(path, density, devices=None):
+    """A .noise plot with only an output density and each device's share of it."""
+    devices = devices or {}
+    names = ["onoise_spectrum", *devices]
+    lines = ["Title: * noise", "Date: none", "Plotname: Noise Spectral Density Curves",
+             "Flags: real", f"No. Variables: {len(names) + 1}", f"No. Points: {len(FREQUENCY)}",
+             "Variables:", "\t0\tfrequency\tfrequency"]
+    lines += [f"\t{k + 1}\t{name}\tvoltage-density" for k, name in enumerate(names)]
+    lines += ["Values:"]
+    for index, (f, value) in enumerate(zip(FREQUENCY, density)):
+        row = [value, *(value * math.sqrt(share) for share in devices.values())]
+        lines += [f" {index}\t{f:.15e}"] + [f"\t{item:.15e}" for item in row] + [""]
+    path.write_text("\n".join(lines) + "\n")
+
+
+RESET_DEVICES = {"onoise_n.xcol.xint.xinn.nsg13_hv_pmos": 0.75,
+                 "onoise_n.xcol.xint.xtgn.nsg13_hv_nmos": 0.25}
+RESET_TOTAL, SAMPLE_TOTAL, CORNER = 1e-8, 1e-8, 1e7
+
+
 def write_raw(path, frequency, density):
     names = ["inoise_spectrum", "onoise_spectrum", *DEVICES]
     lines = ["Title: * noise of the read state", "Date: none",
@@ -60,12 +85,16 @@ def write_raw(path, frequency, density):
     path.write_text("\n".join(lines) + "\n")
 
 
-def write_inputs(folder, density=None, scalars=SCALARS, frozen="", at_output="", at_hold=""):
+def write_inputs(folder, density=None, scalars=SCALARS, frozen="", at_output="", at_hold="",
+                 reset_amplifier="n.xcol.xint.xinn.\n"):
     density = white_current_density() if density is None else density
     write_raw(folder / "noise.raw", FREQUENCY, density)
+    write_output_raw(folder / "noise_reset.raw", lorentzian(RESET_TOTAL, CORNER), RESET_DEVICES)
+    write_output_raw(folder / "noise_sample.raw", lorentzian(SAMPLE_TOTAL, CORNER))
     (folder / "noise_frozen.txt").write_text(frozen)
     (folder / "noise_output.txt").write_text(at_output)
     (folder / "noise_hold.txt").write_text(at_hold)
+    (folder / "noise_reset_amplifier.txt").write_text(reset_amplifier)
     (folder / "noise.txt").write_text("".join(f"{name} = {value!r}\n"
                                               for name, value in scalars.items()))
 
@@ -118,21 +147,75 @@ def test_white_current_through_the_column_density():
     assert figures["noise_read_e"] == pytest.approx(math.sqrt(S_I * 1e-6) / 20 / Q, rel=1e-3)
 
 
-def test_reset_term_is_kt_c():
-    figures = noise.estimate(column_only(), SCALARS)
-    assert figures["noise_reset_e"] == pytest.approx(math.sqrt(2 * KT_300 * 13e-12) / 20 / Q,
-                                                     rel=1e-9)
-    assert figures["noise_reset_e"] == pytest.approx(102.44, abs=0.01)
+def inputs_of(folder):
+    reset = noise.read_output_density(folder / "noise_reset.raw",
+                                      noise.read_paths(folder / "noise_reset_amplifier.txt"))
+    sample = noise.read_output_density(folder / "noise_sample.raw")
+    return reset, sample
 
 
-def test_sink_sample_term_and_sums():
-    figures = noise.estimate(column_only(), SCALARS)
-    sink = math.sqrt(2 * KT_300 / 5e-12) * 10e-6 * 1e-6 / 20 / Q
-    assert figures["noise_sink_sample_e"] == pytest.approx(sink, rel=1e-9)
+def test_column_term_leaves_the_amplifier_out(tmp_path):
+    # A quarter of the column's reset noise is not the amplifier's; two resets
+    # a frame apart double its variance, and C_COL turns volts into charge.
+    write_inputs(tmp_path)
+    reset, sample = inputs_of(tmp_path)
+    figures = noise.estimate(column_only(), SCALARS, reset, sample)
+    charge = 13e-12 * math.sqrt(2 * 0.25 * RESET_TOTAL)
+    assert figures["noise_reset_e"] == pytest.approx(charge / 20 / Q, rel=2e-2)
+
+
+def test_white_sample_is_averaged_by_the_share():
+    # Samples of a wide noise are independent from row to row, so the held
+    # gate keeps a/(2 - a) of their variance, and two gates a frame apart twice that.
+    for share in (1.0, 0.02):
+        variance = noise.shared_gate_variance(FREQUENCY, lorentzian(SAMPLE_TOTAL, CORNER) ** 2,
+                                              share, 33.3e-6, 33.3e-3)
+        assert variance == pytest.approx(2 * SAMPLE_TOTAL * share / (2 - share), rel=2e-2)
+
+
+def test_slow_sample_is_not_averaged():
+    # A one-pole noise at 3 Hz, well under the share's 95 Hz, passes its filter
+    # whole; two values a frame apart differ by 2(1 - exp(-2 pi fc T)) of it.
+    slow = lorentzian(SAMPLE_TOTAL, 3.0) ** 2
+    direct = noise.shared_gate_variance(FREQUENCY, slow, 1.0, 33.3e-6, 33.3e-3)
+    shared = noise.shared_gate_variance(FREQUENCY, slow, 0.02, 33.3e-6, 33.3e-3)
+    expected = 2 * SAMPLE_TOTAL * (1 - math.exp(-2 * math.pi * 3.0 * 33.3e-3))
+    assert direct == pytest.approx(expected, rel=0.05)
+    assert 0.9 * direct < shared < direct
+
+
+def test_partition_is_kt_over_the_gate():
+    # C_s a^2/(1 - a) per row, remembered for 1/(1 - (1 - a)^2) rows, is
+    # kT/(C_g (2 - a)) with C_g = C_s (1 - a)/a, for each of two samples.
+    share, c_share = 0.02, 100e-15
+    c_gate = c_share * (1 - share) / share
+    assert noise.partition_variance(c_share, share, 27.0) == pytest.approx(
+        2 * KT_300 / (c_gate * (2 - share)), rel=1e-9)
+    assert noise.partition_variance(c_share, share, 27.0, samples=1) == pytest.approx(
+        KT_300 / (c_gate * (2 - share)), rel=1e-9)
+
+
+def test_sink_sample_term_and_sums(tmp_path):
+    write_inputs(tmp_path)
+    reset, sample = inputs_of(tmp_path)
+    figures = noise.estimate(column_only(), SCALARS, reset, sample)
+    gate = 2 * SAMPLE_TOTAL * 0.02 / 1.98 + noise.partition_variance(100e-15, 0.02, 27.0)
+    sink = math.sqrt(gate) * 10e-6 * 1e-6 / 20 / Q
+    assert figures["noise_sink_sample_e"] == pytest.approx(sink, rel=2e-2)
+    assert figures["sink_gate_uv"] == pytest.approx(math.sqrt(gate / 2) * 1e6, rel=2e-2)
+    assert figures["short_cycle_noise_e"] == pytest.approx(math.sqrt(
+        figures["noise_read_e"] ** 2 + figures["noise_amplifier_e"] ** 2
+        + figures["noise_reset_e"] ** 2), rel=1e-9)
     assert figures["input_noise_e"] == pytest.approx(
-        math.hypot(figures["noise_read_e"], figures["noise_reset_e"]), rel=1e-9)
-    assert figures["array_noise_e"] == pytest.approx(
-        math.hypot(figures["input_noise_e"], sink), rel=1e-9)
+        math.hypot(figures["short_cycle_noise_e"], figures["noise_sink_sample_e"]), rel=1e-9)
+
+
+def test_sink_sample_follows_the_gain_of_the_output(tmp_path):
+    write_inputs(tmp_path)
+    reset, sample = inputs_of(tmp_path)
+    low = noise.estimate(column_only(), SCALARS, reset, sample)
+    high = noise.estimate(column_only(), dict(SCALARS, sink_gm=20e-6), reset, sample)
+    assert high["noise_sink_sample_e"] == pytest.approx(2 * low["noise_sink_sample_e"], rel=1e-9)
 
 
 def test_spectrum_must_cover_the_window():
@@ -150,7 +233,7 @@ def test_script_prints_figures(tmp_path):
     result = run(tmp_path)
     assert result.returncode == 0, result.stderr
     printed = dict(line.split(" = ") for line in result.stdout.splitlines())
-    expected = noise.estimate(column_only(), SCALARS)
+    expected = noise.estimate(column_only(), SCALARS, *inputs_of(tmp_path))
     assert set(printed) == set(expected)
     for name, value in expected.items():
         assert float(printed[name]) == pytest.approx(value, rel=1e-3)
@@ -158,7 +241,8 @@ def test_script_prints_figures(tmp_path):
 
 def test_script_fails_on_missing_files(tmp_path):
     assert run(tmp_path).returncode != 0
-    for name in ("noise.raw", "noise_frozen.txt", "noise_output.txt", "noise_hold.txt"):
+    for name in ("noise.raw", "noise_reset.raw", "noise_sample.raw", "noise_frozen.txt",
+                 "noise_output.txt", "noise_hold.txt", "noise_reset_amplifier.txt"):
         write_inputs(tmp_path)
         (tmp_path / name).unlink()
         assert run(tmp_path).returncode != 0, name
@@ -186,8 +270,7 @@ def test_device_classes_split_the_noise(tmp_path):
                (line.split(" = ") for line in result.stdout.splitlines())}
     whole = noise.estimate(column_only(), SCALARS)
     assert printed["noise_read_e"] == pytest.approx(whole["noise_read_e"] * math.sqrt(0.5), rel=1e-3)
-    assert printed["noise_sampled_loop_e"] == pytest.approx(whole["noise_read_e"] * 0.5, rel=1e-3)
-    assert printed["input_noise_e"] == pytest.approx(math.sqrt(
+    assert printed["short_cycle_noise_e"] == pytest.approx(math.sqrt(
         printed["noise_read_e"] ** 2 + printed["noise_amplifier_e"] ** 2
         + printed["noise_reset_e"] ** 2), rel=1e-3)
 
@@ -231,6 +314,17 @@ def test_script_fails_off_the_read_state(tmp_path, state):
     result = run(tmp_path)
     assert result.returncode != 0
     assert "read state" in result.stderr
+
+
+@pytest.mark.parametrize("share", [0.0, 1.5, -0.02])
+def test_script_fails_on_a_share_outside_one(tmp_path, share):
+    write_inputs(tmp_path, scalars=dict(SCALARS, share_fraction=share))
+    assert run(tmp_path).returncode != 0
+
+
+def test_reset_amplifier_path_that_matches_nothing_fails(tmp_path):
+    write_inputs(tmp_path, reset_amplifier="n.xcol.xint.xnone.\n")
+    assert run(tmp_path).returncode != 0
 
 
 @pytest.mark.parametrize("damage", ["missing", "garbled", "nan", "negative"])
