@@ -57,10 +57,10 @@ RTEN    sel_t   en_lv   100
 * ---------------------------------------------------------------- read-state helpers
 * ITEST at the column is the .noise input, so inoise_spectrum is the column
 * current noise that a read integrates. RFB gives the integrator a DC path
-* with IRST open, low enough that a pixel-to-sink mismatch of a microampere
+* with IRST open, low enough that a pixel-to-sink mismatch of several uA
 * still leaves the read state; it is the bench's own, so its noise is left
 * out with the frozen devices, and it is 1 TOhm in the transient.
-RFB    out     col 1Meg
+RFB    out     col 300k
 ITEST  0 col   dc 0 ac 0
 
 .control
@@ -86,7 +86,7 @@ let read_step = out_second - out_first
 let share_fraction = (gate_after - gate_before) / (mg_end - gate_before)
 set read_step_v = "$&read_step"
 set share_v = "$&share_fraction"
-alter @rfb[resistance] = 1e6
+alter @rfb[resistance] = 300e3
 
 * ---------------------------------------------------------------- read state
 * Awake, pixel selected, sink enabled, IRST open, holds closed, and the sink
@@ -127,7 +127,7 @@ alter @vpixs[acmag] = 0
 alter @vrefs[acmag] = 1
 ac lin 1 100k 100k
 let omega = 2 * pi * 100e3
-let z_f = 1 / (1 / 1e6 + j(omega * $cf_v))
+let z_f = 1 / (1 / 300e3 + j(omega * $cf_v))
 let y_col = (v(out) / v(vref) - 1) / z_f
 let c_col = mean(imag(y_col)) / omega
 set c_col_v = "$&c_col"
@@ -162,7 +162,7 @@ echo "t_frame = 33.3e-3" >> noise.txt
 echo "t_row = 33.3e-6" >> noise.txt
 echo "charge_gain = $&charge_gain" >> noise.txt
 echo "cf = $cf_v" >> noise.txt
-echo "r_fb = 1e6" >> noise.txt
+echo "r_fb = 300e3" >> noise.txt
 echo "col_v = $col_v" >> noise.txt
 echo "vref_v = 0.6" >> noise.txt
 echo "out_v = $out_v" >> noise.txt
