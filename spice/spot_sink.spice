@@ -27,7 +27,7 @@ XMSW    MF    PDB   VSS   VSS  sg13_hv_nmos w=4u    l=0.5u  ng=1 as=1.36p ad=1.3
 * ---------------------------------------------------------------- output, gated by EN
 XOUTC   COL   VCAS  OD    VSS  sg13_hv_nmos w=40u   l=1u    ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 XOUT    OD    GATE  OS    VSS  sg13_hv_nmos w=40u   l=2.5u   ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-* 2.8% shorter than the master's resistor: a deliberate excess near 85 nA
+* 2.5% shorter than the master's resistor: a deliberate excess near 85 nA
 XROUT   OS    OF    VSS  rhigh w=0.5u l=27.3u
 XOSW    OF    EN    VSS   VSS  sg13_hv_nmos w=4u    l=0.5u  ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
