@@ -9,7 +9,7 @@
 * Same AMP and READ as spot_pixel. READ is driven by PDB as the row line drives
 * SEL, so the replica runs exactly while the channel is awake.
 XRAMP   VDD   VRST  RMID  VSS  sg13_hv_nmos w=20u   l=5u    ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XRREAD  RMID  PDB   RCOL  VSS  sg13_hv_nmos w=1u    l=2u    ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRREAD  RMID  PDB   RCOL  VSS  sg13_hv_nmos w=2u    l=2u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ---------------------------------------------------------------- master
 * The auxiliary amplifier drives the master's gate MG, not the held gate of

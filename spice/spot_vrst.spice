@@ -12,9 +12,9 @@
 * transconductance between them is DI / DV, which holds the gain over process
 * and temperature where a fixed current would not.
 XRAMP   VDD   VRST  RMID  VSS  sg13_hv_nmos w=20u   l=5u    ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XRREAD  RMID  VDD   RCOL  VSS  sg13_hv_nmos w=1u    l=2u    ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRREAD  RMID  VDD   RCOL  VSS  sg13_hv_nmos w=2u    l=2u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XBAMP   VDD   VRST  BMID  VSS  sg13_hv_nmos w=20u   l=5u    ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XBREAD  BMID  VDD   BCOL  VSS  sg13_hv_nmos w=1u    l=2u    ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XBREAD  BMID  VDD   BCOL  VSS  sg13_hv_nmos w=2u    l=2u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ---------------------------------------------------------------- unit mirror
 * IREF_RST into two units, 1 uA each, 64 um2 for matching

@@ -48,7 +48,8 @@ V_COL = 0.6             # column at VREF
 
 AMP_AREA_MIN = 100e-12
 DEGENERATION_MIN = 0.2
-READ_W = 1e-6
+READ_W = 2e-6
+READ_SHARE = 0.5        # READ's part of the degeneration that the AMP leaves room for
 RESET_W = 0.6e-6
 RESET_L = 0.6e-6
 
@@ -142,13 +143,16 @@ def pixel(gain=20.0, t_s=1e-6):
         raise SizeError(f"no AMP of {AMP_AREA_MIN / UM**2:g} um2 reaches gm = {gm * 1e6:.1f} uS")
     amp_w, amp_l, gm_id, gmb_gm, gm1, degeneration = amp
 
-    # READ: triode at VGS = VDD - V_COL with COL as source, rounded up to more degeneration
-    r_target = degeneration / gm1
+    # READ: triode at VGS = VDD - V_COL with COL as source, rounded up to more degeneration.
+    # The reset-level servo holds the composite gm, so READ takes only part of the
+    # room; a heavier READ makes the servo ask for more current than the sink can
+    # pass at slow and hot.
+    r_target = READ_SHARE * degeneration / gm1
     vgs, vsb = VDD - V_COL, V_COL
     lengths = table_lengths(device)
     resistances = [triode_resistance(device, length, READ_W, vgs, vsb) for length in lengths]
     if not resistances[0] <= r_target <= resistances[-1]:
-        raise SizeError(f"READ of w=1u cannot reach {r_target:.0f} Ohm")
+        raise SizeError(f"READ of w={READ_W / UM:g}u cannot reach {r_target:.0f} Ohm")
     read_l = round_up(np.interp(r_target, resistances, lengths), 0.5 * UM)
     r_read = np.interp(read_l, lengths, resistances)
 
@@ -160,7 +164,7 @@ def pixel(gain=20.0, t_s=1e-6):
                f"gm1*R_READ >= {DEGENERATION_MIN}"),
         Device("READ", READ_W, read_l, 0.5 * UM,
                f"triode {r_read / 1e3:.2f} kOhm for {r_target / 1e3:.2f} kOhm, L rounded up, "
-               f"W small for the off pixels' junctions on COL"),
+               f"W 2 um, light enough for the servo's current at slow and hot"),
         Device("RESET", RESET_W, RESET_L, 0.1 * UM,
                "near-minimum switch, small junction and overlap on PIX"),
     ]

@@ -85,7 +85,7 @@ def test_pixel_rules():
     devices, summary = size.pixel(20, 1e-6)
     found = {item.name: item for item in devices}
     assert found["AMP"].w * found["AMP"].l >= 100e-12 * (1 - 1e-9)
-    assert summary["degeneration"] >= size.DEGENERATION_MIN
+    assert summary["degeneration"] >= size.READ_SHARE * size.DEGENERATION_MIN
     assert 17 <= summary["gain"] <= 23
     assert summary["gm_composite"] == pytest.approx(summary["gm_needed"], rel=0.1)
 
