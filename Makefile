@@ -25,8 +25,18 @@ $(BUILD)/rtl/spot_seq.vvp: rtl/spot_seq.sv rtl/spot_seq_cosim.sv
 	env -u TEMP iverilog -g2012 -o $@ -s spot_seq_cosim rtl/spot_seq_cosim.sv rtl/spot_seq.sv
 
 # ---------------------------------------------------------------- drawn core
+# The channel benches simulate each drawn block as its schematic devices with
+# the wiring capacitance of Magic's extraction (spot/pex.py), so that they can
+# still probe devices by name.
+DRAWN := spot_integrator spot_sink
+
 layout:
-	$(PYTHON) -m spot.layout spot_integrator --out $(BUILD)/layout
+	for cell in $(DRAWN); do \
+	    $(PYTHON) -m spot.layout $$cell --out $(BUILD)/layout && \
+	    signoff extract signoff/$$cell.toml $$cell && \
+	    $(PYTHON) -m spot.pex $$cell spice/$$cell.spice $(BUILD)/extracted/$$cell.spice \
+	        $(BUILD)/layout/$${cell}_pex.spice || exit 1; \
+	done
 
 # ---------------------------------------------------------------- device tables
 tables:

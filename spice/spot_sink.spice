@@ -39,7 +39,11 @@ XCBSW   CBS   PDB   VSS   VSS  sg13_hv_nmos w=1u    l=0.5u  ng=1 as=0.34p ad=0.3
 XCBP    CBP   CBP   VDD   VDD  sg13_hv_pmos w=2u    l=4u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCBM    VCAS  CBP   VDD   VDD  sg13_hv_pmos w=2u    l=4u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCD     VCAS  VCAS  CR    VSS  sg13_hv_nmos w=4u    l=1u    ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XRC     CR    VSS   VSS  rhigh w=0.5u l=110u
+* 110 um of rhigh in four upright pieces, to fit the column's pitch
+XRC1    CR    CR1   VSS  rhigh w=0.5u l=27.5u
+XRC2    CR1   CR2   VSS  rhigh w=0.5u l=27.5u
+XRC3    CR2   CR3   VSS  rhigh w=0.5u l=27.5u
+XRC4    CR3   VSS   VSS  rhigh w=0.5u l=27.5u
 
 * ---------------------------------------------------------------- sampled gate
 * Normal rows: Cs follows MG while SMP is high and shares its charge with the
@@ -47,10 +51,16 @@ XRC     CR    VSS   VSS  rhigh w=0.5u l=110u
 * each row and the loop's sampled noise is averaged over many rows. With ACQ
 * high (first wake after power-up) Cs, MG and the gate are joined and the
 * loop acquires the gate directly.
-XCG     GATE  VSS  cap_cmim w=81.6u l=81.6u
+* 10 pF in four plates of 30 x 55.5 um, under the kit's largest MIM and narrow
+* enough for the column's pitch
+XCG1    GATE  VSS  cap_cmim w=30u l=55.5u
+XCG2    GATE  VSS  cap_cmim w=30u l=55.5u
+XCG3    GATE  VSS  cap_cmim w=30u l=55.5u
+XCG4    GATE  VSS  cap_cmim w=30u l=55.5u
 XCS     SH    VSS  cap_cmim w=10u   l=10u
 * compensation of the loop in normal rows, when MG carries no hold
-XCM     MG    VSS  cap_cmim w=44.7u l=44.7u
+XCM1    MG    VSS  cap_cmim w=30u l=33.3u
+XCM2    MG    VSS  cap_cmim w=30u l=33.3u
 * The gate sits 0.7 to 1.2 V from VSS, so NMOS switches suffice. SHB, the
 * share switch's gate, is SMP inverted here with a slow rise, because SMPB
 * from the level shifter leads SMP by a few nanoseconds and would join MG

@@ -243,35 +243,33 @@ def mos_unit(name, pcell, gate, source, drain, least_bar=2.4):
                 overhang)
 
 
-def cap_unit(name, cap, stack_top, stack_bottom, top_net, bottom_net):
-    """A cap_cmim with its top plate brought out on TopMetal1 to the right and
-    its bottom plate on Metal5 to the left, each down a via stack to a Metal2
-    bar."""
+def cap_unit(name, caps, stack_top, stack_bottom, top_net, bottom_net):
+    """Equal cap_cmim plates side by side, bottom plates joined on Metal5 and
+    top plates by a TopMetal1 strap, both brought down via stacks on the left
+    to Metal2 bars."""
     cell = gdstk.Cell(name)
-    mim = shapes_on(cap, (36, 0))[0]
-    top_plate = shapes_on(cap, (126, 0))[0]
-    plate = shapes_on(cap, (67, 0))[0]
-    middle = (mim[1] + mim[3]) / 2
+    mim = shapes_on(caps[0], (36, 0))[0]
+    width, height = mim[2] - mim[0], mim[3] - mim[1]
+    stack_x, first = 1.2, 3.6
+    pitch = width + 1.2
+    for index, cap in enumerate(caps):
+        cell.add(gdstk.Reference(cap, (snap(first + index * pitch - mim[0]), snap(-mim[1]))))
+    right = first + len(caps) * pitch - 1.2
+
+    # bottom plates down at a quarter of the height, top plates at three quarters
+    low, high = snap(height / 4), snap(3 * height / 4)
+    box(cell, (67, 0), stack_x - 0.35, low - 0.5, first - 0.59, low + 0.5)
+    cell.add(gdstk.Reference(stack_bottom, (stack_x, low)))
+    box(cell, (126, 0), stack_x - 1.05, high - 1.05, right - 0.37, high + 1.05)
+    cell.add(gdstk.Reference(stack_top, (stack_x, high)))
+
     # Each stack carries its own vias, so the bar that takes a riser runs
     # beside the stack and not over it.
-    bottom_x = 3.6
-    shift = bottom_x + 1.2 - plate[0]
-    cell.add(gdstk.Reference(cap, (snap(shift), 0)))
-
-    # bottom plate to the left
-    box(cell, (67, 0), bottom_x - 0.35, middle - 0.5, plate[0] + shift + 0.01, middle + 0.5)
-    cell.add(gdstk.Reference(stack_bottom, (snap(bottom_x), snap(middle))))
-    box(cell, METAL2, 0, middle - BAR / 2, bottom_x + 0.35, middle + BAR / 2)
-    bars = [Bar(bottom_net, 0, 2.4, middle - BAR / 2, middle + BAR / 2)]
-
-    # top plate to the right
-    stack_x = plate[2] + shift + 2.1
-    box(cell, (126, 0), top_plate[2] + shift - 1.2, middle - 1.05, stack_x + 1.05, middle + 1.05)
-    cell.add(gdstk.Reference(stack_top, (snap(stack_x), snap(middle))))
-    box(cell, METAL2, stack_x - 0.35, middle - BAR / 2, stack_x + 3.3, middle + BAR / 2)
-    bars.append(Bar(top_net, stack_x + 0.9, stack_x + 3.3, middle - BAR / 2, middle + BAR / 2))
-    # the Unit's width is its Activ-free extent; the bars sit inside it
-    return Unit(name, cell, stack_x + 3.3, min(plate[1], -1.2), plate[3], bars, 0.0)
+    bars = []
+    for y, net in ((low, bottom_net), (high, top_net)):
+        box(cell, METAL2, stack_x - 0.35, y - BAR / 2, stack_x + 3.3, y + BAR / 2)
+        bars.append(Bar(net, stack_x + 0.9, stack_x + 3.3, y - BAR / 2, y + BAR / 2))
+    return Unit(name, cell, right + 0.6, -1.2, height + 0.6, bars, 0.0)
 
 
 def res_unit(name, resistor, first, second):
@@ -400,6 +398,29 @@ BLOCKS = {
                           ("XPCASN", 2), ("XPCASP", 2), ("XPCASP", 2), ("XPCASN", 2), ("XTGP", 1)]),
         ],
     },
+    "spot_sink": {
+        "netlist": "spice/spot_sink.spice",
+        "shield": ["GATE", "MG", "SH"],
+        "rows": [
+            ("n", "VSS", [("dummy", 1), ("XMAS", 2), ("XOUT", 2), ("XOUT", 2), ("XMAS", 2),
+                          ("dummy", 1), ("XRAMP", 2), ("XRREAD", 1), ("XMSW", 1), ("XOSW", 1)]),
+            ("n", "VSS", [("dummy", 1), ("XMASC", 2), ("XOUTC", 2), ("XOUTC", 2), ("XMASC", 2),
+                          ("dummy", 1), ("XCBN", 1), ("XCBSW", 1), ("XCD", 1), ("XABN", 1),
+                          ("XABEN", 1), ("XADOFF", 1)]),
+            ("n", "VSS", [("XRMAS", None), ("XROUT", None), ("XRC1", None), ("XRC2", None),
+                          ("XRC3", None), ("XRC4", None), ("XALD", 1), ("XALO", 1), ("XSAN", 1),
+                          ("XSHN", 1), ("XSIN", 1), ("XSQN", 1)]),
+            ("p", "VDD", [("dummy", 1), ("XAIP", 5), ("XAIN", 5), ("XAIN", 5), ("XAIP", 5),
+                          ("XAIP", 5), ("XAIN", 5), ("XAIN", 5), ("XAIP", 5), ("dummy", 1)]),
+            ("p", "VDD", [("XATAIL", 2), ("XATACQ", 8), ("XATSW", 2)]),
+            ("p", "VDD", [("XABP", 1), ("XABOFF", 1), ("XCBP", 1), ("XCBM", 1), ("XSIP", 1),
+                          ("XSQP", 1)]),
+            ("n", "VSS", [("XCS", None), ("XCSHB", None)]),
+            ("n", "VSS", [("XCG1+XCG2", None)]),
+            ("n", "VSS", [("XCG3+XCG4", None)]),
+            ("n", "VSS", [("XCM1+XCM2", None)]),
+        ],
+    },
 }
 
 
@@ -417,7 +438,9 @@ def make_unit(name, variant, nets, cells):
     if variant.startswith("rhigh_") or variant.startswith("rppd_"):
         return res_unit(name, cells[variant], *nets[:2])
     if variant.startswith("cmim_"):
-        return cap_unit(name, cells[variant], cells["stack_m2_tm1"], cells["stack_m2_m5"], *nets)
+        plates, kind = variant.split("*")
+        return cap_unit(name, [cells[kind]] * int(plates[5:]), cells["stack_m2_tm1"],
+                        cells["stack_m2_m5"], *nets)
     return mos_unit(name, cells[variant], *nets)
 
 
@@ -429,7 +452,7 @@ def unit_specs(block, devices):
     for index, (kind, body, slots) in enumerate(block["rows"]):
         units = []
         for position, (name, fingers) in enumerate(slots):
-            reference = name
+            reference = name.split("+")[0]
             if name == "dummy":
                 transistors = [slot[0] for slot in slots if slot[1] is not None]
                 following = [slot[0] for slot in slots[position + 1:]
@@ -448,11 +471,18 @@ def unit_specs(block, devices):
                 units.append((f"{name}_{index}_{position}", variant, tuple(device.nodes)))
                 continue
             if device.kind == "cap":
-                variant = f"cmim_{device.params['w']}_{device.params['l']}"
-                entries[variant] = {"name": variant, "pcell": "cmim",
-                                    "params": {"w": device.params["w"], "l": device.params["l"]}}
+                # parallel plates of one size and nets, written A+B, share one strap
+                plates = [by_name.get(part) for part in name.split("+")]
+                if None in plates or any((plate.params["w"], plate.params["l"], plate.nodes)
+                                         != (device.params["w"], device.params["l"], device.nodes)
+                                         for plate in plates):
+                    raise LayoutError(f"row {index}: {name} are not equal parallel capacitors")
+                plate = f"cap_{device.params['w']}_{device.params['l']}"
+                entries[plate] = {"name": plate, "pcell": "cmim",
+                                  "params": {"w": device.params["w"], "l": device.params["l"]}}
                 entries.update(STACKS)
-                units.append((f"{name}_{index}_{position}", variant, tuple(device.nodes)))
+                units.append((f"{name.replace('+', '_')}_{index}_{position}",
+                              f"cmim_{len(plates)}*{plate}", tuple(device.nodes)))
                 continue
             if fingers is None:
                 raise LayoutError(f"row {index}: {reference} is a transistor and needs fingers")
@@ -478,8 +508,9 @@ def check_fingers(block, devices):
     drawn = {}
     for _, _, slots in block["rows"]:
         for name, fingers in slots:
-            if name != "dummy":
-                drawn[name] = drawn.get(name, 0) + (fingers or 1)
+            for part in name.split("+"):
+                if part != "dummy":
+                    drawn[part] = drawn.get(part, 0) + (fingers or 1)
     for device in devices:
         if device.kind in ("cap", "res") and drawn.get(device.name) != 1:
             raise LayoutError(f"{device.name}: drawn {drawn.get(device.name, 0)} times, not once")
@@ -496,6 +527,7 @@ def check_fingers(block, devices):
 # spines left of the rows. Risers of one row take distinct grid columns.
 
 CHANNEL_MARGIN = 0.8
+SHIELD = "VSS"
 
 
 def via2_at(cell, x, y):
@@ -529,8 +561,9 @@ def draw(block_name, folder):
     cells = make_pcells(list(entries.values()), Path(folder) / "devices")
     units = [[make_unit(name, variant, nets, cells) for name, variant, nets in row_units]
              for _, _, row_units in rows]
-    taps = [tap_entries(kind, row_length(row_units)) for (kind, _, _), row_units in zip(rows, units)]
-    cells.update(make_pcells(taps, Path(folder) / "taps"))
+    taps = {entry["name"]: entry for entry in
+            (tap_entries(kind, row_length(row_units)) for (kind, _, _), row_units in zip(rows, units))}
+    cells.update(make_pcells(list(taps.values()), Path(folder) / "taps"))
 
     top = gdstk.Cell(block_name)
     base, channels = 0.0, []
@@ -541,8 +574,17 @@ def draw(block_name, folder):
         bars = [Bar(bar.net, bar.x0, bar.x1, bar.y0 + shift, bar.y1 + shift) for bar in row.bars]
         nets = sorted({bar.net for bar in bars})
         channel_base = base + row.height + CHANNEL_MARGIN
-        tracks = {net: channel_base + TRACK / 2 + position * TRACK_PITCH
-                  for position, net in enumerate(nets)}
+        # a shielded net runs between two tracks of the shield net
+        order = []
+        for net in nets:
+            if net in block.get("shield", ()):
+                order += [(None, net), (net, None), (None, net)]
+            else:
+                order.append((net, None))
+        levels = [channel_base + TRACK / 2 + position * TRACK_PITCH
+                  for position in range(len(order))]
+        tracks = {net: y for (net, _), y in zip(order, levels) if net is not None}
+        guarded = [(y, guards) for (net, guards), y in zip(order, levels) if net is None]
         columns = pick_columns(bars)
         for position, bar in enumerate(bars):
             x, y = columns[position], (bar.y0 + bar.y1) / 2
@@ -551,14 +593,44 @@ def draw(block_name, folder):
             via2_at(top, x, y)
             via2_at(top, x, tracks[bar.net])
         channels.append((tracks, {net: [columns[i] for i, bar in enumerate(bars)
-                                        if bar.net == net] for net in nets}))
-        base = channel_base + len(nets) * TRACK_PITCH + CHANNEL_MARGIN
+                                        if bar.net == net] for net in nets}, guarded))
+        base = channel_base + len(order) * TRACK_PITCH + CHANNEL_MARGIN
 
-    # spines for nets in more than one channel
-    spanning = sorted({net for tracks, _ in channels for net in tracks
-                       if sum(net in other for other, _ in channels) > 1})
-    spine_x = {net: -2.0 - position * TRACK_PITCH for position, net in enumerate(spanning)}
-    for tracks, columns in channels:
+    # spines for nets in more than one channel; shielded nets nearest the rows,
+    # each between two shield spines
+    spanning = sorted({net for tracks, _, _ in channels for net in tracks
+                       if sum(net in other for other, _, _ in channels) > 1}
+                      | ({SHIELD} if block.get("shield") else set()))
+    shielded = [net for net in block.get("shield", ()) if net in spanning]
+    order = []
+    for net in shielded:
+        order += [None, net]
+    order += [None] if shielded else []
+    order += [net for net in spanning if net not in shielded]
+    spine_x = {}
+    shield_spines = []
+    for position, net in enumerate(order):
+        x = -2.0 - position * TRACK_PITCH
+        if net is None:
+            neighbours = [order[k] for k in (position - 1, position + 1)
+                          if 0 <= k < len(order) and order[k] in shielded]
+            shield_spines.append((x, neighbours))
+        else:
+            spine_x[net] = x
+
+    def extent(net):
+        levels = [tracks[net] for tracks, _, _ in channels if net in tracks]
+        if net == SHIELD:
+            levels += [y for _, _, guarded in channels for y, _ in guarded]
+        return min(levels), max(levels)
+
+    shield_levels = []
+    for tracks, columns, guarded in channels:
+        for y, net in guarded:
+            shield_levels.append(y)
+            via2_at(top, spine_x[SHIELD], y)
+            box(top, METAL2, spine_x[SHIELD] - TRACK / 2, y - TRACK / 2,
+                max(columns[net]) + TRACK / 2, y + TRACK / 2)
         for net, y in tracks.items():
             left = min(columns[net]) - TRACK / 2
             if net in spine_x:
@@ -566,15 +638,28 @@ def draw(block_name, folder):
                 via2_at(top, spine_x[net], y)
             right = max(max(columns[net]) + TRACK / 2, left + 1.0)
             box(top, METAL2, left, y - TRACK / 2, right, y + TRACK / 2)
+            if net == SHIELD:
+                shield_levels.append(y)
     for net, x in spine_x.items():
-        levels = [tracks[net] for tracks, _ in channels if net in tracks]
-        box(top, METAL3, x - TRACK / 2, min(levels) - TRACK / 2, x + TRACK / 2,
-            max(levels) + TRACK / 2)
+        low, high = extent(net)
+        box(top, METAL3, x - TRACK / 2, low - TRACK / 2, x + TRACK / 2, high + TRACK / 2)
+    for x, neighbours in shield_spines:
+        low = min(extent(net)[0] for net in neighbours)
+        high = max(extent(net)[1] for net in neighbours)
+        # tied to every shield-net track that it crosses
+        ties = [y for y in shield_levels if low - 1e-6 <= y <= high + 1e-6]
+        if not ties:
+            raise LayoutError(f"a shield spine at {x:.2f} um crosses no {SHIELD} track")
+        low, high = min(low, *ties), max(high, *ties)
+        box(top, METAL3, x - TRACK / 2, low - TRACK / 2, x + TRACK / 2, high + TRACK / 2)
+        for y in ties:
+            via2_at(top, x, y)
 
     # port labels on the first track of each port
     spare_x = min(spine_x.values(), default=-2.0) - 2.0
     for port in ports:
-        placed = [(tracks[port], columns[port]) for tracks, columns in channels if port in tracks]
+        placed = [(tracks[port], columns[port]) for tracks, columns, _ in channels
+                  if port in tracks]
         if not placed:
             # a port that no device uses still needs its labelled pin
             box(top, METAL2, spare_x - TRACK / 2, -0.5, spare_x + TRACK / 2, 0.5)
