@@ -45,6 +45,73 @@ fix. Figures are schematic figures from ``signoff sim`` at the corner named.
    without mismatch. With mismatch the pairs hand over with offsets 3 to 4 mV
    apart, which is still open.
 
+1.7 Gain followed temperature with a fixed replica current
+   Cause: a fixed 3 uA in the servo's replica did not hold a weakly
+   inverted pixel's gm, so G_i was 15.2 at slow_hot and 21.1 at fast_cold
+   (channel bench, schematic). Fix: the servo holds the replica's
+   transconductance at DI/DV with a second, slow loop (spot_vrst); G_i then
+   read 19.5 to 20.3 at four corners.
+
+1.8 Servo loop zero inside the crossover
+   Cause: the first compensation put the zero at 9 to 13 kHz, and an
+   internal break of the loop read 48 deg at fast_hot. Fix: 2 MOhm and
+   40 pF put the zero near 2 kHz; 79.5 to 88.6 deg at all five corners.
+
+1.9 Servo margin read high through VREF
+   Cause: the gm loop was as fast as the VRST loop, and VREF reaches it
+   through the tap, so injecting on VREF read 74 to 83 deg where an internal
+   break read 48 to 78 deg. Fix: the gm loop crosses near 1 kHz; the two
+   readings agree within 2.4 deg.
+
+1.10 VRST sagged under repeated rows
+   Cause: the old servo returned a row's 16 pC in 1.2 ms, so full-scale rows
+   every 33.3 us sagged VRST by 18 to 20 mV (servo bench), and with 10 nF of
+   line the new servo still dipped 1.35 mV. Fix: an output stage, a
+   compensated VRST loop and 33 nF on the line; 0.31 to 0.37 mV.
+
+1.11 Servo clamp rose with the output stage
+   Cause: the output stage's current through the old clamp device lifted
+   the clamp at slow_cold from 1.783 V to 1.844 V. Fix: a clamp device four
+   times wider; 1.789 V.
+
+1.12 The servo asked for more current than the sink passes at slow_hot
+   Cause: holding the pixel's gm through a 1/2 um READ needed 6.4 uA at
+   slow_hot, where the sink's degeneration passes about 4.2 uA at COL
+   0.6 V; the integrator saturated and G_i read 0.11. Fix: READ of 2/2 um
+   in the pixel, both servo replicas, the sink's replica and the column
+   load; G_i reads 18.0 at slow_hot (schematic).
+
+1.13 Sink master in triode with its cascode
+   Cause: the first cascode bias left the master 10 mV of drain-source
+   voltage, and the auxiliary loop's unity-gain frequency fell to 17 kHz
+   (sink bench, typ). Fix: the degeneration drop moved and the cascode's
+   bias resistor sized for about 0.1 V.
+
+1.14 Slow acquisition of the 10 pF gate
+   Cause: a strongly inverted 100/4 um pair gave 0.48 MHz of loop
+   bandwidth. Fix: a weakly inverted 400/1 um pair, 1.2 MHz and 0.29 us of
+   acquisition at typ.
+
+1.15 Low auxiliary-loop margin in normal rows
+   Cause: 38 deg with 2 pF on MG and a 40 uA tail. Fix: an 8 uA tail in
+   normal rows (40 uA with ACQ) and 3 pF on MG; 69.6 to 79.0 deg at all
+   five corners.
+
+1.16 Sampling and share switches overlapped
+   Cause: SMPB from the level shifter leads SMP by about 3 ns, so the
+   sampling and share switches joined the driven MG to the held gate and
+   added 0.9 mV a row (noise transient, typ). Fix: NMOS-only switches, a
+   slow local inverter for the share switch and the mirror switched off
+   between rows.
+
+1.17 Drawn sink: the share switch's drive coupled into the sampled node
+   Cause: in the first drawing, the Metal3 spines of SH and SHB ran side by
+   side over the block's height (29 fF), so each row moved the held gate by
+   about 10 mV and the sink's excess doubled (sink bench on the extracted
+   sink, typ). Fix: GATE, MG and SH run between grounded tracks and
+   grounded spines; SH to SHB is 6.5 fF and the gate moves about 2 mV a
+   row, which is still open.
+
 2. Benches
 ==========
 
@@ -81,3 +148,42 @@ fix. Figures are schematic figures from ``signoff sim`` at the corner named.
    Cause: the overrange deck, driven by pulse sources at the sequencer's
    ticks with a 50 ns largest step, stopped at fast_hot with a time step too
    small where several lines switch on one tick. Fix: a 25 ns largest step.
+
+2.6 Timestep too small at the share inverter
+   Cause: the slow local inverter's output had no capacitance of its own.
+   Fix: 25 fF on that node.
+
+2.7 The extracted sink had floating nets
+   Cause: the match merges the series pieces of the sink's bias resistor,
+   so their joints kept Magic's own names, and capacitors on them floated
+   in the channel deck (no operating point). Fix: spot/pex.py leaves out the
+   capacitors on nets that the schematic does not name (2.2% of the sink's
+   extracted capacitance).
+
+3. Layout
+=========
+
+3.1 Separate thick-oxide regions too close
+   Cause: every PCell draws its own ThickGateOx, and neighbouring devices
+   broke the 0.86 um spacing (TGO.e). Fix: one thick-oxide region for each
+   row.
+
+3.2 NWell short of the ties
+   Cause: the ntap1 strips' own NWell encloses them by 0.24 um, under the
+   0.62 um that a tie inside thick oxide needs (NW.e1). Fix: each PMOS row
+   has one NWell 0.8 um beyond its ties. In the sink the capacitor rows got
+   NWell ties through a variable that shadowed the row's kind; fixed in the
+   script.
+
+3.3 A dummy drawn as a capacitor
+   Cause: a dummy finger copied the next slot of its row, which was C_F.
+   Fix: dummies copy the nearest transistor only.
+
+3.4 Vias on the capacitor stacks
+   Cause: risers landed on the Metal2 of the via stacks, next to their own
+   Via2 (V2.b). Fix: the bar that takes a riser runs beside each stack.
+
+3.5 MIM larger than the kit allows
+   Cause: the sink's 81.6 um square hold exceeded the largest MIM device,
+   5,625 um2 (MIM.g). Fix: four plates of 30 x 55.5 um in parallel, which
+   also fit the column's pitch.
