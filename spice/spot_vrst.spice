@@ -34,9 +34,10 @@ XPB     PB    PB    VDD   VDD  sg13_hv_pmos w=2u    l=4u    ng=1 as=0.68p ad=0.6
 XTRA    RCOL  VX    VSS   VSS  sg13_hv_nmos w=32u   l=16u   ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 XTRB    BCOL  VX    VSS   VSS  sg13_hv_nmos w=32u   l=16u   ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 
-* ---------------------------------------------------------------- tap, DV near VREF / 12.5
-* 1.3 MOhm from VREF in units of 100 kOhm, whose ratio holds over the corners
-XRT     VREF  TAP   VSS  rhigh w=1u l=75u
+* ---------------------------------------------------------------- tap, DV near VREF / 14
+* 1.3 MOhm from VREF in units of 100 kOhm, whose ratio holds over the corners;
+* XRT is trimmed to centre G_i at 20 on the drawn core at typical
+XRT     VREF  TAP   VSS  rhigh w=1u l=66u
 XRB1    TAP   T1    VSS  rhigh w=1u l=72u
 XRB2    T1    T2    VSS  rhigh w=1u l=72u
 XRB3    T2    T3    VSS  rhigh w=1u l=72u
