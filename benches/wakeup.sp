@@ -36,6 +36,8 @@ VSEL  sel_src  0 pwl(0 0 {t0+3*tk} 0 {t0+3*tk+2n} {lv} {t0+14*tk} {lv} {t0+14*tk
 +                    {t0+47*tk} 0 {t0+47*tk+2n} {lv} {t0+58*tk} {lv} {t0+58*tk+2n} 0
 +                    {t0+60*tk} 0 {t0+60*tk+2n} {lv} {t0+68*tk} {lv} {t0+68*tk+2n} 0
 +                    {t1+3*tk} 0 {t1+3*tk+2n} {lv} {t1+14*tk} {lv} {t1+14*tk+2n} 0)
+* direct acquisition of the sink gate in the first row only, as after reset
+VACQ  acq_src  0 pwl(0 0 {t0} 0 {t0+2n} {lv} {t0+13*tk} {lv} {t0+13*tk+2n} 0)
 VSHR  shr_src  0 pwl(0 0 {t0+24*tk} 0 {t0+24*tk+2n} {lv} {t0+36*tk} {lv} {t0+36*tk+2n} 0)
 VSHS  shs_src  0 pwl(0 0 {t0+68*tk} 0 {t0+68*tk+2n} {lv} {t0+80*tk} {lv} {t0+80*tk+2n} 0)
 RPD   pd_src   pd_lv   100
@@ -46,6 +48,7 @@ RSEL  sel_src  sel_lv  100
 REN   sel_src  en_lv   100
 RSHR  shr_src  shr_lv  100
 RSHS  shs_src  shs_lv  100
+RACQ  acq_src  acq_lv  100
 IPH   pix 0 0
 
 .tran 5n 39.9u 0 25n
