@@ -244,3 +244,92 @@ A second reading found five more cases, each checked against this design.
      - The sequencer latches ts_code at the start that begins a cycle and uses
        it for both reads. The logic bench, which changes the code between the
        starts, is not built yet.
+
+1.5 Review of the first landed design
+-------------------------------------
+
+The first landed channel was reviewed on its netlists, benches, scripts and
+waveforms. The table below holds its findings, with the fix taken and the run
+that covers each. Figures are schematic unless marked extracted, where the
+drawn spot_integrator and spot_sink stand in with their wiring capacitance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 32 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R1
+     - The noise row was judged on the bench's short cycle; in the array the
+       sink gate is sampled again for each read, which puts the figure near
+       900 e.
+     - serious
+     - The noise deck prints the array figure, every term from a simulation
+       in the deck (transient charge gain, C_COL and gm from the run, the
+       sink sample from the sampling state, the column term from the reset
+       state). The sink gate is updated by charge sharing (a about 0.016)
+       with direct acquisition on ACQ, which the sequencer asserts in the
+       first wake after reset only; the sink is cascoded; the servo's
+       flicker reaching VRST is cut by larger devices.
+     - noise bench at typ (row noise, not met, in signoff/pending); sink
+       bench (share fraction, sink_phase_margin); sequencer bench
+       (acq_first_wake).
+   * - R2
+     - A fixed replica current let G_i fall to 15.2 at slow_hot and rise to
+       20.1 at fast_cold, and G_i sat at 18.4 at typical.
+     - serious
+     - spot_vrst holds the replica's transconductance at DI/DV (a slow gm
+       loop), READ is 2/2 um so that the current it asks for stays within
+       the sink's range, and the tap is trimmed so that G_i is 19.9 at
+       typical on the drawn core.
+     - channel bench at five corners (gain_typ, gain_corners,
+       gain_stretch).
+   * - R3
+     - The servo returned a row's 16 pC in 1.2 ms, so full-scale rows sagged
+       VRST by 21 mV.
+     - serious
+     - An output stage, a compensated VRST loop and 33 nF on the line.
+     - servo bench at five corners: servo_rows (VRST error under a
+       full-scale row every 33.3 us) and servo_phase_margin (loop broken by
+       .ac); servo_startup bench.
+   * - R4
+     - Swing at slow_cold, 3 sigma: -0.52 V; the hold buffer's input pairs
+       hand over with offsets 3 to 4 mV apart.
+     - serious
+     - The residual was traced block by block with the kit's mismatch held
+       off in all but one block: the sink gives 94% of its variance (its
+       degeneration resistors 70% of that), the pixel 6%. Holds switched
+       straight onto OUT removed the crossover (OUTR and OUTS linear from
+       0.62 V in all 30 samples) but settled in 1.93 to 1.99 us, beyond the
+       12 ticks, so that change is not taken yet.
+     - swing bench, 30 samples at slow_cold (row swing, not met, in
+       signoff/pending); doc/design_failures.rst.
+   * - R5
+     - The baseline sink had no cascode.
+     - moderate
+     - Cascoded master and output, degeneration re-split to about 0.26 V.
+     - sink bench, sink_headroom at five corners.
+   * - R6
+     - The wake-up bench started from a failed operating point and took the
+       settled level from its own run.
+     - moderate
+     - The deck runs a row, sleeps to the next row and wakes as the
+       sequencer drives wake A; the settled level is a second run of the
+       same state that woke 10 us earlier.
+     - wakeup bench at five corners.
+   * - R7
+     - make sim CORNER=slow TEMP=0 failed from a clean shell.
+     - moderate
+     - TEMP is kept out of Icarus's environment, and make sim plots whenever
+       the bench printed its figures.
+     - tests/test_make.py (the rtl step with TEMP set).
+   * - R8
+     - The channel deck took the reset level while asleep, and the leakage
+       deck held PIX and VRST at a fixed level.
+     - minor
+     - The reset level is OUT just before IRST opens; the leakage deck runs
+       the servo and holds the pixel at its VRST.
+     - channel bench (reset_v); leakage bench at 70 C.
