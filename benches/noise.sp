@@ -22,6 +22,29 @@ VSTEP  vrst vrst_servo pwl(0 0 7.6u 0 7.61u 10m)
 * row, the state whose noise the gate samples, so every node gets 1 TOhm.
 .option rshunt=1e12
 
+* C_F by its area and fringe at this corner, as in the channel deck; the
+* extracted integrator has no instance name to read it from
+.param cf = {14.6*14.6*cap_carea + 4*14.6*40e-18}
+.csparam cf = {cf}
+
+* The read state holds the sink gate at the level that its own loop left,
+* with the loop open as in a read. 1 TOhm elsewhere.
+VGATE  gate_level 0 0
+RGATE  gate_level xcol.xsink.gate 1e12
+
+* ---------------------------------------------------------------- charge probe
+* The charge that the reset loop leaves on the column net when IRST opens,
+* over C_F: the wire's charge from VCOLI's current integrated on CQ, plus
+* C_F and the column's capacitance inside spot_column at their voltages.
+* The probe loads nothing, and its parts are silent; FQ and EQC get their
+* gains in the reset state.
+FQ     qwire 0  VCOLI 0
+CQ     qwire 0  1u
+RQ     qwire 0  1e9 noisy=0
+EQW    qw    0  qwire 0 {1u / cf}
+EQF    qf    qw col out 1
+EQC    qc    qf col 0   0
+
 * ---------------------------------------------------------------- control lines
 * Each line is a DC source, which sets the state of an operating point, in
 * series with a PWL source that is 0 V at t = 0 and drives the transient read.
@@ -89,21 +112,28 @@ set share_v = "$&share_fraction"
 alter @rfb[resistance] = 300e3
 
 * ---------------------------------------------------------------- read state
-* Awake, pixel selected, sink enabled, IRST open, holds closed, and the sink
-* loop closed onto the gate (SMP and ACQ high) so that the gate has a level.
-* The loop's devices reach the column only through that gate, which a read
-* holds, so the script leaves them out here and takes the gate's sampled
-* noise from the third state.
+* Awake, pixel selected, sink enabled, IRST open, holds closed. The sink loop
+* first runs onto the gate (SMP and ACQ high) to give it a level, which VGATE
+* then holds through 1 kOhm with SMP and ACQ low, as in a read. The gate's
+* own noise is the sampled term of the third state, so the script leaves
+* out the loop's devices and RGATE here.
 alter @vird[dc] = 0
+op
+let gate_op = v(xcol.xsink.gate)
+set gate_v = "$&gate_op"
+alter @vgate[dc] = $gate_v
+alter @rgate[resistance] = 1e3
+alter @vsmd[dc] = 0
+alter @vacd[dc] = 0
 op
 let col_op = v(col)
 let out_op = v(out)
-let cf_op = @c.xcol.xint.xcf.c1[capacitance]
 let cs_op = @c.xcol.xsink.xcs.c1[capacitance]
 let gm_out = @n.xcol.xsink.xout.nsg13_hv_nmos[gm]
 let gmb_out = @n.xcol.xsink.xout.nsg13_hv_nmos[gmb]
 let r_source = v(xcol.xsink.os) / @n.xcol.xsink.xout.nsg13_hv_nmos[ids]
 let sink_gm = gm_out / (1 + (gm_out + gmb_out) * r_source)
+let cf_op = cf
 set col_v = "$&col_op"
 set out_v = "$&out_op"
 set cf_v = "$&cf_op"
@@ -123,28 +153,37 @@ let c_pix = mean(abs(i(vpixs))) / (2 * pi * 10e3)
 set c_pix_v = "$&c_pix"
 alter @vpixs[acmag] = 0
 
-* column capacitance from VREF to OUT at 100 kHz: OUT/VREF = 1 + Y_col * Z_F
+* column capacitance at 100 kHz, with VREF driven: the current through C_F
+* and RFB over the column's own voltage, so the amplifier's finite gain
+* drops out
 alter @vrefs[acmag] = 1
 ac lin 1 100k 100k
 let omega = 2 * pi * 100e3
-let z_f = 1 / (1 / 300e3 + j(omega * $cf_v))
-let y_col = (v(out) / v(vref) - 1) / z_f
+let y_f = 1 / 300e3 + j(omega * $cf_v)
+let y_col = (v(out) - v(col)) * y_f / v(col)
 let c_col = mean(imag(y_col)) / omega
+let c_wire = -mean(imag(i(vcoli) / v(col))) / omega
+let c_inner = c_col - c_wire
 set c_col_v = "$&c_col"
+set c_inner_v = "$&c_inner"
 alter @vrefs[acmag] = 0
 
 * ---------------------------------------------------------------- reset state
 * The state in which IRST opens: awake, IRST closed, SEL, EN and SMP low.
 * The held gate keeps only the level that rshunt gives it, which EN low keeps
 * off COL.
+alter @rgate[resistance] = 1e12
 alter @vird[dc] = $lv_v
 alter @vsld[dc] = 0
 alter @vsmd[dc] = 0
 alter @vacd[dc] = 0
+alter @fq[gain] = 1
+alter @eqc[gain] = $c_inner_v / $cf_v
 alter @itest[acmag] = 1
-noise v(col) itest dec 20 0.1 1g 1
+noise v(qc) itest dec 20 0.1 1g 1
 setplot previous
 write noise_reset.raw
+alter @fq[gain] = 0
 
 * ---------------------------------------------------------------- sampling state
 * The state in which SMP opens in a normal row: IRST closed, SEL and EN high,
@@ -203,35 +242,26 @@ echo "n.xcol.xsink.xadoff." >> noise_frozen.txt
 * level keeps the VRST of its own reset
 echo "n.xvrst." >> noise_frozen.txt
 echo "rfb" >> noise_frozen.txt
+echo "rgate" >> noise_frozen.txt
 * the integrator's amplifier and its references
 echo "n.xcol.xint." > noise_output.txt
 echo "n.xcol.xbias." >> noise_output.txt
 echo "rref" >> noise_output.txt
 echo "n.xcol.xhold." > noise_hold.txt
-* the same amplifier in the reset state, apart from the reset switch
-echo "n.xcol.xbias." > noise_reset_amplifier.txt
-echo "rref" >> noise_reset_amplifier.txt
-echo "n.xcol.xint.xtsw." >> noise_reset_amplifier.txt
-echo "n.xcol.xint.xsswn." >> noise_reset_amplifier.txt
-echo "n.xcol.xint.xsswp." >> noise_reset_amplifier.txt
-echo "n.xcol.xint.xhead." >> noise_reset_amplifier.txt
-echo "n.xcol.xint.xtail." >> noise_reset_amplifier.txt
-echo "n.xcol.xint.xinn." >> noise_reset_amplifier.txt
-echo "n.xcol.xint.xinp." >> noise_reset_amplifier.txt
-echo "n.xcol.xint.xsinkn." >> noise_reset_amplifier.txt
-echo "n.xcol.xint.xsinkp." >> noise_reset_amplifier.txt
-echo "n.xcol.xint.xncasn." >> noise_reset_amplifier.txt
-echo "n.xcol.xint.xncasp." >> noise_reset_amplifier.txt
-echo "n.xcol.xint.xpsrcn." >> noise_reset_amplifier.txt
-echo "n.xcol.xint.xpsrcp." >> noise_reset_amplifier.txt
-echo "n.xcol.xint.xpcasn." >> noise_reset_amplifier.txt
-echo "n.xcol.xint.xpcasp." >> noise_reset_amplifier.txt
+* the same amplifier in the reset state, and currents into the column wire,
+* which the reset loop returns; the reset switch stays in
+echo "n.xcol.xint." > noise_reset_excluded.txt
+echo "n.xcol.xbias." >> noise_reset_excluded.txt
+echo "rref" >> noise_reset_excluded.txt
+echo "n.xload." >> noise_reset_excluded.txt
+echo "n.xcol.xint. spot_integrator irst irstb" > noise_reset_switch.txt
 
 let c_pix_ff = $c_pix_v * 1e15
 let c_col_pf = $c_col_v * 1e12
+let c_inner_pf = $c_inner_v * 1e12
 let sink_gm_us = $sink_gm_v * 1e6
 let vrst_level = $vrst_v
-print c_pix_ff c_col_pf sink_gm_us vrst_level
+print c_pix_ff c_col_pf c_inner_pf sink_gm_us vrst_level
 * batch mode would run the analysis a second time
 quit
 .endc

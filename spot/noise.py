@@ -8,8 +8,10 @@ a points-per-summary count), and the deck's scalars.
 noise.raw is the read state. Its input is a current source at the column, so
 inoise_spectrum is the column current density in A/sqrt(Hz); the grid spans at
 most 1/t_frame to at least 10/t_s. noise_reset.raw is the state in which IRST
-opens, with the column as its output. noise_sample.raw is the state in which
-SMP opens in a normal row, with the sink's sampling capacitor as its output.
+opens, whose output is the charge on the whole column net over C_F, the step
+that this charge gives OUT once IRST has opened. noise_sample.raw is the state
+in which SMP opens in a normal row, with the sink's sampling capacitor as its
+output.
 
 noise.txt holds `name = value` lines, plain numbers in SI units, for t_s,
 t_frame, t_row, charge_gain (from the deck's transient read), cf, r_fb (the
@@ -26,10 +28,13 @@ noise_output.txt: the integrator and its references, a voltage noise at the
 amplifier's input that the read takes at IRST opening and again delta_s later,
 when the hold opens. noise_hold.txt: the hold buffer, sampled on the holds as
 it is. Every other device feeds the column as a current that the window
-integrates. noise_reset_amplifier.txt: the integrator's amplifier in the reset
-state, whose part of the column's reset noise the amplifier term already
-carries; the rest of the column's reset noise is frozen on C_COL when IRST
-opens.
+integrates. noise_reset_excluded.txt: devices left out of the column's reset
+charge, the integrator's amplifier and references, whose part the amplifier
+term already carries, and currents into the column wire, which the reset loop
+returns. noise_reset_switch.txt: lines of an instance prefix, its cell and the
+nets of the reset switch's gates; the devices of that cell (in the netlist of
+$SIGNOFF_NETLIST) whose gate is on one of those nets stay in, so that the
+switch's own noise is kept when the drawn integrator has no instance names.
 
 The held sink gate takes a share_fraction of its error in each row, so the
 sampled noise reaches it through a first-order filter at the row rate, and
@@ -39,6 +44,7 @@ estimate from .noise, printed as `name = value`.
 
 import math
 import os
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -193,9 +199,38 @@ def read_spectrum(path, frozen=(), at_output=(), at_hold=()):
     return Spectrum(frequency, current, output, frozen_share, output_share, hold_share)
 
 
-def read_output_density(path, excluded=()):
+def read_switch(path, netlist):
+    """Instance prefixes of the devices that a reset switch file names: each
+    line is a prefix, a cell and the nets of the switch's gates, and the
+    devices of that cell in the netlist whose gate (second node) is on one of
+    those nets are returned under the prefix."""
+    path = Path(path)
+    try:
+        lines = [line.split() for line in path.read_text().lower().splitlines() if line.strip()]
+        text = Path(netlist).read_text().lower()
+    except OSError as error:
+        raise NoiseError(f"cannot read {error.filename}: {error.strerror}") from None
+    kept = []
+    for words in lines:
+        if len(words) < 3:
+            raise NoiseError(f"{path}: '{' '.join(words)}' needs a prefix, a cell and a gate net")
+        prefix, cell, gates = words[0], words[1], set(words[2:])
+        body = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?^\.ends", text, re.M | re.S)
+        if not body:
+            raise NoiseError(f"{netlist}: no subcircuit {cell}")
+        found = [line.split()[0] for line in body.group(0).splitlines()[1:]
+                 if re.match(r"^[xm]\S*\s", line) and len(line.split()) > 5
+                 and re.search(r"[np]mos", line.split()[5]) and line.split()[2] in gates]
+        if not found:
+            raise NoiseError(f"{netlist}: no device of {cell} has its gate on {', '.join(sorted(gates))}")
+        kept += [f"{prefix}{name}." for name in found]
+    return kept
+
+
+def read_output_density(path, excluded=(), kept=()):
     """Frequency and the output noise density (V/sqrt(Hz)) of a .noise run,
-    less the devices under the excluded prefixes."""
+    less the devices under the excluded prefixes that are not under a kept
+    one."""
     try:
         plot = read_plot(path, "noise spectral")
         frequency = np.asarray(plot["frequency"], dtype=float)
@@ -204,6 +239,11 @@ def read_output_density(path, excluded=()):
         if not np.all(np.isfinite(total)) or np.any(total <= 0):
             raise NoiseError(f"{path}: onoise_spectrum is not positive and finite")
         share = _share(plot, excluded, total, path)
+        if kept:
+            stray = [prefix for prefix in kept if not any(prefix.startswith(other) for other in excluded)]
+            if stray:
+                raise NoiseError(f"{path}: {stray[0]} is kept but not under an excluded prefix")
+            share -= _share(plot, kept, total, path)
     except RawError as error:
         raise NoiseError(str(error)) from None
     if frequency.size < 2 or np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
@@ -316,9 +356,14 @@ def to_electrons(charge_variance, charge_gain):
 
 def estimate(spectrum, scalars, reset=None, sample=None):
     """Input-referred figures in electrons rms. reset and sample are
-    (frequency, density) of the column in the reset state, less the
-    integrator's amplifier, and of the sampling capacitor in the sampling
-    state."""
+    (frequency, density) of the column net's charge over C_F in the reset
+    state, less the integrator's amplifier, and of the sampling capacitor in
+    the sampling state.
+
+    The column term is the charge that the whole net keeps when IRST opens,
+    C_F times the reset density, not C_COL times the column's voltage: the
+    column wire's own noise moves charge along the wire and leaves the net's
+    total as it was, and C_F holds part of that total."""
     t_s, t_frame = scalars["t_s"], scalars["t_frame"]
     current_psd = spectrum.current ** 2 * spectrum.loop_gain_squared(scalars["cf"], scalars["r_fb"])
     read = read_charge_variance(spectrum.frequency, current_psd * spectrum.column, t_s, t_frame)
@@ -328,7 +373,7 @@ def estimate(spectrum, scalars, reset=None, sample=None):
     amplifier = scalars["cf"] ** 2 * sampled_voltage_variance(spectrum.frequency, output_psd, t_frame)
     column = 0.0
     if reset is not None:
-        column = scalars["c_col"] ** 2 * sampled_voltage_variance(reset[0], reset[1] ** 2, t_frame)
+        column = scalars["cf"] ** 2 * sampled_voltage_variance(reset[0], reset[1] ** 2, t_frame)
     share = scalars["share_fraction"]
     gate = partition_variance(scalars["c_share"], share, scalars["temp_c"]) if share < 1 else 0.0
     if sample is not None:
@@ -359,9 +404,13 @@ def main():
         frozen = read_paths(Path(folder) / "noise_frozen.txt")
         at_output = read_paths(Path(folder) / "noise_output.txt")
         at_hold = read_paths(Path(folder) / "noise_hold.txt")
-        reset_amplifier = read_paths(Path(folder) / "noise_reset_amplifier.txt")
+        netlist = os.environ.get("SIGNOFF_NETLIST")
+        if not netlist:
+            raise NoiseError("SIGNOFF_NETLIST is not set")
+        reset_excluded = read_paths(Path(folder) / "noise_reset_excluded.txt")
+        reset_switch = read_switch(Path(folder) / "noise_reset_switch.txt", netlist)
         spectrum = read_spectrum(Path(folder) / "noise.raw", frozen, at_output, at_hold)
-        reset = read_output_density(Path(folder) / "noise_reset.raw", reset_amplifier)
+        reset = read_output_density(Path(folder) / "noise_reset.raw", reset_excluded, reset_switch)
         sample = read_output_density(Path(folder) / "noise_sample.raw")
         figures = estimate(spectrum, scalars, reset, sample)
     except NoiseError as error:

@@ -85,8 +85,20 @@ def write_raw(path, frequency, density):
     path.write_text("\n".join(lines) + "\n")
 
 
+# The integrator as a netlist would hold it: the reset switch is the device
+# whose gate is on IRST, the input device's gate is INN.
+NETLIST = """* cells
+.subckt spot_integrator INN VREF OUT IRST IRSTB PD PDB VBP VBPC VBN VBNC VDD VSS
+XINN  FOLDN INN  TAIL TAIL sg13_hv_pmos w=300u l=0.7u ng=12
+XCF   INN   OUT  cap_cmim w=14.6u l=14.6u
+XTGN  INN   IRST OUT  VSS  sg13_hv_nmos w=1u l=0.5u ng=1
+.ends spot_integrator
+"""
+
+
 def write_inputs(folder, density=None, scalars=SCALARS, frozen="", at_output="", at_hold="",
-                 reset_amplifier="n.xcol.xint.xinn.\n"):
+                 reset_excluded="n.xcol.xint.\n",
+                 reset_switch="n.xcol.xint. spot_integrator irst irstb\n"):
     density = white_current_density() if density is None else density
     write_raw(folder / "noise.raw", FREQUENCY, density)
     write_output_raw(folder / "noise_reset.raw", lorentzian(RESET_TOTAL, CORNER), RESET_DEVICES)
@@ -94,13 +106,15 @@ def write_inputs(folder, density=None, scalars=SCALARS, frozen="", at_output="",
     (folder / "noise_frozen.txt").write_text(frozen)
     (folder / "noise_output.txt").write_text(at_output)
     (folder / "noise_hold.txt").write_text(at_hold)
-    (folder / "noise_reset_amplifier.txt").write_text(reset_amplifier)
+    (folder / "noise_reset_excluded.txt").write_text(reset_excluded)
+    (folder / "noise_reset_switch.txt").write_text(reset_switch)
+    (folder / "cells.spice").write_text(NETLIST)
     (folder / "noise.txt").write_text("".join(f"{name} = {value!r}\n"
                                               for name, value in scalars.items()))
 
 
 def run(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_NETLIST=str(folder / "cells.spice"))
     return subprocess.run([sys.executable, "-m", "spot.noise"], cwd=ROOT, env=environment,
                           capture_output=True, text=True, timeout=60)
 
@@ -149,19 +163,55 @@ def test_white_current_through_the_column_density():
 
 def inputs_of(folder):
     reset = noise.read_output_density(folder / "noise_reset.raw",
-                                      noise.read_paths(folder / "noise_reset_amplifier.txt"))
+                                      noise.read_paths(folder / "noise_reset_excluded.txt"),
+                                      noise.read_switch(folder / "noise_reset_switch.txt",
+                                                        folder / "cells.spice"))
     sample = noise.read_output_density(folder / "noise_sample.raw")
     return reset, sample
 
 
 def test_column_term_leaves_the_amplifier_out(tmp_path):
-    # A quarter of the column's reset noise is not the amplifier's; two resets
-    # a frame apart double its variance, and C_COL turns volts into charge.
+    # A quarter of the net's reset charge is the switch's; two resets a frame
+    # apart double its variance, and C_F turns the output step into charge.
+    # Taken as C_COL times a column voltage, it would read 40 times higher.
     write_inputs(tmp_path)
     reset, sample = inputs_of(tmp_path)
     figures = noise.estimate(column_only(), SCALARS, reset, sample)
-    charge = 13e-12 * math.sqrt(2 * 0.25 * RESET_TOTAL)
+    charge = 320e-15 * math.sqrt(2 * 0.25 * RESET_TOTAL)
     assert figures["noise_reset_e"] == pytest.approx(charge / 20 / Q, rel=2e-2)
+    assert figures["noise_reset_e"] < charge * 13e-12 / 320e-15 / 20 / Q / 30
+
+
+def test_reset_switch_is_found_by_its_gate(tmp_path):
+    write_inputs(tmp_path)
+    assert noise.read_switch(tmp_path / "noise_reset_switch.txt", tmp_path / "cells.spice") == [
+        "n.xcol.xint.xtgn."]
+    (tmp_path / "noise_reset_switch.txt").write_text("n.xcol.xint. spot_integrator inn\n")
+    assert noise.read_switch(tmp_path / "noise_reset_switch.txt", tmp_path / "cells.spice") == [
+        "n.xcol.xint.xinn."]
+
+
+def test_column_term_without_the_switch_is_smaller(tmp_path):
+    # Leaving the switch out with the rest of the integrator drops the whole term.
+    write_inputs(tmp_path)
+    kept = noise.read_output_density(tmp_path / "noise_reset.raw", ["n.xcol.xint."],
+                                     ["n.xcol.xint.xtgn."])
+    dropped = noise.read_output_density(tmp_path / "noise_reset.raw", ["n.xcol.xint."])
+    assert kept[1] == pytest.approx(lorentzian(RESET_TOTAL, CORNER) * 0.5, rel=1e-6)
+    assert np.all(dropped[1] < 1e-6 * kept[1])
+
+
+@pytest.mark.parametrize("switch", ["n.xcol.xint. spot_integrator irsx\n",
+                                    "n.xcol.xint. spot_nothing irst\n",
+                                    "n.xcol.xint. spot_integrator\n"])
+def test_reset_switch_that_matches_nothing_fails(tmp_path, switch):
+    write_inputs(tmp_path, reset_switch=switch)
+    assert run(tmp_path).returncode != 0
+
+
+def test_kept_switch_outside_the_excluded_devices_fails(tmp_path):
+    write_inputs(tmp_path, reset_excluded="n.xcol.xbias.\n")
+    assert run(tmp_path).returncode != 0
 
 
 def test_white_sample_is_averaged_by_the_share():
@@ -242,7 +292,8 @@ def test_script_prints_figures(tmp_path):
 def test_script_fails_on_missing_files(tmp_path):
     assert run(tmp_path).returncode != 0
     for name in ("noise.raw", "noise_reset.raw", "noise_sample.raw", "noise_frozen.txt",
-                 "noise_output.txt", "noise_hold.txt", "noise_reset_amplifier.txt"):
+                 "noise_output.txt", "noise_hold.txt", "noise_reset_excluded.txt",
+                 "noise_reset_switch.txt", "cells.spice"):
         write_inputs(tmp_path)
         (tmp_path / name).unlink()
         assert run(tmp_path).returncode != 0, name
@@ -322,8 +373,8 @@ def test_script_fails_on_a_share_outside_one(tmp_path, share):
     assert run(tmp_path).returncode != 0
 
 
-def test_reset_amplifier_path_that_matches_nothing_fails(tmp_path):
-    write_inputs(tmp_path, reset_amplifier="n.xcol.xint.xnone.\n")
+def test_reset_excluded_path_that_matches_nothing_fails(tmp_path):
+    write_inputs(tmp_path, reset_excluded="n.xcol.xint.\nn.xcol.xnone.\n")
     assert run(tmp_path).returncode != 0
 
 
