@@ -34,16 +34,14 @@ RGATE  gate_level xcol.xsink.gate 1e12
 
 * ---------------------------------------------------------------- charge probe
 * The charge that the reset loop leaves on the column net when IRST opens,
-* over C_F: the wire's charge from VCOLI's current integrated on CQ, plus
-* C_F and the column's capacitance inside spot_column at their voltages.
-* The probe loads nothing, and its parts are silent; FQ and EQC get their
-* gains in the reset state.
-FQ     qwire 0  VCOLI 0
-CQ     qwire 0  1u
-RQ     qwire 0  1e9 noisy=0
-EQW    qw    0  qwire 0 {1u / cf}
-EQF    qf    qw col out 1
-EQC    qc    qf col 0   0
+* over C_F: C_F at its voltage, and C_COL spread evenly over the wire's four
+* sections, as the column load spreads the wire and its pixels. The probe
+* loads nothing; its gains are set once C_COL is known.
+EQW1   qw1   0   xload.n1 0 0
+EQW2   qw2   qw1 xload.n2 0 0
+EQW3   qw3   qw2 xload.n3 0 0
+EQW4   qw4   qw3 col      0 0
+EQF    qc    qw4 col out  1
 
 * ---------------------------------------------------------------- control lines
 * Each line is a DC source, which sets the state of an operating point, in
@@ -162,10 +160,7 @@ let omega = 2 * pi * 100e3
 let y_f = 1 / 300e3 + j(omega * $cf_v)
 let y_col = (v(out) - v(col)) * y_f / v(col)
 let c_col = mean(imag(y_col)) / omega
-let c_wire = -mean(imag(i(vcoli) / v(col))) / omega
-let c_inner = c_col - c_wire
 set c_col_v = "$&c_col"
-set c_inner_v = "$&c_inner"
 alter @vrefs[acmag] = 0
 
 * ---------------------------------------------------------------- reset state
@@ -177,13 +172,16 @@ alter @vird[dc] = $lv_v
 alter @vsld[dc] = 0
 alter @vsmd[dc] = 0
 alter @vacd[dc] = 0
-alter @fq[gain] = 1
-alter @eqc[gain] = $c_inner_v / $cf_v
+let section = $c_col_v / (4 * $cf_v)
+set section_v = "$&section"
+alter @eqw1[gain] = $section_v
+alter @eqw2[gain] = $section_v
+alter @eqw3[gain] = $section_v
+alter @eqw4[gain] = $section_v
 alter @itest[acmag] = 1
 noise v(qc) itest dec 20 0.1 1g 1
 setplot previous
 write noise_reset.raw
-alter @fq[gain] = 0
 
 * ---------------------------------------------------------------- sampling state
 * The state in which SMP opens in a normal row: IRST closed, SEL and EN high,
@@ -248,20 +246,17 @@ echo "n.xcol.xint." > noise_output.txt
 echo "n.xcol.xbias." >> noise_output.txt
 echo "rref" >> noise_output.txt
 echo "n.xcol.xhold." > noise_hold.txt
-* the same amplifier in the reset state, and currents into the column wire,
-* which the reset loop returns; the reset switch stays in
+* the same amplifier in the reset state; the reset switch stays in
 echo "n.xcol.xint." > noise_reset_excluded.txt
 echo "n.xcol.xbias." >> noise_reset_excluded.txt
 echo "rref" >> noise_reset_excluded.txt
-echo "n.xload." >> noise_reset_excluded.txt
 echo "n.xcol.xint. spot_integrator irst irstb" > noise_reset_switch.txt
 
 let c_pix_ff = $c_pix_v * 1e15
 let c_col_pf = $c_col_v * 1e12
-let c_inner_pf = $c_inner_v * 1e12
 let sink_gm_us = $sink_gm_v * 1e6
 let vrst_level = $vrst_v
-print c_pix_ff c_col_pf c_inner_pf sink_gm_us vrst_level
+print c_pix_ff c_col_pf sink_gm_us vrst_level
 * batch mode would run the analysis a second time
 quit
 .endc

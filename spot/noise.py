@@ -30,8 +30,7 @@ when the hold opens. noise_hold.txt: the hold buffer, sampled on the holds as
 it is. Every other device feeds the column as a current that the window
 integrates. noise_reset_excluded.txt: devices left out of the column's reset
 charge, the integrator's amplifier and references, whose part the amplifier
-term already carries, and currents into the column wire, which the reset loop
-returns. noise_reset_switch.txt: lines of an instance prefix, its cell and the
+term already carries. noise_reset_switch.txt: lines of an instance prefix, its cell and the
 nets of the reset switch's gates; the devices of that cell (in the netlist of
 $SIGNOFF_NETLIST) whose gate is on one of those nets stay in, so that the
 switch's own noise is kept when the drawn integrator has no instance names.

@@ -49,10 +49,9 @@ RACQDEF acq_default acq_lv 1G
 CDET    pix 0 1p
 RDET    pix 0 1e15
 XPIX    pix col_pix vdd vrst rst_far sel_far 0 spot_pixel
-* ammeters for the pixel's column current and for the wire's charge
+* ammeter for the pixel's column current
 VPIXI   col_pix col_far 0
-XLOAD   col_far col_wire vrst vdd 0 spot_column_load
-VCOLI   col_wire col 0
+XLOAD   col_far col vrst vdd 0 spot_column_load
 
 * ---------------------------------------------------------------- column
 XCOL    col vref vrst iref pd_lv en_lv irst_lv smp_lv acq_lv shr_lv shs_lv out outr outs vdd vdd_lv 0 spot_column
