@@ -54,13 +54,15 @@ XRB12   T11   VSS   VSS  rhigh w=1u l=72u
 
 * ---------------------------------------------------------------- gm loop amplifier
 * Two pairs on one mirror: VX rises while RCOL - BCOL exceeds VREF - TAP.
-* Comparing the two differences keeps VRST out of this loop. Tails of 0.25 uA
-* and 40 pF put its crossover near 1 kHz, a tenth of the VRST loop's, so that
-* the VRST loop's margin can be read with this one closed.
-* Each pair leans DV to one side, so each tail's noise reaches VX; 512 um2
+* Comparing the two differences keeps VRST out of this loop. Tails of 1 uA
+* and 160 pF put its crossover near 1 kHz, a tenth of the VRST loop's, so that
+* the VRST loop's margin can be read with this one closed. The tails are four
+* times the reference so that the pairs' thermal noise, which reaches VRST
+* within this loop's bandwidth, stays under their flicker.
+* Each pair leans DV to one side, so each tail's noise reaches VX; 2048 um2
 * against flicker, since this loop's noise moves VRST between two reads
-XGT1    GS1   PB    VDD   VDD  sg13_hv_pmos w=8u    l=64u   ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XGT2    GS2   PB    VDD   VDD  sg13_hv_pmos w=8u    l=64u   ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XGT1    GS1   PB    VDD   VDD  sg13_hv_pmos w=32u   l=64u   ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u
+XGT2    GS2   PB    VDD   VDD  sg13_hv_pmos w=32u   l=64u   ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u
 * pairs of 1600 um2 and long loads at the current density of XTRA, because
 * this amplifier's offset and flicker add to DV directly
 XGA     GD    RCOL  GS1   VDD  sg13_hv_pmos w=80u   l=20u   ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u
@@ -69,7 +71,7 @@ XGC     VX    VREF  GS2   VDD  sg13_hv_pmos w=80u   l=20u   ng=8 as=18.2p ad=15.
 XGD     GD    TAP   GS2   VDD  sg13_hv_pmos w=80u   l=20u   ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u
 XGL     GD    GD    VSS   VSS  sg13_hv_nmos w=16u   l=256u  ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 XGO     VX    GD    VSS   VSS  sg13_hv_nmos w=16u   l=256u  ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-XCX     VX    VSS   cap_cmim w=163u l=163u
+XCX     VX    VSS   cap_cmim w=326u l=326u
 
 * ---------------------------------------------------------------- VRST amplifier
 * 1 uA tail; VREF on the diode side so that O1 falls as RCOL rises
