@@ -216,7 +216,10 @@ echo "n.xcol.xsink.xramp." > noise_frozen.txt
 echo "n.xcol.xsink.xrread." >> noise_frozen.txt
 echo "n.xcol.xsink.xmasc." >> noise_frozen.txt
 echo "n.xcol.xsink.xmas." >> noise_frozen.txt
-echo "n.xcol.xsink.xrmas." >> noise_frozen.txt
+echo "n.xcol.xsink.xrmas1." >> noise_frozen.txt
+echo "n.xcol.xsink.xrmas2." >> noise_frozen.txt
+echo "n.xcol.xsink.xrmas3." >> noise_frozen.txt
+echo "n.xcol.xsink.xrmas4." >> noise_frozen.txt
 echo "n.xcol.xsink.xmsw." >> noise_frozen.txt
 echo "n.xcol.xsink.xsan." >> noise_frozen.txt
 echo "n.xcol.xsink.xshn." >> noise_frozen.txt

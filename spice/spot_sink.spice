@@ -20,15 +20,23 @@ XRREAD  RMID  PDB   RCOL  VSS  sg13_hv_nmos w=2u    l=2u    ng=1 as=0.68p ad=0.6
 XMASC   RCOL  VCAS  MD    VSS  sg13_hv_nmos w=40u   l=1u    ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 * 200 um2 against mismatch and flicker, W/L 8 for a low saturation voltage
 XMAS    MD    MG    MS    VSS  sg13_hv_nmos w=40u   l=2.5u   ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-* about 0.25 V at 3 uA, re-split with the cascode against the sink's noise
-XRMAS   MS    MF    VSS  rhigh w=0.5u l=28u
+* about 0.25 V at 3 uA, re-split with the cascode against the sink's noise.
+* 2 um wide in four pieces, interdigitated with the output's, because the
+* 0.5 um resistors gave most of the reset read's spread with mismatch.
+XRMAS1  MS    MR1   VSS  rhigh w=2u l=29.8u
+XRMAS2  MR1   MR2   VSS  rhigh w=2u l=29.8u
+XRMAS3  MR2   MR3   VSS  rhigh w=2u l=29.8u
+XRMAS4  MR3   MF    VSS  rhigh w=2u l=29.8u
 XMSW    MF    PDB   VSS   VSS  sg13_hv_nmos w=4u    l=0.5u  ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * ---------------------------------------------------------------- output, gated by EN
 XOUTC   COL   VCAS  OD    VSS  sg13_hv_nmos w=40u   l=1u    ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 XOUT    OD    GATE  OS    VSS  sg13_hv_nmos w=40u   l=2.5u   ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-* 2.5% shorter than the master's resistor: a deliberate excess near 85 nA
-XROUT   OS    OF    VSS  rhigh w=0.5u l=27.3u
+* 2.5% less resistance than the master's: a deliberate excess near 85 nA
+XROUT1  OS    OR1   VSS  rhigh w=2u l=29.08u
+XROUT2  OR1   OR2   VSS  rhigh w=2u l=29.08u
+XROUT3  OR2   OR3   VSS  rhigh w=2u l=29.08u
+XROUT4  OR3   OF    VSS  rhigh w=2u l=29.08u
 XOSW    OF    EN    VSS   VSS  sg13_hv_nmos w=4u    l=0.5u  ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * ---------------------------------------------------------------- cascode bias
