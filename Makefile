@@ -32,7 +32,7 @@ DRAWN := spot_integrator spot_sink
 
 layout:
 	for cell in $(DRAWN); do \
-	    $(PYTHON) -m spot.layout $$cell --out $(BUILD)/layout && \
+	    $(PYTHON) -m spot.layout $$cell --out $(BUILD)/layout --png $(BUILD)/layout/$$cell.png && \
 	    signoff extract signoff/$$cell.toml $$cell && \
 	    $(PYTHON) -m spot.pex $$cell spice/$$cell.spice $(BUILD)/extracted/$$cell.spice \
 	        $(BUILD)/layout/$${cell}_pex.spice || exit 1; \
@@ -45,7 +45,7 @@ tables:
 # ---------------------------------------------------------------- whole channel, five phases
 # signoff sim exits non-zero when a row held at typ alone is judged at another
 # corner, so the plot goes on whenever the bench printed its figures.
-sim: rtl
+sim: rtl layout
 	rm -rf $(BUILD)/signoff/spot.sim.channel
 	mkdir -p $(BUILD)/sim
 	signoff sim signoff/spot.toml channel --corner $(SIM_CORNER) $(SIM_TEMP) \

@@ -47,12 +47,12 @@ XCBSW   CBS   PDB   VSS   VSS  sg13_hv_nmos w=1u    l=0.5u  ng=1 as=0.34p ad=0.3
 XCBP    CBP   CBP   VDD   VDD  sg13_hv_pmos w=2u    l=4u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCBM    VCAS  CBP   VDD   VDD  sg13_hv_pmos w=2u    l=4u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCD     VCAS  VCAS  CR    VSS  sg13_hv_nmos w=4u    l=1u    ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* 140 um of rhigh in four upright pieces, to fit the column's pitch; the
+* 180 um of rhigh in four upright pieces, to fit the column's pitch; the
 * length keeps the master out of triode at fast_hot
-XRC1    CR    CR1   VSS  rhigh w=0.5u l=35u
-XRC2    CR1   CR2   VSS  rhigh w=0.5u l=35u
-XRC3    CR2   CR3   VSS  rhigh w=0.5u l=35u
-XRC4    CR3   VSS   VSS  rhigh w=0.5u l=35u
+XRC1    CR    CR1   VSS  rhigh w=0.5u l=45u
+XRC2    CR1   CR2   VSS  rhigh w=0.5u l=45u
+XRC3    CR2   CR3   VSS  rhigh w=0.5u l=45u
+XRC4    CR3   VSS   VSS  rhigh w=0.5u l=45u
 
 * ---------------------------------------------------------------- sampled gate
 * Normal rows: Cs follows MG while SMP is high and shares its charge with the

@@ -675,10 +675,44 @@ def draw(block_name, folder):
     return top
 
 
+# layers of the picture, bottom to top, with their colours
+PICTURE = [(ACTIV, "#2e8b57"), (GATPOLY, "#c0392b"), (METAL1, "#2980b9"), (METAL2, "#8e44ad"),
+           (METAL3, "#d4a017"), ((36, 0), "#7f8c8d"), ((126, 0), "#34495e")]
+
+
+def draw_png(top, path, title):
+    """A small picture of the block's main layers."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.collections import PolyCollection
+
+    flat = top.copy(top.name + "_flat").flatten()
+    (x0, y0), (x1, y1) = flat.bounding_box()
+    figure, axes = plt.subplots(figsize=(3.2, 3.2 * min(3.0, (y1 - y0) / (x1 - x0))))
+    for layer, colour in PICTURE:
+        shapes = [polygon.points for polygon in flat.polygons
+                  if (polygon.layer, polygon.datatype) == layer]
+        if shapes:
+            axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none",
+                                               alpha=0.45))
+    axes.set_xlim(x0, x1)
+    axes.set_ylim(y0, y1)
+    axes.set_aspect("equal")
+    axes.set_title(title, fontsize=8)
+    axes.tick_params(labelsize=6)
+    axes.set_xlabel("um", fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m spot.layout")
     parser.add_argument("block", choices=sorted(BLOCKS))
     parser.add_argument("--out", default=str(ROOT / "build" / "layout"))
+    parser.add_argument("--png", help="also draw a picture of the layout here")
     arguments = parser.parse_args(argv)
     try:
         top = draw(arguments.block, Path(arguments.out) / arguments.block)
@@ -692,6 +726,9 @@ def main(argv=None):
     (x0, y0), (x1, y1) = top.bounding_box()
     print(f"{arguments.block}: {x1 - x0:.1f} x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0):.0f} um2, "
           f"wrote {path}")
+    if arguments.png:
+        draw_png(top, arguments.png, f"{arguments.block}, {x1 - x0:.0f} x {y1 - y0:.0f} um")
+        print(f"wrote {arguments.png}")
     return 0
 
 
