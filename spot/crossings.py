@@ -105,8 +105,10 @@ def write_report(results, path=REPORT):
         "==========",
         "",
         "Each block's shortest bench was run once at the crossings below, beyond the",
-        "five locked corners, on the schematic. Rows held at typical alone are left",
-        "out. Every row is listed as signoff printed it, misses included.",
+        "five locked corners, with the netlists that sign-off simulates (the drawn",
+        "integrator and sink with their wiring capacitance, the other blocks as",
+        "schematics). Rows held at typical alone are left out. Every row is listed",
+        "as signoff printed it, misses included.",
         "",
     ]
     for number, (name, description, rows) in enumerate(results, start=1):
