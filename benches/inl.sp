@@ -28,8 +28,8 @@ IPH6    pix 0 pulse(0 {q6/tq} {t0+38*tk+5*tper} 10n 10n {20*tk} 1)
 
 * A truncation tolerance of 10 shortens the run by about a tenth and moves no
 * output by more than 0.2 mV.
-.option trtol=10
-.tran 5n 66.4u 0 50n
+.option trtol=10 rshunt=1e12
+.tran 5n 66.4u 0 10n
 
 .control
 save v(outr) v(outs)

@@ -112,6 +112,13 @@ fix. Figures are schematic figures from ``signoff sim`` at the corner named.
    grounded spines; SH to SHB is 6.5 fF and the gate moves about 2 mV a
    row, which is still open.
 
+1.18 The master's cascode left it in triode at fast_hot
+   Cause: with READ of 2/2 um the first acquisition drives the master hard,
+   and its 140 um cascode bias resistor left 20 to 50 mV across the master
+   at fast_hot; the acquisition was unfinished when SMP opened and the reset
+   read saturated (G_i 10.7 on the drawn core). Fix: 180 um of bias
+   resistor; G_i reads 19.9 at fast_hot.
+
 2. Benches
 ==========
 
@@ -160,6 +167,17 @@ fix. Figures are schematic figures from ``signoff sim`` at the corner named.
    capacitors on nets that the schematic does not name (2.2% of the sink's
    extracted capacitance).
 
+2.8 Timestep too small where the tick-driven cycles wake
+   Cause: in the inl and overrange decks, driven by sources at the
+   sequencer's ticks, the wake of the second cycle stopped at fast_cold and
+   slow_cold with the time step too small at VREF, once the sink's new mode
+   and the drawn blocks were in; 5 ns edges on the tick sources only moved
+   the stop to a later wake. Fix: 1 TOhm shunts on every node and a 10 ns
+   largest step in both decks, which costs the inl deck about 100 s of CPU
+   a corner. The overrange deck
+   also compared the first wake, whose sink acquires directly, with a later
+   cycle in the shared update; it now compares two shared-update cycles.
+
 3. Layout
 =========
 
@@ -187,3 +205,42 @@ fix. Figures are schematic figures from ``signoff sim`` at the corner named.
    Cause: the sink's 81.6 um square hold exceeded the largest MIM device,
    5,625 um2 (MIM.g). Fix: four plates of 30 x 55.5 um in parallel, which
    also fit the column's pitch.
+
+4. Attempts at rows still open
+==============================
+
+4.1 Noise in array operation
+   The row holds the array figure at typ to 300 e. Three attempts are on
+   record, each from the noise bench at typ (estimate from .noise).
+
+   1. Charge-shared sink gate (a about 0.016) on a 10 pF hold, cascoded
+      sink, tail split between the first wake and normal rows: 421 e
+      (pixel 219, sink running 141, sink sample 240, column 185,
+      integrator 141), on the first servo.
+   2. Servo flicker cut by area (four replicas in parallel, 1,600 um2
+      gm-loop pairs, longer loads), with the column term taken as the
+      charge on the whole column net: 433 e.
+   3. The servo's gm-loop current raised fourfold with its capacitor, so
+      the loop keeps its crossover: 416 e.
+
+   The read term (pixel AMP flicker, the sink's output resistor) and the
+   integrator's sampled thermal noise alone give over 300 e, so the servo
+   and the share fraction cannot close the row. The figure then rose to
+   506 e on the drawn core, mostly in the sink sample, because the drawn
+   sink couples its share-switch drive into the sampling node. The next
+   levers are a lower integrator noise bandwidth or more input gm, less
+   degeneration noise in the sink's output, a smaller share fraction with
+   compensated switches, and a cleaner drawing of the sampling node.
+
+4.2 Holds switched straight onto OUT
+   The holds were switched straight onto OUT after SEL falls, without the
+   buffer. OUTR and OUTS were then linear from 0.62 V in all 30 samples at
+   slow_cold, so the crossover was gone, and the swing margin rose from
+   -0.52 V to -0.27 V. The integrator, however, settles a hold with its
+   2 pF load with a time constant near 0.3 us (its feedback factor is C_F
+   over the column's 13 pF), so hold_settle read 1.93 to 1.99 us against
+   the 1.5 us of the 12 ticks, the overrange recovery 2.6%, and the gain
+   fell about 1%. Holds of 0.25 pF and 1 pF, and an integrator at twice
+   the current (1.62 us, over the current budget), were tried. The change
+   is not taken; the swing row stays open on the buffer's crossover and
+   the sink's spread.
