@@ -53,7 +53,7 @@ sim: rtl layout
 	cat $(BUILD)/sim/channel.log
 	grep -q '^channel .*ds_fullscale_v=' $(BUILD)/sim/channel.log
 	$(PYTHON) -m spot.phases $(BUILD)/signoff/spot.sim.channel/spec/channel $(SIM_PNG) \
-	    --title "channel, schematic, corner $(SIM_CORNER)$(if $(TEMP), at $(TEMP) C)"
+	    --title "channel, extracted integrator and sink, corner $(SIM_CORNER)$(if $(TEMP), at $(TEMP) C)"
 
 # ---------------------------------------------------------------- crossing runs, outside CI
 crossings: rtl

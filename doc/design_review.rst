@@ -283,8 +283,9 @@ drawn spot_integrator and spot_sink stand in with their wiring capacitance.
      - serious
      - spot_vrst holds the replica's transconductance at DI/DV (a slow gm
        loop), READ is 2/2 um so that the current it asks for stays within
-       the sink's range, and the tap is trimmed so that G_i is 19.9 at
-       typical on the drawn core.
+       the sink's range, and the tap is trimmed to centre G_i at 20 on the
+       drawn core (20.5 at typ, 19.6 to 20.7 over the five corners in the CI
+       run of 2026-12-23, extracted).
      - channel bench at five corners (gain_typ, gain_corners,
        gain_stretch).
    * - R3

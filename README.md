@@ -91,6 +91,11 @@ the same CI run.
 | spot_integrator | 85.6 x 109.2 | 9,351 | doc/layout_spot_integrator.png |
 | spot_sink | 93.0 x 381.3 | 35,468 | doc/layout_spot_sink.png |
 
+The layout pictures are copies of what `make layout` writes in build/layout.
+The five phases of one cycle at typ are plotted in doc/channel_typ.png, a
+copy of what `make sim CORNER=typ` wrote in build/sim on 2026-12-23 with this
+design.
+
 ## 3 Set-up
 
 On the chip machine, which carries ngspice with d_cosim, Icarus Verilog,
