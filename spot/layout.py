@@ -84,7 +84,7 @@ def number(text):
     match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", text)
     if not match:
         raise LayoutError(f"not a number: {text}")
-    scale = {"": 1, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "m": 1e-3}
+    scale = {"": 1, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
     suffix = match[2].lower()
     if suffix not in scale:
         raise LayoutError(f"unknown suffix in {text}")
@@ -93,8 +93,13 @@ def number(text):
 
 def read_subckt(path, name):
     """Devices and ports of subcircuit name in a hand-written netlist."""
+    return parse_subckt(Path(path).read_text(), name, str(path))
+
+
+def parse_subckt(text, name, source="netlist"):
+    """Devices and ports of subcircuit name in netlist text."""
     lines = []
-    for raw in Path(path).read_text().splitlines():
+    for raw in text.splitlines():
         line = raw.split("$")[0].rstrip()
         if not line or line.lstrip().startswith("*"):
             continue
@@ -105,7 +110,7 @@ def read_subckt(path, name):
     ports, devices, inside = None, [], False
     for line in lines:
         words = line.split()
-        if words[0].lower() == ".subckt" and words[1] == name:
+        if words[0].lower() == ".subckt" and words[1].lower() == name.lower():
             ports, inside = words[2:], True
         elif words[0].lower() == ".ends" and inside:
             break
@@ -114,7 +119,7 @@ def read_subckt(path, name):
             positional = [word for word in words[1:] if "=" not in word]
             devices.append(Device(words[0], positional[:-1], positional[-1], params))
     if ports is None:
-        raise LayoutError(f"{path}: no subcircuit {name}")
+        raise LayoutError(f"{source}: no subcircuit {name}")
     return ports, devices
 
 
@@ -231,8 +236,7 @@ def mos_unit(name, pcell, gate, source, drain, least_bar=2.4):
     for x0, y0, x1, y1 in strips[1::2]:
         middle = (x0 + x1) / 2
         box(cell, METAL1, middle - 0.105, drain_y - 0.145, middle + 0.105, drain_y + 0.145)
-        box(cell, VIA1, middle - VIA_SIZE / 2, drain_y - VIA_SIZE / 2,
-            middle + VIA_SIZE / 2, drain_y + VIA_SIZE / 2)
+        via_at(cell, VIA1, middle, drain_y)
     box(cell, METAL2, bar_left, drain_y - BAR / 2, bar_right, drain_y + BAR / 2)
     bars.append(Bar(drain, bar_left, bar_right, drain_y - BAR / 2, drain_y + BAR / 2))
     return Unit(name, cell, x_right - x_left, source_y - BAR / 2, gate_y + BAR / 2, bars,
@@ -280,14 +284,17 @@ def res_unit(name, resistor, first, second):
     bars = []
     for pad, net in zip(sorted(pads, key=lambda pad: pad[1]), (first, second)):
         y = (pad[1] + pad[3]) / 2
-        box(cell, VIA1, middle - VIA_SIZE / 2, y - VIA_SIZE / 2, middle + VIA_SIZE / 2,
-            y + VIA_SIZE / 2)
+        via_at(cell, VIA1, middle, y)
         box(cell, METAL2, middle - 1.2, y - BAR / 2, middle + 1.2, y + BAR / 2)
         bars.append(Bar(net, middle - 1.2, middle + 1.2, y - BAR / 2, y + BAR / 2))
     low = min(bar.y0 for bar in bars)
     high = max(bar.y1 for bar in bars)
     overhang = 1.2 - (x_right - x_left) / 2
     return Unit(name, cell, x_right - x_left, low, high, bars, overhang)
+
+
+def via_at(cell, layer, x, y):
+    box(cell, layer, x - VIA_SIZE / 2, y - VIA_SIZE / 2, x + VIA_SIZE / 2, y + VIA_SIZE / 2)
 
 
 def vias_along(cell, layer, x0, x1, y):
@@ -311,14 +318,13 @@ TAP_GAP = 0.9       # from a unit's outer bar to the tap's Activ
 @dataclass
 class Row:
     cell: gdstk.Cell
-    width: float
     height: float
     bars: list
 
 
 def tap_strip(cells, kind, length):
     """A ptap1 (n rows) or ntap1 (p rows) strip of length um."""
-    name = f"{kind}tap_{micron_text(length)}"
+    name = tap_entries(kind, length)["name"]
     if name not in cells:
         raise LayoutError(f"PCell {name} was not made")
     return cells[name]
@@ -331,31 +337,34 @@ def tap_entries(kind, length):
             "params": {"w": micron_text(length), "l": height}}
 
 
-def row_length(units):
-    x = 0.0
+def unit_offsets(units):
+    """Each unit's x in its row, and the row's length: Activ apart by
+    UNIT_GAP, bars apart by 0.4 um."""
+    offsets, x = [], 0.0
     for position, unit in enumerate(units):
         if position:
             x += max(UNIT_GAP, units[position - 1].overhang + unit.overhang + 0.4)
-        x = snap(x) + unit.width
-    return snap(x)
+        x = snap(x)
+        offsets.append(x)
+        x += unit.width
+    return offsets, snap(x)
+
+
+def row_length(units):
+    return unit_offsets(units)[1]
 
 
 def build_row(name, kind, body, units, cells):
     """Units left to right between two tap strips of the body net."""
     row = gdstk.Cell(name)
-    bars, x = [], 0.0
+    bars = []
     bottom = min(unit.bottom for unit in units)
     top = max(unit.top for unit in units)
-    for position, unit in enumerate(units):
-        if position:
-            # Activ apart by UNIT_GAP, bars apart by 0.4 um
-            x += max(UNIT_GAP, units[position - 1].overhang + unit.overhang + 0.4)
-        x = snap(x)
+    offsets, length = unit_offsets(units)
+    for x, unit in zip(offsets, units):
         row.add(gdstk.Reference(unit.cell, (x, 0)))
         for bar in unit.bars:
             bars.append(Bar(bar.net, bar.x0 + x, bar.x1 + x, bar.y0, bar.y1))
-        x += unit.width
-    length = snap(x)
     strip = tap_strip(cells, kind, length)
     tap_height = 0.78 if kind == "n" else 1.0
     for y in (bottom - TAP_GAP - tap_height, top + TAP_GAP):
@@ -369,7 +378,7 @@ def build_row(name, kind, body, units, cells):
     box(row, THICK_OXIDE, -0.9, low - 0.9, length + 0.9, high + 0.9)
     if kind == "p":
         box(row, NWELL, -0.8, low - 0.8, length + 0.8, high + 0.8)
-    return Row(row, length, high - low, bars), low
+    return Row(row, high - low, bars), low
 
 
 # ============================================================================
@@ -529,7 +538,7 @@ SHIELD = "VSS"
 
 
 def via2_at(cell, x, y):
-    box(cell, VIA2, x - VIA_SIZE / 2, y - VIA_SIZE / 2, x + VIA_SIZE / 2, y + VIA_SIZE / 2)
+    via_at(cell, VIA2, x, y)
 
 
 def pick_columns(bars):

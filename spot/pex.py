@@ -11,18 +11,19 @@ import re
 import sys
 from pathlib import Path
 
+from spot.layout import LayoutError, number, parse_subckt
+
 
 class PexError(ValueError):
     """A schematic or extraction that cannot be joined."""
 
 
 def subckt_lines(text, cell):
-    """The lines of .subckt cell through its .ends, continuations joined."""
+    """The lines of .subckt cell through its .ends, as written."""
     lines, inside, found = [], False, False
     for raw in text.splitlines():
         words = raw.split()
-        if words[:2] == [".subckt", cell] or (words[:1] == [".subckt"] and len(words) > 1
-                                              and words[1].lower() == cell.lower()):
+        if words[:1] == [".subckt"] and len(words) > 1 and words[1].lower() == cell.lower():
             inside = found = True
         if inside:
             lines.append(raw)
@@ -47,23 +48,13 @@ def capacitors(text, cell):
     return found
 
 
-def schematic_nets(lines):
+def schematic_nets(text, cell):
     """Ports and device nodes of the subcircuit, in lower case."""
-    nets = set()
-    joined = []
-    for line in lines:
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            joined.append(line.split("$")[0])
-    for line in joined:
-        words = line.split()
-        if words[0].lower() == ".subckt":
-            nets.update(word.lower() for word in words[2:])
-        elif words[0][0] in "Xx":
-            nodes = [word for word in words[1:] if "=" not in word][:-1]
-            nets.update(node.lower() for node in nodes)
-    return nets
+    try:
+        ports, devices = parse_subckt(text, cell)
+    except LayoutError as error:
+        raise PexError(str(error)) from None
+    return {net.lower() for net in ports + [node for device in devices for node in device.nodes]}
 
 
 def join(cell, schematic_text, extracted_text):
@@ -71,7 +62,7 @@ def join(cell, schematic_text, extracted_text):
     Capacitors on nets that the schematic does not name (the joints inside a
     chain of series resistors, which the match merges) are left out."""
     schematic = subckt_lines(schematic_text, cell)
-    nets = schematic_nets(schematic)
+    nets = schematic_nets(schematic_text, cell)
     caps = capacitors(extracted_text, cell)
     kept = [cap for cap in caps if cap[1].lower() in nets and cap[2].lower() in nets]
     total = sum(number(cap[3]) for cap in caps)
@@ -85,12 +76,6 @@ def join(cell, schematic_text, extracted_text):
     return "\n".join(lines + [ends, ""]), share
 
 
-def number(text):
-    scale = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "a": 1e-18}
-    match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]?)", text)
-    return float(match[1]) * scale.get(match[2].lower(), 1)
-
-
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 4:
@@ -99,7 +84,7 @@ def main(argv=None):
     cell, schematic, extracted, out = argv
     try:
         text, share = join(cell, Path(schematic).read_text(), Path(extracted).read_text())
-    except (OSError, PexError) as error:
+    except (OSError, PexError, LayoutError) as error:
         print(f"pex: {error}", file=sys.stderr)
         return 1
     Path(out).write_text(text)
