@@ -12,7 +12,7 @@ were run again with the kit's mismatch switched off (``mm_ok=0``) on every
 kit device outside one block, 20 samples for each block. The same deck with
 every block on reproduced signoff's first sample exactly, and with every
 block off it gave the level without mismatch. The runs were made on the
-first landed design (hold buffer, uncascoded sink, READ of 1/2 um); the
+first landed design (schematic: hold buffer, uncascoded sink, READ of 1/2 um); the
 script that edits the decks is a diagnostic outside the project and is not
 committed.
 
