@@ -27,8 +27,10 @@ IPH5    pix 0 pulse(0 {q5/tq} {t0+38*tk+4*tper} 10n 10n {20*tk} 1)
 IPH6    pix 0 pulse(0 {q6/tq} {t0+38*tk+5*tper} 10n 10n {20*tk} 1)
 
 * A truncation tolerance of 10 shortens the run by about a tenth and moves no
-* output by more than 0.2 mV.
-.option trtol=10 rshunt=1e12
+* output by more than 0.2 mV. A charge tolerance of 100 fC and the KLU solver
+* take the run at typ from 91 to 54 s of CPU and move no output by more than
+* 0.6 mV (runs of 2026-12-23 at typ, each option set against the last).
+.option trtol=10 rshunt=1e12 chgtol=1e-13 klu
 .tran 5n 66.4u 0 10n
 
 .control

@@ -24,7 +24,9 @@ IPH4    pix 0 pulse(0 {qfs/tq}   {t0+38*tk+3*tper} 10n 10n {20*tk} 1)
 * The wake of the second cycle stopped on 'timestep too small' at slow_cold
 * and fast_cold; a truncation tolerance of 10, 1 TOhm shunts and a 10 ns
 * largest step let it pass.
-.option trtol=10 rshunt=1e12
+* A charge tolerance of 100 fC and the KLU solver shorten the run by about
+* two fifths, as in the inl deck.
+.option trtol=10 rshunt=1e12 chgtol=1e-13 klu
 .tran 5n 44.4u 0 10n
 
 .control

@@ -52,14 +52,19 @@ RSHS  shs_src  shs_lv  100
 * ---------------------------------------------------------------- signals
 * 100,000 electrons over ticks 45 to 75 of the code-7 cycle. The ramp
 * current pushes OUT to its floor for 1.5 us, then lifts it in 15 equal steps
-* of 70 fC (about 0.22 V on C_F), each followed by 1.3 us at rest, so that OUT,
-* OUTR and OUTS are read settled at the end of every step.
+* of 70 fC (about 0.22 V on C_F) in 0.3 us, each followed by 0.9 us at rest,
+* so that OUT, OUTR and OUTS are read settled at the end of every step. The
+* holds settle within 0.8 us at every corner (hold_settle).
 .param qfs = {100000*1.602177e-19}
 IPH   pix 0 pwl(0 0 {t0+45*tk} 0 {t0+45*tk+10n} {qfs/(30*tk)} {t0+75*tk} {qfs/(30*tk)} {t0+75*tk+10n} 0)
 IPUSH 0 col pwl(0 0 {t0+196*tk} 0 {t0+196*tk+10n} 0.2u {t0+196*tk+1.5u} 0.2u {t0+196*tk+1.51u} 0)
-ISTEP col 0 pulse(0 0.1u {t0+196*tk+1.6u} 10n 10n 0.69u 2u 15)
+ISTEP col 0 pulse(0 {70f/0.31u} {t0+196*tk+1.6u} 10n 10n 0.3u 1.2u 15)
 
-.tran 5n 56.7u 0 25n
+* The KLU solver and a truncation tolerance of 10 shorten a run by about a
+* sixth. A charge tolerance of 100 fC, which saves a third in the inl deck,
+* stopped the code-15 wake on 'timestep too small' at slow_cold.
+.option klu trtol=10 rshunt=1e12
+.tran 5n 44.7u 0 25n
 
 .control
 save v(out) v(outr) v(outs)
@@ -73,7 +78,7 @@ echo "signal7_v = $&signal7_v" >> swing.txt
 echo "reset15_v = $&reset15_v" >> swing.txt
 * the steps start 1.6 us after IRST opens (ticks 196 from 0.5 us)
 echo "step_start = 26.6e-6" >> swing.txt
-echo "step_period = 2e-6" >> swing.txt
+echo "step_period = 1.2e-6" >> swing.txt
 echo "steps = 15" >> swing.txt
 write swing.raw v(out) v(outr) v(outs)
 * batch mode would run the analysis a second time
