@@ -178,6 +178,21 @@ fix. Figures are schematic figures from ``signoff sim`` at the corner named.
    also compared the first wake, whose sink acquires directly, with a later
    cycle in the shared update; it now compares two shared-update cycles.
 
+2.9 Channel transients over their CPU aim
+   Cause: every switching event of a cycle (about 17 of them, each waking
+   or flipping the level shifters and the amplifiers) costs about 130 time
+   points, and each point about 1 ms of device evaluation for some 230 MOS
+   devices, so the inl deck took 91 s of CPU at typ, the overrange deck 56 s
+   and a swing run about 30 s. Faster edges, a larger largest step and
+   Gear's first order (five times slower) did not help. Fix: the KLU solver
+   and a charge tolerance of 100 fC in the inl and overrange decks, 54 and
+   42 s at typ, with no double-sampled output moved by more than 0.6 mV and
+   all five corners running (runs of 2026-12-23). In the swing deck the
+   charge tolerance stopped the code-15 wake on 'timestep too small' in 9
+   of 30 samples at slow_cold, so that deck has KLU, a truncation tolerance
+   of 10 and staircase steps of 1.2 us in place of 2 us, and takes 25 s a
+   run at typ, still over its 20 s aim.
+
 3. Layout
 =========
 
