@@ -1,4 +1,4 @@
-sink: baseline sink acquisition, excess, output drop, charge sharing and loop margin
+sink: baseline sink acquisition, excess, output drop, charge sharing, drift and loop margin
 * ============================================================================
 * sink.sp: spot_sink against a pixel at the reset level
 * ============================================================================
@@ -24,18 +24,24 @@ RIRR   iref_rst 0 10Meg
 XVRST  iref_rst vref vrst_servo vdd 0 spot_vrst
 CVRST  vrst_servo 0 10n
 * VRST steps by 5 mV at 1.2 us (loop step, first wake) and by 10 mV more at
-* 10.3 us (one normal row's share of the new error)
-VSTEP  vrst vrst_servo pwl(0 0 1.2u 0 1.21u 5m 10.3u 5m 10.31u 15m)
+* 25.3 us (one normal row's share of the new error)
+VSTEP  vrst vrst_servo pwl(0 0 1.2u 0 1.21u 5m 25.3u 5m 25.31u 15m)
 
 * ---------------------------------------------------------------- control, 3.3 V through 100 Ohm
-* First wake: SMP and ACQ high until 2.6 us. Normal rows: SMP high from 7.5
-* to 9 us, 10.5 to 12 us and 13.5 to 15 us with ACQ low.
+* First wake: SMP and ACQ high until 2.6 us. Normal rows k = 0 to 7: SMP high
+* from 7.5 + 3k to 9 + 3k us with ACQ low, VRST steady in rows 0 to 5.
 VPD    pd   0 0
 VPDB   pdb  0 {vdd}
-VSMP   smp_src  0 pwl(0 {vdd} 2.6u {vdd} 2.602u 0 7.5u 0 7.502u {vdd} 9u {vdd} 9.002u 0
-+                       10.5u 0 10.502u {vdd} 12u {vdd} 12.002u 0 13.5u 0 13.502u {vdd} 15u {vdd} 15.002u 0)
-VSMPB  smpb_src 0 pwl(0 0 2.6u 0 2.602u {vdd} 7.5u {vdd} 7.502u 0 9u 0 9.002u {vdd}
-+                       10.5u {vdd} 10.502u 0 12u 0 12.002u {vdd} 13.5u {vdd} 13.502u 0 15u 0 15.002u {vdd})
+VSMP   smp_src  0 pwl(0 {vdd} 2.6u {vdd} 2.602u 0
++   7.5u 0 7.502u {vdd} 9u {vdd} 9.002u 0      10.5u 0 10.502u {vdd} 12u {vdd} 12.002u 0
++   13.5u 0 13.502u {vdd} 15u {vdd} 15.002u 0  16.5u 0 16.502u {vdd} 18u {vdd} 18.002u 0
++   19.5u 0 19.502u {vdd} 21u {vdd} 21.002u 0  22.5u 0 22.502u {vdd} 24u {vdd} 24.002u 0
++   25.5u 0 25.502u {vdd} 27u {vdd} 27.002u 0  28.5u 0 28.502u {vdd} 30u {vdd} 30.002u 0)
+VSMPB  smpb_src 0 pwl(0 0 2.6u 0 2.602u {vdd}
++   7.5u {vdd} 7.502u 0 9u 0 9.002u {vdd}      10.5u {vdd} 10.502u 0 12u 0 12.002u {vdd}
++   13.5u {vdd} 13.502u 0 15u 0 15.002u {vdd}  16.5u {vdd} 16.502u 0 18u 0 18.002u {vdd}
++   19.5u {vdd} 19.502u 0 21u 0 21.002u {vdd}  22.5u {vdd} 22.502u 0 24u 0 24.002u {vdd}
++   25.5u {vdd} 25.502u 0 27u 0 27.002u {vdd}  28.5u {vdd} 28.502u 0 30u 0 30.002u {vdd})
 RSMP   smp_src  smp  100
 RSMPB  smpb_src smpb 100
 * VACQO and VACQBO are 0 V in the transient; the loop-gain run of a normal
@@ -59,7 +65,7 @@ XPIX   vrst colp vdd vrst vdd vdd 0 spot_pixel
 VCOLP  colp 0 0.6
 
 .ic v(xsink.gate)=0 v(xsink.mg)=0 v(xsink.sh)=0
-.tran 2n 15.5u
+.tran 2n 30.5u
 
 .control
 save i(vcol) i(vcolp) v(xsink.gate) v(xsink.mg) v(xsink.rcol) v(col) v(vdd)
@@ -81,19 +87,34 @@ meas tran sink_low_i find i(vcol) at=6.9u
 let sink_drop_pct = 100 * (sink_i - sink_low_i) / sink_i
 
 * ---------------------------------------------------------------- normal rows, charge sharing
-* The first share has no error to correct, so its step is the switches'
-* injection; the second follows the 10 mV step of VRST.
-meas tran gate_0   find v(xsink.gate) at=7.45u
-meas tran gate_1   find v(xsink.gate) at=10.2u
-meas tran target_2 find v(xsink.mg)   at=11.95u
-meas tran gate_2   find v(xsink.gate) at=13.2u
-meas tran target_3 find v(xsink.mg)   at=14.95u
-meas tran gate_3   find v(xsink.gate) at=15.4u
-let share_fraction = (gate_2 - gate_1) / (target_2 - gate_1)
-let share_fraction_next = (gate_3 - gate_2) / (target_3 - gate_2)
-let share_offset_mv = (gate_1 - gate_0) / share_fraction * 1000
+* Each row moves the gate by a (MG - gate) + d: a is the share fraction and
+* d the drift that the switches' edges and the wiring give a row with no
+* error to correct. Rows 2 to 5 (steady VRST) and row 6 (after the step)
+* give both; the gate would settle d / a away from its target.
+meas tran gate_0 find v(xsink.gate) at=7.45u
+meas tran gate_1 find v(xsink.gate) at=10.45u
+meas tran gate_2 find v(xsink.gate) at=13.45u
+meas tran gate_3 find v(xsink.gate) at=16.45u
+meas tran gate_4 find v(xsink.gate) at=19.45u
+meas tran gate_5 find v(xsink.gate) at=22.45u
+meas tran gate_6 find v(xsink.gate) at=25.45u
+meas tran gate_7 find v(xsink.gate) at=28.45u
+meas tran gate_8 find v(xsink.gate) at=30.45u
+meas tran mg_2   find v(xsink.mg)   at=14.95u
+meas tran mg_3   find v(xsink.mg)   at=17.95u
+meas tran mg_4   find v(xsink.mg)   at=20.95u
+meas tran mg_5   find v(xsink.mg)   at=23.95u
+meas tran mg_6   find v(xsink.mg)   at=26.95u
+meas tran mg_7   find v(xsink.mg)   at=29.95u
+let steady_step = (gate_6 - gate_2) / 4
+let steady_error = (mg_2 + mg_3 + mg_4 + mg_5 - gate_2 - gate_3 - gate_4 - gate_5) / 4
+let share_fraction = (gate_7 - gate_6 - steady_step) / (mg_6 - gate_6 - steady_error)
+let share_drift = steady_step - share_fraction * steady_error
+let share_fraction_next = (gate_8 - gate_7 - share_drift) / (mg_7 - gate_7)
+let share_drift_mv = share_drift * 1000
+let share_offset_mv = share_drift / share_fraction * 1000
 print sink_excess_na acquire_us step_overshoot_pct step_settled_pct sink_drop_pct
-print share_fraction share_fraction_next share_offset_mv
+print share_fraction share_fraction_next share_drift_mv share_offset_mv
 
 * ---------------------------------------------------------------- loop gain
 * ac 1 on COL, the amplifier's reference input, opens the loop at its input

@@ -73,9 +73,10 @@ XCM2    MG    VSS  cap_cmim w=30u l=33.3u
 * The gate sits 0.7 to 1.2 V from VSS, so NMOS switches suffice. SHB, the
 * share switch's gate, is SMP inverted here with a slow rise, because SMPB
 * from the level shifter leads SMP by a few nanoseconds and would join MG
-* to the gate while the amplifier still drives it.
+* to the gate while the amplifier still drives it. XSHN has SH on its source,
+* whose bar the layout takes out past the gate bar, clear of SHB.
 XSAN    MG    SMP   SH    VSS  sg13_hv_nmos w=0.5u  l=0.5u  ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XSHN    SH    SHB   GATE  VSS  sg13_hv_nmos w=0.5u  l=0.5u  ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSHN    GATE  SHB   SH    VSS  sg13_hv_nmos w=0.5u  l=0.5u  ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * weak pull-up into 25 fF, about 20 ns of delay
 XSIP    SHB   SMP   VDD   VDD  sg13_hv_pmos w=0.5u  l=10u   ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XSIN    SHB   SMP   VSS   VSS  sg13_hv_nmos w=1u    l=0.5u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -188,11 +188,13 @@ class Unit:
     overhang: float = 0.3
 
 
-def mos_unit(name, pcell, gate, source, drain, least_bar=2.4):
+def mos_unit(name, pcell, gate, source, drain, least_bar=2.4, source_reach=0.0):
     """Adds the gate bar (poly, contacts, Metal1, vias, Metal2) above the
     fingers, the source bar (Metal1 strips run down, vias, Metal2) below them
     and a drain bar of Metal2 across their middle. Even strips are the
-    source, odd ones the drain."""
+    source, odd ones the drain. With source_reach the source bar runs that
+    far left of the others and rises only there, so that its riser crosses
+    neither the gate nor the drain bar."""
     cell = gdstk.Cell(name)
     cell.add(gdstk.Reference(pcell))
     activ = [shape for shape in shapes_on(pcell, ACTIV) if shape[3] - shape[1] > 0.31]
@@ -228,8 +230,11 @@ def mos_unit(name, pcell, gate, source, drain, least_bar=2.4):
         left, right = middle - (VIA_SIZE + 0.1) / 2, middle + (VIA_SIZE + 0.1) / 2
     box(cell, METAL1, left, source_y - 0.13, right, source_y + 0.13)
     vias_along(cell, VIA1, left + 0.05, right - 0.05, source_y)
-    box(cell, METAL2, bar_left, source_y - BAR / 2, bar_right, source_y + BAR / 2)
-    bars.append(Bar(source, bar_left, bar_right, source_y - BAR / 2, source_y + BAR / 2))
+    box(cell, METAL2, bar_left - source_reach, source_y - BAR / 2, bar_right,
+        source_y + BAR / 2)
+    riser_right = bar_left if source_reach else bar_right
+    bars.append(Bar(source, bar_left - source_reach, riser_right, source_y - BAR / 2,
+                    source_y + BAR / 2))
 
     # drain bar across the middle, a via on every odd strip
     drain_y = snap((y_bottom + y_top) / 2)
@@ -240,7 +245,7 @@ def mos_unit(name, pcell, gate, source, drain, least_bar=2.4):
     box(cell, METAL2, bar_left, drain_y - BAR / 2, bar_right, drain_y + BAR / 2)
     bars.append(Bar(drain, bar_left, bar_right, drain_y - BAR / 2, drain_y + BAR / 2))
     return Unit(name, cell, x_right - x_left, source_y - BAR / 2, gate_y + BAR / 2, bars,
-                overhang)
+                overhang + source_reach)
 
 
 def cap_unit(name, caps, stack_top, stack_bottom, top_net, bottom_net):
@@ -406,6 +411,9 @@ BLOCKS = {
     "spot_sink": {
         "netlist": "spice/spot_sink.spice",
         "shield": ["GATE", "MG", "SH"],
+        "long_bars": {"XSHN": 4.2, "XSAN": 5.4, "XSQN": 4.2, "XSQP": 4.2},
+        "source_reach": {"XSHN": 2.4},
+        "drives": {"SMP": "first", "SHB": "last"},
         "rows": [
             ("n", "VSS", [("dummy", 1), ("XMAS", 2), ("XOUT", 2), ("XOUT", 2), ("XMAS", 2),
                           ("dummy", 1), ("XRAMP", 2), ("XRREAD", 1), ("XMSW", 1), ("XOSW", 1)]),
@@ -415,14 +423,14 @@ BLOCKS = {
             ("n", "VSS", [("XRMAS1", None), ("XROUT1", None), ("XRMAS2", None), ("XROUT2", None),
                           ("XROUT3", None), ("XRMAS3", None), ("XROUT4", None), ("XRMAS4", None),
                           ("XRC1", None), ("XRC2", None),
-                          ("XRC3", None), ("XRC4", None), ("XALD", 1), ("XALO", 1), ("XSAN", 1),
-                          ("XSHN", 1), ("XSIN", 1), ("XSQN", 1)]),
+                          ("XRC3", None), ("XRC4", None), ("XALD", 1), ("XALO", 1)]),
             ("p", "VDD", [("dummy", 1), ("XAIP", 5), ("XAIN", 5), ("XAIN", 5), ("XAIP", 5),
                           ("XAIP", 5), ("XAIN", 5), ("XAIN", 5), ("XAIP", 5), ("dummy", 1)]),
             ("p", "VDD", [("XATAIL", 2), ("XATACQ", 8), ("XATSW", 2)]),
             ("p", "VDD", [("XABP", 1), ("XABOFF", 1), ("XCBP", 1), ("XCBM", 1), ("XSIP", 1),
                           ("XSQP", 1)]),
-            ("n", "VSS", [("XCS", None), ("XCSHB", None)]),
+            ("n", "VSS", [("XSQN", 1), ("XSIN", 1), ("XSAN", 1), ("XCS", None), ("XSHN", 1),
+                          ("XCSHB", None)]),
             ("n", "VSS", [("XCG1+XCG2", None)]),
             ("n", "VSS", [("XCG3+XCG4", None)]),
             ("n", "VSS", [("XCM1+XCM2", None)]),
@@ -441,20 +449,22 @@ STACKS = {
 }
 
 
-def make_unit(name, variant, nets, cells):
+def make_unit(name, variant, nets, cells, options=None):
     if variant.startswith("rhigh_") or variant.startswith("rppd_"):
         return res_unit(name, cells[variant], *nets[:2])
     if variant.startswith("cmim_"):
         plates, kind = variant.split("*")
         return cap_unit(name, [cells[kind]] * int(plates[5:]), cells["stack_m2_tm1"],
                         cells["stack_m2_m5"], *nets)
-    return mos_unit(name, cells[variant], *nets)
+    return mos_unit(name, cells[variant], *nets, **(options or {}))
 
 
 def unit_specs(block, devices):
-    """(unit name, device, fingers, nets) for every slot of every row, and the
-    PCell variants that they need."""
+    """(unit name, PCell variant, nets, options of mos_unit) for every slot
+    of every row, and the PCell variants that they need."""
     by_name = {device.name: device for device in devices}
+    long_bars = block.get("long_bars", {})
+    source_reach = block.get("source_reach", {})
     rows, entries = [], {}
     for index, (kind, body, slots) in enumerate(block["rows"]):
         units = []
@@ -475,7 +485,7 @@ def unit_specs(block, devices):
                 entries[variant] = {"name": variant, "pcell": device.model,
                                     "params": {"w": device.params["w"],
                                                "l": device.params["l"], "b": 0}}
-                units.append((f"{name}_{index}_{position}", variant, tuple(device.nodes)))
+                units.append((f"{name}_{index}_{position}", variant, tuple(device.nodes), {}))
                 continue
             if device.kind == "cap":
                 # parallel plates of one size and nets, written A+B, share one strap
@@ -489,7 +499,7 @@ def unit_specs(block, devices):
                                   "params": {"w": device.params["w"], "l": device.params["l"]}}
                 entries.update(STACKS)
                 units.append((f"{name.replace('+', '_')}_{index}_{position}",
-                              f"cmim_{len(plates)}*{plate}", tuple(device.nodes)))
+                              f"cmim_{len(plates)}*{plate}", tuple(device.nodes), {}))
                 continue
             if fingers is None:
                 raise LayoutError(f"row {index}: {reference} is a transistor and needs fingers")
@@ -505,7 +515,10 @@ def unit_specs(block, devices):
             else:
                 drain, gate, source, _ = device.nodes
                 nets = (gate, source, drain)
-            units.append((f"{name}_{index}_{position}", variant, nets))
+            options = {key: value for key, value in (("least_bar", long_bars.get(name)),
+                                                     ("source_reach", source_reach.get(name)))
+                       if value is not None}
+            units.append((f"{name}_{index}_{position}", variant, nets, options))
         rows.append((kind, body, units))
     return rows, entries
 
@@ -531,7 +544,9 @@ def check_fingers(block, devices):
 # ============================================================================
 # Every bar rises on Metal3 to the channel above its row, where each net has
 # one Metal2 track. Nets found in more than one channel are joined by Metal3
-# spines left of the rows. Risers of one row take distinct grid columns.
+# spines left of the rows. Risers of one row take distinct grid columns. A
+# shielded net's riser runs between two grounded risers, which are tied to
+# the shield tracks beside its own track.
 
 CHANNEL_MARGIN = 0.8
 SHIELD = "VSS"
@@ -541,20 +556,41 @@ def via2_at(cell, x, y):
     via_at(cell, VIA2, x, y)
 
 
-def pick_columns(bars):
-    """A riser column for every bar, distinct within the row."""
-    taken, columns = set(), {}
-    for index in sorted(range(len(bars)), key=lambda i: bars[i].x1 - bars[i].x0):
+def pick_columns(bars, guarded=(), drives=None):
+    """A riser column for every bar, distinct within the row. Bars of the
+    guarded nets pick first, and keep both neighbouring columns inside their
+    bar free for grounded risers. A drive net named "first" in drives takes
+    the leftmost free column of its bar, one named "last" the rightmost."""
+    drives = drives or {}
+    taken, guards, columns = set(), set(), {}
+    order = sorted(range(len(bars)),
+                   key=lambda i: (bars[i].net not in guarded, bars[i].x1 - bars[i].x0))
+    for index in order:
         bar = bars[index]
         first = int((bar.x0 + TRACK / 2 + 0.06) / TRACK_PITCH + 0.999)
         last = int((bar.x1 - TRACK / 2 - 0.06) / TRACK_PITCH)
         middle = (bar.x0 + bar.x1) / 2 / TRACK_PITCH
-        options = sorted(range(first, last + 1), key=lambda k: abs(k - middle))
-        free = [k for k in options if k not in taken and k - 1 not in taken
-                and k + 1 not in taken] or [k for k in options if k not in taken]
+        end = drives.get(bar.net)
+        if end == "first":
+            ranked = range(first, last + 1)
+        elif end == "last":
+            ranked = range(last, first - 1, -1)
+        else:
+            ranked = sorted(range(first, last + 1), key=lambda k: abs(k - middle))
+        # the shield net may rise on a grounded riser's column
+        options = [k for k in ranked
+                   if k not in taken and (k not in guards or bar.net == SHIELD)]
+        if bar.net in guarded:
+            free = [k for k in options if first < k < last
+                    and k - 1 not in taken and k + 1 not in taken]
+        else:
+            free = [k for k in options if k - 1 not in taken
+                    and k + 1 not in taken] or options
         if not free:
             raise LayoutError(f"no riser column left for {bar.net} at {bar.x0:.2f} um")
         taken.add(free[0])
+        if bar.net in guarded:
+            guards.update((free[0] - 1, free[0] + 1))
         columns[index] = free[0] * TRACK_PITCH
     return columns
 
@@ -566,7 +602,8 @@ def draw(block_name, folder):
     check_fingers(block, devices)
     rows, entries = unit_specs(block, devices)
     cells = make_pcells(list(entries.values()), Path(folder) / "devices")
-    units = [[make_unit(name, variant, nets, cells) for name, variant, nets in row_units]
+    units = [[make_unit(name, variant, nets, cells, options)
+              for name, variant, nets, options in row_units]
              for _, _, row_units in rows]
     taps = {entry["name"]: entry for entry in
             (tap_entries(kind, row_length(row_units)) for (kind, _, _), row_units in zip(rows, units))}
@@ -579,7 +616,9 @@ def draw(block_name, folder):
         shift = base - low
         top.add(gdstk.Reference(row.cell, (0, snap(shift))))
         bars = [Bar(bar.net, bar.x0, bar.x1, bar.y0 + shift, bar.y1 + shift) for bar in row.bars]
-        nets = sorted({bar.net for bar in bars})
+        drives = block.get("drives", {})
+        rank = {"first": 0, "last": 2}
+        nets = sorted({bar.net for bar in bars}, key=lambda net: (rank.get(drives.get(net), 1), net))
         channel_base = base + row.height + CHANNEL_MARGIN
         # a shielded net runs between two tracks of the shield net
         order = []
@@ -592,13 +631,23 @@ def draw(block_name, folder):
                   for position in range(len(order))]
         tracks = {net: y for (net, _), y in zip(order, levels) if net is not None}
         guarded = [(y, guards) for (net, guards), y in zip(order, levels) if net is None]
-        columns = pick_columns(bars)
+        columns = pick_columns(bars, block.get("shield", ()), drives)
+        guard_spans = {}
         for position, bar in enumerate(bars):
             x, y = columns[position], (bar.y0 + bar.y1) / 2
             box(top, METAL3, x - TRACK / 2, y - TRACK / 2, x + TRACK / 2,
                 tracks[bar.net] + TRACK / 2)
             via2_at(top, x, y)
             via2_at(top, x, tracks[bar.net])
+            if bar.net in block.get("shield", ()):
+                ties = (tracks[bar.net] - TRACK_PITCH, tracks[bar.net] + TRACK_PITCH)
+                for guard_x in (x - TRACK_PITCH, x + TRACK_PITCH):
+                    low, high, levels = guard_spans.get(guard_x, (y, ties[1], set()))
+                    guard_spans[guard_x] = (min(low, y), max(high, ties[1]), levels | set(ties))
+        for x, (low, high, levels) in guard_spans.items():
+            box(top, METAL3, x - TRACK / 2, low - TRACK / 2, x + TRACK / 2, high + TRACK / 2)
+            for y in levels:
+                via2_at(top, x, y)
         channels.append((tracks, {net: [columns[i] for i, bar in enumerate(bars)
                                         if bar.net == net] for net in nets}, guarded))
         base = channel_base + len(order) * TRACK_PITCH + CHANNEL_MARGIN
@@ -636,8 +685,9 @@ def draw(block_name, folder):
         for y, net in guarded:
             shield_levels.append(y)
             via2_at(top, spine_x[SHIELD], y)
+            # past the net's last column, to the grounded riser beside it
             box(top, METAL2, spine_x[SHIELD] - TRACK / 2, y - TRACK / 2,
-                max(columns[net]) + TRACK / 2, y + TRACK / 2)
+                max(columns[net]) + TRACK_PITCH + TRACK / 2, y + TRACK / 2)
         for net, y in tracks.items():
             left = min(columns[net]) - TRACK / 2
             if net in spine_x:
