@@ -595,6 +595,21 @@ def pick_columns(bars, guarded=(), drives=None):
     return columns
 
 
+def channel_order(nets, shielded=(), drives=None):
+    """The channel's tracks from the row upwards, as (net, None) for a net's
+    own track and (None, net) for a shield track beside net. Drive nets named
+    "first" come lowest and those named "last" highest."""
+    rank = {"first": 0, "last": 2}
+    drives = drives or {}
+    order = []
+    for net in sorted(nets, key=lambda net: (rank.get(drives.get(net), 1), net)):
+        if net in shielded:
+            order += [(None, net), (net, None), (None, net)]
+        else:
+            order.append((net, None))
+    return order
+
+
 def draw(block_name, folder):
     """The block's cell with every transistor, tap and wire."""
     block = BLOCKS[block_name]
@@ -610,28 +625,21 @@ def draw(block_name, folder):
     cells.update(make_pcells(list(taps.values()), Path(folder) / "taps"))
 
     top = gdstk.Cell(block_name)
+    shield, drives = block.get("shield", ()), block.get("drives", {})
     base, channels = 0.0, []
     for index, ((kind, body, _), row_units) in enumerate(zip(rows, units)):
         row, low = build_row(f"{block_name}_row{index}", kind, body, row_units, cells)
         shift = base - low
         top.add(gdstk.Reference(row.cell, (0, snap(shift))))
         bars = [Bar(bar.net, bar.x0, bar.x1, bar.y0 + shift, bar.y1 + shift) for bar in row.bars]
-        drives = block.get("drives", {})
-        rank = {"first": 0, "last": 2}
-        nets = sorted({bar.net for bar in bars}, key=lambda net: (rank.get(drives.get(net), 1), net))
+        nets = sorted({bar.net for bar in bars})
         channel_base = base + row.height + CHANNEL_MARGIN
-        # a shielded net runs between two tracks of the shield net
-        order = []
-        for net in nets:
-            if net in block.get("shield", ()):
-                order += [(None, net), (net, None), (None, net)]
-            else:
-                order.append((net, None))
+        order = channel_order(nets, shield, drives)
         levels = [channel_base + TRACK / 2 + position * TRACK_PITCH
                   for position in range(len(order))]
         tracks = {net: y for (net, _), y in zip(order, levels) if net is not None}
         guarded = [(y, guards) for (net, guards), y in zip(order, levels) if net is None]
-        columns = pick_columns(bars, block.get("shield", ()), drives)
+        columns = pick_columns(bars, shield, drives)
         guard_spans = {}
         for position, bar in enumerate(bars):
             x, y = columns[position], (bar.y0 + bar.y1) / 2
@@ -639,9 +647,9 @@ def draw(block_name, folder):
                 tracks[bar.net] + TRACK / 2)
             via2_at(top, x, y)
             via2_at(top, x, tracks[bar.net])
-            if bar.net in block.get("shield", ()):
+            if bar.net in shield:
                 ties = (tracks[bar.net] - TRACK_PITCH, tracks[bar.net] + TRACK_PITCH)
-                for guard_x in (x - TRACK_PITCH, x + TRACK_PITCH):
+                for guard_x in (snap(x - TRACK_PITCH), snap(x + TRACK_PITCH)):
                     low, high, levels = guard_spans.get(guard_x, (y, ties[1], set()))
                     guard_spans[guard_x] = (min(low, y), max(high, ties[1]), levels | set(ties))
         for x, (low, high, levels) in guard_spans.items():
