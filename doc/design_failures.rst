@@ -108,9 +108,18 @@ fix. Figures are schematic figures from ``signoff sim`` at the corner named.
    Cause: in the first drawing, the Metal3 spines of SH and SHB ran side by
    side over the block's height (29 fF), so each row moved the held gate by
    about 10 mV and the sink's excess doubled (sink bench on the extracted
-   sink, typ). Fix: GATE, MG and SH run between grounded tracks and
-   grounded spines; SH to SHB is 6.5 fF and the gate moves about 2 mV a
-   row, which is still open.
+   sink, typ). Grounded tracks and spines around GATE, MG and SH brought
+   that to 1.45 mV a row, because the switches still sat in the resistor
+   row with their SH, SHB and SMP risers side by side (SH to SHB 9.7 fF).
+   SHB's slow rise pushes charge into SH and on to the gate, and its fast
+   fall takes it back from SH alone, which SMP then resets, so about
+   C(SH, SHB) times VDD stays on the gate each row. Fix: the sampling and
+   share switches and both small capacitors form one short row of their
+   own, shielded risers run between grounded risers, SMP and SHB rise at
+   the ends of their bars, and the share switch's source bar reaches past
+   its gate bar. SH to SHB is 0.047 fF, and the gate moves 0.029 mV a row
+   at typ (0.054 mV worst, fast_cold), as on the schematic (sink bench,
+   row sink_share_drift, runs of 2026-12-23).
 
 1.18 The master's cascode left it in triode at fast_hot
    Cause: with READ of 2/2 um the first acquisition drives the master hard,
@@ -161,11 +170,14 @@ fix. Figures are schematic figures from ``signoff sim`` at the corner named.
    Fix: 25 fF on that node.
 
 2.7 The extracted sink had floating nets
-   Cause: the match merges the series pieces of the sink's bias resistor,
-   so their joints kept Magic's own names, and capacitors on them floated
-   in the channel deck (no operating point). Fix: spot/pex.py leaves out the
-   capacitors on nets that the schematic does not name (2.2% of the sink's
-   extracted capacitance).
+   Cause: the match merges the series pieces of the sink's resistors, so
+   their joints kept Magic's own names, and capacitors on them floated in
+   the channel deck (no operating point). Fix: spot/pex.py walks each
+   resistor chain from its named ends, piece by piece of equal size, and
+   gives every joint its schematic name. What it still leaves out, 5.4% of
+   the sink's extracted capacitance, sits on twelve floating nodes that
+   Magic extracts over the resistors' bodies, one a piece, with the
+   bodies' area capacitance to the substrate (make layout, 2026-12-23).
 
 2.8 Timestep too small where the tick-driven cycles wake
    Cause: in the inl and overrange decks, driven by sources at the
@@ -242,10 +254,12 @@ fix. Figures are schematic figures from ``signoff sim`` at the corner named.
    integrator's sampled thermal noise alone give over 300 e, so the servo
    and the share fraction cannot close the row. The figure then rose to
    506 e on the drawn core, mostly in the sink sample, because the drawn
-   sink couples its share-switch drive into the sampling node. The next
+   sink coupled its share-switch drive into the sampling node; with the
+   switch row redrawn (1.17) it reads 433 e (sink sample 296 e, integrator
+   226 e, read 218 e; noise bench, typ, 2026-12-23). The next
    levers are a lower integrator noise bandwidth or more input gm, less
-   degeneration noise in the sink's output, a smaller share fraction with
-   compensated switches, and a cleaner drawing of the sampling node.
+   degeneration noise in the sink's output, and a smaller share fraction
+   with compensated switches.
 
 4.2 Holds switched straight onto OUT
    The holds were switched straight onto OUT after SEL falls, without the

@@ -273,10 +273,12 @@ drawn spot_integrator and spot_sink stand in with their wiring capacitance.
        state). The sink gate is updated by charge sharing (a about 0.016)
        with direct acquisition on ACQ, which the sequencer asserts in the
        first wake after reset only; the sink is cascoded; the servo's
-       flicker reaching VRST is cut by larger devices.
+       flicker reaching VRST is cut by larger devices. The drawn sink keeps
+       its sampled node SH clear of the share switch's drive, so that a row
+       moves the held gate by 0.03 mV as on the schematic.
      - noise bench at typ (row noise, not met, in signoff/pending); sink
-       bench (share fraction, sink_phase_margin); sequencer bench
-       (acq_first_wake).
+       bench (share fraction, sink_phase_margin, sink_share_drift at five
+       corners); sequencer bench (acq_first_wake).
    * - R2
      - A fixed replica current let G_i fall to 15.2 at slow_hot and rise to
        20.1 at fast_cold, and G_i sat at 18.4 at typical.

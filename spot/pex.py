@@ -57,13 +57,63 @@ def schematic_nets(text, cell):
     return {net.lower() for net in ports + [node for device in devices for node in device.nodes]}
 
 
+def resistors(text, cell, source):
+    """(first, second, length, width) of each kit resistor, nets in lower case."""
+    try:
+        _, devices = parse_subckt(text, cell, source)
+    except LayoutError as error:
+        raise PexError(str(error)) from None
+    found = []
+    for device in devices:
+        if device.model in ("rhigh", "rppd", "rsil"):
+            try:
+                size = (number(device.params["l"]), number(device.params["w"]))
+            except (KeyError, LayoutError):
+                raise PexError(f"{source}: {device.name} has no readable l and w") from None
+            found.append((device.nodes[0].lower(), device.nodes[1].lower(), *size))
+    return found
+
+
+def resistor_joints(schematic_text, extracted_text, cell, nets):
+    """Schematic names for the joints of series resistor chains.
+
+    The match merges the pieces of a chain, so their joints keep Magic's own
+    names. Walking each chain from a named end, piece by piece of equal size,
+    gives every joint the schematic's name; a joint that two schematic pieces
+    could explain stays unnamed."""
+    drawn = resistors(extracted_text, cell, "extraction")
+    drawn_nets = {net for first, second, *_ in drawn for net in (first, second)}
+    names = {net: net for net in nets if net in drawn_nets}
+    planned = resistors(schematic_text, cell, "schematic")
+    used = set(names.values())
+    grown = True
+    while grown:
+        grown = False
+        for first, second, length, width in drawn:
+            for near, far in ((first, second), (second, first)):
+                if near not in names or far in names:
+                    continue
+                ends = {b if a == names[near] else a for a, b, l, w in planned
+                        if names[near] in (a, b) and abs(l - length) < 1e-9 and abs(w - width) < 1e-9}
+                ends -= used
+                if len(ends) == 1:
+                    names[far] = ends.pop()
+                    used.add(names[far])
+                    grown = True
+    return {net: name for net, name in names.items() if net not in nets}
+
+
 def join(cell, schematic_text, extracted_text):
     """The netlist text and the share of Magic's capacitance that it keeps.
-    Capacitors on nets that the schematic does not name (the joints inside a
-    chain of series resistors, which the match merges) are left out."""
+    Joints inside a chain of series resistors take their schematic names
+    (resistor_joints); capacitors on nets that are still unnamed are left
+    out."""
     schematic = subckt_lines(schematic_text, cell)
     nets = schematic_nets(schematic_text, cell)
     caps = capacitors(extracted_text, cell)
+    joints = resistor_joints(schematic_text, extracted_text, cell, nets)
+    caps = [[name, *(joints.get(net.lower(), net) for net in (a, b)), value]
+            for name, a, b, value in caps]
     kept = [cap for cap in caps if cap[1].lower() in nets and cap[2].lower() in nets]
     total = sum(number(cap[3]) for cap in caps)
     share = sum(number(cap[3]) for cap in kept) / total
