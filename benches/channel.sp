@@ -25,9 +25,10 @@ VTS0    ts0 0 {vdd_lv}
 IPH     pix 0 pwl(0 0 5.5u 0 {5.5u+tedge} {qin/(tflat+tedge)} {5.5u+tedge+tflat} {qin/(tflat+tedge)} {5.5u+2*tedge+tflat} 0)
 
 * ---------------------------------------------------------------- figures
-* C_F is the corner's own: the cap_cmim of spot_integrator (14.6 um square),
-* area and fringe at this corner's capacitance (cap_carea is per um2).
-.param cf = {14.6*14.6*cap_carea + 4*14.6*40e-18}
+* C_F is the corner's own: the nine cap_cmim units of spot_integrator
+* (4.815 um square), area and fringe at this corner's capacitance (cap_carea
+* is per um2). The dummy units have both plates on VSS and hold no charge.
+.param cf = {9*(4.815*4.815*cap_carea + 4*4.815*40e-18)}
 .meas tran outr_v           find v(outr) at=15.3u
 .meas tran outs_v           find v(outs) at=15.3u
 .meas tran ds_fullscale_v   param='outs_v - outr_v'

@@ -24,7 +24,7 @@ VSTEP  vrst vrst_servo pwl(0 0 7.6u 0 7.61u 10m)
 
 * C_F by its area and fringe at this corner, as in the channel deck; the
 * extracted integrator has no instance name to read it from
-.param cf = {14.6*14.6*cap_carea + 4*14.6*40e-18}
+.param cf = {9*(4.815*4.815*cap_carea + 4*4.815*40e-18)}
 .csparam cf = {cf}
 
 * The read state holds the sink gate at the level that its own loop left,

@@ -41,8 +41,33 @@ XPCASN  OUT   VBPC  UPN   VDD   sg13_hv_pmos w=20u  l=1u   ng=4  as=5.3p  ad=3.8
 XPCASP  MIR   VBPC  UPP   VDD   sg13_hv_pmos w=20u  l=1u   ng=4  as=5.3p  ad=3.8p  ps=32.12u  pd=21.52u
 
 * ---------------------------------------------------------------- feedback capacitor and reset
-* C_F, 320 fF at typical
-XCF     INN   OUT   cap_cmim w=14.6u l=14.6u
+* C_F, nine units of 35.5 fF in three columns, 319.9 fF at typical
+XCF1    INN   OUT   cap_cmim w=4.815u l=4.815u
+XCF2    INN   OUT   cap_cmim w=4.815u l=4.815u
+XCF3    INN   OUT   cap_cmim w=4.815u l=4.815u
+XCF4    INN   OUT   cap_cmim w=4.815u l=4.815u
+XCF5    INN   OUT   cap_cmim w=4.815u l=4.815u
+XCF6    INN   OUT   cap_cmim w=4.815u l=4.815u
+XCF7    INN   OUT   cap_cmim w=4.815u l=4.815u
+XCF8    INN   OUT   cap_cmim w=4.815u l=4.815u
+XCF9    INN   OUT   cap_cmim w=4.815u l=4.815u
+* ring of dummy units around them, both plates on VSS
+XCFD1   VSS   VSS   cap_cmim w=4.815u l=4.815u
+XCFD2   VSS   VSS   cap_cmim w=4.815u l=4.815u
+XCFD3   VSS   VSS   cap_cmim w=4.815u l=4.815u
+XCFD4   VSS   VSS   cap_cmim w=4.815u l=4.815u
+XCFD5   VSS   VSS   cap_cmim w=4.815u l=4.815u
+XCFD6   VSS   VSS   cap_cmim w=4.815u l=4.815u
+XCFD7   VSS   VSS   cap_cmim w=4.815u l=4.815u
+XCFD8   VSS   VSS   cap_cmim w=4.815u l=4.815u
+XCFD9   VSS   VSS   cap_cmim w=4.815u l=4.815u
+XCFD10  VSS   VSS   cap_cmim w=4.815u l=4.815u
+XCFD11  VSS   VSS   cap_cmim w=4.815u l=4.815u
+XCFD12  VSS   VSS   cap_cmim w=4.815u l=4.815u
+XCFD13  VSS   VSS   cap_cmim w=4.815u l=4.815u
+XCFD14  VSS   VSS   cap_cmim w=4.815u l=4.815u
+XCFD15  VSS   VSS   cap_cmim w=4.815u l=4.815u
+XCFD16  VSS   VSS   cap_cmim w=4.815u l=4.815u
 * at most 2.8 kOhm over 0.5 to 1.0 V at slow_cold; small to keep injection low
 XTGN    INN   IRST  OUT   VSS   sg13_hv_nmos w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u   pd=2.68u
 XTGP    INN   IRSTB OUT   VDD   sg13_hv_pmos w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u   pd=2.68u

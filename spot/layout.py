@@ -32,7 +32,11 @@ METAL2_TEXT = (10, 25)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
 NWELL = (31, 0)
+MIM = (36, 0)
 THICK_OXIDE = (44, 0)
+METAL5 = (67, 0)
+TOP_VIA1 = (125, 0)
+TOP_METAL1 = (126, 0)
 
 # ---------------------------------------------------------------- rules, um
 CONT_SIZE = 0.16
@@ -272,6 +276,102 @@ def cap_unit(name, caps, stack_top, stack_bottom, top_net, bottom_net):
     return Unit(name, cell, right + 0.6, -1.2, height + 0.6, bars, 0.0)
 
 
+# ---------------------------------------------------------------- unit capacitor arrays
+PLATE_SPACE = 2.4       # MIM to MIM, for TopMetal1 of two nets and a via pad in a gap
+BRIDGE = (0.4, 1.4)     # Metal5 bridges, from a plate's lower or left MIM edge
+STRAP = 1.64            # TopMetal1 strap width, flush with the plate's upper or right edge
+
+
+def cap_array_unit(name, plate, stack_top, stack_bottom, rows, columns, top_net, bottom_net,
+                   dummy_net):
+    """rows x columns equal cap_cmim plates inside a ring of dummy plates of
+    the same size, all on one pitch. The active plates are joined by Metal5
+    bridges (bottom plates) and TopMetal1 straps (top plates) across the gaps
+    between them, and the dummies the same way around the ring. Each net goes
+    down a via stack to a Metal2 wire that runs up a column gap, under the
+    ring, to a bar above the array."""
+    if rows < 2 or columns < 3:
+        raise LayoutError(f"{name}: an array needs at least 2 rows and 3 columns, "
+                          f"not {rows} x {columns}")
+    cell = gdstk.Cell(name)
+    mim = shapes_on(plate, MIM)[0]
+    top_plate = shapes_on(plate, TOP_METAL1)[0]
+    width, height = mim[2] - mim[0], mim[3] - mim[1]
+    inset = (top_plate[0] - mim[0], top_plate[1] - mim[1],
+             top_plate[2] - mim[0], top_plate[3] - mim[1])
+    pitch_x, pitch_y = width + PLATE_SPACE, height + PLATE_SPACE
+
+    def corner(column, row):
+        return snap(0.6 + column * pitch_x), snap(row * pitch_y)
+
+    for column in range(columns + 2):
+        for row in range(rows + 2):
+            x, y = corner(column, row)
+            cell.add(gdstk.Reference(plate, (snap(x - mim[0]), snap(y - mim[1]))))
+
+    def join_across(first, second, bridge=True):
+        """TopMetal1 strap and Metal5 bridge between two neighbouring plates."""
+        (x0, y0), (x1, y1) = corner(*first), corner(*second)
+        if y0 == y1:
+            box(cell, TOP_METAL1, x0 + inset[2] - 0.1, y0 + inset[3] - STRAP,
+                x1 + inset[0] + 0.1, y0 + inset[3])
+            if bridge:
+                box(cell, METAL5, x0 + width + 0.5, y0 + BRIDGE[0], x1 - 0.5, y0 + BRIDGE[1])
+        else:
+            box(cell, TOP_METAL1, x0 + inset[2] - STRAP, y0 + inset[3] - 0.1,
+                x0 + inset[2], y1 + inset[1] + 0.1)
+            if bridge:
+                box(cell, METAL5, x0 + BRIDGE[0], y0 + height + 0.5, x0 + BRIDGE[1], y1 - 0.5)
+
+    # active plates; the top plates come down in the top row's first gap,
+    # which therefore has no bottom-plate bridge
+    top_gap, bottom_gap = 1, columns - 1
+    for row in range(1, rows + 1):
+        for column in range(1, columns + 1):
+            if column < columns:
+                join_across((column, row), (column + 1, row),
+                            bridge=(column, row) != (top_gap, rows))
+            if row < rows:
+                join_across((column, row), (column, row + 1))
+    x_top = corner(top_gap, 0)[0] + width + PLATE_SPACE / 2
+    x_bottom = corner(bottom_gap, 0)[0] + width + PLATE_SPACE / 2
+    _, y_row = corner(0, rows)
+    top_via_y = y_row + inset[3] - STRAP / 2
+    top_stack_y = snap(top_via_y - 0.85)
+    box(cell, METAL5, x_top - 0.35, top_stack_y - 0.305, x_top + 0.35, top_via_y + 0.31)
+    box(cell, TOP_VIA1, x_top - 0.21, top_via_y - 0.21, x_top + 0.21, top_via_y + 0.21)
+    cell.add(gdstk.Reference(stack_bottom, (snap(x_top), top_stack_y)))
+    bottom_stack_y = snap(y_row + sum(BRIDGE) / 2)
+    cell.add(gdstk.Reference(stack_bottom, (snap(x_bottom), bottom_stack_y)))
+
+    # dummy ring, shorted once above its upper right corner
+    ring = ([(column, 0) for column in range(columns + 2)]
+            + [(columns + 1, row) for row in range(1, rows + 2)]
+            + [(column, rows + 1) for column in range(columns, -1, -1)]
+            + [(0, row) for row in range(rows, 0, -1)])
+    for first, second in zip(ring, ring[1:] + ring[:1]):
+        first, second = sorted((first, second), key=lambda place: (place[1], place[0]))
+        join_across(first, second)
+    x_ring, y_ring = corner(columns + 1, rows + 1)
+    x_dummy = snap(x_ring + width / 2)
+    dummy_stack_y = snap(y_ring + height + 0.6 + 0.73 + 0.2)
+    box(cell, METAL5, x_dummy - 0.73, y_ring + height + 0.5, x_dummy + 0.73, dummy_stack_y + 0.73)
+    box(cell, TOP_METAL1, x_dummy - 1.05, y_ring + inset[3] - 0.1, x_dummy + 1.05,
+        dummy_stack_y + 1.05)
+    cell.add(gdstk.Reference(stack_top, (snap(x_dummy), dummy_stack_y)))
+
+    # Metal2 up the column gaps to the bars
+    bar_y = snap(dummy_stack_y + 1.2)
+    bars = []
+    for x, y, net in ((x_top, top_stack_y, top_net), (x_bottom, bottom_stack_y, bottom_net),
+                      (x_dummy, dummy_stack_y, dummy_net)):
+        box(cell, METAL2, x - TRACK / 2, y, x + TRACK / 2, bar_y)
+        box(cell, METAL2, x - 1.2, bar_y - BAR / 2, x + 1.2, bar_y + BAR / 2)
+        bars.append(Bar(net, x - 1.2, x + 1.2, bar_y - BAR / 2, bar_y + BAR / 2))
+    right = corner(columns + 1, 0)[0] + width + 0.6
+    return Unit(name, cell, right, -1.2, bar_y + BAR / 2, bars, 0.0)
+
+
 def res_unit(name, resistor, first, second):
     """A straight kit resistor standing upright, its lower contact on a bar
     below it and its upper contact on a bar above it."""
@@ -301,7 +401,8 @@ def vias_along(cell, layer, x0, x1, y):
     """A row of vias centred on y between x0 and x1 (at least one)."""
     count = max(1, int((x1 - x0 - VIA_SIZE) / VIA_PITCH) + 1)
     span = (count - 1) * VIA_PITCH + VIA_SIZE
-    start = (x0 + x1) / 2 - span / 2
+    # on the grid, so that every via keeps its exact width
+    start = snap((x0 + x1) / 2 - span / 2)
     for index in range(count):
         left = start + index * VIA_PITCH
         box(cell, layer, left, y - VIA_SIZE / 2, left + VIA_SIZE, y + VIA_SIZE / 2)
@@ -386,7 +487,9 @@ def build_row(name, kind, body, units, cells):
 # ============================================================================
 # Each row: its kind (n or p), its body net, and its units left to right as
 # (device, fingers). A unit named "dummy" copies the device after it in finger
-# width and length, with every terminal on the body net.
+# width and length, with every terminal on the body net. A unit named in
+# "arrays" is drawn as the netlist's capacitors NAME1, NAME2, ... in that many
+# columns, inside a ring of the dummies NAMED1, NAMED2, ...
 
 BLOCKS = {
     "spot_integrator": {
@@ -402,6 +505,7 @@ BLOCKS = {
                           ("XPSRCP", 2), ("XPSRCP", 2), ("XPSRCN", 2), ("dummy", 1),
                           ("XPCASN", 2), ("XPCASP", 2), ("XPCASP", 2), ("XPCASN", 2), ("XTGP", 1)]),
         ],
+        "arrays": {"XCF": 3},
     },
     "spot_sink": {
         "netlist": "spice/spot_sink.spice",
@@ -444,11 +548,57 @@ STACKS = {
 def make_unit(name, variant, nets, cells):
     if variant.startswith("rhigh_") or variant.startswith("rppd_"):
         return res_unit(name, cells[variant], *nets[:2])
+    if variant.startswith("array_"):
+        shape, plate = variant[6:].split("*")
+        rows, columns = (int(count) for count in shape.split("x"))
+        return cap_array_unit(name, cells[plate], cells["stack_m2_tm1"], cells["stack_m2_m5"],
+                              rows, columns, *nets)
     if variant.startswith("cmim_"):
         plates, kind = variant.split("*")
         return cap_unit(name, [cells[kind]] * int(plates[5:]), cells["stack_m2_tm1"],
                         cells["stack_m2_m5"], *nets)
     return mos_unit(name, cells[variant], *nets)
+
+
+def array_members(key, devices):
+    """The capacitors KEY1, KEY2, ... and the dummies KEYD1, KEYD2, ... of an
+    array, in the netlist's order."""
+    units = [device for device in devices if re.fullmatch(rf"{re.escape(key)}\d+", device.name)]
+    dummies = [device for device in devices if re.fullmatch(rf"{re.escape(key)}D\d+", device.name)]
+    return units, dummies
+
+
+def array_spec(key, columns, devices):
+    """The PCell variant and nets of an array, after checking that its units
+    are equal capacitors in parallel and that a full ring of dummies of the
+    same size, each shorted, surrounds them."""
+    units, dummies = array_members(key, devices)
+    if not units:
+        raise LayoutError(f"{key}: no units {key}1, {key}2, ... in the netlist")
+    first = units[0]
+    for device in units + dummies:
+        if device.kind != "cap":
+            raise LayoutError(f"{device.name}: an array holds capacitors only")
+        if (device.params.get("w"), device.params.get("l")) != (first.params.get("w"),
+                                                                first.params.get("l")):
+            raise LayoutError(f"{device.name}: not the size of {first.name}")
+    if any(device.nodes != first.nodes for device in units):
+        raise LayoutError(f"{key}: units on different nets")
+    if len(units) % columns:
+        raise LayoutError(f"{key}: {len(units)} units do not fill {columns} columns")
+    rows = len(units) // columns
+    ring = 2 * (rows + columns) + 4
+    if len(dummies) != ring:
+        raise LayoutError(f"{key}: {len(dummies)} dummies, a ring around "
+                          f"{rows} x {columns} needs {ring}")
+    dummy_nets = {node for device in dummies for node in device.nodes}
+    if len(dummy_nets) != 1 or dummy_nets & set(first.nodes):
+        raise LayoutError(f"{key}: every dummy must have both plates on one net that is "
+                          f"neither plate of the units")
+    plate = f"cap_{first.params['w']}_{first.params['l']}"
+    entry = {"name": plate, "pcell": "cmim",
+             "params": {"w": first.params["w"], "l": first.params["l"]}}
+    return f"array_{rows}x{columns}*{plate}", (*first.nodes, dummy_nets.pop()), entry
 
 
 def unit_specs(block, devices):
@@ -459,6 +609,12 @@ def unit_specs(block, devices):
     for index, (kind, body, slots) in enumerate(block["rows"]):
         units = []
         for position, (name, fingers) in enumerate(slots):
+            if name in block.get("arrays", {}):
+                variant, nets, entry = array_spec(name, block["arrays"][name], devices)
+                entries[entry["name"]] = entry
+                entries.update(STACKS)
+                units.append((f"{name}_{index}_{position}", variant, nets))
+                continue
             reference = name.split("+")[0]
             if name == "dummy":
                 transistors = [slot[0] for slot in slots if slot[1] is not None]
@@ -515,6 +671,10 @@ def check_fingers(block, devices):
     drawn = {}
     for _, _, slots in block["rows"]:
         for name, fingers in slots:
+            if name in block.get("arrays", {}):
+                for device in sum(array_members(name, devices), []):
+                    drawn[device.name] = drawn.get(device.name, 0) + 1
+                continue
             for part in name.split("+"):
                 if part != "dummy":
                     drawn[part] = drawn.get(part, 0) + (fingers or 1)

@@ -1,10 +1,14 @@
 # ============================================================================
 # test_layout.py: netlist reading and finger counts of the drawn core
 # ============================================================================
+import re
+
+import gdstk
 import pytest
 
-from spot.layout import (BLOCKS, Bar, LayoutError, check_fingers, pick_columns, read_subckt,
-                         unit_specs)
+from spot.layout import (BLOCKS, METAL2, METAL5, MIM, TOP_METAL1, Bar, LayoutError,
+                         array_members, array_spec, cap_array_unit, check_fingers, pick_columns,
+                         read_subckt, um, unit_specs)
 
 NETLIST = """* test netlist
 .subckt amp IN OUT VDD VSS
@@ -78,3 +82,161 @@ def test_integrator_rows_draw_every_finger():
     from spot.layout import ROOT
     _, devices = read_subckt(ROOT / block["netlist"], "spot_integrator")
     check_fingers(block, devices)
+
+
+# ============================================================================
+# Unit capacitor arrays
+# ============================================================================
+
+def array_netlist(units=6, dummies=14, dummy_nodes="VSS VSS", size="5u"):
+    lines = ["* array netlist", ".subckt amp IN OUT VSS"]
+    lines += [f"XC{index} IN OUT cap_cmim w={size} l={size}" for index in range(1, units + 1)]
+    lines += [f"XCD{index} {dummy_nodes} cap_cmim w={size} l={size}"
+              for index in range(1, dummies + 1)]
+    return "\n".join(lines + [".ends amp", ""])
+
+
+def array_devices(tmp_path, **changes):
+    return read_subckt(write(tmp_path, array_netlist(**changes)), "amp")[1]
+
+
+def test_array_spec_names_shape_and_nets(tmp_path):
+    variant, nets, entry = array_spec("XC", 3, array_devices(tmp_path))
+    assert variant == "array_2x3*cap_5u_5u"
+    assert nets == ("IN", "OUT", "VSS")
+    assert entry["pcell"] == "cmim" and entry["params"] == {"w": "5u", "l": "5u"}
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"dummies": 13}, "13 dummies"),
+    ({"units": 7}, "do not fill"),
+    ({"dummy_nodes": "VSS OUT"}, "both plates on one net"),
+    ({"dummy_nodes": "IN IN"}, "neither plate"),
+    ({"units": 0}, "no units"),
+])
+def test_array_spec_refuses_a_broken_array(tmp_path, changes, message):
+    with pytest.raises(LayoutError, match=message):
+        array_spec("XC", 3, array_devices(tmp_path, **changes))
+
+
+def test_array_units_must_be_equal(tmp_path):
+    text = array_netlist().replace("XC4 IN OUT cap_cmim w=5u", "XC4 IN OUT cap_cmim w=5.5u")
+    _, devices = read_subckt(write(tmp_path, text), "amp")
+    with pytest.raises(LayoutError, match="XC4: not the size"):
+        array_spec("XC", 3, devices)
+
+
+def test_array_counts_every_unit_and_dummy_as_drawn(tmp_path):
+    devices = array_devices(tmp_path)
+    block = {"rows": [("n", "VSS", [("XC", None)])], "arrays": {"XC": 3}}
+    check_fingers(block, devices)
+    (_, _, units), = unit_specs(block, devices)[0]
+    assert units == [("XC_0_0", "array_2x3*cap_5u_5u", ("IN", "OUT", "VSS"))]
+    extra = read_subckt(write(tmp_path, array_netlist().replace(
+        ".ends", "XCX IN OUT cap_cmim w=5u l=5u\n.ends")), "amp")[1]
+    with pytest.raises(LayoutError, match="XCX: drawn 0 times"):
+        check_fingers(block, extra)
+
+
+def fake_cell(name, shapes):
+    cell = gdstk.Cell(name)
+    for layer, (x0, y0, x1, y1) in shapes:
+        cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+    return cell
+
+
+def fake_plate(size=5.0):
+    """A cmim as the kit's PCell draws it: MIM, Metal5 0.6 around it, TopMetal1
+    inset."""
+    return fake_cell("plate", [(MIM, (0, 0, size, size)),
+                               (METAL5, (-0.6, -0.6, size + 0.6, size + 0.6)),
+                               (TOP_METAL1, (0.5, 0.5, size - 0.5, size - 0.5))])
+
+
+def fake_stacks():
+    top = fake_cell("stack_top", [(METAL2, (-0.35, -0.3, 0.35, 0.3)),
+                                  (METAL5, (-0.73, -0.73, 0.73, 0.73)),
+                                  (TOP_METAL1, (-1.05, -1.05, 1.05, 1.05))])
+    bottom = fake_cell("stack_bottom", [(METAL2, (-0.35, -0.3, 0.35, 0.3)),
+                                        (METAL5, (-0.35, -0.3, 0.35, 0.3))])
+    return top, bottom
+
+
+def islands(cell, layer):
+    """Joined regions of one layer in the flattened cell."""
+    flat = cell.copy(cell.name + "_flat").flatten()
+    shapes = [polygon for polygon in flat.polygons
+              if (polygon.layer, polygon.datatype) == layer]
+    return gdstk.boolean(shapes, [], "or")
+
+
+def plate_groups(cell, layer):
+    """For every MIM plate, the index of the region of layer that holds its
+    centre."""
+    regions = islands(cell, layer)
+    groups = {}
+    for polygon in islands(cell, MIM):
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        centre = ((x0 + x1) / 2, (y0 + y1) / 2)
+        found = [index for index, region in enumerate(regions) if region.contain(centre)]
+        assert len(found) == 1
+        groups[(round(centre[0], 3), round(centre[1], 3))] = found[0]
+    return groups
+
+
+def test_array_draws_units_inside_a_ring_of_dummies():
+    top, bottom = fake_stacks()
+    unit = cap_array_unit("array", fake_plate(), top, bottom, 2, 3, "IN", "OUT", "VSS")
+    for layer in (METAL5, TOP_METAL1):
+        groups = plate_groups(unit.cell, layer)
+        assert len(groups) == 4 * 5
+        xs = sorted({x for x, _ in groups})
+        ys = sorted({y for _, y in groups})
+        assert len(xs) == 5 and len(ys) == 4
+        # one pitch in both directions, so every plate sees the same neighbours
+        assert {round(b - a, 3) for a, b in zip(xs, xs[1:])} == {7.4}
+        assert {round(b - a, 3) for a, b in zip(ys, ys[1:])} == {7.4}
+        inner = {groups[(x, y)] for x in xs[1:-1] for y in ys[1:-1]}
+        ring = {groups[(x, y)] for x in xs for y in ys if x in (xs[0], xs[-1])
+                or y in (ys[0], ys[-1])}
+        assert len(inner) == 1 and len(ring) == 1 and inner != ring
+    assert sorted(bar.net for bar in unit.bars) == ["IN", "OUT", "VSS"]
+
+
+def test_array_needs_room_for_its_feeds():
+    top, bottom = fake_stacks()
+    with pytest.raises(LayoutError, match="at least 2 rows and 3 columns"):
+        cap_array_unit("array", fake_plate(), top, bottom, 2, 2, "IN", "OUT", "VSS")
+
+
+def test_integrator_feedback_capacitor_is_the_drawn_array():
+    from spot.layout import ROOT
+    block = BLOCKS["spot_integrator"]
+    _, devices = read_subckt(ROOT / block["netlist"], "spot_integrator")
+    units, dummies = array_members("XCF", devices)
+    variant, nets, _ = array_spec("XCF", block["arrays"]["XCF"], devices)
+    rows, columns = (int(count) for count in variant[6:].split("*")[0].split("x"))
+    assert rows * columns == len(units) == 9
+    assert len(dummies) == 2 * (rows + columns) + 4
+    assert nets == ("INN", "OUT", "VSS")
+    # the kit's cap_cmim at typical: 1.5 fF/um2 and 40 aF/um of edge
+    total = sum(1.5e-15 * um(unit.params["w"]) * um(unit.params["l"])
+                + 2 * (um(unit.params["w"]) + um(unit.params["l"])) * 40e-18 for unit in units)
+    assert total == pytest.approx(320e-15, rel=0.01)
+    for bench in ("channel.sp", "noise.sp"):
+        text = (ROOT / "benches" / bench).read_text()
+        formula = re.search(r"^\.param cf = \{(.*)\}$", text, re.M)[1]
+        assert eval(formula.replace("cap_carea", "1.5e-15")) == pytest.approx(total, rel=1e-6)
+
+
+def test_drawn_integrator_holds_every_unit_and_dummy(tmp_path):
+    from spot.layout import ROOT, draw
+    top = draw("spot_integrator", tmp_path)
+    _, devices = read_subckt(ROOT / BLOCKS["spot_integrator"]["netlist"], "spot_integrator")
+    units, dummies = array_members("XCF", devices)
+    groups = plate_groups(top, METAL5)
+    assert len(groups) == len(units) + len(dummies)
+    sizes = {}
+    for group in groups.values():
+        sizes[group] = sizes.get(group, 0) + 1
+    assert sorted(sizes.values()) == [len(units), len(dummies)]

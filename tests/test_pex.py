@@ -1,6 +1,9 @@
 # ============================================================================
 # test_pex.py: joining schematic devices with extracted capacitance
 # ============================================================================
+import re
+from pathlib import Path
+
 import pytest
 
 from spot.pex import PexError, join
@@ -51,3 +54,45 @@ def test_extraction_without_caps_fails():
     with pytest.raises(PexError):
         join("amp", SCHEMATIC, "\n".join(line for line in EXTRACTED.splitlines()
                                          if not line.startswith("Cw")))
+
+
+ARRAY_SCHEMATIC = """* amp with a unit capacitor array
+.subckt amp IN OUT VSS
+XN1  OUT IN  VSS VSS sg13_hv_nmos w=8u l=1u ng=4
+""" + "".join(f"XC{index} IN OUT cap_cmim w=5u l=5u\n" for index in range(1, 7)) + "".join(
+    f"XCD{index} VSS VSS cap_cmim w=5u l=5u\n" for index in range(1, 15)) + ".ends amp\n"
+
+ARRAY_EXTRACTED = """* amp, extracted by Magic
+.subckt amp IN OUT VSS
+X0 OUT IN VSS VSS sg13_hv_nmos w=8u l=1u
+""" + "".join(f"X{index} IN OUT cap_cmim l=5u w=5u\n" for index in range(1, 7)) + "".join(
+    f"X{index} VSS VSS cap_cmim l=5u w=5u\n" for index in range(7, 21)) + """Cw0 IN OUT 3e-15
+Cw1 OUT VSS 5e-15
+Cw2 IN VSS 2e-15
+.ends amp
+"""
+
+
+def test_array_units_and_dummies_keep_their_names():
+    text, share = join("amp", ARRAY_SCHEMATIC, ARRAY_EXTRACTED)
+    lines = text.splitlines()
+    for index in range(1, 7):
+        assert lines.count(f"XC{index} IN OUT cap_cmim w=5u l=5u") == 1
+    for index in range(1, 15):
+        assert lines.count(f"XCD{index} VSS VSS cap_cmim w=5u l=5u") == 1
+    assert not [line for line in lines if re.match(r"X\d+\s", line)]
+    # wiring to the dummies' net stays, and so does the wiring across C_F
+    assert "Cw1 OUT VSS 5e-15" in lines and "Cw0 IN OUT 3e-15" in lines
+    assert share == pytest.approx(1.0)
+
+
+def test_integrator_netlist_keeps_its_unit_array():
+    root = Path(__file__).resolve().parent.parent
+    schematic = (root / "spice" / "spot_integrator.spice").read_text()
+    ports = "INN VREF OUT IRST IRSTB PD PDB VBP VBPC VBN VBNC VDD VSS"
+    extracted = f".subckt spot_integrator {ports}\nCw0 INN OUT 1e-15\n.ends spot_integrator\n"
+    text, _ = join("spot_integrator", schematic, extracted)
+    units = [line for line in text.splitlines() if re.match(r"XCF\d+\s+INN\s+OUT\s+cap_cmim", line)]
+    dummies = [line for line in text.splitlines()
+               if re.match(r"XCFD\d+\s+VSS\s+VSS\s+cap_cmim", line)]
+    assert (len(units), len(dummies)) == (9, 16)
