@@ -309,22 +309,26 @@ def cap_array_unit(name, plate, stack_top, stack_bottom, rows, columns, top_net,
             x, y = corner(column, row)
             cell.add(gdstk.Reference(plate, (snap(x - mim[0]), snap(y - mim[1]))))
 
-    def join_across(first, second, bridge=True):
+    def join_across(first, second, strap=True, bridge=True):
         """TopMetal1 strap and Metal5 bridge between two neighbouring plates."""
         (x0, y0), (x1, y1) = corner(*first), corner(*second)
         if y0 == y1:
-            box(cell, TOP_METAL1, x0 + inset[2] - 0.1, y0 + inset[3] - STRAP,
-                x1 + inset[0] + 0.1, y0 + inset[3])
+            if strap:
+                box(cell, TOP_METAL1, x0 + inset[2] - 0.1, y0 + inset[3] - STRAP,
+                    x1 + inset[0] + 0.1, y0 + inset[3])
             if bridge:
                 box(cell, METAL5, x0 + width + 0.5, y0 + BRIDGE[0], x1 - 0.5, y0 + BRIDGE[1])
         else:
-            box(cell, TOP_METAL1, x0 + inset[2] - STRAP, y0 + inset[3] - 0.1,
-                x0 + inset[2], y1 + inset[1] + 0.1)
+            if strap:
+                box(cell, TOP_METAL1, x0 + inset[2] - STRAP, y0 + inset[3] - 0.1,
+                    x0 + inset[2], y1 + inset[1] + 0.1)
             if bridge:
                 box(cell, METAL5, x0 + BRIDGE[0], y0 + height + 0.5, x0 + BRIDGE[1], y1 - 0.5)
 
-    # active plates; the top plates come down in the top row's first gap,
-    # which therefore has no bottom-plate bridge
+    # Active plates: each net is joined along the rows and down one column
+    # only, because every strap over a bottom plate's rim adds to C_F. The top
+    # plates come down in the top row's first gap, which takes no bridge, so
+    # that row's other plates reach the bottom plates through the last column.
     top_gap, bottom_gap = 1, columns - 1
     for row in range(1, rows + 1):
         for column in range(1, columns + 1):
@@ -332,7 +336,8 @@ def cap_array_unit(name, plate, stack_top, stack_bottom, rows, columns, top_net,
                 join_across((column, row), (column + 1, row),
                             bridge=(column, row) != (top_gap, rows))
             if row < rows:
-                join_across((column, row), (column, row + 1))
+                join_across((column, row), (column, row + 1), strap=column == 2,
+                            bridge=column == 1 or (column, row) == (columns, rows - 1))
     x_top = corner(top_gap, 0)[0] + width + PLATE_SPACE / 2
     x_bottom = corner(bottom_gap, 0)[0] + width + PLATE_SPACE / 2
     _, y_row = corner(0, rows)
