@@ -233,6 +233,23 @@ fix. Figures are schematic figures from ``signoff sim`` at the corner named.
    5,625 um2 (MIM.g). Fix: four plates of 30 x 55.5 um in parallel, which
    also fit the column's pitch.
 
+3.6 Via rows off the grid
+   Cause: a row of vias was centred off the 5 nm grid and each edge was
+   rounded on its own, so some Via1 came out 0.185 um wide (50 V1.a and 16
+   V1.b errors on the integrator's tap strips, once its first row grew).
+   Fix: the row's start is snapped.
+
+3.7 Notches at the dummy ring's via stack
+   Cause: the centre of a 4.815 um unit of C_F lies off the grid, so the
+   stack and its extension ended 5 nm apart (Metal5, TopMetal1 and MIM.e).
+   Fix: the stack's centre is snapped.
+
+3.8 Wiring across C_F in the unit array
+   Cause: every TopMetal1 strap over a bottom plate's rim adds to C_F, and
+   the first array put 6.3 fF across it (Magic on the array alone), so G_i
+   read 20.13 at typ. Fix: each net is joined along the rows and down one
+   column only, 5.2 fF, G_i 20.19 (channel bench, typ, drawn core).
+
 4. Attempts at rows still open
 ==============================
 

@@ -336,3 +336,37 @@ drawn spot_integrator and spot_sink stand in with their wiring capacitance.
      - The reset level is OUT just before IRST opens; the leakage deck runs
        the servo and holds the pixel at its VRST.
      - channel bench (reset_v); leakage bench at 70 C.
+
+1.6 Matching in the drawn core
+------------------------------
+
+The table below holds the matching that the plan asks of the drawn
+spot_integrator and spot_sink, how it is drawn, and what checks it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Item
+     - Drawn as
+     - Cover
+   * - Integrator input pair
+     - Common centroid, ABBA twice, with a dummy at each end of the row.
+     - signoff/spot_integrator.toml (LVS); tests/test_layout.py.
+   * - Mirrors and folding sinks
+     - Interdigitated with end dummies.
+     - signoff/spot_integrator.toml and signoff/spot_sink.toml (LVS).
+   * - C_F
+     - Nine 4.815 um units in a 3 x 3 array inside a ring of 16 dummy
+       units on VSS; each net joined along the rows and down one column.
+     - signoff/spot_integrator.toml (LVS, which sums the units and drops
+       the shorted dummies); tests/test_layout.py counts units and dummies
+       in the schematic and the GDS.
+   * - Sink master and output
+     - Interdigitated transistors and their four degeneration pieces each,
+       interdigitated in one row.
+     - signoff/spot_sink.toml (LVS); swing bench with mismatch.
+   * - Sink gate, MG and SH
+     - Between grounded tracks and risers; the sampling and share switches
+       in a short row of their own, EN and SHB clear of the sampled nodes.
+     - sink bench on the drawn sink, row sink_share_drift at five corners.
