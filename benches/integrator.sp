@@ -21,27 +21,29 @@ RIREF   iref      0         10Meg
 
 * ---------------------------------------------------------------- controls
 * Level-shifter outputs: 2 ns edges through 1 kOhm. Times in us:
-*   0     awake, reset closed, both holds closed
-*   1.95  SHR opens;  2.0 reset opens, ramp up to about 2 V
-*   3.45  SHS opens;  3.6 asleep
-*   6.6   awake, reset and both holds closed (wake after a signal read)
-*   8.6   reset and SHR open; ramp up through the top
+*   0     awake, reset closed, holds open with OUTS at 0.6 V and OUTR at 2.4 V
+*   2.0   reset opens, ramp up to about 2 V
+*   3.4   ramp ends, SHS closes (a step up of about 1.4 V);  5.4 SHS opens
+*   5.5   asleep, reset closed
+*   6.6   awake, reset closed
+*   8.6   reset opens; ramp up through the top
 *   11.7  reset;  12.4 reset opens, ramp up to 2.4 V, then down through the floor
-*   16.8  reset;  17.6 reset opens, a full-scale read of 1 us, then the hold settles
+*   16.8  reset;  17.6 reset opens, a full-scale read of 1 us
+*   18.6  SHR closes (a step down of about 0.8 V) and stays closed
 .param tr = 2n
 .param hi = {vdd}
-VPD     pd_src    0  pwl(0 0 3.6u 0 {3.6u+tr} {hi} 6.6u {hi} {6.6u+tr} 0)
-VPDB    pdb_src   0  pwl(0 {hi} 3.6u {hi} {3.6u+tr} 0 6.6u 0 {6.6u+tr} {hi})
-VIRST   irst_src  0  pwl(0 {hi} 2.0u {hi} {2.0u+tr} 0 6.6u 0 {6.6u+tr} {hi} 8.6u {hi} {8.6u+tr} 0
+VPD     pd_src    0  pwl(0 0 5.5u 0 {5.5u+tr} {hi} 6.6u {hi} {6.6u+tr} 0)
+VPDB    pdb_src   0  pwl(0 {hi} 5.5u {hi} {5.5u+tr} 0 6.6u 0 {6.6u+tr} {hi})
+VIRST   irst_src  0  pwl(0 {hi} 2.0u {hi} {2.0u+tr} 0 5.5u 0 {5.5u+tr} {hi} 8.6u {hi} {8.6u+tr} 0
 +                        11.7u 0 {11.7u+tr} {hi} 12.4u {hi} {12.4u+tr} 0 16.8u 0 {16.8u+tr} {hi}
 +                        17.6u {hi} {17.6u+tr} 0)
-VIRSTB  irstb_src 0  pwl(0 0 2.0u 0 {2.0u+tr} {hi} 6.6u {hi} {6.6u+tr} 0 8.6u 0 {8.6u+tr} {hi}
+VIRSTB  irstb_src 0  pwl(0 0 2.0u 0 {2.0u+tr} {hi} 5.5u {hi} {5.5u+tr} 0 8.6u 0 {8.6u+tr} {hi}
 +                        11.7u {hi} {11.7u+tr} 0 12.4u 0 {12.4u+tr} {hi} 16.8u {hi} {16.8u+tr} 0
 +                        17.6u 0 {17.6u+tr} {hi})
-VSHR    shr_src   0  pwl(0 {hi} 1.95u {hi} {1.95u+tr} 0 6.6u 0 {6.6u+tr} {hi} 8.6u {hi} {8.6u+tr} 0)
-VSHRB   shrb_src  0  pwl(0 0 1.95u 0 {1.95u+tr} {hi} 6.6u {hi} {6.6u+tr} 0 8.6u 0 {8.6u+tr} {hi})
-VSHS    shs_src   0  pwl(0 {hi} 3.45u {hi} {3.45u+tr} 0 6.6u 0 {6.6u+tr} {hi})
-VSHSB   shsb_src  0  pwl(0 0 3.45u 0 {3.45u+tr} {hi} 6.6u {hi} {6.6u+tr} 0)
+VSHR    shr_src   0  pwl(0 0 18.6u 0 {18.6u+tr} {hi})
+VSHRB   shrb_src  0  pwl(0 {hi} 18.6u {hi} {18.6u+tr} 0)
+VSHS    shs_src   0  pwl(0 0 3.4u 0 {3.4u+tr} {hi} 5.4u {hi} {5.4u+tr} 0)
+VSHSB   shsb_src  0  pwl(0 {hi} 3.4u {hi} {3.4u+tr} 0 5.4u 0 {5.4u+tr} {hi})
 RPD     pd_src    pd     1k
 RPDB    pdb_src   pdb    1k
 RIRST   irst_src  irst   1k
@@ -54,11 +56,18 @@ RSHSB   shsb_src  shsb   1k
 * ---------------------------------------------------------------- blocks
 XBIAS   iref pd pdb vbp vbpc vbn vbnc vdd_bias 0 spot_bias
 XINT    inn vref out irst irstb pd pdb vbp vbpc vbn vbnc vdd_int 0 spot_integrator
-XHOLD   out shr shrb shs shsb pd pdb vbp vbn outr outs vdd_hold 0 spot_hold
+XHOLD   out shr shrb shs shsb irst irstb vref vbp vbn outr outs vdd_hold 0 spot_hold
+.ic v(outs)=0.6 v(outr)=2.4
+
+* The open holds have no DC path but their switches' junctions, so the
+* operating point fails. 1 TOhm from every node to ground leaks under 3 pA,
+* which moves a hold by 20 uV over the run.
+.option rshunt=1e12
 
 * ---------------------------------------------------------------- column and loads
 * Wire of 10 pF and 0.4 kOhm in four sections, 3 pF of unselected pixels at
-* INN, the ramp current at the far end. 2 pF of next stage on each hold.
+* INN, the ramp current at the far end. 2 pF of next stage on each hold, and
+* 20 fF of wire from OUT to the holds.
 XCOFF   inn   0     cparasitic c=3p
 XW1     inn   col1  Rparasitic r=100
 XC1     col1  0     cparasitic c=2.5p
@@ -70,6 +79,7 @@ XW4     col3  col4  Rparasitic r=100
 XC4     col4  0     cparasitic c=2.5p
 XLOADR  outr  0     cap_cmim w=36.5u l=36.5u
 XLOADS  outs  0     cap_cmim w=36.5u l=36.5u
+XWOUT   out   0     cparasitic c=20f
 
 * ramp of about 1 V/us on C_F
 .param iramp = 0.32u
@@ -81,8 +91,8 @@ IRAMP   col4  0  pwl(0 0 2.0u 0 {2.0u+tr} {iramp} 3.4u {iramp} {3.4u+tr} 0
 * ---------------------------------------------------------------- open-loop copy for the DC gain
 * The copy with feedback through a 0.85 V shift finds the input at which the
 * open-loop copy sits at 1.45 V; the sweep then runs around that input.
-* Both copies and the hold copy have a bias block of their own, so that the
-* transient sees only the real load on its bias lines.
+* Both copies have a bias block of their own, so that the transient sees
+* only the real load on its bias lines.
 IREFDC  0       iref_dc  2u
 RIREFDC iref_dc 0        10Meg
 XBIASDC iref_dc 0 vdd vbp_dc vbpc_dc vbn_dc vbnc_dc vdd 0 spot_bias
@@ -90,10 +100,6 @@ VSHIFT  out_fb  inn_fb   0.85
 XFB     inn_fb  vref  out_fb  0 vdd 0 vdd vbp_dc vbpc_dc vbn_dc vbnc_dc vdd 0 spot_integrator
 VOL     inn_ol  0        0.6
 XOL     inn_ol  vref  out_ol  0 vdd 0 vdd vbp_dc vbpc_dc vbn_dc vbnc_dc vdd 0 spot_integrator
-
-* ---------------------------------------------------------------- hold copy for its static transfer
-VHIN    hin  0  1.45
-XHDC    hin vdd 0 vdd 0 0 vdd vbp_dc vbn_dc outr_dc outs_dc vdd 0 spot_hold
 
 .control
 set num_threads=1
@@ -111,49 +117,18 @@ let gmask = gain * inside + 1e9 * (1 - inside)
 let dc_gain_db = 20 * log10(vecmin(gmask)) * covered
 print dc_gain_db
 
-* ---------------------------------------------------------------- static hold transfer
-dc VHIN 0.2 3.0 20m
-let hg = deriv(v(outs_dc)) / deriv(v(hin))
-let nh = length(hg)
-let k = 0
-let kmid = 0
-while k < nh
-  if v(hin)[k] le 1.45
-    let kmid = k
-  end
-  let k = k + 1
-end
-let hg_mid = hg[kmid]
-let k = kmid
-let hold_swing_lo_v = v(hin)[0]
-while k > 0
-  if abs(hg[k] / hg_mid - 1) gt 0.01
-    let hold_swing_lo_v = v(hin)[k + 1]
-    break
-  end
-  let k = k - 1
-end
-let k = kmid
-let hold_swing_hi_v = v(hin)[nh - 1]
-while k < nh
-  if abs(hg[k] / hg_mid - 1) gt 0.01
-    let hold_swing_hi_v = v(hin)[k - 1]
-    break
-  end
-  let k = k + 1
-end
-print hold_swing_lo_v hold_swing_hi_v
-
 * ---------------------------------------------------------------- transient
 save v(out) v(outs) v(outr) v(inn) i(vmint) i(vmhold) i(vmbias)
 tran 1n 20.6u 0 5n
 
 * supply, asleep and awake
-meas tran i_int_sleep  avg i(vmint)  from=5u     to=6.5u
-meas tran i_hold_sleep avg i(vmhold) from=5u     to=6.5u
-meas tran i_bias_sleep avg i(vmbias) from=5u     to=6.5u
+* The hold buffer is awake only while IRST is open, so its current is taken
+* during the first ramp.
+meas tran i_int_sleep  avg i(vmint)  from=5.6u   to=6.5u
+meas tran i_hold_sleep avg i(vmhold) from=5.6u   to=6.5u
+meas tran i_bias_sleep avg i(vmbias) from=5.6u   to=6.5u
 meas tran i_int_awake  avg i(vmint)  from=8.3u   to=8.55u
-meas tran i_hold_awake avg i(vmhold) from=8.3u   to=8.55u
+meas tran i_hold_awake avg i(vmhold) from=2.8u   to=3.3u
 meas tran i_bias_awake avg i(vmbias) from=8.3u   to=8.55u
 let integrator_awake_ua = i_int_awake * 1e6
 let hold_awake_ua = i_hold_awake * 1e6
@@ -169,19 +144,21 @@ meas tran t_wake when wake_err=1m fall=last from=6.6u to=8.55u
 let wake_us = (t_wake - 6.6u) * 1e6
 print reset_level_v wake_us
 
-* holds: OUTS 2 us after the wake (a step of about 1.4 V) against the reset
-* level, the time OUTS takes to come within 0.1 mV after a full-scale read of
-* 1 us, and the droop of OUTS while asleep
-meas tran outs_wake_20  find v(outs) at=8.55u
-meas tran outs_final    find v(outs) at=20.6u
-meas tran outs_sleep_a  find v(outs) at=3.7u
-meas tran outs_sleep_b  find v(outs) at=6.5u
-let hold_err = abs(v(outs) - outs_final)
-meas tran t_hold when hold_err=0.1m fall=last from=18.6u to=20.6u
-let hold_wake_mv = abs(outs_wake_20 - reset_level_v) * 1e3
-let hold_settle_us = (t_hold - 18.6u) * 1e6
+* holds: the time each takes, from closing onto OUT after a read, to come
+* within 0.1 mV of its level 2 us later, and the droop of OUTS while asleep
+meas tran outs_final   find v(outs) at=5.4u
+meas tran outr_final   find v(outr) at=20.6u
+meas tran outs_sleep_a find v(outs) at=5.6u
+meas tran outs_sleep_b find v(outs) at=6.5u
+let hold_err_s = abs(v(outs) - outs_final)
+let hold_err_r = abs(v(outr) - outr_final)
+meas tran t_hold_s when hold_err_s=0.1m fall=last from=3.4u to=5.4u
+meas tran t_hold_r when hold_err_r=0.1m fall=last from=18.6u to=20.6u
+let hold_settle_up_us = (t_hold_s - 3.4u) * 1e6
+let hold_settle_down_us = (t_hold_r - 18.6u) * 1e6
+let hold_settle_us = (hold_settle_up_us + hold_settle_down_us + abs(hold_settle_up_us - hold_settle_down_us)) / 2
 let hold_droop_mv = abs(outs_sleep_b - outs_sleep_a) * 1e3
-print hold_wake_mv hold_settle_us hold_droop_mv
+print hold_settle_up_us hold_settle_down_us hold_settle_us hold_droop_mv
 
 * ---------------------------------------------------------------- linear swing from the ramps
 * Incremental gain over a 50 mV window slid in 10 mV steps, against the

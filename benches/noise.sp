@@ -32,6 +32,14 @@ VSTEP  vrst vrst_servo pwl(0 0 7.6u 0 7.61u 10m)
 VGATE  gate_level 0 0
 RGATE  gate_level xcol.xsink.gate 1e12
 
+* The hold buffer's gates have no DC path while IRST is open, so 1 GH from
+* each gate to the level that its divider gives sets the operating point. It
+* is open above a few hertz and carries no noise.
+BGIN   gin_level 0 v = v(vref) + 0.66 * (v(out) - v(vref))
+BGFB   gfb_level 0 v = v(vref) + 0.66 * (v(xcol.xhold.buf) - v(vref))
+LGIN   gin_level xcol.xhold.gin 1G
+LGFB   gfb_level xcol.xhold.gfb 1G
+
 * ---------------------------------------------------------------- charge probe
 * The charge that the reset loop leaves on the column net when IRST opens,
 * over C_F: C_F at its voltage, and C_COL spread evenly over the wire's four
@@ -164,11 +172,14 @@ set c_col_v = "$&c_col"
 alter @vrefs[acmag] = 0
 
 * ---------------------------------------------------------------- reset state
-* The state in which IRST opens: awake, IRST closed, SEL, EN and SMP low.
+* The state in which IRST opens: awake, IRST closed, SEL, EN and SMP low,
+* holds open, so that the sleeping hold buffer ties only its own node to OUT.
 * The held gate keeps only the level that rshunt gives it, which EN low keeps
 * off COL.
 alter @rgate[resistance] = 1e12
 alter @vird[dc] = $lv_v
+alter @vshr[dc] = 0
+alter @vshs[dc] = 0
 alter @vsld[dc] = 0
 alter @vsmd[dc] = 0
 alter @vacd[dc] = 0

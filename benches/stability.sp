@@ -12,8 +12,9 @@ stability: integrator loops and hold buffer loop, return ratio by .ac
 * common-mode response of the pair. Against a copy of the integrator with its
 * input gate broken out by 1 GH and 1 F, this read the phase margin 1.2 to 1.7
 * degrees high at the three corners. The hold buffer's loop is read the same
-* way, from its input OUT and its output BUF. DC paths stay closed, so each
-* copy keeps its own operating point, and every copy has its own bias block.
+* way, from its input OUT and its output BUF, which its two equal dividers
+* allow. DC paths stay closed, so each copy keeps its own operating point,
+* and every copy has its own bias block.
 
 * ---------------------------------------------------------------- column model
 * wire of 10 pF and 0.4 kOhm in four sections, 3 pF of unselected pixels
@@ -30,15 +31,22 @@ XC4     C4    VSS   cparasitic c=2.5p
 .ends bench_column
 
 * ---------------------------------------------------------------- one integrator with its load
-* IRST high closes the reset loop. The hold buffer at OUT is awake, its holds
-* closed onto their 2 pF loads when SH is high; 20 fF stands for the wire from
-* OUT to it.
+* IRST high closes the reset loop and puts the hold buffer to sleep with BUF
+* tied to OUT. With IRST open the buffer is awake, its holds closed onto
+* their 2 pF loads when SH is high; 20 fF stands for the wire from OUT to it.
+* The buffer's gates have no DC path while it is awake, so 1 GH from each
+* gate to the level that its divider gives sets the operating point and
+* leaves every loop open above 1 Hz.
 .subckt bench_loop INN VREF OUT IRST IRSTB SH SHB VDD VSS
 IREF    VSS   IREF  2u
 RIREF   IREF  VSS   10Meg
 XBIAS   IREF  VSS   VDD   VBP   VBPC  VBN   VBNC  VDD   VSS   spot_bias
 XINT    INN   VREF  OUT   IRST  IRSTB VSS   VDD   VBP   VBPC  VBN   VBNC  VDD VSS spot_integrator
-XHOLD   OUT   SH    SHB   SH    SHB   VSS   VDD   VBP   VBN   OUTR  OUTS  VDD VSS spot_hold
+XHOLD   OUT   SH    SHB   SH    SHB   IRST  IRSTB VREF  VBP   VBN   OUTR  OUTS  VDD VSS spot_hold
+BGIN    GINDC VSS   v = v(VREF) + 0.66 * (v(OUT) - v(VREF))
+BGFB    GFBDC VSS   v = v(VREF) + 0.66 * (v(XHOLD.BUF) - v(VREF))
+LGIN    GINDC XHOLD.GIN 1G
+LGFB    GFBDC XHOLD.GFB 1G
 XLOADR  OUTR  VSS   cap_cmim w=36.5u l=36.5u
 XLOADS  OUTS  VSS   cap_cmim w=36.5u l=36.5u
 XWOUT   OUT   VSS   cparasitic c=20f

@@ -24,7 +24,7 @@ XLSHS   SHS_LV   SHS   SHSB   VDDLV VDD VSS spot_lvlshift
 XBIAS   IREF PD PDB VBP VBPC VBN VBNC VDD VSS spot_bias
 XSINK   COL VDD VRST EN ENB SMP SMPB ACQ ACQB PD PDB VBN VSS spot_sink
 XINT    COL VREF OUT IRST IRSTB PD PDB VBP VBPC VBN VBNC VDD VSS spot_integrator
-XHOLD   OUT SHR SHRB SHS SHSB PD PDB VBP VBN OUTR OUTS VDD VSS spot_hold
+XHOLD   OUT SHR SHRB SHS SHSB IRST IRSTB VREF VBP VBN OUTR OUTS VDD VSS spot_hold
 
 * ---------------------------------------------------------------- wire estimates
 * Column pitch of 100 um: control lines run about 200 um, bias lines 150 um,
