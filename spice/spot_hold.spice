@@ -20,16 +20,18 @@ XBND    VBNCH VBNCH VSSH  VSS   sg13_hv_nmos w=1u   l=12u  ng=1 as=0.34p ad=0.34
 
 * ---------------------------------------------------------------- level shift
 * Both gates of the single PMOS pair are coupled through equal dividers, IN
-* and BUF through 1 pF each onto 0.34 pF to VSS. While IRST is closed both
+* and BUF through 0.5 pF each onto 0.17 pF to VSS. While IRST is closed both
 * gates sit at VREF and BUF is tied to IN, so the dividers start from the
 * same charge and the loop then holds BUF at IN. A gate moves by about 0.66
 * of its input, so OUT from 0.2 to 2.5 V keeps the pair between 0.35 and
 * 1.85 V, inside its common-mode range at 3.0 V, with no second pair and no
-* handover.
-XCA     IN    GIN   cap_cmim w=25.8u l=25.8u
-XCB     BUF   GFB   cap_cmim w=25.8u l=25.8u
-XCTA    GIN   VSS   cap_cmim w=15u   l=15u
-XCTB    GFB   VSS   cap_cmim w=15u   l=15u
+* handover. The divider loads OUT with about 0.15 pF, which lowers the
+* charge gain by 2%; at twice these values it cost 4.5%. Their kT/C, sampled
+* when IRST opens, is about 0.11 mV at IN for each gate.
+XCA     IN    GIN   cap_cmim w=18.2u l=18.2u
+XCB     BUF   GFB   cap_cmim w=18.2u l=18.2u
+XCTA    GIN   VSS   cap_cmim w=10.6u l=10.6u
+XCTB    GFB   VSS   cap_cmim w=10.6u l=10.6u
 * 1 um switches inject about 1 fC, the same on both gates
 XRGA    GIN   IRST  VREF  VSS   sg13_hv_nmos w=1u   l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 XRGB    GFB   IRST  VREF  VSS   sg13_hv_nmos w=1u   l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u

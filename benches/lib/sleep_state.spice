@@ -9,6 +9,7 @@
 .ic v(outr)=0.6 v(outs)=0.6 v(col)=0.6 v(out)=0.6 v(pix)=1.5 v(pix_row)=1.47
 + v(xcol.vbnc)=0.9 v(xcol.vbp)={vdd-0.9} v(xcol.vbpc)={vdd-1.17}
 + v(xcol.xbias.s1)=0 v(xcol.xbias.s2)=0 v(xcol.xbias.s3)={vdd}
++ v(xcol.xhold.gin)=0.6 v(xcol.xhold.gfb)=0.6 v(xcol.xhold.buf)=0.6
 + v(xcol.xint.upn)={vdd-0.3} v(xcol.xint.upp)={vdd-0.3} v(xcol.xint.vddi)={vdd}
 + v(xcol.xsink.mg)=0.88 v(xcol.xsink.atail)={vdd-1.3} v(xcol.xsink.gate)=0.88 v(xcol.xsink.sh)=0.88
 + v(xcol.xsink.rmid)=0.63 v(xcol.xsink.vcas)=0.97
