@@ -64,6 +64,12 @@ XHOLD   out shr shrb shs shsb irst irstb vref vbp vbn outr outs vdd_hold 0 spot_
 * which moves a hold by 20 uV over the run.
 .option rshunt=1e12
 
+* Asleep, the hold buffer's branches float on 1 TOhm, and at fast_hot the DC
+* sweep below then needed gmin and source stepping at every point. These
+* guesses are the levels that its nodes take; they fix no value.
+.nodeset v(xhold.vddh)=0.76 v(xhold.vssh)=0 v(xhold.ptail)=0.06 v(xhold.fba)=0 v(xhold.fbb)=0
++ v(xhold.fta)=0.34 v(xhold.ftb)=0.34 v(xhold.mirh)=0 v(xhold.vbpch)=0 v(xhold.vbnch)=0
+
 * ---------------------------------------------------------------- column and loads
 * Wire of 10 pF and 0.4 kOhm in four sections, 3 pF of unselected pixels at
 * INN, the ramp current at the far end. 2 pF of next stage on each hold, and

@@ -32,13 +32,17 @@ VSTEP  vrst vrst_servo pwl(0 0 7.6u 0 7.61u 10m)
 VGATE  gate_level 0 0
 RGATE  gate_level xcol.xsink.gate 1e12
 
-* The hold buffer's gates have no DC path while IRST is open, so 1 GH from
-* each gate to the level that its divider gives sets the operating point. It
-* is open above a few hertz and carries no noise.
+* The hold buffer's gates have no DC path while IRST is open, so the states
+* below tie each gate through 1 GH to the level that its divider gives. That
+* sets the operating point, is open above a few hertz and carries no noise.
+* In the transient read the series resistors keep it open, because the
+* inductors stopped its first step.
 BGIN   gin_level 0 v = v(vref) + 0.66 * (v(out) - v(vref))
 BGFB   gfb_level 0 v = v(vref) + 0.66 * (v(xcol.xhold.buf) - v(vref))
-LGIN   gin_level xcol.xhold.gin 1G
-LGFB   gfb_level xcol.xhold.gfb 1G
+RGIN   gin_level gin_tie 1e15
+RGFB   gfb_level gfb_tie 1e15
+LGIN   gin_tie   xcol.xhold.gin 1G
+LGFB   gfb_tie   xcol.xhold.gfb 1G
 
 * ---------------------------------------------------------------- charge probe
 * The charge that the reset loop leaves on the column net when IRST opens,
@@ -124,6 +128,8 @@ alter @rfb[resistance] = 300e3
 * own noise is the sampled term of the third state, so the script leaves
 * out the loop's devices and RGATE here.
 alter @vird[dc] = 0
+alter @rgin[resistance] = 1e-3
+alter @rgfb[resistance] = 1e-3
 op
 let gate_op = v(xcol.xsink.gate)
 set gate_v = "$&gate_op"

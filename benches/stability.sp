@@ -57,9 +57,10 @@ VDD     vdd   0     {vdd}
 VREF    vref  0     dc 0.6 ac 1
 
 * Four high-gain loops and the open holds, whose nodes have no DC path but the
-* switches, made the operating point fail at fast_hot. 1 TOhm from every node
-* to ground fixes it and moves no loop gain above 1 Hz.
-.option rshunt=1e12
+* switches, made the operating point fail at fast_hot. 10 GOhm from every node
+* to ground fixes it and moves no loop gain above 100 Hz; with the hold
+* buffers' gate levels, 1 TOhm no longer converged there.
+.option rshunt=1e10
 
 * ---------------------------------------------------------------- integrating loop at three output levels
 * OUT is held at VREF + VSHIFT for DC by 1 GH; C_F alone closes the loop for
