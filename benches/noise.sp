@@ -37,8 +37,8 @@ RGATE  gate_level xcol.xsink.gate 1e12
 * sets the operating point, is open above a few hertz and carries no noise.
 * In the transient read the series resistors keep it open, because the
 * inductors stopped its first step.
-BGIN   gin_level 0 v = v(vref) + 0.66 * (v(out) - v(vref))
-BGFB   gfb_level 0 v = v(vref) + 0.66 * (v(xcol.xhold.buf) - v(vref))
+BGIN   gin_level 0 v = v(vref) + 0.7 * (v(xcol.xhold.plate) - v(vref))
+BGFB   gfb_level 0 v = v(vref) + 0.7 * (v(xcol.xhold.buf) - v(vref))
 RGIN   gin_level gin_tie 1e15
 RGFB   gfb_level gfb_tie 1e15
 LGIN   gin_tie   xcol.xhold.gin 1G
@@ -59,7 +59,8 @@ EQF    qc    qw4 col out  1
 * Each line is a DC source, which sets the state of an operating point, in
 * series with a PWL source that is 0 V at t = 0 and drives the transient read.
 * The DC sources start in wake A with the sink acquiring directly (SMP and ACQ
-* high, IRST closed, SEL and EN high). Transient, in us:
+* high, IRST closed, SEL and EN high); the holds are open except in the read
+* state. Transient, in us:
 *   1.0 SMP and ACQ open, 1.1 SEL and EN fall
 *   1.5 IRST opens, SEL and EN high for T_S, OUT read at 4.0 (first read)
 *   4.0 IRST closes, 4.2 the detector node falls by dvpix
@@ -79,8 +80,8 @@ VSLD    sel_d   0       {lv}
 VSLT    sel_t   sel_d   pwl(0 0 1.1u 0 1.102u {-lv} 1.5u {-lv} 1.502u 0 2.5u 0 2.502u {-lv}
 +                           5u {-lv} 5.002u 0 6u 0 6.002u {-lv} 7.8u {-lv} 7.802u 0)
 VRSD    rst_lv  0       0
-VSHR    shr_lv  0       {lv}
-VSHS    shs_lv  0       {lv}
+VSHR    shr_lv  0       0
+VSHS    shs_lv  0       0
 RTIRST  irst_t  irst_lv 100
 RTSMP   smp_t   smp_lv  100
 RTACQ   acq_t   acq_lv  100
@@ -128,6 +129,8 @@ alter @rfb[resistance] = 300e3
 * own noise is the sampled term of the third state, so the script leaves
 * out the loop's devices and RGATE here.
 alter @vird[dc] = 0
+alter @vshr[dc] = $lv_v
+alter @vshs[dc] = $lv_v
 alter @rgin[resistance] = 1e-3
 alter @rgfb[resistance] = 1e-3
 op

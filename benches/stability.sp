@@ -31,9 +31,9 @@ XC4     C4    VSS   cparasitic c=2.5p
 .ends bench_column
 
 * ---------------------------------------------------------------- one integrator with its load
-* IRST high closes the reset loop and puts the hold buffer to sleep with BUF
-* tied to OUT. With IRST open the buffer is awake, its holds closed onto
-* their 2 pF loads when SH is high; 20 fF stands for the wire from OUT to it.
+* IRST high closes the reset loop and puts the hold buffer to sleep. With
+* IRST open the buffer is awake, and with SH high its input is on OUT and its
+* holds closed onto their 2 pF loads; 20 fF stands for the wire from OUT.
 * The buffer's gates have no DC path while it is awake, so 1 GH from each
 * gate to the level that its divider gives sets the operating point and
 * leaves every loop open above 1 Hz.
@@ -43,8 +43,8 @@ RIREF   IREF  VSS   10Meg
 XBIAS   IREF  VSS   VDD   VBP   VBPC  VBN   VBNC  VDD   VSS   spot_bias
 XINT    INN   VREF  OUT   IRST  IRSTB VSS   VDD   VBP   VBPC  VBN   VBNC  VDD VSS spot_integrator
 XHOLD   OUT   SH    SHB   SH    SHB   IRST  IRSTB VREF  VBP   VBN   OUTR  OUTS  VDD VSS spot_hold
-BGIN    GINDC VSS   v = v(VREF) + 0.66 * (v(OUT) - v(VREF))
-BGFB    GFBDC VSS   v = v(VREF) + 0.66 * (v(XHOLD.BUF) - v(VREF))
+BGIN    GINDC VSS   v = v(VREF) + 0.7 * (v(XHOLD.PLATE) - v(VREF))
+BGFB    GFBDC VSS   v = v(VREF) + 0.7 * (v(XHOLD.BUF) - v(VREF))
 LGIN    GINDC XHOLD.GIN 1G
 LGFB    GFBDC XHOLD.GFB 1G
 XLOADR  OUTR  VSS   cap_cmim w=36.5u l=36.5u
@@ -96,7 +96,6 @@ let t_b = v(inn_b) / (v(vref) - v(inn_b))
 let t_c = v(inn_c) / (v(vref) - v(inn_c))
 let t_r = v(inn_r) / (v(vref) - v(inn_r))
 let t_ha = v(xinta.xhold.buf) / (v(out_a) - v(xinta.xhold.buf))
-let t_hb = v(xintb.xhold.buf) / (v(out_b) - v(xintb.xhold.buf))
 let t_hc = v(xintc.xhold.buf) / (v(out_c) - v(xintc.xhold.buf))
 
 * unity-gain frequency and phase there, for each loop
@@ -120,10 +119,6 @@ let mag_t_ha = db(t_ha)
 let ph_t_ha = 180 / pi * cph(t_ha)
 meas ac fu_t_ha when mag_t_ha=0 fall=1
 meas ac phu_t_ha find ph_t_ha at=fu_t_ha
-let mag_t_hb = db(t_hb)
-let ph_t_hb = 180 / pi * cph(t_hb)
-meas ac fu_t_hb when mag_t_hb=0 fall=1
-meas ac phu_t_hb find ph_t_hb at=fu_t_hb
 let mag_t_hc = db(t_hc)
 let ph_t_hc = 180 / pi * cph(t_hc)
 meas ac fu_t_hc when mag_t_hc=0 fall=1
@@ -142,13 +137,12 @@ let fu_reset_mhz = fu_t_r / 1e6
 print pm_a pm_b pm_c
 print pm_integrating_deg pm_reset_deg phase_margin_deg fu_integrating_mhz fu_reset_mhz
 
+* With the holds open the buffer's input is off OUT, so its loop is read
+* with them closed only.
 let pm_hold_closed_lo = 180 + phu_t_ha
-let pm_hold_open_mid = 180 + phu_t_hb
 let pm_hold_closed_hi = 180 + phu_t_hc
-let pm_hold_ab = (pm_hold_closed_lo + pm_hold_open_mid - abs(pm_hold_closed_lo - pm_hold_open_mid)) / 2
-let pm_hold_deg = (pm_hold_ab + pm_hold_closed_hi - abs(pm_hold_ab - pm_hold_closed_hi)) / 2
+let pm_hold_deg = (pm_hold_closed_lo + pm_hold_closed_hi - abs(pm_hold_closed_lo - pm_hold_closed_hi)) / 2
 let fu_hold_closed_mhz = fu_t_ha / 1e6
-let fu_hold_open_mhz = fu_t_hb / 1e6
-print pm_hold_closed_lo pm_hold_open_mid pm_hold_closed_hi pm_hold_deg fu_hold_closed_mhz fu_hold_open_mhz
+print pm_hold_closed_lo pm_hold_closed_hi pm_hold_deg fu_hold_closed_mhz
 .endc
 .end

@@ -19,23 +19,30 @@ XBNS    VBNCH VBP   VDDH  VDD   sg13_hv_pmos w=1u   l=2u   ng=1 as=0.34p ad=0.34
 XBND    VBNCH VBNCH VSSH  VSS   sg13_hv_nmos w=1u   l=12u  ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 
 * ---------------------------------------------------------------- level shift
-* Both gates of the single PMOS pair are coupled through equal dividers, IN
-* and BUF through 0.5 pF each onto 0.17 pF to VSS. While IRST is closed both
-* gates sit at VREF and BUF is tied to IN, so the dividers start from the
-* same charge and the loop then holds BUF at IN. A gate moves by about 0.66
-* of its input, so OUT from 0.2 to 2.5 V keeps the pair between 0.35 and
-* 1.85 V, inside its common-mode range at 3.0 V, with no second pair and no
-* handover. The divider loads OUT with about 0.15 pF, which lowers the
-* charge gain by 2%; at twice these values it cost 4.5%. Their kT/C, sampled
-* when IRST opens, is about 0.11 mV at IN for each gate.
-XCA     IN    GIN   cap_cmim w=18.2u l=18.2u
-XCB     BUF   GFB   cap_cmim w=18.2u l=18.2u
-XCTA    GIN   VSS   cap_cmim w=10.6u l=10.6u
-XCTB    GFB   VSS   cap_cmim w=10.6u l=10.6u
+* Both gates of the single PMOS pair are coupled through equal dividers of
+* 1 pF onto 0.34 pF to VSS, from PLATE and from BUF. While IRST is closed the
+* gates, PLATE and BUF all sit at VREF. PLATE meets OUT only while a hold is
+* closed, after SEL has fallen, and the loop then holds BUF at OUT. A gate
+* moves by about 0.7 of its input, so OUT from 0.2 to 2.5 V keeps the pair
+* between 0.3 and 1.95 V, inside its common-mode range at 3.0 V, with no
+* second pair and no handover. Their kT/C, sampled when IRST opens, is about
+* 0.08 mV at the input for each gate.
+XCA     PLATE GIN   cap_cmim w=25.8u l=25.8u
+XCB     BUF   GFB   cap_cmim w=25.8u l=25.8u
+XCTA    GIN   VSS   cap_cmim w=15u   l=15u
+XCTB    GFB   VSS   cap_cmim w=15u   l=15u
 * 1 um switches inject about 1 fC, the same on both gates
 XRGA    GIN   IRST  VREF  VSS   sg13_hv_nmos w=1u   l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 XRGB    GFB   IRST  VREF  VSS   sg13_hv_nmos w=1u   l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-XRBI    BUF   IRST  IN    VSS   sg13_hv_nmos w=1u   l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+XRPV    PLATE IRST  VREF  VSS   sg13_hv_nmos w=1u   l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+XRBV    BUF   IRST  VREF  VSS   sg13_hv_nmos w=1u   l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+* PLATE stays off OUT during the read: on OUT, the divider's 0.15 to 0.3 pF
+* raised the integrator's lag, and the charge gain fell 2 to 4.5% (channel,
+* typ) and the noise deck's 5.5%
+XPLR    PLATE SHR   IN    VSS   sg13_hv_nmos w=1u   l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+XPLRP   PLATE SHRB  IN    VDD   sg13_hv_pmos w=1u   l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+XPLS    PLATE SHS   IN    VSS   sg13_hv_nmos w=1u   l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+XPLSP   PLATE SHSB  IN    VDD   sg13_hv_pmos w=1u   l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 
 * ---------------------------------------------------------------- input pair
 * 10 uA tail, five times the VBP reference: the whole tail is the slew
