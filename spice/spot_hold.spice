@@ -7,7 +7,7 @@
 
 * ---------------------------------------------------------------- power switches
 * The buffer is awake only while IRST is open, that is from the start of a
-* read until the hold has opened. About 20 mV across each at 35 uA.
+* read until the hold has opened. About 20 mV across each at 30 uA.
 XHEAD   VDDH  IRST  VDD   VDD   sg13_hv_pmos w=8u   l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XFOOT   VSSH  IRSTB VSS   VSS   sg13_hv_nmos w=8u   l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
