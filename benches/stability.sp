@@ -12,8 +12,9 @@ stability: integrator loops and hold buffer loop, return ratio by .ac
 * common-mode response of the pair. Against a copy of the integrator with its
 * input gate broken out by 1 GH and 1 F, this read the phase margin 1.2 to 1.7
 * degrees high at the three corners. The hold buffer's loop is read the same
-* way, from its input OUT and its output BUF. DC paths stay closed, so each
-* copy keeps its own operating point, and every copy has its own bias block.
+* way, from its input OUT and its output BUF, which its two equal dividers
+* allow. DC paths stay closed, so each copy keeps its own operating point,
+* and every copy has its own bias block.
 
 * ---------------------------------------------------------------- column model
 * wire of 10 pF and 0.4 kOhm in four sections, 3 pF of unselected pixels
@@ -30,15 +31,22 @@ XC4     C4    VSS   cparasitic c=2.5p
 .ends bench_column
 
 * ---------------------------------------------------------------- one integrator with its load
-* IRST high closes the reset loop. The hold buffer at OUT is awake, its holds
-* closed onto their 2 pF loads when SH is high; 20 fF stands for the wire from
-* OUT to it.
+* IRST high closes the reset loop and puts the hold buffer to sleep. With
+* IRST open the buffer is awake, and with SH high its input is on OUT and its
+* holds closed onto their 2 pF loads; 20 fF stands for the wire from OUT.
+* The buffer's gates have no DC path while it is awake, so 1 GH from each
+* gate to the level that its divider gives sets the operating point and
+* leaves every loop open above 1 Hz.
 .subckt bench_loop INN VREF OUT IRST IRSTB SH SHB VDD VSS
 IREF    VSS   IREF  2u
 RIREF   IREF  VSS   10Meg
 XBIAS   IREF  VSS   VDD   VBP   VBPC  VBN   VBNC  VDD   VSS   spot_bias
 XINT    INN   VREF  OUT   IRST  IRSTB VSS   VDD   VBP   VBPC  VBN   VBNC  VDD VSS spot_integrator
-XHOLD   OUT   SH    SHB   SH    SHB   VSS   VDD   VBP   VBN   OUTR  OUTS  VDD VSS spot_hold
+XHOLD   OUT   SH    SHB   SH    SHB   IRST  IRSTB VREF  VBP   VBN   OUTR  OUTS  VDD VSS spot_hold
+BGIN    GINDC VSS   v = v(VREF) + 0.7 * (v(XHOLD.PLATE) - v(VREF))
+BGFB    GFBDC VSS   v = v(VREF) + 0.7 * (v(XHOLD.BUF) - v(VREF))
+LGIN    GINDC XHOLD.GIN 1G
+LGFB    GFBDC XHOLD.GFB 1G
 XLOADR  OUTR  VSS   cap_cmim w=36.5u l=36.5u
 XLOADS  OUTS  VSS   cap_cmim w=36.5u l=36.5u
 XWOUT   OUT   VSS   cparasitic c=20f
@@ -49,9 +57,10 @@ VDD     vdd   0     {vdd}
 VREF    vref  0     dc 0.6 ac 1
 
 * Four high-gain loops and the open holds, whose nodes have no DC path but the
-* switches, made the operating point fail at fast_hot. 1 TOhm from every node
-* to ground fixes it and moves no loop gain above 1 Hz.
-.option rshunt=1e12
+* switches, made the operating point fail at fast_hot. 10 GOhm from every node
+* to ground fixes it and moves no loop gain above 100 Hz; with the hold
+* buffers' gate levels, 1 TOhm no longer converged there.
+.option rshunt=1e10
 
 * ---------------------------------------------------------------- integrating loop at three output levels
 * OUT is held at VREF + VSHIFT for DC by 1 GH; C_F alone closes the loop for
@@ -87,7 +96,6 @@ let t_b = v(inn_b) / (v(vref) - v(inn_b))
 let t_c = v(inn_c) / (v(vref) - v(inn_c))
 let t_r = v(inn_r) / (v(vref) - v(inn_r))
 let t_ha = v(xinta.xhold.buf) / (v(out_a) - v(xinta.xhold.buf))
-let t_hb = v(xintb.xhold.buf) / (v(out_b) - v(xintb.xhold.buf))
 let t_hc = v(xintc.xhold.buf) / (v(out_c) - v(xintc.xhold.buf))
 
 * unity-gain frequency and phase there, for each loop
@@ -111,10 +119,6 @@ let mag_t_ha = db(t_ha)
 let ph_t_ha = 180 / pi * cph(t_ha)
 meas ac fu_t_ha when mag_t_ha=0 fall=1
 meas ac phu_t_ha find ph_t_ha at=fu_t_ha
-let mag_t_hb = db(t_hb)
-let ph_t_hb = 180 / pi * cph(t_hb)
-meas ac fu_t_hb when mag_t_hb=0 fall=1
-meas ac phu_t_hb find ph_t_hb at=fu_t_hb
 let mag_t_hc = db(t_hc)
 let ph_t_hc = 180 / pi * cph(t_hc)
 meas ac fu_t_hc when mag_t_hc=0 fall=1
@@ -133,13 +137,12 @@ let fu_reset_mhz = fu_t_r / 1e6
 print pm_a pm_b pm_c
 print pm_integrating_deg pm_reset_deg phase_margin_deg fu_integrating_mhz fu_reset_mhz
 
+* With the holds open the buffer's input is off OUT, so its loop is read
+* with them closed only.
 let pm_hold_closed_lo = 180 + phu_t_ha
-let pm_hold_open_mid = 180 + phu_t_hb
 let pm_hold_closed_hi = 180 + phu_t_hc
-let pm_hold_ab = (pm_hold_closed_lo + pm_hold_open_mid - abs(pm_hold_closed_lo - pm_hold_open_mid)) / 2
-let pm_hold_deg = (pm_hold_ab + pm_hold_closed_hi - abs(pm_hold_ab - pm_hold_closed_hi)) / 2
+let pm_hold_deg = (pm_hold_closed_lo + pm_hold_closed_hi - abs(pm_hold_closed_lo - pm_hold_closed_hi)) / 2
 let fu_hold_closed_mhz = fu_t_ha / 1e6
-let fu_hold_open_mhz = fu_t_hb / 1e6
-print pm_hold_closed_lo pm_hold_open_mid pm_hold_closed_hi pm_hold_deg fu_hold_closed_mhz fu_hold_open_mhz
+print pm_hold_closed_lo pm_hold_closed_hi pm_hold_deg fu_hold_closed_mhz
 .endc
 .end
