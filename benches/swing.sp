@@ -53,8 +53,7 @@ RSHS  shs_src  shs_lv  100
 * 100,000 electrons over ticks 45 to 75 of the code-7 cycle. The ramp
 * current pushes OUT to its floor for 1.5 us, then lifts it in 15 equal steps
 * of 70 fC (about 0.22 V on C_F) in 0.3 us, each followed by 0.9 us at rest,
-* so that OUT, OUTR and OUTS are read settled at the end of every step. The
-* holds settle within 0.8 us at every corner (hold_settle).
+* and OUT, OUTR and OUTS are read at the end of every step.
 .param qfs = {100000*1.602177e-19}
 IPH   pix 0 pwl(0 0 {t0+45*tk} 0 {t0+45*tk+10n} {qfs/(30*tk)} {t0+75*tk} {qfs/(30*tk)} {t0+75*tk+10n} 0)
 IPUSH 0 col pwl(0 0 {t0+196*tk} 0 {t0+196*tk+10n} 0.2u {t0+196*tk+1.5u} 0.2u {t0+196*tk+1.51u} 0)

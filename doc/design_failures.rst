@@ -128,6 +128,17 @@ fix. Figures are schematic figures from ``signoff sim`` at the corner named.
    read saturated (G_i 10.7 on the drawn core). Fix: 180 um of bias
    resistor; G_i reads 19.9 at fast_hot.
 
+1.19 The hold buffer's input divider loaded OUT
+   Cause: the level-shifted hold buffer takes OUT through a capacitive
+   divider, and with that divider on OUT for the whole read its 0.15 to
+   0.3 pF lowered G_i to 20.02 and 19.54 against 20.46 (channel, typ), and
+   the noise bench's charge gain by 5.5%. Fix: the divider's input plate
+   meets OUT only while SHR or SHS is closed.
+
+1.20 A narrow hold buffer pair settled too slowly
+   Cause: a 20/1 um PMOS pair settled a hold in 1.39 us at slow_hot
+   (integrator bench, hold_settle). Fix: 80/0.5 um, 1.06 us.
+
 2. Benches
 ==========
 
@@ -204,6 +215,15 @@ fix. Figures are schematic figures from ``signoff sim`` at the corner named.
    of 30 samples at slow_cold, so that deck has KLU, a truncation tolerance
    of 10 and staircase steps of 1.2 us in place of 2 us, and takes 25 s a
    run at typ, still over its 20 s aim.
+
+2.10 Convergence with the level-shifted hold buffer
+   Cause: the buffer's gates float on their dividers, so the stability
+   deck at fast_hot did not converge with 1 TOhm node shunts, the
+   integrator deck's sweep stalled at fast_hot, and 2 of 40 offset samples
+   found no operating point. Fix: 10 GOhm shunts in the stability deck,
+   start-point levels for the sleeping buffer in the integrator deck and in
+   the sleep state, and bench-only ties that set the gates' DC level in
+   the stability and noise decks.
 
 3. Layout
 =========
@@ -283,10 +303,28 @@ fix. Figures are schematic figures from ``signoff sim`` at the corner named.
    buffer. OUTR and OUTS were then linear from 0.62 V in all 30 samples at
    slow_cold, so the crossover was gone, and the swing margin rose from
    -0.52 V to -0.27 V. The integrator, however, settles a hold with its
-   2 pF load with a time constant near 0.3 us (its feedback factor is C_F
-   over the column's 13 pF), so hold_settle read 1.93 to 1.99 us against
-   the 1.5 us of the 12 ticks, the overrange recovery 2.6%, and the gain
-   fell about 1%. Holds of 0.25 pF and 1 pF, and an integrator at twice
-   the current (1.62 us, over the current budget), were tried. The change
-   is not taken; the swing row stays open on the buffer's crossover and
-   the sink's spread.
+   2 pF load as a plain exponential with a time constant of 0.29 us (typ)
+   to 0.375 us (slow_hot), because its feedback factor is C_F over the
+   column's 13 pF. The first reading of 1.93 to 1.99 us was capped by the
+   integrator bench's 2 us window; with a longer window the hold settles
+   in 2.64, 2.77, 2.99, 2.21 and 2.58 us at typ, slow_cold, slow_hot,
+   fast_cold and fast_hot, against the 1.5 us of the 12 ticks. Twice the
+   integrator current gave 2.21 us at slow_hot, and twice the current with
+   twice the input pair's width 1.96 us, both over the current budget.
+   The change was not taken.
+
+4.3 Swing: a hold buffer without a crossover
+   The third attempt kept the buffer but gave it one PMOS input pair. Both
+   of its gates are driven through equal capacitive dividers (1 pF onto
+   0.34 pF, about 0.7 of the input), which are set to VREF, with BUF,
+   while IRST is closed, so that OUT from 0.2 to 2.5 V keeps the gates
+   between 0.3 and 1.95 V, inside the pair's range at 3.0 V. The divider
+   meets OUT only while a hold is closed (1.19), the buffer runs only while
+   IRST is open, and the holds are 0.5 pF. The swing row reads +0.201 V at
+   3 sigma of 30 samples at slow_cold (worst sample +0.274 V), against
+   -0.29 V before, and hold_settle 0.93 to 1.06 us for the hold's own
+   1.4 V step over the five corners (swing and integrator benches,
+   schematic, runs of 2026-12-23). The noise bench read 513 e at typ
+   against 506 e, because its read state keeps the holds closed, which
+   now puts the divider on OUT, and the buffer's flicker reaches the
+   output through the divider.

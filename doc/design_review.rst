@@ -304,12 +304,14 @@ drawn spot_integrator and spot_sink stand in with their wiring capacitance.
      - serious
      - The residual was traced block by block with the kit's mismatch held
        off in all but one block: the sink gives 94% of its variance (its
-       degeneration resistors 70% of that), the pixel 6%. Holds switched
-       straight onto OUT removed the crossover (OUTR and OUTS linear from
-       0.62 V in all 30 samples) but settled in 1.93 to 1.99 us, beyond the
-       12 ticks, so that change is not taken yet.
-     - swing bench, 30 samples at slow_cold (row swing, not met, in
-       signoff/pending); doc/design_failures.rst.
+       degeneration resistors 70% of that, now 2 um wide), the pixel 6%.
+       Holds switched straight onto OUT removed the crossover but settled
+       in 2.2 to 3.0 us, beyond the 12 ticks. The hold buffer now has one
+       PMOS input pair behind matched capacitive dividers, set to VREF while
+       IRST is closed, with its input on OUT only while a hold is closed.
+     - swing bench, 30 samples at slow_cold (+0.20 V at 3 sigma);
+       integrator bench, hold_settle at five corners;
+       doc/design_failures.rst 4.3.
    * - R5
      - The baseline sink had no cascode.
      - moderate
@@ -370,3 +372,17 @@ spot_integrator and spot_sink, how it is drawn, and what checks it.
      - Between grounded tracks and risers; the sampling and share switches
        in a short row of their own, EN and SHB clear of the sampled nodes.
      - sink bench on the drawn sink, row sink_share_drift at five corners.
+
+1.7 Observations without a failing row
+--------------------------------------
+
+The auxiliary amplifier of the sink settles MG 3.7 mV lower at its 8 uA
+tail in a normal row than at its 40 uA tail with ACQ high (sink bench, typ,
+schematic and drawn), because its systematic offset follows the tail
+current. After the first wake the held gate therefore walks about 3.7 mV
+over some 60 rows (a share fraction near 0.017), about 11 nA of sink
+current at the output's 3 uS. Only rows read in the first frame after reset
+see it, as a shift of up to about 34 mV in the code-7 reset-read residual
+between their two reads, so the first frame after reset should be
+discarded. No bench follows the walk in array operation, and no row of the
+specification depends on the first frame.

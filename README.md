@@ -6,8 +6,10 @@ sg13_hv devices on 3.3 V (3.0 to 3.6 V, 0 to 70 C) and 1.2 V logic. The
 selected pixel turns the voltage on its 1 pF detector node into a column
 current. A cascoded baseline sink, copied from a replica pixel at the reset
 level, removes the pixel's bias current, and a folded-cascode integrator
-collects the rest on a 322 fF cap_cmim. Two switched holds keep the
-reset-level read and the signal read, and the double-sampled output is
+collects the rest on 320 fF of cap_cmim, nine unit capacitors. A buffer with
+one PMOS input pair, driven through capacitive dividers that are set to VREF
+while the integrator is in reset, copies OUT onto two switched holds, which
+keep the reset-level read and the signal read. The double-sampled output is
 V(OUTS) - V(OUTR). A servo shared by the array sets the reset level VRST so
 that a replica pixel keeps a set transconductance, which holds the charge
 gain over process, supply and temperature. The sink's sampled gate is updated
@@ -25,7 +27,7 @@ drives the channel. The integrator and the sink are drawn.
                    +------------+                 |                |
                                            +------+-----+   +------+----------+
                               VRST ------->| spot_sink  |   | spot_integrator |-- OUT --> spot_hold --> OUTR, OUTS
-                                           | replica,   |   | C_F 322 fF, TG  |           (2 pF on each)
+                                           | replica,   |   | C_F 320 fF, TG  |           (2 pF on each)
                                            | aux. amp   |   +--------+--------+
                                            +------------+            |
    clk, rst_n, start, ts_code --> spot_seq (d_cosim) --> sg13g2_buf_1 --> spot_lvlshift --> switches
@@ -38,8 +40,8 @@ The blocks are listed below, one hand-written subcircuit a file.
 |---|---|---|
 | spot_pixel | spice/spot_pixel.spice | AMP 20/5 um, READ 2/2 um in triode, RESET |
 | spot_sink | spice/spot_sink.spice | replica pixel at VRST, auxiliary amplifier, cascoded and degenerated master and output (output gated by EN at its foot), 10 pF held gate updated by charge sharing, direct acquisition on ACQ |
-| spot_integrator | spice/spot_integrator.spice | PMOS-input folded cascode, C_F, transmission-gate reset, power-down |
-| spot_hold | spice/spot_hold.spice | complementary-input unity-gain buffer, two transmission gates, two 1 pF holds |
+| spot_integrator | spice/spot_integrator.spice | PMOS-input folded cascode, C_F of nine unit cap_cmim in a ring of dummies, transmission-gate reset, power-down |
+| spot_hold | spice/spot_hold.spice | unity-gain buffer with one PMOS input pair behind matched capacitive dividers, refreshed to VREF while IRST is closed and on OUT only while a hold is closed; two transmission gates, two 0.5 pF holds |
 | spot_bias | spice/spot_bias.spice | bias lines from IREF, power-down that keeps the lines charged |
 | spot_lvlshift | spice/spot_lvlshift.spice | 1.2 V to 3.3 V shifter that powers up with PD asserted |
 | spot_vrst | spice/spot_vrst.spice | reset-level servo holding a replica's transconductance at DI/DV, output stage into 33 nF, clamp one body-affected threshold below VDD |
@@ -49,26 +51,26 @@ The blocks are listed below, one hand-written subcircuit a file.
 ## 2 Results
 
 The table below gives every row of the specification from
-`signoff run signoff/spot.toml` that `.ci/run` made on a clean clone on
-2026-12-23 (report `build/signoff/spot/report.json`). The channel benches
-simulate the drawn spot_integrator and spot_sink as their devices with the
-wiring capacitance that Magic extracts from the layout (tagged extracted);
-the other blocks are schematics. Rows that are not met or not built stand in
-`signoff/pending` with their reasons.
+`signoff run signoff/spot.toml` that `.ci/run` made on a clean clone of
+commit 5d9d3ce on 2026-12-23 (report `build/signoff/spot/report.json`). The
+channel benches simulate the drawn spot_integrator and spot_sink as their
+devices with the wiring capacitance that Magic extracts from the layout
+(tagged extracted); the other blocks are schematics. Rows that are not met or
+not built stand in `signoff/pending` with their reasons.
 
 | row | limit | typ | slow_cold | slow_hot | fast_cold | fast_hot | tag |
 |---|---|---|---|---|---|---|---|
-| function, output at 100,000 e (V) | 0.85 to 1.15 typ, 0.6 to 1.5 | 1.018 | 0.937 | 0.885 | 1.095 | 1.101 | extracted |
-| charge gain at 1 us | 17 to 23 typ, 14 to 26 | 20.46 | 20.69 | 19.55 | 19.83 | 19.94 | extracted |
-| inl (% of full scale) | at most 2 | 0.33 | 0.27 | 0.16 | 0.49 | 0.32 | extracted |
-| noise, array operation, estimate from .noise (e rms) | at most 300 | 506, not met | | | | | extracted |
-| wakeup (us) | at most 2 | 0.094 | 0.099 | 0.099 | 0.094 | 0.099 | extracted |
-| current per column over a row (uA) | at most 30 | 24.8 | | | | | extracted |
-| offset, sigma of 40 samples (mV) | at most 10 | 4.07 | | | | | extracted |
-| phase margin (deg) | at least 60 | 73.1 | 74.7 | 77.0 | 67.9 | 71.6 | extracted |
-| swing, 3 sigma of 30 samples (V) | at least 0 | | -0.29, not met | | | | extracted |
+| function, output at 100,000 e (V) | 0.85 to 1.15 typ, 0.6 to 1.5 | 0.998 | 0.924 | 0.931 | 1.070 | 1.093 | extracted |
+| charge gain at 1 us | 17 to 23 typ, 14 to 26 | 19.92 | 20.25 | 20.41 | 19.27 | 19.70 | extracted |
+| inl (% of full scale) | at most 2 | 0.38 | 0.31 | 0.16 | 0.67 | 0.64 | extracted |
+| noise, array operation, estimate from .noise (e rms) | at most 300 | 449, not met | | | | | extracted |
+| wakeup (us) | at most 2 | 0.074 | 0.079 | 0.074 | 0.214 | 0.069 | extracted |
+| current per column over a row (uA) | at most 30 | 25.8 | | | | | extracted |
+| offset, sigma of 40 samples (mV) | at most 10 | 3.31 | | | | | extracted |
+| phase margin (deg) | at least 60 | 72.9 | 74.5 | 76.9 | 67.6 | 71.4 | extracted |
+| swing, 3 sigma of 30 samples (V) | at least 0 | | 0.247 | | | | extracted |
 | leakage at 70 C (nA) | at most 1 | 0.0020 | 0.0020 | 0.0020 | 0.0021 | 0.0021 | schematic |
-| startup, first wake after a supply ramp (us) | at most 2 | 1.77 | 1.77 | 1.77 | 1.77 | 1.78 | extracted |
+| startup, first wake after a supply ramp (us) | at most 2 | 1.77 | 1.79 | 1.77 | 1.77 | 1.78 | extracted |
 | model_agreement, logic_bench, logic_reset, flow rows | | not built | | | | | |
 
 The stretch rows are printed and gate nothing: the gain stays within 17 to
@@ -76,10 +78,11 @@ The stretch rows are printed and gate nothing: the gain stays within 17 to
 met in the same run: the servo's phase margin (75.8 to 83.8 deg), its error
 under a full-scale row every 33.3 us (0.31 to 0.36 mV) and its start-up
 (1.64 to 2.25 ms), the sink's acquisition (0.24 to 0.49 us), loop margin
-(71.8 to 81.6 deg) and headroom, the sequencer's timing and ACQ, the
-integrator's gain (81.3 to 84.2 dB) and hold settling (0.43 to 0.76 us), and
-the overrange recovery (at most 0.41%). The noise row has had three recorded
-attempts (doc/design_failures.rst); its terms are in signoff/pending.
+(72.0 to 81.7 deg), headroom and held-gate drift per row (-0.004 to
+0.053 mV), the sequencer's timing and ACQ, the integrator's gain (81.3 to
+84.2 dB) and hold settling (0.91 to 1.06 us), and the overrange recovery
+(at most 0.62%). The noise row has had three recorded attempts
+(doc/design_failures.rst); its terms are in signoff/pending.
 
 The drawn blocks are signed off on their own by `signoff/spot_integrator.toml`
 and `signoff/spot_sink.toml`: zero DRC errors, an LVS match, and one row on
@@ -88,8 +91,8 @@ the same CI run.
 
 | block | size (um) | area (um2) | picture |
 |---|---|---|---|
-| spot_integrator | 85.6 x 109.2 | 9,351 | doc/layout_spot_integrator.png |
-| spot_sink | 93.0 x 381.3 | 35,468 | doc/layout_spot_sink.png |
+| spot_integrator | 93.4 x 130.6 | 12,193 | doc/layout_spot_integrator.png |
+| spot_sink | 91.8 x 380.7 | 34,955 | doc/layout_spot_sink.png |
 
 The layout pictures are copies of what `make layout` writes in build/layout.
 The five phases of one cycle at typ are plotted in doc/channel_typ.png, a
