@@ -5,7 +5,7 @@ PYTHON ?= python3
 CORNER ?= typ
 BUILD  := build
 
-.PHONY: all rtl tables layout sim crossings test clean
+.PHONY: all rtl tables layout sim crossings flow test clean
 
 # corner names of the sign-off configuration
 corner_typ  := typ
@@ -58,6 +58,10 @@ sim: rtl layout
 # ---------------------------------------------------------------- crossing runs, outside CI
 crossings: rtl
 	$(PYTHON) -m spot.crossings
+
+# ---------------------------------------------------------------- sequencer through the stock flow
+flow:
+	$(PYTHON) -m spot.flow
 
 # ---------------------------------------------------------------- tests
 test: rtl
