@@ -5,7 +5,7 @@ PYTHON ?= python3
 CORNER ?= typ
 BUILD  := build
 
-.PHONY: all rtl tables layout sim crossings test clean
+.PHONY: all rtl logic tables layout sim crossings test clean
 
 # corner names of the sign-off configuration
 corner_typ  := typ
@@ -23,6 +23,10 @@ rtl: $(BUILD)/rtl/spot_seq.vvp
 $(BUILD)/rtl/spot_seq.vvp: rtl/spot_seq.sv rtl/spot_seq_cosim.sv
 	mkdir -p $(dir $@)
 	env -u TEMP iverilog -g2012 -o $@ -s spot_seq_cosim rtl/spot_seq_cosim.sv rtl/spot_seq.sv
+
+# ---------------------------------------------------------------- sequencer testbench and reset test
+logic:
+	$(PYTHON) -m spot.logic
 
 # ---------------------------------------------------------------- drawn core
 # The channel benches simulate each drawn block as its schematic devices with
