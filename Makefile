@@ -5,7 +5,7 @@ PYTHON ?= python3
 CORNER ?= typ
 BUILD  := build
 
-.PHONY: all rtl tables layout sim crossings test clean
+.PHONY: all rtl tables layout sim model crossings test clean
 
 # corner names of the sign-off configuration
 corner_typ  := typ
@@ -54,6 +54,20 @@ sim: rtl layout
 	grep -q '^channel .*ds_fullscale_v=' $(BUILD)/sim/channel.log
 	$(PYTHON) -m spot.phases $(BUILD)/signoff/spot.sim.channel/spec/channel $(SIM_PNG) \
 	    --title "channel, extracted integrator and sink, corner $(SIM_CORNER)$(if $(TEMP), at $(TEMP) C)"
+
+# ---------------------------------------------------------------- model, fitted at typ
+# The records take the parameter file of the bench's run, so the row's
+# verdict does not stop them once the bench has printed its figures.
+MODEL_RUN := $(BUILD)/signoff/spot.sim.model/spec/model/typ
+
+model: rtl layout
+	rm -rf $(BUILD)/signoff/spot.sim.model
+	mkdir -p $(BUILD)/model
+	signoff sim signoff/spot.toml model --corner typ > $(BUILD)/model/model.log 2>&1 || true
+	cat $(BUILD)/model/model.log
+	grep -q 'gain_error_pct=' $(BUILD)/model/model.log
+	cp $(MODEL_RUN)/model.json $(BUILD)/model/model.json
+	$(PYTHON) -m spot.records $(BUILD)/model/model.json --out $(BUILD)/model
 
 # ---------------------------------------------------------------- crossing runs, outside CI
 crossings: rtl
