@@ -31,6 +31,7 @@ class Parameters:
     k: float            # column voltage per net current during the read, V/A
     dc_gain: float      # integrator open-loop gain, V/V
     e_settle: float     # charge fraction still on the column when the hold opens
+    hold_transfer: float  # held step over the integrator's step
     c_f: float          # feedback capacitance, F
     c_par: float        # capacitance on PIX besides the detector, F
     c_col: float        # column capacitance, F
@@ -94,15 +95,20 @@ def charge_gain(p, ts_code=7):
     return p.gm * t_s * (1 - e_a(p) - p.e_settle) / ((C_PIX + p.c_par) * (1 + p.g * p.k))
 
 
+def output_gain(p, ts_code=7):
+    """Charge gain as the channel bench reads it, at the holds."""
+    return charge_gain(p, ts_code) * p.hold_transfer
+
+
 def output(p, electrons, ts_code=7):
     """Double-sampled output in volts, clipped at the swing's top."""
-    volts = charge_gain(p, ts_code) * electrons * ELECTRON / p.c_f
+    volts = output_gain(p, ts_code) * electrons * ELECTRON / p.c_f
     return min(volts, p.v_full)
 
 
 def full_scale(p, ts_code=7):
     """Electrons that fill the output swing."""
-    return p.v_full * p.c_f / (charge_gain(p, ts_code) * ELECTRON)
+    return p.v_full * p.c_f / (output_gain(p, ts_code) * ELECTRON)
 
 
 # ---------------------------------------------------------------- noise

@@ -6,6 +6,7 @@ channel decks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST at the corner in
 $SIGNOFF_CORNER, writes model.json in $SIGNOFF_DIR and prints the fitted
 parameters and gain_error_pct."""
 
+import math
 import os
 import re
 import subprocess
@@ -154,19 +155,26 @@ VPD     pd_src    0  0
 VPDB    pdb_src   0  {{vdd}}
 VIRST   irst_src  0  pwl(0 {{vdd}} 1u {{vdd}} {{1u+tr}} 0)
 VIRSTB  irstb_src 0  pwl(0 0 1u 0 {{1u+tr}} {{vdd}})
-VSH     sh_src    0  0
-VSHB    shb_src   0  {{vdd}}
+* SHR closed 1.3 to 1.9 us, SHS closed 3.1 to 4.5 us, each after the charge
+VSHR    shr_src   0  pwl(0 0 1.3u 0 {{1.3u+tr}} {{vdd}} 1.9u {{vdd}} {{1.9u+tr}} 0)
+VSHRB   shrb_src  0  pwl(0 {{vdd}} 1.3u {{vdd}} {{1.3u+tr}} 0 1.9u 0 {{1.9u+tr}} {{vdd}})
+VSHS    shs_src   0  pwl(0 0 3.1u 0 {{3.1u+tr}} {{vdd}} 4.5u {{vdd}} {{4.5u+tr}} 0)
+VSHSB   shsb_src  0  pwl(0 {{vdd}} 3.1u {{vdd}} {{3.1u+tr}} 0 4.5u 0 {{4.5u+tr}} {{vdd}})
 RPD     pd_src    pd    1k
 RPDB    pdb_src   pdb   1k
 RIRST   irst_src  irst  1k
 RIRSTB  irstb_src irstb 1k
-RSH     sh_src    sh    1k
-RSHB    shb_src   shb   1k
+RSHR    shr_src   shr   1k
+RSHRB   shrb_src  shrb  1k
+RSHS    shs_src   shs   1k
+RSHSB   shsb_src  shsb  1k
 
 * ---------------------------------------------------------------- blocks
 XBIAS   iref pd pdb vbp vbpc vbn vbnc vdd 0 spot_bias
 XINT    col vref out irst irstb pd pdb vbp vbpc vbn vbnc vdd 0 spot_integrator
-XHOLD   out sh shb sh shb irst irstb vref vbp vbn outr outs vdd 0 spot_hold
+XHOLD   out shr shrb shs shsb irst irstb vref vbp vbn outr outs vdd 0 spot_hold
+XLOADR  outr 0 cap_cmim w=36.5u l=36.5u
+XLOADS  outs 0 cap_cmim w=36.5u l=36.5u
 XLOAD   far col vrst vdd 0 spot_column_load
 
 * ---------------------------------------------------------------- charge in
@@ -178,7 +186,9 @@ RIN     far 0 10G
 .param cf = {{9*(4.815*4.815*cap_carea + 4*4.815*40e-18)}}
 .option rshunt=1e12
 .tran 5n 9u 0 20n
-.meas tran out_0    find v(out) at=1.9u
+.meas tran out_0    find v(out) at=1.85u
+.meas tran outr_v   find v(outr) at=5u
+.meas tran outs_v   find v(outs) at=5u
 .meas tran far_0    find v(far) at=1.9u
 .meas tran far_mid  find v(far) at=2.8u
 .meas tran out_hold find v(out) at=4.5u
@@ -232,8 +242,9 @@ def fit(folder):
 
     qin = 0.32e-12
     step = run(INTEGRATOR.format(header=top, root=ROOT, vrst=vrst, qin=qin), "integrator", folder)
-    out_0, far_0, far_mid, out_hold, out_end, col_0, col_end, c_f, gm_o = need(
-        step, ["out_0", "far_0", "far_mid", "out_hold", "out_end", "col_0", "col_end", "c_f", "gm_o_op"], "integrator")
+    out_0, far_0, far_mid, out_hold, out_end, col_0, col_end, c_f, gm_o, outr, outs = need(
+        step, ["out_0", "far_0", "far_mid", "out_hold", "out_end", "col_0", "col_end", "c_f", "gm_o_op",
+               "outr_v", "outs_v"], "integrator")
 
     # The far end sits K·I below its level while the charge flows, and the
     # settled column against the settled output gives the open-loop gain.
@@ -242,7 +253,7 @@ def fit(folder):
     dc_gain = (out_end - out_0) / (col_0 - col_end)
     parameters = model.Parameters(
         corner=corner, temp_c=temp, gm=gm, g=g, i_pixel=i_pixel, gm_o=gm_o, k=k,
-        dc_gain=dc_gain, e_settle=0.0, c_f=c_f, c_par=c_par, c_col=c_load,
+        dc_gain=dc_gain, e_settle=0.0, hold_transfer=(outs - outr) / (out_hold - out_0), c_f=c_f, c_par=c_par, c_col=c_load,
         i_sink=i_sink, gm_sink=gm_sink, v_full=1.0)
     transfer = c_f * (out_hold - out_0) / qin
     e_settle = 1 - model.e_a(parameters) - transfer
@@ -265,14 +276,14 @@ def main():
         print(f"spot.model_bench: {error}", file=sys.stderr)
         return 1
     model.save(parameters, folder / "model.json")
-    gain = model.charge_gain(parameters)
+    gain = model.output_gain(parameters)
     figures = {
         "model_gm_us": parameters.gm * 1e6,
         "model_g_us": parameters.g * 1e6,
         "model_i_pixel_ua": parameters.i_pixel * 1e6,
         "model_gm_o_ms": parameters.gm_o * 1e3,
         "model_k_kohm": parameters.k * 1e-3,
-        "model_dc_gain_db": 20 * __import__("math").log10(parameters.dc_gain),
+        "model_dc_gain_db": 20 * math.log10(parameters.dc_gain),
         "model_e_a_pct": model.e_a(parameters) * 100,
         "model_e_settle_pct": parameters.e_settle * 100,
         "model_c_f_ff": parameters.c_f * 1e15,
@@ -280,6 +291,7 @@ def main():
         "model_c_col_pf": parameters.c_col * 1e12,
         "model_i_sink_ua": parameters.i_sink * 1e6,
         "model_gm_sink_us": parameters.gm_sink * 1e6,
+        "model_hold_transfer": parameters.hold_transfer,
         "model_charge_gain": gain,
         "transistor_charge_gain": transistors,
         "gain_error_pct": (gain - transistors) / transistors * 100,

@@ -27,7 +27,7 @@ def linearity(parameters, folder):
     for code in model.CODES:
         volts = [model.output(parameters, count, code) for count in electrons]
         axis.loglog(electrons, volts, lw=1, label=f"code {code}")
-        rows.append((code, model.window(code) * 1e6, model.charge_gain(parameters, code),
+        rows.append((code, model.window(code) * 1e6, model.output_gain(parameters, code),
                      model.full_scale(parameters, code)))
     axis.set_xlabel("input charge (electrons)")
     axis.set_ylabel("double-sampled output (V)")
@@ -47,7 +47,7 @@ def linearity(parameters, folder):
 def frame(parameters, mean_electrons, ts_code, rng):
     """One frame in volts: Poisson signal, read noise, offset and clipping."""
     photons = rng.poisson(mean_electrons, size=(SIDE, SIDE))
-    volts_per_electron = model.charge_gain(parameters, ts_code) * model.ELECTRON / parameters.c_f
+    volts_per_electron = model.output_gain(parameters, ts_code) * model.ELECTRON / parameters.c_f
     read = rng.normal(0.0, model.read_noise(parameters, ts_code), size=(SIDE, SIDE))
     return np.minimum((photons + read) * volts_per_electron, parameters.v_full)
 
@@ -63,7 +63,7 @@ def photon_transfer(parameters, folder, ts_code=7):
         sigmas.append((first - second).std() / np.sqrt(2))
     means, sigmas = np.array(means), np.array(sigmas)
 
-    volts_per_electron = model.charge_gain(parameters, ts_code) * model.ELECTRON / parameters.c_f
+    volts_per_electron = model.output_gain(parameters, ts_code) * model.ELECTRON / parameters.c_f
     floor = model.read_noise(parameters, ts_code) * volts_per_electron
     figure, axis = plt.subplots(figsize=(7, 4.5))
     axis.loglog(means * 1e3, sigmas * 1e3, "o", ms=3, label=f"{SIDE} x {SIDE} frame pairs")

@@ -9,7 +9,7 @@ import pytest
 from spot import model
 
 KNOWN = dict(corner="typ", temp_c=27.0, gm=25e-6, g=32.5e-6, i_pixel=3e-6, gm_o=0.6e-3,
-             k=4000.0, dc_gain=10000.0, e_settle=0.01, c_f=320e-15, c_par=200e-15,
+             k=4000.0, dc_gain=10000.0, e_settle=0.01, hold_transfer=0.98, c_f=320e-15, c_par=200e-15,
              c_col=12.8e-12, i_sink=3e-6, gm_sink=8e-6, v_full=1.0)
 
 
@@ -36,7 +36,7 @@ def test_zero_charge_gives_zero_output(parameters):
 
 def test_output_polarity_and_clipping(parameters):
     volts = model.output(parameters, 50_000, 7)
-    assert volts == pytest.approx(model.charge_gain(parameters) * 50_000 * model.ELECTRON / 320e-15)
+    assert volts == pytest.approx(model.charge_gain(parameters) * 0.98 * 50_000 * model.ELECTRON / 320e-15)
     assert volts > 0
     assert model.output(parameters, 10 * model.full_scale(parameters), 7) == 1.0
 
