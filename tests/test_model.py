@@ -85,3 +85,18 @@ def test_pixel_noise_hand_computed(parameters):
     gamma = 3e-6 / (25e-6 * kt / model.ELECTRON) / 2
     charge = math.sqrt(2 * 2 * kt * gamma * 25e-6 * 1e-6) * 1.2e-12 / (25e-6 * 1e-6)
     assert model.noise_terms(parameters)["pixel_e"] == pytest.approx(charge / model.ELECTRON, rel=1e-9)
+
+
+def test_channel_deck_inlined_without_cells():
+    from spot import model_bench
+    deck = model_bench.inline(model_bench.ROOT / "benches" / "channel.sp")
+    assert deck.startswith("channel:")
+    assert ".subckt spot_column " in deck and ".subckt spot_logic " in deck
+    assert ".subckt spot_pixel " not in deck and ".subckt spot_integrator " not in deck
+    assert "$ROOT" not in deck and ".include" not in deck.lower()
+
+
+def test_unmeasured_figure_fails():
+    from spot import model_bench
+    with pytest.raises(model_bench.BenchError, match="gm_o_op"):
+        model_bench.need({"c_f": 3.2e-13}, ["c_f", "gm_o_op"], "integrator")
