@@ -225,6 +225,18 @@ fix. Figures are schematic figures from ``signoff sim`` at the corner named.
    the sleep state, and bench-only ties that set the gates' DC level in
    the stability and noise decks.
 
+2.11 The stock flow's power grid did not fit
+   Cause: with a core margin under the ihp-sg13g2 platform's 17.5 um, the
+   flow's power rings did not fit and the grid step stopped (PDN-0351).
+   Fix: the platform's own margin.
+
+2.12 Per-corner slack in OpenROAD 26Q2
+   Cause: report_worst_slack has no -corner option in this release, and
+   sta::find_corner is gone, so the final report gave only the worst slack
+   over both corners. Fix: a hook in the flow's final-report step writes
+   each corner's setup and hold slack with sta::worst_slack_scene, and
+   spot/flow.py checks it against the flow's own worst figures.
+
 3. Layout
 =========
 

@@ -234,16 +234,17 @@ A second reading found five more cases, each checked against this design.
        the array figure is above 300 e and listed.
    * - 4
      - gain_corners is judged on schematic netlists.
-     - not built yet
-     - The core is not drawn. Once it is, the channel bench runs with the
-       extracted spot_sink and spot_integrator, and the layouts stand in the
-       list until then.
+     - fixed
+     - spot_integrator and spot_sink are drawn, and the channel bench runs
+       their devices with the layout's wiring capacitance at every corner.
    * - 5
      - ts_code may change between the two reads of one cycle.
-     - fixed, test open
+     - fixed
      - The sequencer latches ts_code at the start that begins a cycle and uses
-       it for both reads. The logic bench, which changes the code between the
-       starts, is not built yet.
+       it for both reads. The logic bench changes the code between the two
+       starts of a cycle (2,803 of 3,000 cycles) and checks SEL's width in
+       both reads; the planted fault that reloads the code at every start
+       is caught.
 
 1.5 Review of the first landed design
 -------------------------------------
@@ -330,7 +331,8 @@ drawn spot_integrator and spot_sink stand in with their wiring capacitance.
      - moderate
      - TEMP is kept out of Icarus's environment, and make sim plots whenever
        the bench printed its figures.
-     - tests/test_make.py (the rtl step with TEMP set).
+     - tests/test_make.py (the rtl step with TEMP set); the logic bench,
+       whose script runs Icarus without TEMP (make logic TEMP=0).
    * - R8
      - The channel deck took the reset level while asleep, and the leakage
        deck held PIX and VRST at a fixed level.

@@ -52,7 +52,7 @@ The blocks are listed below, one hand-written subcircuit a file.
 
 The table below gives every row of the specification from
 `signoff run signoff/spot.toml` that `.ci/run` made on a clean clone of
-commit 5d9d3ce on 2026-12-23 (report `build/signoff/spot/report.json`). The
+commit e612fd3 on 2026-12-23 (report `build/signoff/spot/report.json`). The
 channel benches simulate the drawn spot_integrator and spot_sink as their
 devices with the wiring capacitance that Magic extracts from the layout
 (tagged extracted); the other blocks are schematics. Rows that are not met or
@@ -71,7 +71,11 @@ not built stand in `signoff/pending` with their reasons.
 | swing, 3 sigma of 30 samples (V) | at least 0 | | 0.247 | | | | extracted |
 | leakage at 70 C (nA) | at most 1 | 0.0020 | 0.0020 | 0.0020 | 0.0021 | 0.0021 | schematic |
 | startup, first wake after a supply ramp (us) | at most 2 | 1.77 | 1.79 | 1.77 | 1.77 | 1.78 | extracted |
-| model_agreement, logic_bench, logic_reset, flow rows | | not built | | | | | |
+| model_agreement, model gain against the transistors (%) | at most 3 | 2.90 | | | | | model |
+| logic_bench, mismatches against the reference model | 0 | 0 | | | | | RTL |
+| logic_reset, outputs unknown after reset | 0 | 0 | | | | | RTL |
+| flow, worst setup and hold slack over slow and fast, 5% derate (ns) | at least 0 | 81.96, 0.13 | | | | | routed |
+| flow, router violations | 0 | 0 | | | | | routed |
 
 The stretch rows are printed and gate nothing: the gain stays within 17 to
 23 at every corner, and the noise is above 200 e. The project's own rows are
@@ -81,8 +85,12 @@ under a full-scale row every 33.3 us (0.31 to 0.36 mV) and its start-up
 (72.0 to 81.7 deg), headroom and held-gate drift per row (-0.004 to
 0.053 mV), the sequencer's timing and ACQ, the integrator's gain (81.3 to
 84.2 dB) and hold settling (0.91 to 1.06 us), and the overrange recovery
-(at most 0.62%). The noise row has had three recorded attempts
-(doc/design_failures.rst); its terms are in signoff/pending.
+(at most 0.62%). The three planted faults (a short pixel READ, ts_code
+reloaded at every start, a narrow pixel AMP) are caught by gain_typ,
+logic_bench and model_agreement. The noise row has had three recorded
+attempts (doc/design_failures.rst); its terms are in signoff/pending, with
+the parts not built yet (the model's sampled noise terms and the
+datasheet).
 
 The drawn blocks are signed off on their own by `signoff/spot_integrator.toml`
 and `signoff/spot_sink.toml`: zero DRC errors, an LVS match, and one row on
@@ -116,7 +124,13 @@ fast) and writes a PNG of the phases. `make layout` draws spot_integrator and
 spot_sink from the kit's PCells (spot/layout.py), extracts them and writes
 the pictures that doc/ keeps as layout_*.png. `make crossings` runs each
 block's shortest bench at the crossings beyond the corners and writes
-doc/crossings.rst. `make tables` remakes the device tables, and
+doc/crossings.rst. `make model` fits the Python model (spot/model.py) from
+block simulations at typ, compares it with the transistors and writes the
+full linearity at every ts_code and the photon-transfer curve of a synthetic
+256 x 256 frame to build/model. `make logic` runs the sequencer's
+self-checking testbench and its reset test in Icarus, and `make flow` takes
+the sequencer through the kit's stock OpenROAD flow into build/flow.
+`make tables` remakes the device tables, and
 `python -m spot.size --gain 20 --ts 1u` prints the pixel sizes that the
 netlists use.
 
