@@ -5,7 +5,7 @@ PYTHON ?= python3
 CORNER ?= typ
 BUILD  := build
 
-.PHONY: all rtl logic tables layout sim model crossings flow test clean
+.PHONY: all rtl logic tables layout sim model datasheet crossings flow test clean
 
 # corner names of the sign-off configuration
 corner_typ  := typ
@@ -72,6 +72,20 @@ model: rtl layout
 	grep -q 'gain_error_pct=' $(BUILD)/model/model.log
 	cp $(MODEL_RUN)/model.json $(BUILD)/model/model.json
 	$(PYTHON) -m spot.records $(BUILD)/model/model.json --out $(BUILD)/model
+
+# ---------------------------------------------------------------- datasheet from the last sign-off run
+# A sign-off run is made only where its report is missing, and the generator
+# refuses a report of other sources. The layout is drawn again only when it
+# is missing, since the run's report holds the GDS by its hash.
+DATASHEET ?= doc
+CONFIGS   := spot spot_integrator spot_sink
+
+datasheet: rtl
+	test -f $(BUILD)/layout/spot_sink.gds -a -f $(BUILD)/layout/spot_integrator.gds || $(MAKE) layout
+	for config in $(CONFIGS); do \
+	    test -f $(BUILD)/signoff/$$config/report.json || signoff run signoff/$$config.toml || exit 1; \
+	done
+	$(PYTHON) -m spot.datasheet --out $(DATASHEET)
 
 # ---------------------------------------------------------------- crossing runs, outside CI
 crossings: rtl

@@ -79,6 +79,9 @@ let reference_awake = $awake_pd lt 0.1
 let wake_us = (late + abs(late)) / 2 * 1e6 + (1 - reference_awake) * 99
 let end_difference_mv = difference[length(difference) - 1] * 1000
 print settled_v wake_us end_difference_mv
+* both runs' OUT for the datasheet's wake-up curve
+let waking_out = {$waking}.v(out)
+wrdata wakeup_out.txt waking_out v(out)
 * batch mode would run the analysis a second time
 quit
 .endc

@@ -14,6 +14,7 @@ import re
 import subprocess
 import sys
 from dataclasses import dataclass, field
+from datetime import datetime
 from pathlib import Path
 
 import gdstk
@@ -950,7 +951,8 @@ def main(argv=None):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(top, *top.dependencies(True))
     path = Path(arguments.out) / f"{arguments.block}.gds"
-    library.write_gds(str(path))
+    # a fixed stamp, so that the same layout always writes the same file
+    library.write_gds(str(path), timestamp=datetime(1970, 1, 1))
     (x0, y0), (x1, y1) = top.bounding_box()
     print(f"{arguments.block}: {x1 - x0:.1f} x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0):.0f} um2, "
           f"wrote {path}")

@@ -1,0 +1,128 @@
+# ============================================================================
+# test_datasheet.py: reading a sign-off run for the datasheet
+# ============================================================================
+import hashlib
+import json
+
+import pytest
+
+from spot import datasheet
+from spot.datasheet import DatasheetError
+
+
+def report_with(inputs):
+    return {"verdict": "OPEN", "figures": {}, "checks": {}, "inputs": inputs}
+
+
+# ---------------------------------------------------------------- reports
+
+def test_missing_report_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="missing"):
+        datasheet.load_report(tmp_path, "spot")
+
+
+def test_garbled_report_fails(tmp_path):
+    folder = tmp_path / "signoff" / "spot"
+    folder.mkdir(parents=True)
+    (folder / "report.json").write_text('{"verdict": "OPEN", ')
+    with pytest.raises(DatasheetError, match="garbled"):
+        datasheet.load_report(tmp_path, "spot")
+
+
+def test_report_without_inputs_fails(tmp_path):
+    folder = tmp_path / "signoff" / "spot"
+    folder.mkdir(parents=True)
+    (folder / "report.json").write_text(json.dumps({"verdict": "OPEN", "figures": {}, "checks": {}}))
+    with pytest.raises(DatasheetError, match="inputs"):
+        datasheet.load_report(tmp_path, "spot")
+
+
+def test_stale_inputs_are_named(tmp_path):
+    (tmp_path / "a.sp").write_text("deck a\n")
+    (tmp_path / "b.sp").write_text("deck b\n")
+    digest = {name: hashlib.sha256((tmp_path / name).read_bytes()).hexdigest() for name in ("a.sp", "b.sp")}
+    report = report_with({**digest, "gone.sp": "0" * 64})
+    (tmp_path / "b.sp").write_text("deck b, changed\n")
+    assert datasheet.stale_inputs(report, tmp_path) == ["b.sp", "gone.sp"]
+
+
+# ---------------------------------------------------------------- values
+
+def test_values_by_corner(tmp_path):
+    (tmp_path / "values.csv").write_text(
+        "row,where,value,unit,netlist\n"
+        "offset,\"typ, sigma of 40 samples\",3.3,mV,schematic\n"
+        "leakage,fast_cold temp=70,0.002,nA,schematic\n"
+        "gain_corners,slow_hot,20.4,,schematic\n"
+        "swing,\"slow_cold, 3sigma of 30 samples\",0.647,V,schematic\n"
+        "swing,\"slow_cold, 3sigma of 30 samples\",0.247,V,schematic\n")
+    values = datasheet.load_values(tmp_path)
+    assert datasheet.worst_of({"min": 0}, values.pop("swing")["slow_cold"]) == 0.247
+    assert values == {"offset": {"typ": [3.3]}, "leakage": {"fast_cold": [0.002]}, "gain_corners": {"slow_hot": [20.4]}}
+
+
+def test_garbled_values_fail(tmp_path):
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\ninl,typ,0.3x,%,schematic\n")
+    with pytest.raises(DatasheetError, match="garbled"):
+        datasheet.load_values(tmp_path)
+
+
+def test_log_figures_skip_other_lines(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Note: x = y\npd_edge             =  3.380117e-05\ncharge_gain = 19.9\nNo. of Data Rows : 10\n")
+    assert datasheet.log_figures(log) == {"pd_edge": pytest.approx(3.380117e-05), "charge_gain": 19.9}
+    with pytest.raises(DatasheetError, match="missing"):
+        datasheet.log_figures(tmp_path / "none.log")
+
+
+# ---------------------------------------------------------------- worst and margin
+
+@pytest.mark.parametrize("order", [[0.2, 0.6], [0.6, 0.2]])
+def test_worst_of_a_maximum_is_the_largest(order):
+    row = {"max": 2}
+    assert datasheet.worst_of(row, order) == 0.6
+    assert datasheet.margin(row, 0.6) == pytest.approx(1.4)
+
+
+@pytest.mark.parametrize("order", [[67.6, 76.9], [76.9, 67.6]])
+def test_worst_of_a_minimum_is_the_smallest(order):
+    row = {"min": 60}
+    assert datasheet.worst_of(row, order) == 67.6
+    assert datasheet.margin(row, 67.6) == pytest.approx(7.6)
+
+
+@pytest.mark.parametrize("order", [[19.3, 24.5], [24.5, 19.3]])
+def test_worst_of_a_range_is_nearest_an_edge(order):
+    row = {"min": 14, "max": 26}
+    assert datasheet.worst_of(row, order) == 24.5
+    assert datasheet.margin(row, 24.5) == pytest.approx(1.5)
+    assert datasheet.margin(row, 27.0) == pytest.approx(-1.0)
+
+
+def test_limit_text():
+    assert datasheet.limit_text({"min": 17, "max": 23}) == "17 to 23"
+    assert datasheet.limit_text({"min": 60}) == "at least 60"
+    assert datasheet.limit_text({"max": 0.5}) == "at most 0.5"
+
+
+# ---------------------------------------------------------------- tags
+
+def test_instantiated_follows_subcircuits():
+    cells = datasheet.subcircuit_bodies(
+        ".subckt spot_column COL OUT\nXSINK COL VDD spot_sink\nXINT COL OUT spot_integrator\n.ends\n"
+        ".subckt spot_sink COL VDD\nM1 COL G 0 0 sg13_hv_nmos w=1u l=1u\n.ends\n")
+    deck = "title\nXCOL col out spot_column\nXPIX pix col spot_pixel w=2u\nRX a b 1k\n"
+    assert datasheet.instantiated(deck, cells) == {"spot_column", "spot_sink", "spot_integrator", "spot_pixel"}
+    assert datasheet.instantiated("title\nXPIX pix col spot_pixel\n", cells) == {"spot_pixel"}
+
+
+def test_tag_needs_the_extracted_netlist_in_use(tmp_path):
+    run = tmp_path / "leakage" / "typ"
+    run.mkdir(parents=True)
+    (run / "cells.spice").write_text("* spot_sink, extracted by the project\n.subckt spot_sink COL\n.ends\n"
+                                     ".subckt spot_pixel PIX\n.ends\n")
+    (run / "run.sp").write_text("leakage\nXPIX pix spot_pixel\n")
+    assert datasheet.bench_tag(tmp_path / "leakage") == "schematic"
+    (run / "run.sp").write_text("channel\nXPIX pix spot_pixel\nXSINK col spot_sink\n")
+    assert datasheet.bench_tag(tmp_path / "leakage") == "extracted"
+    assert datasheet.bench_tag(tmp_path / "none") is None
