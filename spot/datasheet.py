@@ -417,6 +417,23 @@ def layout_size(gds):
     return x1 - x0, y1 - y0
 
 
+UNITS = {"us": "uS", "ms": "mS", "ua": "uA", "kohm": "kOhm", "db": "dB", "pct": "%", "ff": "fF",
+         "pf": "pF", "e": "e rms", "mv": "mV", "uv": "uV"}
+
+
+def model_figures(spec_folder):
+    """The model bench's printed figures, with the unit that each name ends in."""
+    figures = log_figures(spec_folder / "model" / "typ" / "command.log")
+    if "gain_error_pct" not in figures:
+        raise DatasheetError("the model bench's log has no gain_error_pct")
+    rows = []
+    for name, value in figures.items():
+        stem, _, suffix = name.rpartition("_")
+        unit = UNITS.get(suffix) if stem else None
+        rows.append([stem if unit else name, f"{value:.5g}", unit or ""])
+    return rows
+
+
 # ============================================================================
 # The document
 # ============================================================================
@@ -465,6 +482,14 @@ PINS = [
     ("start", "digital in", "1.2 V", "starts one row, one clock wide"),
     ("ts_code[3:0]", "digital in", "1.2 V", "read window (ts_code + 1) x 125 ns, latched at start"),
     ("valid", "digital out", "1.2 V", "OUTR and OUTS hold a row"),
+]
+
+TIMING = [
+    ("wake, first start", "0 to 15", "PD low; SMP 0 to 12; SEL and EN 3 to 13; RST 4 to 11"),
+    ("wake, second start", "0 to 15", "PD low; SEL and EN 3 to 13"),
+    ("read window", "0 to T_S - 1", "SEL and EN; IRST open from here to the end of the read"),
+    ("hold", "T_S to T_S + 11", "SHR after the first start, SHS after the second"),
+    ("power-down", "T_S + 13", "PD and IRST asserted, one tick after the hold opens"),
 ]
 
 
@@ -572,7 +597,21 @@ def write(root, build, out, make_runs=True):
         "",
         table(["pin", "type", "level", "function"], PINS),
         "",
-        "## 4 Operating conditions",
+        "## 4 Sequencer timing",
+        "",
+        "spot_seq counts 125 ns ticks of clk. A start that arrives in sleep begins a",
+        "wake of 16 ticks and a read, and a start at any other time is ignored. The",
+        "first start of a cycle latches ts_code and gives the reset-level read, and",
+        "the second gives the signal read with the same T_S. The table below gives",
+        "each line's ticks, counted from the start of its phase.",
+        "",
+        table(["phase", "ticks", "lines asserted"], TIMING),
+        "",
+        "ACQ is asserted with SMP only in the first wake after rst_n, and the later",
+        "wakes update the sink gate by charge sharing. VALID rises as SHS opens at",
+        "the end of the signal read, and stays high until the next accepted start.",
+        "",
+        "## 5 Operating conditions",
         "",
         "The channel is specified over the corners below, which the sign-off run",
         "simulates. Each output is loaded by 2 pF, the detector is 1 pF with an input",
@@ -582,7 +621,7 @@ def write(root, build, out, make_runs=True):
               [[name, corner["process"], f"{corner['vdd']:g}", f"{corner['params']['vdd_lv']:g}",
                 f"{corner['temp']:g}", corner.get("res", "typ")] for name, corner in corners.items()]),
         "",
-        "## 5 Electrical characteristics",
+        "## 6 Electrical characteristics",
         "",
         f"The table below holds every row of the specification at each corner that it",
         f"names, from the {run}. The margin is the distance of the worst",
@@ -605,7 +644,7 @@ def write(root, build, out, make_runs=True):
         f"The verdict of that run was SIGNOFF {reports['spot']['verdict']} for the channel.",
         "Rows that are not met stand in signoff/pending with their reasons.",
         "",
-        "## 6 Drawn blocks",
+        "## 7 Drawn blocks",
         "",
         "The integrator and the sink are drawn from the kit's PCells (`make layout`),",
         "and each is signed off on its own.",
@@ -615,35 +654,35 @@ def write(root, build, out, make_runs=True):
         "![spot_integrator](datasheet/layout_spot_integrator.png)",
         "![spot_sink](datasheet/layout_spot_sink.png)",
         "",
-        "## 7 Characteristic curves",
+        "## 8 Characteristic curves",
         "",
-        "### 7.1 Charge gain over corners and temperature",
+        "### 8.1 Charge gain over corners and temperature",
         "",
         "The charge gain is judged at the five corners of the sign-off run. The typical",
         "process is also run at 0 and 70 C" + (" by `make datasheet` on the same tree." if gains else "."),
         "",
         "![gain over temperature](datasheet/gain_temperature.png)",
         "",
-        "### 7.2 Integral nonlinearity",
+        "### 8.2 Integral nonlinearity",
         "",
         "![inl](datasheet/inl.png)",
         "",
-        "### 7.3 Noise by term",
+        "### 8.3 Noise by term",
         "",
         "The noise is an estimate from .noise in array operation, because ngspice has",
         "no periodic noise analysis. It is not met at typical.",
         "",
         "![noise by term](datasheet/noise_terms.png)",
         "",
-        "### 7.4 Wake-up",
+        "### 8.4 Wake-up",
         "",
         "![wake-up](datasheet/wakeup.png)",
         "",
-        "### 7.5 One cycle at typical",
+        "### 8.5 One cycle at typical",
         "",
         "![channel at typ](datasheet/channel_typ.png)",
         "",
-        "### 7.6 Photon transfer and linearity of every code",
+        "### 8.6 Photon transfer and linearity of every code",
         "",
         f"The model fitted at typ in the same run reads synthetic {records.SIDE} x {records.SIDE} frames",
         f"with Poisson signal and a fixed seed. Its read-noise floor is {floor * 1e3:.2f} mV at",
@@ -652,14 +691,13 @@ def write(root, build, out, make_runs=True):
         "![photon transfer](datasheet/model_photon_transfer.png)",
         "![linearity](datasheet/model_linearity.png)",
         "",
-        "## 8 Model",
+        "## 9 Model",
         "",
-        "The model's parameters are fitted by the model bench at typ from block",
-        "simulations (tagged model).",
+        "The model bench fits the model's parameters at typ from block simulations,",
+        "and runs the channel on transistors at the same corner. Its figures are",
+        "listed below, tagged model except transistor_charge_gain (extracted).",
         "",
-        table(["parameter", "value"], [[key, f"{value:.5g}" if isinstance(value, float) else value]
-                                        for key, value in json.loads((spec_folder / "model" / "typ" /
-                                                                      "model.json").read_text()).items()]),
+        table(["figure", "value", "unit"], model_figures(spec_folder)),
         "",
         "The gain and full scale of each ts_code follow.",
         "",
