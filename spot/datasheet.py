@@ -270,7 +270,15 @@ def status_of(report, name):
 # Curves
 # ============================================================================
 
-def save(figure, path):
+def finish(figure, axis, path, labels, note, grid="both", legend="best"):
+    """Labels, grid, legend and the run's note, then the PNG."""
+    xlabel, ylabel, title = labels
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title, fontsize=10)
+    axis.grid(axis=grid, alpha=0.3)
+    axis.legend(fontsize=7, loc=legend)
+    figure.text(0.01, 0.01, note, fontsize=6)
     figure.tight_layout()
     figure.savefig(path, dpi=DPI)
     plt.close(figure)
@@ -311,14 +319,9 @@ def plot_gain(values, extra, corners, path, run):
         points.sort()
         axis.plot([p[0] for p in points], [p[1] for p in points], "o-",
                   label=f"{process}, {points[0][2]:g} V")
-    axis.set_xlabel("temperature (C)")
-    axis.set_ylabel("charge gain G_i")
     axis.set_ylim(13, 27)
-    axis.set_title("charge gain at a 1 us read window", fontsize=10)
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=7, loc="lower right")
-    figure.text(0.01, 0.01, f"extracted core; {run}", fontsize=6)
-    save(figure, path)
+    finish(figure, axis, path, ("temperature (C)", "charge gain G_i", "charge gain at a 1 us read window"),
+           f"extracted core; {run}", legend="lower right")
 
 
 def plot_inl(spec_folder, path, run):
@@ -335,13 +338,8 @@ def plot_inl(spec_folder, path, run):
         error = 100 * (outputs - (fit.slope * charges + fit.offset)) / span
         axis.plot(charges / 1e3, error, "o-", ms=3, label=f"{name}, {fit.percent:.2f} %")
     axis.axhline(0, color="gray", lw=0.8)
-    axis.set_xlabel("input charge (thousand electrons)")
-    axis.set_ylabel("deviation from the best-fit line (% of full scale)")
-    axis.set_title("integral nonlinearity, ts_code 7", fontsize=10)
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=7)
-    figure.text(0.01, 0.01, f"extracted core; {run}", fontsize=6)
-    save(figure, path)
+    finish(figure, axis, path, ("input charge (thousand electrons)", "deviation from the best-fit line (% of full scale)",
+                                "integral nonlinearity, ts_code 7"), f"extracted core; {run}")
 
 
 NOISE_TERMS = [("noise_sink_sample_e", "sink sample"), ("noise_amplifier_e", "integrator and hold"),
@@ -371,12 +369,8 @@ def plot_noise(figures, modelled, path, run):
         axis.bar(place + 0.2, [modelled.get(label, np.nan) for label in labels], 0.4, label="model")
     axis.axhline(300, color="red", ls="--", lw=1, label="limit, 300 e")
     axis.set_xticks(place, labels, fontsize=8)
-    axis.set_ylabel("input-referred noise (e rms)")
-    axis.set_title("noise by term in array operation, typ, ts_code 7", fontsize=10)
-    axis.grid(axis="y", alpha=0.3)
-    axis.legend(fontsize=7)
-    figure.text(0.01, 0.01, run, fontsize=6)
-    save(figure, path)
+    finish(figure, axis, path, ("", "input-referred noise (e rms)", "noise by term in array operation, typ, ts_code 7"),
+           run, grid="y")
 
 
 def plot_wakeup(spec_folder, path, run):
@@ -397,13 +391,8 @@ def plot_wakeup(spec_folder, path, run):
         axis.plot(time[window], difference, lw=1, label=f"{name}, {edge['wake_us']:.2f} us")
     axis.axhspan(-1, 1, color="green", alpha=0.1, label="1 mV")
     axis.set_ylim(-20, 20)
-    axis.set_xlabel("time after the power-up edge (us)")
-    axis.set_ylabel("OUT against the awake run (mV)")
-    axis.set_title("wake-up out of a repeated row's sleep", fontsize=10)
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=7)
-    figure.text(0.01, 0.01, f"extracted core; {run}", fontsize=6)
-    save(figure, path)
+    finish(figure, axis, path, ("time after the power-up edge (us)", "OUT against the awake run (mV)",
+                                "wake-up out of a repeated row's sleep"), f"extracted core; {run}")
 
 
 def layout_size(gds):
@@ -479,9 +468,11 @@ PINS = [
     ("IREF_RST", "current in", "2 uA", "spot_vrst reference, one an array"),
     ("clk", "digital in", "1.2 V", "sequencer clock, 8 MHz (125 ns tick)"),
     ("rst_n", "digital in", "1.2 V", "sequencer reset, active low"),
-    ("start", "digital in", "1.2 V", "starts one row, one clock wide"),
+    ("start", "digital in", "1.2 V", "starts a read, two a row, taken only in sleep"),
     ("ts_code[3:0]", "digital in", "1.2 V", "read window (ts_code + 1) x 125 ns, latched at start"),
     ("valid", "digital out", "1.2 V", "OUTR and OUTS hold a row"),
+    ("pd, en, irst, smp, acq, shr, shs", "digital out", "1.2 V", "to the column's *_LV pins"),
+    ("rst, sel", "digital out", "1.2 V", "to the row drivers of RST and SEL"),
 ]
 
 TIMING = [
