@@ -9,11 +9,24 @@ import math
 from dataclasses import asdict, dataclass, fields
 from pathlib import Path
 
+import numpy as np
+
+from spot import noise
+
 ELECTRON = 1.602176634e-19
 BOLTZMANN = 1.380649e-23
 TICK = 125e-9
 C_PIX = 1e-12
 CODES = range(16)
+
+# array timing: the two reads of a row are a frame apart, the sink gate is
+# shared once a row, and the hold opens 12 ticks after the window
+FRAME = 33.3e-3
+ROW = 33.3e-6
+SETTLE_TICKS = 12
+
+# grid of the noise integrals, fine enough for the integrator's sin^2 term
+FREQUENCY = np.geomspace(1.0, 1e9, 9001)
 
 
 class ModelError(ValueError):
@@ -24,20 +37,38 @@ class ModelError(ValueError):
 class Parameters:
     corner: str
     temp_c: float
-    gm: float           # pixel transconductance at the read bias, S
-    g: float            # pixel current against its column voltage, S
-    i_pixel: float      # pixel read current, A
-    gm_o: float         # integrator input transconductance, S
-    k: float            # column voltage per net current during the read, V/A
-    dc_gain: float      # integrator open-loop gain, V/V
-    e_settle: float     # charge fraction still on the column when the hold opens
-    hold_transfer: float  # held step over the integrator's step
-    c_f: float          # feedback capacitance, F
-    c_par: float        # capacitance on PIX besides the detector, F
-    c_col: float        # column capacitance, F
-    i_sink: float       # sink output current, A
-    gm_sink: float      # degenerated sink output transconductance, S
-    v_full: float       # output swing above the reset level, V
+    gm: float              # pixel transconductance at the reset read's level, S
+    g: float               # pixel current against its column voltage, PIX floating, S
+    i_pixel: float         # pixel read current, A
+    gm_o: float            # integrator input transconductance, S
+    k: float               # column voltage per net current during the read, V/A
+    dc_gain: float         # integrator open-loop gain, V/V
+    e_settle: float        # charge fraction that the nine units of C_F miss at the hold
+    hold_transfer: float   # held step over the integrator's step
+    c_f: float             # feedback capacitance, F
+    c_par: float           # capacitance on PIX besides the detector, F
+    c_col: float           # column capacitance, F
+    i_sink: float          # sink output current, A
+    gm_sink: float         # degenerated sink output transconductance, S
+    v_full: float          # output swing above the reset level, V
+    gm_slope: float        # change of gm per volt on PIX, S/V
+    pixel_white: float     # pixel read current noise, A^2/Hz
+    pixel_flicker: float   # its 1/f part, A^2 (density times f)
+    sink_white: float      # sink output current noise in the read, A^2/Hz
+    sink_flicker: float    # A^2
+    sample_white: float    # sink sampling node as SMP opens, V^2/Hz
+    sample_flicker: float  # V^2
+    sample_corner: float   # its noise bandwidth as one pole, Hz
+    share: float           # held gate's step per row over its error
+    c_share: float         # sampling capacitor of the sink, F
+    c_reset: float         # kT/C capacitance of the charge left on the column at IRST opening, F
+    amp_white: float       # integrator input noise with the reference, V^2/Hz
+    amp_flicker: float     # V^2
+    amp_corner: float      # closed-loop noise bandwidth of the integrator, Hz
+    hold_white: float      # hold buffer noise on a closed hold, V^2/Hz
+    hold_flicker: float    # V^2
+    hold_corner: float     # buffer onto the hold, noise bandwidth, Hz
+    offset_sigma: float    # double-sampled offset spread, V
 
     def __post_init__(self):
         for field in fields(self):
@@ -48,10 +79,21 @@ class Parameters:
                 continue
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise ModelError(f"{field.name} must be a finite number, not {value!r}")
-            if field.name not in ("temp_c", "e_settle") and value <= 0:
+            if field.name in SIGNED:
+                continue
+            if field.name in NONNEGATIVE:
+                if value < 0:
+                    raise ModelError(f"{field.name} must not be negative, not {value!r}")
+            elif value <= 0:
                 raise ModelError(f"{field.name} must be positive, not {value!r}")
         if not -0.5 < self.e_settle < 0.5:
             raise ModelError(f"e_settle of {self.e_settle} is not a small fraction")
+        if not self.share < 1:
+            raise ModelError(f"share of {self.share} is not a fraction")
+
+
+SIGNED = {"temp_c", "e_settle", "gm_slope"}
+NONNEGATIVE = {"pixel_flicker", "sink_flicker", "sample_flicker", "amp_flicker", "hold_flicker"}
 
 
 def load(path):
@@ -90,48 +132,127 @@ def e_a(p):
     return p.c_col / (p.c_f * p.dc_gain)
 
 
-def charge_gain(p, ts_code=7):
+def pixel_drop(p, electrons):
+    """Fall of PIX and of the pixel's read current for a charge drawn from
+    PIX, as (V, A). The current follows gm and its slope from the reset
+    read's level, and stops falling where the slope would turn it back."""
+    volts = electrons * ELECTRON / (C_PIX + p.c_par)
+    if p.gm_slope > 0:
+        volts = min(volts, p.gm / p.gm_slope)
+    return volts, p.gm * volts - 0.5 * p.gm_slope * volts ** 2
+
+
+def transconductance(p, electrons=None):
+    """Pixel gm, small-signal or as the secant over a read of that charge."""
+    if not electrons:
+        return p.gm
+    return pixel_drop(p, electrons)[1] * (C_PIX + p.c_par) / (electrons * ELECTRON)
+
+
+def charge_gain(p, ts_code=7, electrons=None):
     t_s = window(ts_code)
-    return p.gm * t_s * (1 - e_a(p) - p.e_settle) / ((C_PIX + p.c_par) * (1 + p.g * p.k))
+    return (transconductance(p, electrons) * t_s * (1 - e_a(p) - p.e_settle)
+            / ((C_PIX + p.c_par) * (1 + p.g * p.k)))
 
 
-def output_gain(p, ts_code=7):
+def output_gain(p, ts_code=7, electrons=None):
     """Charge gain as the channel bench reads it, at the holds."""
-    return charge_gain(p, ts_code) * p.hold_transfer
+    return charge_gain(p, ts_code, electrons) * p.hold_transfer
 
 
 def output(p, electrons, ts_code=7):
     """Double-sampled output in volts, clipped at the swing's top."""
-    volts = output_gain(p, ts_code) * electrons * ELECTRON / p.c_f
+    volts = output_gain(p, ts_code, electrons) * electrons * ELECTRON / p.c_f
     return min(volts, p.v_full)
 
 
 def full_scale(p, ts_code=7):
-    """Electrons that fill the output swing."""
-    return p.v_full * p.c_f / (output_gain(p, ts_code) * ELECTRON)
+    """Electrons that fill the output swing, or that reach the pixel's
+    largest current drop if that comes first."""
+    def unclipped(electrons):
+        return output_gain(p, ts_code, electrons) * electrons * ELECTRON / p.c_f
+
+    high = p.v_full * p.c_f / (output_gain(p, ts_code) * ELECTRON)
+    if p.gm_slope > 0:
+        high = max(high, p.gm / p.gm_slope * (C_PIX + p.c_par) / ELECTRON)
+    while unclipped(high) < p.v_full and high < 1e12:
+        if p.gm_slope > 0 and high >= p.gm / p.gm_slope * (C_PIX + p.c_par) / ELECTRON:
+            return high
+        high *= 2
+    low = 0.0
+    for _ in range(100):
+        middle = 0.5 * (low + high)
+        if unclipped(middle) < p.v_full:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
 
 
 # ---------------------------------------------------------------- noise
-# Running channel noise integrated over the window is 2kT·gamma·gm·T_S in
-# charge, with gamma = n/2 in weak to moderate inversion, and n from the
-# measured current over gm.
+# Each source is white plus 1/f, rolled off by one pole where the node that
+# is sampled has a bandwidth. The integrals are those of the noise bench
+# (spot.noise), in array operation: two reads a frame apart.
 
-def slope_factor(p):
-    thermal = BOLTZMANN * (p.temp_c + 273.15) / ELECTRON
-    return p.i_pixel / (p.gm * thermal)
+def spectrum(white, flicker, corner=math.inf, frequency=FREQUENCY):
+    return (white + flicker / frequency) / (1 + (frequency / corner) ** 2)
+
+
+def column_to_input(p, ts_code=7):
+    """Input charge per column charge that the window integrates: the
+    column's current noise is collected as the signal current is."""
+    return (C_PIX + p.c_par) / (p.gm * window(ts_code))
+
+
+def read_variance(white, flicker, ts_code=7):
+    """Column charge variance (C^2) of a current noise over two windows."""
+    return noise.read_charge_variance(FREQUENCY, spectrum(white, flicker), window(ts_code), FRAME)
+
+
+def gate_variance(p):
+    """Held sink gate's variance (V^2) between the two reads: the sampling
+    node shared into the gate once a row, and the share switch's kT/C."""
+    sampled = noise.shared_gate_variance(
+        FREQUENCY, spectrum(p.sample_white, p.sample_flicker, p.sample_corner), p.share, ROW, FRAME)
+    return sampled + noise.partition_variance(p.c_share, p.share, p.temp_c)
+
+
+def amplifier_variance(p, ts_code=7):
+    """Held output's variance (V^2) between the two reads from the
+    integrator's input noise e: OUT takes (1 + r)e(t) - r e(t0), r =
+    C_COL/C_F, the hold opening delta after IRST, and reaches the hold
+    through the buffer's bandwidth."""
+    delta = window(ts_code) + SETTLE_TICKS * TICK
+    ratio = p.c_col / p.c_f
+    transfer = np.abs(1 + ratio * (1 - np.exp(-2j * np.pi * FREQUENCY * delta))) ** 2
+    buffer = 1 / (1 + (FREQUENCY / p.hold_corner) ** 2)
+    density = transfer * buffer * spectrum(p.amp_white, p.amp_flicker, p.amp_corner)
+    return noise.sampled_voltage_variance(FREQUENCY, density, FRAME)
+
+
+def hold_variance(p):
+    density = spectrum(p.hold_white, p.hold_flicker, p.hold_corner)
+    return noise.sampled_voltage_variance(FREQUENCY, density, FRAME)
 
 
 def noise_terms(p, ts_code=7):
-    """Input-referred noise in electrons rms, two reads each. The pixel's and
-    the sink's current noise reach the column as the signal current does, so
-    both are referred to the input through gm·T_S/(C_PIX + C_par)."""
-    t_s = window(ts_code)
+    """Input-referred noise in electrons rms, array operation, each term over
+    the two reads. Column currents reach the input as the signal current
+    does; the charge left on the column and OUT's noise as the signal's
+    output charge does."""
     kt = BOLTZMANN * (p.temp_c + 273.15)
-    gamma = slope_factor(p) / 2
-    to_input = (C_PIX + p.c_par) / (p.gm * t_s * ELECTRON)
+    to_input = column_to_input(p, ts_code) / ELECTRON
+    frozen = (1 + p.g * p.k) * to_input
+    at_out = p.c_f / (charge_gain(p, ts_code) * ELECTRON)
+    at_hold = p.c_f / (output_gain(p, ts_code) * ELECTRON)
+    sink_charge = p.gm_sink * window(ts_code) * math.sqrt(gate_variance(p))
     return {
-        "pixel_e": math.sqrt(2 * 2 * kt * gamma * p.gm * t_s) * to_input,
-        "sink_running_e": math.sqrt(2 * 2 * kt * p.gm_sink * t_s) * to_input,
+        "pixel_e": math.sqrt(read_variance(p.pixel_white, p.pixel_flicker, ts_code)) * to_input,
+        "sink_running_e": math.sqrt(read_variance(p.sink_white, p.sink_flicker, ts_code)) * to_input,
+        "sink_sample_e": sink_charge * to_input,
+        "column_reset_e": math.sqrt(2 * kt * p.c_reset) * frozen,
+        "integrator_e": math.sqrt(amplifier_variance(p, ts_code)) * at_out,
+        "hold_e": math.sqrt(hold_variance(p)) * at_hold,
     }
 
 
