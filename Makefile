@@ -61,7 +61,8 @@ sim: rtl layout
 
 # ---------------------------------------------------------------- model, fitted at typ
 # The records take the parameter file of the bench's run, so the row's
-# verdict does not stop them once the bench has printed its figures.
+# verdict does not stop them once the bench has printed its figures. The
+# summary line shortens a long list of figures, so the run's own log is read.
 MODEL_RUN := $(BUILD)/signoff/spot.sim.model/spec/model/typ
 
 model: rtl layout
@@ -69,7 +70,7 @@ model: rtl layout
 	mkdir -p $(BUILD)/model
 	signoff sim signoff/spot.toml model --corner typ > $(BUILD)/model/model.log 2>&1 || true
 	cat $(BUILD)/model/model.log
-	grep -q 'gain_error_pct=' $(BUILD)/model/model.log
+	grep -q '^gain_error_pct = ' $(MODEL_RUN)/command.log
 	cp $(MODEL_RUN)/model.json $(BUILD)/model/model.json
 	$(PYTHON) -m spot.records $(BUILD)/model/model.json --out $(BUILD)/model
 

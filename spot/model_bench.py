@@ -657,6 +657,10 @@ def main():
     model.save(parameters, folder / "model.json")
     gain = model.output_gain(parameters, 7, extra["electrons"])
     figures = {
+        "model_charge_gain": gain,
+        "transistor_charge_gain": transistors,
+        "gain_error_pct": (gain - transistors) / transistors * 100,
+        "model_charge_gain_small": model.output_gain(parameters),
         "model_gm_us": parameters.gm * 1e6,
         "model_gm_op_us": extra["gm_op"] * 1e6,
         "model_gm_slope_pct_mv": parameters.gm_slope / parameters.gm * 1e-1,
@@ -687,10 +691,6 @@ def main():
         "model_noise_read_e": math.hypot(terms["pixel_e"], terms["sink_running_e"]),
         "model_noise_amplifier_e": math.hypot(terms["integrator_e"], terms["hold_e"]),
         "model_noise_total_e": model.read_noise(parameters),
-        "model_charge_gain_small": model.output_gain(parameters),
-        "model_charge_gain": gain,
-        "transistor_charge_gain": transistors,
-        "gain_error_pct": (gain - transistors) / transistors * 100,
     })
     for name, value in figures.items():
         print(f"{name} = {value:.5g}")
