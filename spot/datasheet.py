@@ -11,6 +11,7 @@ import argparse
 import csv
 import hashlib
 import json
+import math
 import re
 import shutil
 import subprocess
@@ -359,6 +360,21 @@ def noise_terms(spec_folder):
     return figures
 
 
+def modelled_noise(terms):
+    """The model's terms gathered as the noise bench prints them."""
+    def total(*names):
+        return math.sqrt(sum(terms[name] ** 2 for name in names))
+
+    try:
+        return {"sink sample": terms["sink_sample_e"],
+                "integrator and hold": total("integrator_e", "hold_e"),
+                "read": total("pixel_e", "sink_running_e"),
+                "column reset": terms["column_reset_e"],
+                "total": math.sqrt(sum(value ** 2 for value in terms.values()))}
+    except KeyError as error:
+        raise DatasheetError(f"the model has no noise term {error.args[0]}") from None
+
+
 def plot_noise(figures, modelled, path, run):
     labels = [label for _, label in NOISE_TERMS] + ["total"]
     bench = [figures[key] for key, _ in NOISE_TERMS] + [figures["input_noise_e"]]
@@ -543,7 +559,7 @@ def write(root, build, out, make_runs=True):
               run + (", typ at 0 and 70 C from runs of `make datasheet`" if gains else ""))
     plot_inl(spec_folder, pictures / "inl.png", run)
     noise = noise_terms(spec_folder)
-    plot_noise(noise, {}, pictures / "noise_terms.png", run)
+    plot_noise(noise, modelled_noise(terms), pictures / "noise_terms.png", run)
     plot_wakeup(spec_folder, pictures / "wakeup.png", run)
     raw = spec_folder / "channel" / "typ" / "channel.raw"
     draw_phases(raw, pictures / "channel_typ.png", f"channel at typ, extracted core, {run}")

@@ -126,3 +126,16 @@ def test_tag_needs_the_extracted_netlist_in_use(tmp_path):
     (run / "run.sp").write_text("channel\nXPIX pix spot_pixel\nXSINK col spot_sink\n")
     assert datasheet.bench_tag(tmp_path / "leakage") == "extracted"
     assert datasheet.bench_tag(tmp_path / "none") is None
+
+
+# ---------------------------------------------------------------- model noise
+
+def test_model_terms_gathered_as_the_bench_prints_them():
+    terms = {"pixel_e": 3.0, "sink_running_e": 4.0, "sink_sample_e": 12.0, "column_reset_e": 1.0,
+             "integrator_e": 6.0, "hold_e": 8.0}
+    gathered = datasheet.modelled_noise(terms)
+    assert gathered["read"] == pytest.approx(5.0)
+    assert gathered["integrator and hold"] == pytest.approx(10.0)
+    assert gathered["total"] == pytest.approx((9 + 16 + 144 + 1 + 36 + 64) ** 0.5)
+    with pytest.raises(DatasheetError, match="hold_e"):
+        datasheet.modelled_noise({key: value for key, value in terms.items() if key != "hold_e"})
