@@ -237,6 +237,26 @@ fix. Figures are schematic figures from ``signoff sim`` at the corner named.
    each corner's setup and hold slack with sta::worst_slack_scene, and
    spot/flow.py checks it against the flow's own worst figures.
 
+2.13 The model's gm was read away from the read's own bias
+   Cause: the model bench took the pixel's gm from a 1 mV step up from
+   VRST, while a read starts about 1.0 mV below VRST (RESET's feedthrough)
+   and falls by 13 mV at full scale, so the model's charge gain was 2.9 %
+   over the transistors' (model bench, typ). Fix: a pixel transient that
+   draws the full-scale charge in two halves after a reset with SEL high,
+   which gives gm as the secant over the step, its slope and C_PIX + C_par
+   (model_agreement 0.008 % at typ, model bench of 2026-12-23).
+
+2.14 The model's g was read with PIX held
+   Cause: g was taken with PIX driven, while in a read PIX floats on the
+   detector and follows COL, which moved the agreement by 1.6 points
+   (model bench, typ). Fix: g from an AC run with PIX floating.
+
+2.15 The model's sink gate fell against the node shunt
+   Cause: in the model's noise deck the held sink gate was tied through
+   1 TOhm, against rshunt's 1 TOhm, so it fell to 0.13 V and drove OUT to
+   the rail (typ). Fix: a 1 kOhm tie, opened only while the gate's
+   capacitance is measured.
+
 3. Layout
 =========
 

@@ -32,9 +32,9 @@ The table below holds the findings on ordinary operation.
      - serious
      - spot_hold buffers the holds, so the integrator drives C_F and the buffer
        input only. The holds close only after SEL falls.
-     - channel bench: gain_typ and gain_corners (18.3 at typ, 17.7 to 18.3 over
-       the corners). The collected fraction is fitted by the model bench, which
-       is not built yet.
+     - channel bench: gain_typ and gain_corners (19.9 at typ, 19.3 to 20.4 over
+       the five corners on the extracted core, clean-clone run of e612fd3).
+       The model bench fits the collected fraction as 1/(1 + g·K) and e_A.
    * - O2
      - SEL rising draws the AMP's channel charge from the floating PIX, which the
        replica never loses, and the signal read clips.
@@ -76,12 +76,15 @@ The table below holds the findings on ordinary operation.
      - minor
      - The settling count is a parameter of the sequencer; DC gain of at least
        70 dB is an integrator target.
-     - integrator bench (DC gain); model bench (e_settle), not built yet.
+     - integrator bench (DC gain); model bench, which fits e_settle and prints
+       the charge still on the column at the hold (model_e_column_pct, 0.16 %
+       at typ).
    * - O8
      - PD in the tick in which SHS opens lets OUT collapse into OUTS.
      - minor
      - PD is asserted one tick after each hold opens.
-     - sequencer bench, row pd_after_hold (123 ns); logic bench, not built yet.
+     - sequencer bench, row pd_after_hold (123 ns); logic bench, which checks
+       that PD never changes in the tick in which SHR or SHS opens.
 
 1.2 Limits, errors and mode changes
 -----------------------------------
@@ -132,7 +135,7 @@ The table below holds the findings on limits and mode changes.
      - PD on the same edge as SHR opens disturbs OUTR alone.
      - moderate
      - PD is asserted one tick after SHR opens, as after SHS.
-     - sequencer bench; offset bench; logic bench, not built yet.
+     - sequencer bench; offset bench; logic bench.
 
 1.3 Budgets
 -----------
@@ -154,8 +157,9 @@ The table below holds the findings on the budgets.
      - serious
      - The pixel is sized by spot.size for the composite gm with C_par and the
        collected fraction; the channel bench measures it.
-     - channel bench, gain_typ (18.3); tests/test_size.py holds the netlist to
-       spot.size; model bench not built yet.
+     - channel bench, gain_typ; tests/test_size.py holds the netlist to
+       spot.size; model bench, which fits C_PIX + C_par from a pixel transient
+       and g with PIX floating.
    * - B2
      - The noise table left out the column reset noise and mixed the cycle with
        the array.
@@ -169,7 +173,7 @@ The table below holds the findings on the budgets.
      - moderate
      - The settling count is a sequencer parameter; the channel bench prints
        the column's residue when the hold opens.
-     - channel bench; model bench, not built yet.
+     - channel bench; model bench (e_settle and the column's residue).
    * - B4
      - The swing table left out the SEL-to-EN width term and the amplifier
        offsets.
