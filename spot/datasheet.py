@@ -422,8 +422,8 @@ def layout_size(gds):
     return x1 - x0, y1 - y0
 
 
-UNITS = {"us": "uS", "ms": "mS", "ua": "uA", "kohm": "kOhm", "db": "dB", "pct": "%", "ff": "fF",
-         "pf": "pF", "e": "e rms", "mv": "mV", "uv": "uV"}
+UNITS = {"pct_mv": "%/mV", "us": "uS", "ms": "mS", "ua": "uA", "kohm": "kOhm", "db": "dB", "pct": "%",
+         "ff": "fF", "pf": "pF", "e": "e rms", "mv": "mV", "uv": "uV", "mhz": "MHz"}
 
 
 def model_figures(spec_folder):
@@ -433,9 +433,9 @@ def model_figures(spec_folder):
         raise DatasheetError("the model bench's log has no gain_error_pct")
     rows = []
     for name, value in figures.items():
-        stem, _, suffix = name.rpartition("_")
-        unit = UNITS.get(suffix) if stem else None
-        rows.append([stem if unit else name, f"{value:.5g}", unit or ""])
+        suffix = next((key for key in UNITS if name.endswith("_" + key)), None)
+        stem = name[:-len(suffix) - 1] if suffix else name
+        rows.append([stem, f"{value:.5g}", UNITS.get(suffix, "")])
     return rows
 
 

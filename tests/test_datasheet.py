@@ -139,3 +139,15 @@ def test_model_terms_gathered_as_the_bench_prints_them():
     assert gathered["total"] == pytest.approx((9 + 16 + 144 + 1 + 36 + 64) ** 0.5)
     with pytest.raises(DatasheetError, match="hold_e"):
         datasheet.modelled_noise({key: value for key, value in terms.items() if key != "hold_e"})
+
+
+def test_model_figures_take_their_units(tmp_path):
+    folder = tmp_path / "model" / "typ"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("model_gm_us = 30.8\nmodel_gm_slope_pct_mv = 0.56\n"
+                                        "model_hold_transfer = 1.0\ngain_error_pct = 0.01\n")
+    assert datasheet.model_figures(tmp_path) == [["model_gm", "30.8", "uS"], ["model_gm_slope", "0.56", "%/mV"],
+                                                 ["model_hold_transfer", "1", ""], ["gain_error", "0.01", "%"]]
+    (folder / "command.log").write_text("model_gm_us = 30.8\n")
+    with pytest.raises(DatasheetError, match="gain_error_pct"):
+        datasheet.model_figures(tmp_path)
