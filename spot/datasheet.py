@@ -384,7 +384,7 @@ def plot_noise(figures, modelled, path, run):
     if modelled:
         axis.bar(place + 0.2, [modelled.get(label, np.nan) for label in labels], 0.4, label="model")
     axis.axhline(300, color="red", ls="--", lw=1, label="limit, 300 e")
-    axis.set_xticks(place, labels, fontsize=8)
+    axis.set_xticks(place, labels, fontsize=7)
     finish(figure, axis, path, ("", "input-referred noise (e rms)", "noise by term in array operation, typ, ts_code 7"),
            run, grid="y")
 
