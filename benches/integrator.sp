@@ -64,12 +64,6 @@ XHOLD   out shr shrb shs shsb irst irstb vref vbp vbn outr outs vdd_hold 0 spot_
 * which moves a hold by 20 uV over the run.
 .option rshunt=1e12
 
-* Asleep, the hold buffer's branches float on 1 TOhm, and at fast_hot the DC
-* sweep below then needed gmin and source stepping at every point. These
-* guesses are the levels that its nodes take; they fix no value.
-.nodeset v(xhold.vddh)=0.76 v(xhold.vssh)=0 v(xhold.ptail)=0.06 v(xhold.fba)=0 v(xhold.fbb)=0
-+ v(xhold.fta)=0.34 v(xhold.ftb)=0.34 v(xhold.mirh)=0 v(xhold.vbpch)=0 v(xhold.vbnch)=0
-
 * ---------------------------------------------------------------- column and loads
 * Wire of 10 pF and 0.4 kOhm in four sections, 3 pF of unselected pixels at
 * INN, the ramp current at the far end. 2 pF of next stage on each hold, and
@@ -111,6 +105,12 @@ XOL     inn_ol  vref  out_ol  0 vdd 0 vdd vbp_dc vbpc_dc vbn_dc vbnc_dc vdd 0 sp
 set num_threads=1
 
 * ---------------------------------------------------------------- DC gain over 0.5 to 2.2 V
+* The DC analyses run with rshunt at 100 GOhm, because the asleep hold buffer
+* floats on rshunt alone. At 1 TOhm Newton failed at every sweep point at ff,
+* 70 C and 3.0 V, and where source stepping failed too, the transient op that
+* stood in left the open-loop copy off its DC level. 100 GOhm lowers the
+* copy's gain by under 0.1% at any one output level.
+option rshunt=1e11
 op
 let vmid = v(inn_fb)
 let lo = vmid - 0.25m
@@ -122,6 +122,7 @@ let covered = (vecmax(v(out_ol)) gt 2.2) and (vecmin(v(out_ol)) lt 0.5)
 let gmask = gain * inside + 1e9 * (1 - inside)
 let dc_gain_db = 20 * log10(vecmin(gmask)) * covered
 print dc_gain_db
+option rshunt=1e12
 
 * ---------------------------------------------------------------- transient
 save v(out) v(outs) v(outr) v(inn) i(vmint) i(vmhold) i(vmbias)
