@@ -221,8 +221,8 @@ fix. Figures are schematic figures from ``signoff sim`` at the corner named.
    deck at fast_hot did not converge with 1 TOhm node shunts, the
    integrator deck's sweep stalled at fast_hot, and 2 of 40 offset samples
    found no operating point. Fix: 10 GOhm shunts in the stability deck,
-   start-point levels for the sleeping buffer in the integrator deck and in
-   the sleep state, and bench-only ties that set the gates' DC level in
+   start-point levels for the sleeping buffer in the integrator deck (since
+   replaced, 2.16) and in the sleep state, and bench-only ties that set the gates' DC level in
    the stability and noise decks.
 
 2.11 The stock flow's power grid did not fit
@@ -256,6 +256,19 @@ fix. Figures are schematic figures from ``signoff sim`` at the corner named.
    1 TOhm, against rshunt's 1 TOhm, so it fell to 0.13 V and drove OUT to
    the rail (typ). Fix: a 1 kOhm tie, opened only while the gate's
    capacitance is measured.
+
+2.16 The integrator's DC sweep stalled on the sleeping hold buffer
+   Cause: the integrator bench's DC sweep shares its circuit with the hold
+   buffer, which sleeps while IRST is closed and floats on 1 TOhm node
+   shunts. At ff, 70 C and 3.0 V Newton failed at every sweep point, and
+   where source stepping failed too (20 of 501 points) the transient
+   operating point that stood in left the open-loop copy off its DC
+   level, so the gain read negative and the crossing gave no value.
+   Fix: the operating point and the sweep run with 100 GOhm shunts, which
+   move the copy's gain by under 0.1 % at any output level, and the
+   transient keeps 1 TOhm. The bench meets integrator_dc_gain and
+   hold_settle at the five corners and the five crossings (82.2 dB and
+   1.04 us at ff, 70 C, 3.0 V; make crossings of 2026-12-23).
 
 3. Layout
 =========

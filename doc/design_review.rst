@@ -104,19 +104,21 @@ The table below holds the findings on limits and mode changes.
      - A hold buffer with one input pair clips OUTS at slow and cold while the
        swing taken at OUT passes.
      - serious
-     - spot_hold has a complementary input pair; the swing is taken at OUT,
-       OUTR and OUTS.
-     - swing bench at slow_cold, 30 samples: the holds are linear over 0.34
-       to 2.51 V without mismatch, but the two input pairs hand over with
-       different offsets; the row is open.
+     - spot_hold has one PMOS input pair behind capacitive dividers that are
+       set to VREF while IRST is closed, so that its gates stay inside the
+       pair's range over the whole swing; the swing is taken at OUT, OUTR and
+       OUTS.
+     - swing bench at slow_cold, 30 samples: +0.247 V at 3 sigma (clean-clone
+       run of e612fd3), met.
    * - L2
      - At ss, 0 C, VDD 3.6 V and vdd_lv 1.08 V a weak shifter never flips, and
        with VDD up first PD can come up released.
      - serious
      - spot_lvlshift has wide pull-downs and a deliberately skewed latch with
        keepers, so that it powers up with Y high and PD asserted.
-     - startup bench, both ramp orders. The crossing run of the shifter is in
-       the list of crossings, open.
+     - startup bench, both ramp orders; sequencer bench at ss, 0 C, 3.6 V and
+       vdd_lv 1.08 V in ``make crossings``, where the shifted lines meet
+       row_line_skew, acq_first_wake and pd_after_hold.
    * - L3
      - At code 15 the residual doubles and the reset read leaves the swing; no
        bench shows recovery from an overrange read.
@@ -124,13 +126,14 @@ The table below holds the findings on limits and mode changes.
      - A deliberate sink excess (1.5% shorter output resistor); the datasheet
        gives full scale per code; an overrange bench.
      - swing bench (code-15 reset read); overrange bench, row
-       overrange_recovery (at most 0.22% over the corners).
+       overrange_recovery (at most 0.62% over the corners).
    * - L4
      - With VRST fixed the gain leaves 14 to 26 at the crossings.
      - serious
      - spot_vrst sets VRST so that a replica pixel carries 3 uA, with a clamp
        one body-affected threshold below VDD (about 1.78 V at slow_cold).
-     - channel bench at every corner; servo bench. The crossing runs are open.
+     - channel bench at every corner; servo bench; ``make crossings``, where
+       gain_corners reads 19.5 to 20.2 at the five crossings.
    * - L5
      - PD on the same edge as SHR opens disturbs OUTR alone.
      - moderate
