@@ -61,13 +61,59 @@ ISTEP col 0 pulse(0 {70f/0.31u} {t0+196*tk+1.6u} 10n 10n 0.3u 1.2u 15)
 
 * The KLU solver and a truncation tolerance of 10 shorten a run by about a
 * sixth. A charge tolerance of 100 fC, which saves a third in the inl deck,
-* stopped the code-15 wake on 'timestep too small' at slow_cold.
+* stopped the code-15 wake on 'timestep too small' at slow_cold. A largest
+* step of 50 ns moved no level by more than 0.7 mV against 25 ns.
 .option klu trtol=10 rshunt=1e12
-.tran 5n 44.7u 0 25n
+.tran 5n 44.7u 0 50n
 
 .control
 save v(out) v(outr) v(outs)
+
+* ---------------------------------------------------------------- truncation tolerance by phase
+* Every edge flips a level shifter whose latch takes steps of about 10 ps, so
+* a run is mostly edges. Where no level is formed (wake-up before the pixel
+* reset ends, sleep, wake B before the signal read) the tolerance is raised
+* to 300, because a reset or an acquisition sets every node again before it
+* is read. From half a tick before RST falls to each read, and over the
+* ramp, it stays at 10. Raised through the falling RST, SMP and SEL, it
+* moved the reset reads by 12 to 23 mV at typ, and at 1000 the first wake
+* stopped on 'timestep too small' in one of two samples at fast_hot. ngspice
+* applies an option given while a run is stopped when the run resumes.
+stop when time = 1.9375u
+stop when time = 4.99375u
+stop when time = 12.4375u
+stop when time = 14.99u
+stop when time = 18.1875u
+stop when time = 22.245u
+stop when time = 24.9375u
+option trtol=300
 run
+* tick 11.5, code-7 reset read
+option trtol=10
+resume
+* tick 35.95, sleep and wake B
+option trtol=300
+resume
+* tick 95.5, signal read
+option trtol=10
+resume
+* tick 115.92, sleep and code-15 wake
+option trtol=300
+resume
+* tick 141.5, code-15 reset read
+option trtol=10
+resume
+* tick 173.96, sleep and wake before the ramp
+option trtol=300
+resume
+* tick 195.5, ramp
+option trtol=10
+resume
+
+* CPU time and iterations for the log
+rusage time traniter
+
+* ---------------------------------------------------------------- levels and staircase
 * ticks 35.9, 115.9 and 173.9 from 0.5 us
 meas tran reset7_v  find v(out) at=4.9875u
 meas tran signal7_v find v(out) at=14.9875u

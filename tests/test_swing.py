@@ -1,10 +1,14 @@
 # ============================================================================
 # test_swing.py: linear swing and margin of the swing bench
 # ============================================================================
+import shutil
+import subprocess
+
 import numpy as np
 import pytest
 
 from spot import swing
+from spot.raw import read_plot
 
 PERIOD = 1.3e-6
 STEPS = 15
@@ -87,3 +91,44 @@ def test_garbled_level_fails(tmp_path):
 def test_missing_files_fail(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert swing.main() == 1
+
+
+# ============================================================================
+# Truncation tolerance set at a stop
+# ============================================================================
+# The swing deck changes trtol at stops, which works only while ngspice applies
+# an option given at a stop when the run resumes.
+STOP_DECK = """* trtol changed at a stop
+vin in 0 sin(0 1 5meg)
+r1 in out 1k
+c1 out 0 1n
+.tran 1n 4u 0 100n
+.control
+set num_threads=1
+stop when time = 2u
+run
+option trtol={trtol}
+resume
+write stop.raw v(out)
+.endc
+.end
+"""
+
+
+def points_after_stop(folder, trtol):
+    folder.mkdir()
+    (folder / "stop.sp").write_text(STOP_DECK.format(trtol=trtol))
+    result = subprocess.run(["ngspice", "-b", "stop.sp"], cwd=folder,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    time = np.asarray(read_plot(folder / "stop.raw").scale, dtype=float)
+    assert time[-1] == pytest.approx(4e-6)
+    return int(np.count_nonzero(time > 2e-6))
+
+
+def test_option_given_at_a_stop_applies_on_resume(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    tight = points_after_stop(tmp_path / "tight", 7)
+    loose = points_after_stop(tmp_path / "loose", 1000)
+    assert loose < tight / 2
+    assert loose >= 20
