@@ -213,8 +213,18 @@ fix. Figures are schematic figures from ``signoff sim`` at the corner named.
    all five corners running (runs of 2026-12-23). In the swing deck the
    charge tolerance stopped the code-15 wake on 'timestep too small' in 9
    of 30 samples at slow_cold, so that deck has KLU, a truncation tolerance
-   of 10 and staircase steps of 1.2 us in place of 2 us, and takes 25 s a
-   run at typ, still over its 20 s aim.
+   of 10 and staircase steps of 1.2 us in place of 2 us, and took 25 s a
+   run at typ. There every control edge flips a level shifter's latch in
+   steps of about 10 ps, so its 29 edges gave about 16,000 of the deck's
+   22,000 iterations. The swing deck now keeps a truncation tolerance of 10
+   only where a level is formed (from half a tick before RST falls to each
+   read, and over the staircase) and 300 elsewhere, with a 50 ns largest
+   step: 13,700 to 14,300 iterations, the margin within 1.1 mV of the
+   former deck in each of 30 samples at typ and at slow_cold, and about
+   18 to 21 s of CPU a run on a loaded machine (swing bench, runs of
+   2026-12-23). Looser windows that reach through the falling RST, SMP and
+   SEL edges moved the reset reads by 12 to 23 mV, and a tolerance of 1000
+   stopped the first wake at fast_hot on 'timestep too small'.
 
 2.10 Convergence with the level-shifted hold buffer
    Cause: the buffer's gates float on their dividers, so the stability
