@@ -9,14 +9,18 @@ noise: input-referred noise in array operation, an estimate from .noise
 * spot_vrst sets VRST, and VPIXS holds the detector node at that level, which
 * the control section reads from the operating point. The pixel's reset
 * noise is common to both reads of a row, so the node carries none here.
+* RPIX rises to 300 MOhm to let PIX float on the detector for one AC run:
+* 230 times C_pix's impedance at 100 kHz, and 0.4 mV of drop against
+* rshunt's 1 TOhm at DC.
 VPIXS  pix_src 0 dc 1.5
-VPIXD  pix     pix_src pwl(0 0 4.2u 0 4.21u -5m)
+VPIXD  pix_drv pix_src pwl(0 0 7.7u 0 7.71u -5m)
+RPIX   pix_drv pix 1m
 
 * spot_vrst on the array's line with its decoupling; VSTEP moves VRST by 10 mV
 * for the normal row at the end of the transient
 XVRST  iref_rst vref vrst_servo vddrst 0 spot_vrst
 CVRST  vrst_servo 0 10n
-VSTEP  vrst vrst_servo pwl(0 0 7.6u 0 7.61u 10m)
+VSTEP  vrst vrst_servo pwl(0 0 11.1u 0 11.11u 10m)
 
 * The held sink gate and Cs have no DC path while SMP is high in a normal
 * row, the state whose noise the gate samples, so every node gets 1 TOhm.
@@ -46,9 +50,9 @@ LGFB   gfb_tie   xcol.xhold.gfb 1G
 
 * ---------------------------------------------------------------- charge probe
 * The charge that the reset loop leaves on the column net when IRST opens,
-* over C_F: C_F at its voltage, and C_COL spread evenly over the wire's four
-* sections, as the column load spreads the wire and its pixels. The probe
-* loads nothing; its gains are set once C_COL is known.
+* over C_F: C_F with its wiring at its voltage, and C_COL spread evenly over
+* the wire's four sections, as the column load spreads the wire and its
+* pixels. The probe loads nothing; its gains are set once both are known.
 EQW1   qw1   0   xload.n1 0 0
 EQW2   qw2   qw1 xload.n2 0 0
 EQW3   qw3   qw2 xload.n3 0 0
@@ -63,22 +67,30 @@ EQF    qc    qw4 col out  1
 * state. Transient, in us:
 *   1.0 SMP and ACQ open, 1.1 SEL and EN fall
 *   1.5 IRST opens, SEL and EN high for T_S, OUT read at 4.0 (first read)
-*   4.0 IRST closes, 4.2 the detector node falls by dvpix
 *   5.0 IRST opens, SEL and EN high for T_S, OUT read at 7.5 (second read)
-*   7.5 IRST closes, 7.6 VRST rises by 10 mV, 8.0 to 9.5 SMP high with ACQ low
-*       (one normal row, whose step of the held gate gives the share fraction)
+*   7.5 IRST closes, 7.7 the detector node falls by 5 mV
+*   8.5 IRST opens, SEL and EN high for T_S, OUT read at 11.0 (third read)
+*   11.0 IRST closes, 11.1 VRST rises by 10 mV, 11.5 to 13.0 SMP high with
+*        ACQ low (one normal row, whose step of the held gate gives the
+*        share fraction)
+* OUT's level at the hold drifts down for tens of microseconds after the
+* wake state ends: the first read sits 6 mV above the second, the second
+* less than 1 mV above the third. The gain is taken from the second and
+* third to keep that drift out of the step.
 .param lv = {vdd_lv}
 VPDD    pd_d    0       0
 VPDT    pd_lv   pd_d    0
 VIRD    irst_d  0       {lv}
-VIRT    irst_t  irst_d  pwl(0 0 1.5u 0 1.502u {-lv} 4u {-lv} 4.002u 0 5u 0 5.002u {-lv} 7.5u {-lv} 7.502u 0)
+VIRT    irst_t  irst_d  pwl(0 0 1.5u 0 1.502u {-lv} 4u {-lv} 4.002u 0 5u 0 5.002u {-lv} 7.5u {-lv} 7.502u 0
++                           8.5u 0 8.502u {-lv} 11u {-lv} 11.002u 0)
 VSMD    smp_d   0       {lv}
-VSMT    smp_t   smp_d   pwl(0 0 1u 0 1.002u {-lv} 8u {-lv} 8.002u 0 9.5u 0 9.502u {-lv})
+VSMT    smp_t   smp_d   pwl(0 0 1u 0 1.002u {-lv} 11.5u {-lv} 11.502u 0 13u 0 13.002u {-lv})
 VACD    acq_d   0       {lv}
 VACT    acq_t   acq_d   pwl(0 0 1u 0 1.002u {-lv})
 VSLD    sel_d   0       {lv}
 VSLT    sel_t   sel_d   pwl(0 0 1.1u 0 1.102u {-lv} 1.5u {-lv} 1.502u 0 2.5u 0 2.502u {-lv}
-+                           5u {-lv} 5.002u 0 6u 0 6.002u {-lv} 7.8u {-lv} 7.802u 0)
++                           5u {-lv} 5.002u 0 6u 0 6.002u {-lv} 8.5u {-lv} 8.502u 0 9.5u 0 9.502u {-lv}
++                           11.3u {-lv} 11.302u 0)
 VRSD    rst_lv  0       0
 VSHR    shr_lv  0       0
 VSHS    shs_lv  0       0
@@ -108,15 +120,24 @@ alter @vpixs[dc] = $vrst_v
 
 * ---------------------------------------------------------------- transient read
 * The pixel's charge is C_pix times the 5 mV step of VPIXD, C_pix from the
-* ac current of VPIXS in the read state below.
+* ac current of VPIXS in the read state below. The step's extra pixel
+* current, against the column's rise at the pixel, gives the column's
+* voltage per current during the window.
 alter @rfb[resistance] = 1e12
-tran 5n 9.8u
+tran 5n 13.3u
 meas tran out_first  find v(out) at=3.95u
 meas tran out_second find v(out) at=7.45u
-meas tran gate_before find v(xcol.xsink.gate) at=9.45u
-meas tran mg_end      find v(xcol.xsink.mg)   at=9.45u
-meas tran gate_after  find v(xcol.xsink.gate) at=9.75u
-let read_step = out_second - out_first
+meas tran out_third  find v(out) at=10.95u
+meas tran gate_before find v(xcol.xsink.gate) at=12.95u
+meas tran mg_end      find v(xcol.xsink.mg)   at=12.95u
+meas tran gate_after  find v(xcol.xsink.gate) at=13.25u
+meas tran far_second avg v(col_far) from=5.2u to=5.9u
+meas tran far_third  avg v(col_far) from=8.7u to=9.4u
+meas tran pix_second avg i(vpixi) from=5.2u to=5.9u
+meas tran pix_third  avg i(vpixi) from=8.7u to=9.4u
+let read_step = out_third - out_second
+let k_col = (far_third - far_second) / (pix_third - pix_second)
+set k_col_v = "$&k_col"
 let share_fraction = (gate_after - gate_before) / (mg_end - gate_before)
 set read_step_v = "$&read_step"
 set share_v = "$&share_fraction"
@@ -160,25 +181,61 @@ noise v(outs) itest dec 20 0.1 1g 1
 setplot previous
 write noise.raw
 
-* charge per volt on the detector node: C_pix from VPIXS's ac current
+* ---------------------------------------------------------------- admittances at 100 kHz
+* VREF driven, then ITEST: the first run gives the column's admittance over
+* the feedback network's, the second the feedback network's own, so C_F
+* comes with its wiring and the amplifier's finite gain drops out. RFB
+* dominates that network at 100 kHz and checks the solution.
 alter @itest[acmag] = 0
+alter @vrefs[acmag] = 1
+ac lin 1 100k 100k
+let ratio = (v(out) - v(col)) / v(col)
+let ratio_re = mean(real(ratio))
+let ratio_im = mean(imag(ratio))
+set ratio_re_v = "$&ratio_re"
+set ratio_im_v = "$&ratio_im"
+alter @vrefs[acmag] = 0
+
+alter @itest[acmag] = 1
+ac lin 1 100k 100k
+let omega = 2 * pi * 100e3
+let ratio = $ratio_re_v + j($ratio_im_v)
+let y_f = 1 / (ratio * v(col) + v(col) - v(out))
+let y_col = ratio * y_f
+let c_col = mean(imag(y_col)) / omega
+let g_col = mean(real(y_col))
+let cf_total = mean(imag(y_f)) / omega
+let r_fb_ac = 1 / mean(real(y_f))
+let y_f_re = mean(real(y_f))
+let y_f_im = mean(imag(y_f))
+set c_col_v = "$&c_col"
+set g_col_v = "$&g_col"
+set cf_total_v = "$&cf_total"
+set r_fb_ac_v = "$&r_fb_ac"
+set y_f_re_v = "$&y_f_re"
+set y_f_im_v = "$&y_f_im"
+alter @itest[acmag] = 0
+
+* the column's conductance in a read, with PIX floating on the detector
+alter @rpix[resistance] = 300e6
+alter @vrefs[acmag] = 1
+ac lin 1 100k 100k
+let y_read = (v(out) - v(col)) / v(col) * ($y_f_re_v + j($y_f_im_v))
+let g_read = mean(real(y_read))
+set g_read_v = "$&g_read"
+alter @vrefs[acmag] = 0
+alter @rpix[resistance] = 1m
+
+* ---------------------------------------------------------------- detector node and pixel
+* C_pix from VPIXS's ac current and gm from the pixel's, the little that COL
+* moves taken back through the column's conductance
 alter @vpixs[acmag] = 1
 ac lin 1 10k 10k
 let c_pix = mean(abs(i(vpixs))) / (2 * pi * 10e3)
+let pixel_gm = mean(real(i(vpixi) + $g_col_v * v(col_far)))
 set c_pix_v = "$&c_pix"
+set pixel_gm_v = "$&pixel_gm"
 alter @vpixs[acmag] = 0
-
-* column capacitance at 100 kHz, with VREF driven: the current through C_F
-* and RFB over the column's own voltage, so the amplifier's finite gain
-* drops out
-alter @vrefs[acmag] = 1
-ac lin 1 100k 100k
-let omega = 2 * pi * 100e3
-let y_f = 1 / 300e3 + j(omega * $cf_v)
-let y_col = (v(out) - v(col)) * y_f / v(col)
-let c_col = mean(imag(y_col)) / omega
-set c_col_v = "$&c_col"
-alter @vrefs[acmag] = 0
 
 * ---------------------------------------------------------------- reset state
 * The state in which IRST opens: awake, IRST closed, SEL, EN and SMP low,
@@ -193,11 +250,14 @@ alter @vsld[dc] = 0
 alter @vsmd[dc] = 0
 alter @vacd[dc] = 0
 let section = $c_col_v / (4 * $cf_v)
+let plate = $cf_total_v / $cf_v
 set section_v = "$&section"
+set plate_v = "$&plate"
 alter @eqw1[gain] = $section_v
 alter @eqw2[gain] = $section_v
 alter @eqw3[gain] = $section_v
 alter @eqw4[gain] = $section_v
+alter @eqf[gain] = $plate_v
 alter @itest[acmag] = 1
 noise v(qc) itest dec 20 0.1 1g 1
 setplot previous
@@ -219,11 +279,17 @@ echo "t_frame = 33.3e-3" >> noise.txt
 echo "t_row = 33.3e-6" >> noise.txt
 echo "charge_gain = $&charge_gain" >> noise.txt
 echo "cf = $cf_v" >> noise.txt
+echo "cf_total = $cf_total_v" >> noise.txt
 echo "r_fb = 300e3" >> noise.txt
 echo "col_v = $col_v" >> noise.txt
 echo "vref_v = 0.6" >> noise.txt
 echo "out_v = $out_v" >> noise.txt
 echo "c_col = $c_col_v" >> noise.txt
+echo "g_col = $g_col_v" >> noise.txt
+echo "g_read = $g_read_v" >> noise.txt
+echo "k_col = $k_col_v" >> noise.txt
+echo "c_pix = $c_pix_v" >> noise.txt
+echo "pixel_gm = $pixel_gm_v" >> noise.txt
 * IRST opens T_S plus 12 ticks before the hold opens
 echo "delta_s = 2.5e-6" >> noise.txt
 echo "temp_c = $temp" >> noise.txt
@@ -279,7 +345,14 @@ let c_pix_ff = $c_pix_v * 1e15
 let c_col_pf = $c_col_v * 1e12
 let sink_gm_us = $sink_gm_v * 1e6
 let vrst_level = $vrst_v
-print c_pix_ff c_col_pf sink_gm_us vrst_level
+let cf_total_ff = $cf_total_v * 1e15
+let r_fb_ac_kohm = $r_fb_ac_v * 1e-3
+let g_col_us = $g_col_v * 1e6
+let g_read_us = $g_read_v * 1e6
+let pixel_gm_us = $pixel_gm_v * 1e6
+let k_col_kohm = $k_col_v * 1e-3
+print c_pix_ff c_col_pf sink_gm_us vrst_level cf_total_ff r_fb_ac_kohm g_col_us g_read_us pixel_gm_us
+print k_col_kohm
 * batch mode would run the analysis a second time
 quit
 .endc

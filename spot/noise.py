@@ -14,26 +14,52 @@ in which SMP opens in a normal row, with the sink's sampling capacitor as its
 output.
 
 noise.txt holds `name = value` lines, plain numbers in SI units, for t_s,
-t_frame, t_row, charge_gain (from the deck's transient read), cf, r_fb (the
-bench's DC path across C_F), c_col, delta_s, temp_c, sink_gm (the output
-device's transconductance with its degeneration), share_fraction (the held
-gate's step per row over its error), c_share (the sampling capacitor), and
-col_v, vref_v and out_v of the read state's operating point: the column within
-20 mV of VREF and OUT inside 0.3 to 3.0 V.
+t_frame, t_row, charge_gain (from the deck's transient read), cf (the unit
+capacitors of C_F, the charge gain's own), cf_total (C_F with its wiring, by
+AC), r_fb (the bench's DC path across C_F), c_col, g_col (the column's
+conductance in the read state, PIX held as in the .noise runs), g_read (the
+same with PIX floating on the detector, as in a read), k_col (the column's
+voltage at the pixel per current while IRST is open, without r_fb), c_pix
+and pixel_gm (the detector node's capacitance and the pixel's
+transconductance), delta_s,
+temp_c, sink_gm (the output device's transconductance with its
+degeneration), share_fraction (the held gate's step per row over its error),
+c_share (the sampling capacitor), and col_v, vref_v and out_v of the read
+state's operating point: the column within 20 mV of VREF and OUT inside 0.3
+to 3.0 V.
 
 Four files name instance paths, one a line (such as n.xcol.xsink.xramp.).
 noise_frozen.txt: devices whose noise reaches the column only through the held
 sink gate, and the bench's own DC path; the read leaves them out.
-noise_output.txt: the integrator and its references, a voltage noise at the
-amplifier's input that the read takes at IRST opening and again delta_s later,
-when the hold opens. noise_hold.txt: the hold buffer, sampled on the holds as
+noise_output.txt: the integrator and its references, a voltage noise e at the
+amplifier's input. noise_hold.txt: the hold buffer, sampled on the holds as
 it is. Every other device feeds the column as a current that the window
 integrates. noise_reset_excluded.txt: devices left out of the column's reset
 charge, the integrator's amplifier and references, whose part the amplifier
-term already carries. noise_reset_switch.txt: lines of an instance prefix, its cell and the
-nets of the reset switch's gates; the devices of that cell (in the netlist of
-$SIGNOFF_NETLIST) whose gate is on one of those nets stay in, so that the
-switch's own noise is kept when the drawn integrator has no instance names.
+term already carries. noise_reset_switch.txt: lines of an instance prefix, its
+cell and the nets of the reset switch's gates; the devices of that cell (in
+the netlist of $SIGNOFF_NETLIST) whose gate is on one of those nets stay in,
+so that the switch's own noise is kept when the drawn integrator has no
+instance names.
+
+The amplifier holds the column at VREF + e. Once IRST opens at t0, C_F carries
+the column's charge C_COL*de/dt and the current G*e that e draws through the
+selected pixel and the sink during the window, so the held OUT is
+(1 + r)*e(t0 + delta) - r*e(t0) + (G/C_F)*(integral of e over the window),
+r = C_COL/C_F. The last part refers e to PIX at about G/gm and must stay in.
+The column also sits k_col*I away from VREF + e while a current I flows, so
+within the window the pixel takes back G*k_col/(1 + G*k_col) of both
+currents, as it does of the signal's. In the bench, with r_fb across C_F, e
+reaches OUT through 1 + Y_COL*Z_F with Y_COL = G + j*omega*C_COL, which the
+script divides out.
+
+A current at the column during the window (the sink's error from its held
+gate) and the charge left on the column when IRST opens are collected as the
+signal current is, so they are referred to the input through the pixel's
+gm*T_S/C_PIX. The read term is the column current density that the bench
+passes to C_F, which meets the same collected fraction as the signal, so it
+is referred through the whole charge gain. The amplifier and hold terms are
+voltages at OUT, referred through the whole charge gain too.
 
 The held sink gate takes a share_fraction of its error in each row, so the
 sampled noise reaches it through a first-order filter at the row rate, and
@@ -55,8 +81,9 @@ from spot.raw import RawError, read_plot
 
 BOLTZMANN = 1.380649e-23
 ELECTRON = 1.602176634e-19
-SCALARS = ("t_s", "t_frame", "t_row", "charge_gain", "cf", "r_fb", "c_col", "delta_s",
-           "temp_c", "sink_gm", "share_fraction", "c_share", "col_v", "vref_v", "out_v")
+SCALARS = ("t_s", "t_frame", "t_row", "charge_gain", "cf", "cf_total", "r_fb", "c_col", "g_col",
+           "g_read", "k_col", "c_pix", "pixel_gm", "delta_s", "temp_c", "sink_gm", "share_fraction",
+           "c_share", "col_v", "vref_v", "out_v")
 
 # Fine grids resolve the sin^2 terms up to these many periods, then take their mean.
 PERIODS_RESOLVED = 200
@@ -86,6 +113,9 @@ def read_scalars(path):
             raise NoiseError(f"{path}: {name} = {values[name]} is not a positive number")
     if not 0 < values["share_fraction"] <= 1:
         raise NoiseError(f"{path}: share_fraction = {values['share_fraction']} is outside 0 to 1")
+    if not 0.98 <= values["cf_total"] / values["cf"] <= 1.5:
+        raise NoiseError(f"{path}: cf_total = {values['cf_total']:.4g} F is not C_F's "
+                         f"{values['cf']:.4g} F with its wiring")
     if abs(values["col_v"] - values["vref_v"]) > 0.02 or not 0.3 <= values["out_v"] <= 3.0:
         raise NoiseError(f"{path}: the operating point is not the read state (COL "
                          f"{values['col_v']:.3f} V against VREF {values['vref_v']:.3f} V, "
@@ -117,6 +147,26 @@ def device_totals(names, prefix):
                        for other in found)]
 
 
+def read_transfer(frequency, c_f, c_col, conductance, window, delta, k_col=0.0):
+    """Held OUT per volt of e at the amplifier's input, against e at the hold:
+    (1 + r) - r*exp(-j*omega*delta) for the column's charge, and the window's
+    integral of e, which starts delta before the hold, times G/C_F. The
+    column sits k_col*I from VREF + e while a current I flows, so during the
+    window the pixel takes back G*k_col/(1 + G*k_col) of both currents."""
+    omega = 2 * np.pi * frequency
+    ratio = c_col / c_f
+    collected = conductance / (1 + conductance * k_col)
+    integral = window * np.sinc(frequency * window) * np.exp(1j * np.pi * frequency * window)
+    window_part = collected / c_f * (1 - 1j * omega * k_col * c_col) * integral
+    return 1 + ratio - (ratio - window_part) * np.exp(-1j * omega * delta)
+
+
+def bench_gain(frequency, c_f, r_fb, c_col, conductance):
+    """Noise gain 1 + Y_COL*Z_F of the bench's read state, r_fb across C_F."""
+    omega = 2 * np.pi * frequency
+    return 1 + (conductance + 1j * omega * c_col) * r_fb / (1 + 1j * omega * r_fb * c_f)
+
+
 @dataclass
 class Spectrum:
     """Column current density (A/sqrt(Hz)), density at the bench's output node
@@ -138,18 +188,12 @@ class Spectrum:
     def column(self):
         return np.clip(1 - self.frozen - self.at_output - self.at_hold, 0, 1)
 
-    def amplifier_transfer_squared(self, c_f, r_fb, c_col, delta):
-        """|H|^2 from the amplifier's output noise in the bench to the read.
-
-        A voltage noise e at the amplifier's input reaches OUT as
-        (1 + r)*e(t) - r*e(t0) with r = C_col/C_F, since the column keeps the
-        charge that e(t0) left on it when IRST opened; the hold opens delta
-        after that. In the bench, with r_fb across C_F, it reaches OUT through
-        the noise gain 1 + Y_col*Z_F, the column taken as its capacitance."""
-        omega = 2 * np.pi * self.frequency
-        ratio = c_col / c_f
-        read = 1 + ratio * (1 - np.exp(-1j * omega * delta))
-        bench = 1 + 1j * omega * c_col * r_fb / (1 + 1j * omega * r_fb * c_f)
+    def amplifier_transfer_squared(self, c_f, r_fb, c_col, delta, window, g_bench, g_read, k_col):
+        """|H|^2 from the amplifier's part of OUT in the bench to the held OUT
+        of a read: the read's transfer over the bench's noise gain, each with
+        the column's conductance of its own state."""
+        read = read_transfer(self.frequency, c_f, c_col, g_read, window, delta, k_col)
+        bench = bench_gain(self.frequency, c_f, r_fb, c_col, g_bench)
         return np.abs(read / bench) ** 2
 
     def loop_gain_squared(self, c_f, r_fb):
@@ -349,8 +393,8 @@ def partition_variance(c_share, share, temp_c, samples=2):
     return samples * per_row / (1 - (1 - share) ** 2)
 
 
-def to_electrons(charge_variance, charge_gain):
-    return math.sqrt(charge_variance) / charge_gain / ELECTRON
+def to_electrons(charge_variance, gain):
+    return math.sqrt(charge_variance) / gain / ELECTRON
 
 
 def estimate(spectrum, scalars, reset=None, sample=None):
@@ -363,30 +407,39 @@ def estimate(spectrum, scalars, reset=None, sample=None):
     C_F times the reset density, not C_COL times the column's voltage: the
     column wire's own noise moves charge along the wire and leaves the net's
     total as it was, and C_F holds part of that total."""
-    t_s, t_frame = scalars["t_s"], scalars["t_frame"]
-    current_psd = spectrum.current ** 2 * spectrum.loop_gain_squared(scalars["cf"], scalars["r_fb"])
+    t_s, t_frame, c_f = scalars["t_s"], scalars["t_frame"], scalars["cf"]
+    current_psd = spectrum.current ** 2 * spectrum.loop_gain_squared(c_f, scalars["r_fb"])
     read = read_charge_variance(spectrum.frequency, current_psd * spectrum.column, t_s, t_frame)
-    transfer = spectrum.amplifier_transfer_squared(scalars["cf"], scalars["r_fb"], scalars["c_col"],
-                                                   scalars["delta_s"])
+    transfer = spectrum.amplifier_transfer_squared(scalars["cf_total"], scalars["r_fb"], scalars["c_col"],
+                                                   scalars["delta_s"], t_s, scalars["g_col"],
+                                                   scalars["g_read"], scalars["k_col"])
     output_psd = spectrum.output ** 2 * (spectrum.at_output * transfer + spectrum.at_hold)
-    amplifier = scalars["cf"] ** 2 * sampled_voltage_variance(spectrum.frequency, output_psd, t_frame)
+    amplifier = c_f ** 2 * sampled_voltage_variance(spectrum.frequency, output_psd, t_frame)
     column = 0.0
     if reset is not None:
-        column = scalars["cf"] ** 2 * sampled_voltage_variance(reset[0], reset[1] ** 2, t_frame)
+        column = c_f ** 2 * sampled_voltage_variance(reset[0], reset[1] ** 2, t_frame)
     share = scalars["share_fraction"]
     gate = partition_variance(scalars["c_share"], share, scalars["temp_c"]) if share < 1 else 0.0
     if sample is not None:
         gate += shared_gate_variance(sample[0], sample[1] ** 2, share, scalars["t_row"], t_frame)
     sink = (scalars["sink_gm"] * t_s) ** 2 * gate
+
     gain = scalars["charge_gain"]
-    figures = {
-        "input_noise_e": to_electrons(read + amplifier + column + sink, gain),
-        "short_cycle_noise_e": to_electrons(read + amplifier + column, gain),
+    pixel_gain = scalars["pixel_gm"] * t_s / scalars["c_pix"]
+    terms = {
         "noise_read_e": to_electrons(read, gain),
         "noise_amplifier_e": to_electrons(amplifier, gain),
-        "noise_reset_e": to_electrons(column, gain),
-        "noise_sink_sample_e": to_electrons(sink, gain),
+        "noise_reset_e": to_electrons(column, pixel_gain),
+        "noise_sink_sample_e": to_electrons(sink, pixel_gain),
+    }
+    short_cycle = math.sqrt(sum(terms[name] ** 2 for name in
+                                ("noise_read_e", "noise_amplifier_e", "noise_reset_e")))
+    figures = {
+        "input_noise_e": math.hypot(short_cycle, terms["noise_sink_sample_e"]),
+        "short_cycle_noise_e": short_cycle,
+        **terms,
         "sink_gate_uv": math.sqrt(gate / 2) * 1e6,
+        "pixel_gain": pixel_gain,
     }
     for name, value in figures.items():
         if not math.isfinite(value) or value < 0:

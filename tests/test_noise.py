@@ -17,10 +17,14 @@ KT_300 = 1.380649e-23 * 300.15
 Q = 1.602176634e-19
 
 SCALARS = {
-    "cf": 320e-15, "r_fb": 1e15, "t_s": 1e-6, "t_frame": 33.3e-3, "t_row": 33.3e-6,
-    "charge_gain": 20.0, "c_col": 13e-12, "delta_s": 2.5e-6, "temp_c": 27.0, "sink_gm": 10e-6,
-    "share_fraction": 0.02, "c_share": 100e-15, "col_v": 0.6003, "vref_v": 0.6, "out_v": 1.2,
+    "cf": 320e-15, "cf_total": 335e-15, "r_fb": 1e15, "t_s": 1e-6, "t_frame": 33.3e-3,
+    "t_row": 33.3e-6, "charge_gain": 20.0, "c_col": 13e-12, "g_col": 38e-6, "g_read": 34e-6,
+    "k_col": 4e3, "c_pix": 1.2e-12, "pixel_gm": 30e-6, "delta_s": 2.5e-6, "temp_c": 27.0,
+    "sink_gm": 10e-6, "share_fraction": 0.02, "c_share": 100e-15, "col_v": 0.6003, "vref_v": 0.6,
+    "out_v": 1.2,
 }
+# gm*T_S/C_pix of the pixel, which refers the sink and column terms
+PIXEL_GAIN = 25.0
 FREQUENCY = np.geomspace(0.1, 1e10, 1101)
 S_I = 1e-26
 
@@ -172,14 +176,15 @@ def inputs_of(folder):
 
 def test_column_term_leaves_the_amplifier_out(tmp_path):
     # A quarter of the net's reset charge is the switch's; two resets a frame
-    # apart double its variance, and C_F turns the output step into charge.
-    # Taken as C_COL times a column voltage, it would read 40 times higher.
+    # apart double its variance, and C_F turns the output step into charge,
+    # which the pixel's gain refers to the input. Taken as C_COL times a
+    # column voltage, it would read 40 times higher.
     write_inputs(tmp_path)
     reset, sample = inputs_of(tmp_path)
     figures = noise.estimate(column_only(), SCALARS, reset, sample)
     charge = 320e-15 * math.sqrt(2 * 0.25 * RESET_TOTAL)
-    assert figures["noise_reset_e"] == pytest.approx(charge / 20 / Q, rel=2e-2)
-    assert figures["noise_reset_e"] < charge * 13e-12 / 320e-15 / 20 / Q / 30
+    assert figures["noise_reset_e"] == pytest.approx(charge / PIXEL_GAIN / Q, rel=2e-2)
+    assert figures["noise_reset_e"] < charge * 13e-12 / 320e-15 / PIXEL_GAIN / Q / 30
 
 
 def test_reset_switch_is_found_by_its_gate(tmp_path):
@@ -250,7 +255,7 @@ def test_sink_sample_term_and_sums(tmp_path):
     reset, sample = inputs_of(tmp_path)
     figures = noise.estimate(column_only(), SCALARS, reset, sample)
     gate = 2 * SAMPLE_TOTAL * 0.02 / 1.98 + noise.partition_variance(100e-15, 0.02, 27.0)
-    sink = math.sqrt(gate) * 10e-6 * 1e-6 / 20 / Q
+    sink = math.sqrt(gate) * 10e-6 * 1e-6 / PIXEL_GAIN / Q
     assert figures["noise_sink_sample_e"] == pytest.approx(sink, rel=2e-2)
     assert figures["sink_gate_uv"] == pytest.approx(math.sqrt(gate / 2) * 1e6, rel=2e-2)
     assert figures["short_cycle_noise_e"] == pytest.approx(math.sqrt(
@@ -266,6 +271,22 @@ def test_sink_sample_follows_the_gain_of_the_output(tmp_path):
     low = noise.estimate(column_only(), SCALARS, reset, sample)
     high = noise.estimate(column_only(), dict(SCALARS, sink_gm=20e-6), reset, sample)
     assert high["noise_sink_sample_e"] == pytest.approx(2 * low["noise_sink_sample_e"], rel=1e-9)
+
+
+def test_sampled_terms_follow_the_pixel_not_the_whole_gain(tmp_path):
+    # The sink's error current and the column's reset charge are collected as
+    # the signal current is, so the whole charge gain leaves them as they are
+    # and the pixel's gm refers them; the read term follows the whole gain.
+    write_inputs(tmp_path)
+    reset, sample = inputs_of(tmp_path)
+    base = noise.estimate(column_only(), SCALARS, reset, sample)
+    halved = noise.estimate(column_only(), dict(SCALARS, charge_gain=40.0), reset, sample)
+    stronger = noise.estimate(column_only(), dict(SCALARS, pixel_gm=60e-6), reset, sample)
+    for name in ("noise_sink_sample_e", "noise_reset_e"):
+        assert halved[name] == pytest.approx(base[name], rel=1e-12)
+        assert stronger[name] == pytest.approx(base[name] / 2, rel=1e-12)
+    assert halved["noise_read_e"] == pytest.approx(base["noise_read_e"] / 2, rel=1e-12)
+    assert base["pixel_gain"] == pytest.approx(PIXEL_GAIN, rel=1e-12)
 
 
 def test_spectrum_must_cover_the_window():
@@ -332,12 +353,83 @@ def test_amplifier_noise_through_reset_and_sample():
     # (1 + r)^2 + r^2 on average against the bench's (1 + r)^2.
     zero = np.zeros_like(FREQUENCY)
     spectrum = noise.Spectrum(FREQUENCY, zero, zero, zero, zero)
-    transfer = spectrum.amplifier_transfer_squared(320e-15, 1e6, 13e-12, 2.5e-6)
+    transfer = spectrum.amplifier_transfer_squared(320e-15, 1e6, 13e-12, 2.5e-6, 1e-6, 0.0, 0.0, 0.0)
     ratio = 13e-12 / 320e-15
     assert transfer[0] == pytest.approx(1, rel=1e-2)
     band = (FREQUENCY > 1e8) & (FREQUENCY < 1e9)
     expected = ((1 + ratio) ** 2 + ratio ** 2) / (1 + ratio) ** 2
     assert transfer[band].mean() == pytest.approx(expected, rel=0.1)
+
+
+def test_read_transfer_without_conductance_is_the_column_charge():
+    ratio = 13e-12 / 320e-15
+    old = 1 + ratio * (1 - np.exp(-2j * np.pi * FREQUENCY * 2.5e-6))
+    for k_col in (0.0, 4e3):
+        new = noise.read_transfer(FREQUENCY, 320e-15, 13e-12, 0.0, 1e-6, 2.5e-6, k_col)
+        assert np.allclose(new, old, rtol=1e-12, atol=0)
+
+
+def test_constant_noise_through_the_window():
+    # A constant e: the held OUT less OUT at IRST opening (e itself) is
+    # G*T_S*e/C_F, and the pixel takes back G*K/(1 + G*K) of that current.
+    frequency = np.array([1e-6])
+    opening = np.exp(-2j * np.pi * frequency * 2.5e-6)
+    plain = noise.read_transfer(frequency, 320e-15, 13e-12, 34e-6, 1e-6, 2.5e-6) - opening
+    assert plain[0] == pytest.approx(34e-6 * 1e-6 / 320e-15, rel=1e-6)
+    assert abs(plain[0]) == pytest.approx(106.25, rel=1e-6)
+    held = noise.read_transfer(frequency, 320e-15, 13e-12, 34e-6, 1e-6, 2.5e-6, 4e3) - opening
+    assert held[0] == pytest.approx(34e-6 * 1e-6 / (320e-15 * (1 + 34e-6 * 4e3)), rel=1e-6)
+
+
+@pytest.mark.parametrize("k_col", [0.0, 4e3])
+def test_read_transfer_against_a_sine_in_time(k_col):
+    # OUT at the hold for e = sin(omega t + phase), summed in time: the column's
+    # charge from IRST opening, and the window's current from IRST opening for
+    # T_S, each reduced by 1 + G*K inside the window. A window placed at the
+    # end, or a sign turned, misses by far more than the tolerance.
+    c_f, c_col, conductance, window, delta = 320e-15, 13e-12, 34e-6, 1e-6, 2.5e-6
+    collected = conductance / (1 + conductance * k_col)
+    for frequency in (3e3, 170e3, 1.3e6):
+        omega = 2 * np.pi * frequency
+        for phase in (0.0, 1.1):
+            def e(t):
+                return np.sin(omega * t + phase)
+            time = np.linspace(0, window, 20001)
+            integral = np.trapezoid(e(time), time)
+            ratio = c_col / c_f
+            held = (e(delta) + ratio * (e(delta) - e(0))
+                    - ratio * conductance * k_col / (1 + conductance * k_col) * (e(window) - e(0))
+                    + collected / c_f * integral)
+            gain = noise.read_transfer(np.array([frequency]), c_f, c_col, conductance, window, delta, k_col)[0]
+            assert (gain * np.exp(1j * (omega * delta + phase))).imag == pytest.approx(held, rel=1e-6, abs=1e-6)
+
+
+def test_bench_gain_with_the_column_conductance():
+    # r_fb across C_F: 1 + G*r_fb well below the feedback pole, 1 + C_COL/C_F
+    # well above it.
+    gain = noise.bench_gain(np.array([1.0, 1e9]), 320e-15, 300e3, 13e-12, 34e-6)
+    assert gain[0] == pytest.approx(1 + 34e-6 * 300e3, rel=1e-4)
+    assert abs(gain[1]) == pytest.approx(1 + 13e-12 / 320e-15, rel=1e-3)
+    assert abs(gain[0]) == pytest.approx(11.2, rel=1e-3)
+
+
+def test_amplifier_white_noise_through_the_window():
+    # A white e rolled off at 10 MHz, with a column of 1 fF: the hold takes
+    # its variance pi*S*f_c/2, and the window (G/C_F)^2 times the variance
+    # S*T_S/2 of e's integral, independent of it; two reads double both.
+    # The bench's own noise gain is divided out, so it is put in here.
+    white, corner = 1e-16, 1e7
+    scalars = dict(SCALARS, c_col=1e-15, r_fb=300e3, k_col=0.0)
+    gain = np.abs(noise.bench_gain(FREQUENCY, scalars["cf_total"], 300e3, 1e-15, scalars["g_col"]))
+    density = np.sqrt(white / (1 + (FREQUENCY / corner) ** 2)) * gain
+    zero = np.zeros_like(FREQUENCY)
+    spectrum = noise.Spectrum(FREQUENCY, zero + 1e-30, density, zero, np.ones_like(FREQUENCY))
+    figures = noise.estimate(spectrum, scalars)
+    window = (34e-6 / 335e-15) ** 2 * white * 1e-6 / 2
+    volts = math.sqrt(2 * (math.pi * white * corner / 2 + window))
+    assert figures["noise_amplifier_e"] == pytest.approx(320e-15 * volts / 20 / Q, rel=2e-2)
+    quiet = noise.estimate(spectrum, dict(scalars, g_read=1e-12))
+    assert figures["noise_amplifier_e"] > 2 * quiet["noise_amplifier_e"]
 
 
 def test_amplifier_noise_is_sampled_at_the_output():
@@ -367,6 +459,14 @@ def test_script_fails_off_the_read_state(tmp_path, state):
     assert "read state" in result.stderr
 
 
+@pytest.mark.parametrize("change", [{"cf_total": 300e-15}, {"cf_total": 640e-15}])
+def test_script_fails_on_a_feedback_capacitance_off_c_f(tmp_path, change):
+    write_inputs(tmp_path, scalars=dict(SCALARS, **change))
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "cf_total" in result.stderr
+
+
 @pytest.mark.parametrize("share", [0.0, 1.5, -0.02])
 def test_script_fails_on_a_share_outside_one(tmp_path, share):
     write_inputs(tmp_path, scalars=dict(SCALARS, share_fraction=share))
@@ -378,11 +478,13 @@ def test_reset_excluded_path_that_matches_nothing_fails(tmp_path):
     assert run(tmp_path).returncode != 0
 
 
-@pytest.mark.parametrize("damage", ["missing", "garbled", "nan", "negative"])
+@pytest.mark.parametrize("damage", ["missing", "missing_g", "garbled", "nan", "negative"])
 def test_script_fails_on_bad_scalars(tmp_path, damage):
     scalars = dict(SCALARS)
     if damage == "missing":
         del scalars["c_col"]
+    elif damage == "missing_g":
+        del scalars["g_read"]
     write_inputs(tmp_path, scalars=scalars)
     text = (tmp_path / "noise.txt").read_text()
     if damage == "garbled":
