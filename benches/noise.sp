@@ -73,10 +73,10 @@ EQF    qc    qw4 col out  1
 *   11.0 IRST closes, 11.1 VRST rises by 10 mV, 11.5 to 13.0 SMP high with
 *        ACQ low (one normal row, whose step of the held gate gives the
 *        share fraction)
-* OUT's level at the hold drifts down for tens of microseconds after the
-* wake state ends: the first read sits 6 mV above the second, the second
-* less than 1 mV above the third. The gain is taken from the second and
-* third to keep that drift out of the step.
+* OUT at the end of a read drifts down for tens of microseconds after the
+* wake state ends: with no step, the first read ends 6 mV above the second
+* and the second 1.3 mV above the third. The gain is taken from the second
+* and third to keep most of that drift out of the step.
 .param lv = {vdd_lv}
 VPDD    pd_d    0       0
 VPDT    pd_lv   pd_d    0

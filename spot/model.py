@@ -46,8 +46,10 @@ class Parameters:
     e_settle: float        # charge fraction that the nine units of C_F miss at the hold
     hold_transfer: float   # held step over the integrator's step
     c_f: float             # feedback capacitance, F
+    c_f_total: float       # the same with its wiring, F
     c_par: float           # capacitance on PIX besides the detector, F
     c_col: float           # column capacitance, F
+    g_read: float          # column conductance in a read, pixel and sink, PIX floating, S
     i_sink: float          # sink output current, A
     gm_sink: float         # degenerated sink output transconductance, S
     v_full: float          # output swing above the reset level, V
@@ -90,6 +92,8 @@ class Parameters:
             raise ModelError(f"e_settle of {self.e_settle} is not a small fraction")
         if not self.share < 1:
             raise ModelError(f"share of {self.share} is not a fraction")
+        if not 0.98 <= self.c_f_total / self.c_f <= 1.5:
+            raise ModelError(f"c_f_total of {self.c_f_total} is not C_F with its wiring")
 
 
 SIGNED = {"temp_c", "e_settle", "gm_slope"}
@@ -220,11 +224,12 @@ def gate_variance(p):
 def amplifier_variance(p, ts_code=7):
     """Held output's variance (V^2) between the two reads from the
     integrator's input noise e: OUT takes (1 + r)e(t) - r e(t0), r =
-    C_COL/C_F, the hold opening delta after IRST, and reaches the hold
-    through the buffer's bandwidth."""
+    C_COL/C_F, the hold opening delta after IRST, and (G/C_F) times e's
+    integral over the window, each current of the window reduced by
+    1 + G·K, and reaches the hold through the buffer's bandwidth."""
     delta = window(ts_code) + SETTLE_TICKS * TICK
-    ratio = p.c_col / p.c_f
-    transfer = np.abs(1 + ratio * (1 - np.exp(-2j * np.pi * FREQUENCY * delta))) ** 2
+    transfer = np.abs(noise.read_transfer(FREQUENCY, p.c_f_total, p.c_col, p.g_read, window(ts_code),
+                                          delta, p.k)) ** 2
     buffer = 1 / (1 + (FREQUENCY / p.hold_corner) ** 2)
     density = transfer * buffer * spectrum(p.amp_white, p.amp_flicker, p.amp_corner)
     return noise.sampled_voltage_variance(FREQUENCY, density, FRAME)
@@ -237,12 +242,11 @@ def hold_variance(p):
 
 def noise_terms(p, ts_code=7):
     """Input-referred noise in electrons rms, array operation, each term over
-    the two reads. Column currents reach the input as the signal current
-    does; the charge left on the column and OUT's noise as the signal's
-    output charge does."""
+    the two reads. Column currents and the charge left on the column when
+    IRST opens reach the input as the signal current does; OUT's noise as
+    the signal's output charge does."""
     kt = BOLTZMANN * (p.temp_c + 273.15)
     to_input = column_to_input(p, ts_code) / ELECTRON
-    frozen = (1 + p.g * p.k) * to_input
     at_out = p.c_f / (charge_gain(p, ts_code) * ELECTRON)
     at_hold = p.c_f / (output_gain(p, ts_code) * ELECTRON)
     sink_charge = p.gm_sink * window(ts_code) * math.sqrt(gate_variance(p))
@@ -250,7 +254,7 @@ def noise_terms(p, ts_code=7):
         "pixel_e": math.sqrt(read_variance(p.pixel_white, p.pixel_flicker, ts_code)) * to_input,
         "sink_running_e": math.sqrt(read_variance(p.sink_white, p.sink_flicker, ts_code)) * to_input,
         "sink_sample_e": sink_charge * to_input,
-        "column_reset_e": math.sqrt(2 * kt * p.c_reset) * frozen,
+        "column_reset_e": math.sqrt(2 * kt * p.c_reset) * to_input,
         "integrator_e": math.sqrt(amplifier_variance(p, ts_code)) * at_out,
         "hold_e": math.sqrt(hold_variance(p)) * at_hold,
     }

@@ -300,7 +300,10 @@ VSMP    smp      0  {{vdd}}
 VSMPB   smpb     0  0
 VIRST   irst     0  {{vdd}}
 VIRSTB  irstb    0  0
-VPIXC   pixc     0  {vrst}
+* RPIXC rises to 300 MOhm to let PIX float on its detector for one AC run
+VPIXC   pixc_src 0  {vrst}
+RPIXC   pixc_src pixc 1m
+CDETC   pixc     0  1p
 XPIXC   pixc far vdd vrst off sel 0 spot_pixel
 XLOAD   far col vrst vdd 0 spot_column_load
 XSINKC  col vdd vrst en enb smp smpb off on pd pdb vbn 0 spot_sink
@@ -318,8 +321,9 @@ ISH     0  xsinkc.sh dc 0 ac 0
 RFB     out      col 1e12
 ITEST   0  col   dc 0 ac 0
 
-* Charge on the column net over C_F: C_F at its voltage and the load's
-* capacitance spread over its four sections; gains set once C_COL is known.
+* Charge on the column net over C_F: C_F with its wiring at its voltage and
+* the load's capacitance spread over its four sections; gains set once both
+* are known.
 EQW1    qw1      0    xload.n1 0 0
 EQW2    qw2      qw1  xload.n2 0 0
 EQW3    qw3      qw2  xload.n3 0 0
@@ -381,21 +385,49 @@ alter @rshb[resistance] = 1e12
 
 * ---------------------------------------------------------------- integrating
 * IRST open, pixel selected and sink enabled; {r_fb} Ohm across C_F keeps
-* the read state against the pixel-to-sink mismatch. The column's
-* admittance is the current through C_F and RFB over its own voltage.
+* the read state against the pixel-to-sink mismatch. VREF driven, then
+* ITEST: the first run gives the column's admittance over the feedback
+* network's, the second the feedback network's own, so C_F comes with its
+* wiring.
 alter @virst[dc] = 0
 alter @virstb[dc] = $vdd_v
 alter @rfb[resistance] = {r_fb}
 alter @vrefs[acmag] = 1
 ac lin 1 100k 100k
+let ratio = (v(out) - v(col)) / v(col)
+let tmp = mean(real(ratio))
+set ratio_re = "$&tmp"
+let tmp = mean(imag(ratio))
+set ratio_im = "$&tmp"
+alter @vrefs[acmag] = 0
+alter @itest[acmag] = 1
+ac lin 1 100k 100k
 let omega = 2 * pi * 100e3
-let y_f = 1 / {r_fb} + j(omega * {c_f})
-let y_col = (v(out) - v(col)) * y_f / v(col)
+let ratio = $ratio_re + j($ratio_im)
+let y_f = 1 / (ratio * v(col) + v(col) - v(out))
+let y_col = ratio * y_f
 let tmp = mean(imag(y_col)) / omega
 set c_col_v = "$&tmp"
 echo "c_col = $c_col_v"
 let tmp = mean(real(y_col))
 echo "g_col = $&tmp"
+let tmp = mean(imag(y_f)) / omega
+set c_f_total_v = "$&tmp"
+echo "c_f_total = $c_f_total_v"
+let tmp = mean(real(y_f))
+set y_f_re = "$&tmp"
+let tmp = mean(imag(y_f))
+set y_f_im = "$&tmp"
+alter @itest[acmag] = 0
+
+* the column's conductance in a read, PIX floating on its detector
+alter @rpixc[resistance] = 300e6
+alter @vrefs[acmag] = 1
+ac lin 1 100k 100k
+let y_read = (v(out) - v(col)) / v(col) * ($y_f_re + j($y_f_im))
+let tmp = mean(real(y_read))
+echo "g_read = $&tmp"
+alter @rpixc[resistance] = 1m
 noise v(out) vrefs dec 10 1 1g 1
 setplot previous
 write noise_amplifier.raw
@@ -410,11 +442,14 @@ alter @ven[dc] = 0
 alter @venb[dc] = $vdd_v
 alter @rfb[resistance] = 1e12
 let section = $c_col_v / (4 * {c_f})
+let plate = $c_f_total_v / {c_f}
 set section_v = "$&section"
+set plate_v = "$&plate"
 alter @eqw1[gain] = $section_v
 alter @eqw2[gain] = $section_v
 alter @eqw3[gain] = $section_v
 alter @eqw4[gain] = $section_v
+alter @eqf[gain] = $plate_v
 noise v(qc) itest dec 10 1 1g 1
 setplot previous
 write noise_reset.raw
@@ -529,11 +564,18 @@ def noise_parameters(folder, figures, c_f, temp):
 
     # The amplifier's part of OUT over the noise gain that RFB and the column
     # give, 1 + Y_col·Z_F, is its input noise rolled off by its loop. The
-    # selected pixel's conductance is part of Y_col: it sets the gain below
-    # about 500 kHz, but a 1 us window takes next to nothing through it.
-    c_share, c_gate, c_col, g_col = need(figures, ["c_share", "c_gate", "c_col", "g_col"], "noise")
-    omega = 2 * np.pi * amplifier.frequency
-    gain = np.abs(1 + R_FB * (g_col + 1j * omega * c_col) / (1 + 1j * omega * R_FB * c_f)) ** 2
+    # selected pixel's conductance is part of Y_col and sets that gain below
+    # about 500 kHz. The amplifier is a transconductor, so RFB on its output
+    # costs that gain a further G/gm_o, which the run's own gain from VREF
+    # to OUT shows between 10 Hz and 10 kHz.
+    c_share, c_gate, c_col, g_col, c_f_total, g_read = need(
+        figures, ["c_share", "c_gate", "c_col", "g_col", "c_f_total", "g_read"], "noise")
+    ideal = np.abs(noise.bench_gain(amplifier.frequency, c_f_total, R_FB, c_col, g_col))
+    band = (amplifier.frequency >= 10) & (amplifier.frequency <= 1e4)
+    if np.count_nonzero(band) < 3:
+        raise BenchError("noise_amplifier.raw must cover 10 Hz to 10 kHz")
+    division = float(np.median((amplifier.output / amplifier.current / ideal)[band]))
+    gain = (ideal * division) ** 2
     amp_white, amp_flicker, amp_corner = fit_rolloff(
         amplifier.frequency, amplifier.output ** 2 * amplifier.at_output / gain)
 
@@ -546,7 +588,8 @@ def noise_parameters(folder, figures, c_f, temp):
         sample_white=sample_white, sample_flicker=sample_flicker, sample_corner=sample_corner,
         share=c_share / (c_share + c_gate), c_share=c_share, c_reset=column / (2 * kt),
         amp_white=amp_white, amp_flicker=amp_flicker, amp_corner=amp_corner,
-        hold_white=hold_white, hold_flicker=hold_flicker, hold_corner=hold_corner, c_col=c_col)
+        hold_white=hold_white, hold_flicker=hold_flicker, hold_corner=hold_corner, c_col=c_col,
+        c_f_total=c_f_total, g_read=g_read)
 
 
 # ---------------------------------------------------------------- offset
@@ -666,6 +709,7 @@ def main():
         "model_gm_slope_pct_mv": parameters.gm_slope / parameters.gm * 1e-1,
         "model_g_us": parameters.g * 1e6,
         "model_g_held_us": extra["g_held"] * 1e6,
+        "model_g_read_us": parameters.g_read * 1e6,
         "model_i_pixel_ua": parameters.i_pixel * 1e6,
         "model_gm_o_ms": parameters.gm_o * 1e3,
         "model_k_kohm": parameters.k * 1e-3,
@@ -674,6 +718,7 @@ def main():
         "model_e_settle_pct": parameters.e_settle * 100,
         "model_e_column_pct": extra["e_column"] * 100,
         "model_c_f_ff": parameters.c_f * 1e15,
+        "model_c_f_total_ff": parameters.c_f_total * 1e15,
         "model_c_par_ff": parameters.c_par * 1e15,
         "model_c_col_pf": parameters.c_col * 1e12,
         "model_c_load_pf": extra["c_load"] * 1e12,

@@ -50,8 +50,10 @@ r = C_COL/C_F. The last part refers e to PIX at about G/gm and must stay in.
 The column also sits k_col*I away from VREF + e while a current I flows, so
 within the window the pixel takes back G*k_col/(1 + G*k_col) of both
 currents, as it does of the signal's. In the bench, with r_fb across C_F, e
-reaches OUT through 1 + Y_COL*Z_F with Y_COL = G + j*omega*C_COL, which the
-script divides out.
+reaches OUT through 1 + Y_COL*Z_F with Y_COL = G + j*omega*C_COL, less the
+fraction that the amplifier, a transconductor loaded by r_fb, loses at low
+frequency and that the column current's loop gain shows there. The script
+divides both out.
 
 A current at the column during the window (the sink's error from its held
 gate) and the charge left on the column when IRST opens are collected as the
@@ -195,6 +197,16 @@ class Spectrum:
         read = read_transfer(self.frequency, c_f, c_col, g_read, window, delta, k_col)
         bench = bench_gain(self.frequency, c_f, r_fb, c_col, g_bench)
         return np.abs(read / bench) ** 2
+
+    def low_frequency_division(self, c_f, r_fb):
+        """Loop gain squared of the column current from 10 Hz to 10 kHz. The
+        amplifier is a transconductor, so with r_fb on its output it loses
+        the fraction G/gm_o of any signal at the column, e's included, and
+        the bench's noise gain 1 + Y_COL*Z_F is that much lower there."""
+        band = (self.frequency >= 10) & (self.frequency <= 1e4)
+        if np.count_nonzero(band) < 3:
+            raise NoiseError("the read state's spectrum must cover 10 Hz to 10 kHz")
+        return float(np.median(self.loop_gain_squared(c_f, r_fb)[band]))
 
     def loop_gain_squared(self, c_f, r_fb):
         """|H|^2 of the column current that reaches the feedback network: the
@@ -413,6 +425,7 @@ def estimate(spectrum, scalars, reset=None, sample=None):
     transfer = spectrum.amplifier_transfer_squared(scalars["cf_total"], scalars["r_fb"], scalars["c_col"],
                                                    scalars["delta_s"], t_s, scalars["g_col"],
                                                    scalars["g_read"], scalars["k_col"])
+    transfer = transfer / spectrum.low_frequency_division(c_f, scalars["r_fb"])
     output_psd = spectrum.output ** 2 * (spectrum.at_output * transfer + spectrum.at_hold)
     amplifier = c_f ** 2 * sampled_voltage_variance(spectrum.frequency, output_psd, t_frame)
     column = 0.0

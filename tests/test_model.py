@@ -10,8 +10,8 @@ import pytest
 from spot import model
 
 KNOWN = dict(corner="typ", temp_c=27.0, gm=25e-6, g=32.5e-6, i_pixel=3e-6, gm_o=0.6e-3,
-             k=4000.0, dc_gain=10000.0, e_settle=0.01, hold_transfer=0.98, c_f=320e-15, c_par=200e-15,
-             c_col=12.8e-12, i_sink=3e-6, gm_sink=8e-6, v_full=1.0, gm_slope=0.0,
+             k=4000.0, dc_gain=10000.0, e_settle=0.01, hold_transfer=0.98, c_f=320e-15, c_f_total=335e-15,
+             c_par=200e-15, c_col=12.8e-12, g_read=34e-6, i_sink=3e-6, gm_sink=8e-6, v_full=1.0, gm_slope=0.0,
              pixel_white=4e-25, pixel_flicker=0.0, sink_white=2e-25, sink_flicker=0.0,
              sample_white=3e-14, sample_flicker=0.0, sample_corner=1e6, share=0.02, c_share=180e-15,
              c_reset=1e-12, amp_white=1e-16, amp_flicker=0.0, amp_corner=1e7,
@@ -100,8 +100,9 @@ def test_flicker_adds_to_read_noise(parameters):
 
 def test_column_reset_is_kt_over_c(parameters):
     # kT/C of 1 pF at 27 C is 401.8 electrons; two resets, then to the input
+    # through the pixel's gm*T_S/C, as the signal current is collected
     assert math.sqrt(KT_300 * 1e-12) / model.ELECTRON == pytest.approx(401.8, abs=0.1)
-    expected = math.sqrt(2) * 401.8 * 1.2e-12 * 1.13 / (25e-6 * 1e-6)
+    expected = math.sqrt(2) * 401.8 * 1.2e-12 / (25e-6 * 1e-6)
     assert model.noise_terms(parameters)["column_reset_e"] == pytest.approx(expected, rel=1e-3)
 
 
@@ -113,12 +114,26 @@ def test_white_hold_noise_through_one_pole(parameters):
 
 
 def test_integrator_noise_grows_with_column(parameters):
-    small = model.Parameters(**{**KNOWN, "c_col": 1e-15, "amp_corner": 1e12})
+    small = model.Parameters(**{**KNOWN, "c_col": 1e-15, "amp_corner": 1e12, "g_read": 1e-12})
     # r near 0: the hold's pole alone limits a white input noise
     volts = math.sqrt(1e-16 * math.pi * 2e6)
     expected = 320e-15 * volts / (model.charge_gain(small) * model.ELECTRON)
     assert model.noise_terms(small)["integrator_e"] == pytest.approx(expected, rel=0.02)
     assert model.noise_terms(parameters)["integrator_e"] > 30 * model.noise_terms(small)["integrator_e"]
+
+
+def test_integrator_noise_through_the_window():
+    # A white e with a 1 fF column: the hold takes its variance pi*W*f_c/2,
+    # and the window (G/C_F)^2 times W*T_S/2, the pixel taking back G*K/(1 +
+    # G*K) of the current; two reads double both.
+    white = model.Parameters(**{**KNOWN, "c_col": 1e-15, "amp_corner": 1e7, "hold_corner": 1e12})
+    collected = 34e-6 / (1 + 34e-6 * 4000)
+    volts = math.sqrt(2 * (math.pi * 1e-16 * 1e7 / 2 + (collected / 335e-15) ** 2 * 1e-16 * 1e-6 / 2))
+    expected = 320e-15 * volts / (model.charge_gain(white) * model.ELECTRON)
+    assert model.noise_terms(white)["integrator_e"] == pytest.approx(expected, rel=0.02)
+    quiet = model.Parameters(**{**KNOWN, "c_col": 1e-15, "amp_corner": 1e7, "hold_corner": 1e12,
+                                "g_read": 1e-12})
+    assert model.noise_terms(white)["integrator_e"] > 10 * model.noise_terms(quiet)["integrator_e"]
 
 
 def test_sink_sample_partition_alone(parameters):
@@ -148,7 +163,8 @@ def test_secant_gain_falls_with_charge():
     assert full > model.full_scale(model.Parameters(**KNOWN))
 
 
-@pytest.mark.parametrize("change", [{"share": 1.0}, {"pixel_flicker": -1e-21}, {"c_reset": 0.0}])
+@pytest.mark.parametrize("change", [{"share": 1.0}, {"pixel_flicker": -1e-21}, {"c_reset": 0.0},
+                                    {"g_read": 0.0}, {"c_f_total": 300e-15}])
 def test_bad_noise_parameter_fails(change):
     with pytest.raises(model.ModelError):
         model.Parameters(**{**KNOWN, **change})

@@ -413,23 +413,51 @@ def test_bench_gain_with_the_column_conductance():
     assert abs(gain[0]) == pytest.approx(11.2, rel=1e-3)
 
 
+def amplifier_only(scalars, division=1.0, white=1e-16, corner=1e7):
+    """A read state whose output is all amplifier noise: a white e rolled off
+    at corner, through the bench's noise gain, which loses the fraction
+    division of its ideal value as the column current does."""
+    gain = np.abs(noise.bench_gain(FREQUENCY, scalars["cf_total"], scalars["r_fb"], scalars["c_col"],
+                                   scalars["g_col"]))
+    density = np.sqrt(white / (1 + (FREQUENCY / corner) ** 2)) * gain * division
+    feedback = np.abs(1 / scalars["r_fb"] + 2j * np.pi * FREQUENCY * scalars["cf"])
+    zero = np.zeros_like(FREQUENCY)
+    current = density * feedback / division
+    return noise.Spectrum(FREQUENCY, current, density, zero, np.ones_like(FREQUENCY))
+
+
 def test_amplifier_white_noise_through_the_window():
     # A white e rolled off at 10 MHz, with a column of 1 fF: the hold takes
     # its variance pi*S*f_c/2, and the window (G/C_F)^2 times the variance
     # S*T_S/2 of e's integral, independent of it; two reads double both.
-    # The bench's own noise gain is divided out, so it is put in here.
     white, corner = 1e-16, 1e7
     scalars = dict(SCALARS, c_col=1e-15, r_fb=300e3, k_col=0.0)
-    gain = np.abs(noise.bench_gain(FREQUENCY, scalars["cf_total"], 300e3, 1e-15, scalars["g_col"]))
-    density = np.sqrt(white / (1 + (FREQUENCY / corner) ** 2)) * gain
-    zero = np.zeros_like(FREQUENCY)
-    spectrum = noise.Spectrum(FREQUENCY, zero + 1e-30, density, zero, np.ones_like(FREQUENCY))
-    figures = noise.estimate(spectrum, scalars)
+    figures = noise.estimate(amplifier_only(scalars), scalars)
     window = (34e-6 / 335e-15) ** 2 * white * 1e-6 / 2
     volts = math.sqrt(2 * (math.pi * white * corner / 2 + window))
     assert figures["noise_amplifier_e"] == pytest.approx(320e-15 * volts / 20 / Q, rel=2e-2)
-    quiet = noise.estimate(spectrum, dict(scalars, g_read=1e-12))
+    quiet = noise.estimate(amplifier_only(scalars), dict(scalars, g_read=1e-12))
     assert figures["noise_amplifier_e"] > 2 * quiet["noise_amplifier_e"]
+
+
+def test_amplifier_noise_gain_lost_to_the_transconductor():
+    # With r_fb on its output the amplifier loses G/gm_o of its noise gain
+    # as of the column current; the loss is read from the current's loop
+    # gain at low frequency and divided out, so e comes out as it went in.
+    scalars = dict(SCALARS, c_col=1e-15, r_fb=300e3, k_col=0.0)
+    ideal = noise.estimate(amplifier_only(scalars), scalars)
+    lossy = noise.estimate(amplifier_only(scalars, division=0.9), scalars)
+    assert lossy["noise_amplifier_e"] == pytest.approx(ideal["noise_amplifier_e"], rel=1e-6)
+    assert amplifier_only(scalars, division=0.9).low_frequency_division(320e-15, 300e3) == pytest.approx(
+        0.81, rel=1e-6)
+
+
+def test_division_needs_the_low_band():
+    high = FREQUENCY >= 1e5
+    zero = np.zeros(high.sum())
+    spectrum = noise.Spectrum(FREQUENCY[high], zero + 1e-12, zero + 1e-8, zero, zero)
+    with pytest.raises(noise.NoiseError):
+        spectrum.low_frequency_division(320e-15, 300e3)
 
 
 def test_amplifier_noise_is_sampled_at_the_output():
