@@ -58,10 +58,11 @@ divides both out.
 A current at the column during the window (the sink's error from its held
 gate) and the charge left on the column when IRST opens are collected as the
 signal current is, so they are referred to the input through the pixel's
-gm*T_S/C_PIX. The read term is the column current density that the bench
-passes to C_F, which meets the same collected fraction as the signal, so it
-is referred through the whole charge gain. The amplifier and hold terms are
-voltages at OUT, referred through the whole charge gain too.
+gm*T_S/C_PIX. So is the read term, the column current density of the
+pixel and the sink: the bench's loop gain is divided by its low-frequency
+loss, which a read does not have, so that only its roll-off above the loop's
+bandwidth is kept. The amplifier and hold terms are voltages at OUT,
+referred through the whole charge gain.
 
 The held sink gate takes a share_fraction of its error in each row, so the
 sampled noise reaches it through a first-order filter at the row rate, and
@@ -420,12 +421,14 @@ def estimate(spectrum, scalars, reset=None, sample=None):
     column wire's own noise moves charge along the wire and leaves the net's
     total as it was, and C_F holds part of that total."""
     t_s, t_frame, c_f = scalars["t_s"], scalars["t_frame"], scalars["cf"]
-    current_psd = spectrum.current ** 2 * spectrum.loop_gain_squared(c_f, scalars["r_fb"])
+    # the bench's low-frequency loss is its own, so only the roll-off is kept
+    division = spectrum.low_frequency_division(c_f, scalars["r_fb"])
+    current_psd = spectrum.current ** 2 * spectrum.loop_gain_squared(c_f, scalars["r_fb"]) / division
     read = read_charge_variance(spectrum.frequency, current_psd * spectrum.column, t_s, t_frame)
     transfer = spectrum.amplifier_transfer_squared(scalars["cf_total"], scalars["r_fb"], scalars["c_col"],
                                                    scalars["delta_s"], t_s, scalars["g_col"],
                                                    scalars["g_read"], scalars["k_col"])
-    transfer = transfer / spectrum.low_frequency_division(c_f, scalars["r_fb"])
+    transfer = transfer / division
     output_psd = spectrum.output ** 2 * (spectrum.at_output * transfer + spectrum.at_hold)
     amplifier = c_f ** 2 * sampled_voltage_variance(spectrum.frequency, output_psd, t_frame)
     column = 0.0
@@ -440,7 +443,7 @@ def estimate(spectrum, scalars, reset=None, sample=None):
     gain = scalars["charge_gain"]
     pixel_gain = scalars["pixel_gm"] * t_s / scalars["c_pix"]
     terms = {
-        "noise_read_e": to_electrons(read, gain),
+        "noise_read_e": to_electrons(read, pixel_gain),
         "noise_amplifier_e": to_electrons(amplifier, gain),
         "noise_reset_e": to_electrons(column, pixel_gain),
         "noise_sink_sample_e": to_electrons(sink, pixel_gain),

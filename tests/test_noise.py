@@ -162,7 +162,7 @@ def test_column_noise_above_the_loop_bandwidth_is_not_integrated():
 
 def test_white_current_through_the_column_density():
     figures = noise.estimate(column_only(), SCALARS)
-    assert figures["noise_read_e"] == pytest.approx(math.sqrt(S_I * 1e-6) / 20 / Q, rel=1e-3)
+    assert figures["noise_read_e"] == pytest.approx(math.sqrt(S_I * 1e-6) / PIXEL_GAIN / Q, rel=1e-3)
 
 
 def inputs_of(folder):
@@ -274,18 +274,17 @@ def test_sink_sample_follows_the_gain_of_the_output(tmp_path):
 
 
 def test_sampled_terms_follow_the_pixel_not_the_whole_gain(tmp_path):
-    # The sink's error current and the column's reset charge are collected as
-    # the signal current is, so the whole charge gain leaves them as they are
-    # and the pixel's gm refers them; the read term follows the whole gain.
+    # The sink's error current, the column's reset charge and the read's
+    # column current are collected as the signal current is, so the whole
+    # charge gain leaves them as they are and the pixel's gm refers them.
     write_inputs(tmp_path)
     reset, sample = inputs_of(tmp_path)
     base = noise.estimate(column_only(), SCALARS, reset, sample)
     halved = noise.estimate(column_only(), dict(SCALARS, charge_gain=40.0), reset, sample)
     stronger = noise.estimate(column_only(), dict(SCALARS, pixel_gm=60e-6), reset, sample)
-    for name in ("noise_sink_sample_e", "noise_reset_e"):
+    for name in ("noise_sink_sample_e", "noise_reset_e", "noise_read_e"):
         assert halved[name] == pytest.approx(base[name], rel=1e-12)
         assert stronger[name] == pytest.approx(base[name] / 2, rel=1e-12)
-    assert halved["noise_read_e"] == pytest.approx(base["noise_read_e"] / 2, rel=1e-12)
     assert base["pixel_gain"] == pytest.approx(PIXEL_GAIN, rel=1e-12)
 
 
@@ -450,6 +449,16 @@ def test_amplifier_noise_gain_lost_to_the_transconductor():
     assert lossy["noise_amplifier_e"] == pytest.approx(ideal["noise_amplifier_e"], rel=1e-6)
     assert amplifier_only(scalars, division=0.9).low_frequency_division(320e-15, 300e3) == pytest.approx(
         0.81, rel=1e-6)
+
+
+def test_read_current_keeps_only_the_roll_off():
+    # The bench's low-frequency loss divides the column current's loop gain
+    # too, and a read does not have it, so the read term stays as it was.
+    ideal = noise.estimate(column_only(), SCALARS)
+    current = white_current_density()
+    lossy = noise.Spectrum(FREQUENCY, current, 0.9 * ideal_output(current), *[np.zeros_like(FREQUENCY)] * 2)
+    assert noise.estimate(lossy, SCALARS)["noise_read_e"] == pytest.approx(ideal["noise_read_e"], rel=1e-6)
+    assert ideal["noise_read_e"] == pytest.approx(math.sqrt(S_I * 1e-6) / PIXEL_GAIN / Q, rel=1e-3)
 
 
 def test_division_needs_the_low_band():
