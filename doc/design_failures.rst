@@ -353,6 +353,22 @@ fix. Figures are schematic figures from ``signoff sim`` at the corner named.
    degeneration noise in the sink's output, and a smaller share fraction
    with compensated switches.
 
+   The estimate itself was then corrected. The amplifier's input noise e
+   holds the column at VREF + e, so during the window the column's
+   conductance (about 34 uS, mostly the selected pixel) turns e into a
+   current that C_F integrates, while the bench's noise gain with its
+   300 kOhm DC path also holds that conductance; the script had left it out
+   of both. A sine in series with the reference input checked the new
+   transfer within 3 % at 10 and 100 kHz. The read, sink-sample and column
+   terms are now referred through the pixel's gm·T_S/C_PIX, because a
+   transient showed each collected as the signal current is (0.85 to 0.88
+   of its charge). The array figure reads 356 e at typ (sink sample 241 e,
+   read 203 e, integrator and hold 163 e, column 26 e; noise bench of
+   2026-12-23), against 449 e before. The three attempts above were judged
+   with the former estimate, and with the corrected one the read and
+   integrator terms together give 261 e, so the sink sample is now the
+   term to lower.
+
 4.2 Holds switched straight onto OUT
    The holds were switched straight onto OUT after SEL falls, without the
    buffer. OUTR and OUTS were then linear from 0.62 V in all 30 samples at

@@ -283,8 +283,14 @@ drawn spot_integrator and spot_sink stand in with their wiring capacitance.
        first wake after reset only; the sink is cascoded; the servo's
        flicker reaching VRST is cut by larger devices. The drawn sink keeps
        its sampled node SH clear of the share switch's drive, so that a row
-       moves the held gate by 0.03 mV as on the schematic.
-     - noise bench at typ (row noise, not met, in signoff/pending); sink
+       moves the held gate by 0.03 mV as on the schematic. The estimate's
+       amplifier transfer carries the column's conductance (the pixel
+       current that the amplifier's input noise modulates during the
+       window), checked against a transient with a sine in series with the
+       reference, and the read, sink-sample and column terms are referred
+       through the pixel's gm·T_S/C_PIX, as the signal current is collected.
+     - noise bench at typ (row noise, 356 e, not met, in signoff/pending;
+       tests/test_noise.py holds the transfers to known answers); sink
        bench (share fraction, sink_phase_margin, sink_share_drift at five
        corners); sequencer bench (acq_first_wake).
    * - R2
