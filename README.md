@@ -99,13 +99,15 @@ the same CI run.
 
 | block | size (um) | area (um2) | picture |
 |---|---|---|---|
-| spot_integrator | 93.4 x 130.6 | 12,193 | doc/layout_spot_integrator.png |
-| spot_sink | 91.8 x 380.7 | 34,955 | doc/layout_spot_sink.png |
+| spot_integrator | 93.4 x 130.6 | 12,193 | doc/datasheet/layout_spot_integrator.png |
+| spot_sink | 91.8 x 380.7 | 34,955 | doc/datasheet/layout_spot_sink.png |
 
-The layout pictures are copies of what `make layout` writes in build/layout.
-The five phases of one cycle at typ are plotted in doc/channel_typ.png, a
-copy of what `make sim CORNER=typ` wrote in build/sim on 2026-12-23 with this
-design.
+The datasheet, doc/datasheet.md, holds every row at each corner with its
+margin, the pins, the sequencer's timing, the drawn blocks, the model's
+figures and the characteristic curves (gain over corners and temperature,
+INL, noise by term, wake-up, one cycle at typ, the photon-transfer curve and
+the layouts). `make datasheet` writes it from the last sign-off run, and
+every figure in it names that run.
 
 ## 3 Set-up
 
@@ -130,6 +132,9 @@ full linearity at every ts_code and the photon-transfer curve of a synthetic
 256 x 256 frame to build/model. `make logic` runs the sequencer's
 self-checking testbench and its reset test in Icarus, and `make flow` takes
 the sequencer through the kit's stock OpenROAD flow into build/flow.
+`make datasheet` writes doc/datasheet.md and its curves from the last
+`signoff run` of each configuration (it makes the runs that are missing, and
+refuses a run of other sources), with two channel runs at typ at 0 and 70 C.
 `make tables` remakes the device tables, and
 `python -m spot.size --gain 20 --ts 1u` prints the pixel sizes that the
 netlists use.
@@ -146,7 +151,8 @@ every configuration, and fails on FAIL or ERROR.
 
 ## 5 Documents
 
-The project's design review is `doc/design_review.rst`, the design failures
+The datasheet is `doc/datasheet.md`. The project's design review is
+`doc/design_review.rst`, the design failures
 met so far, with cause and fix, are in `doc/design_failures.rst`, the swing
 row's contributors by block in `doc/swing_contributors.rst`, and the crossing
 runs in `doc/crossings.rst`.
