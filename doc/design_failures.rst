@@ -369,13 +369,13 @@ fix. Figures are schematic figures from ``signoff sim`` at the corner named.
    integrator terms together give 261 e, so the sink sample is now the
    term to lower.
 
-   Weighted as the gate sees it (the share's first-order filter at about 81
-   Hz and the difference of two reads a frame apart), the sampling state's
+   Weighted as the gate sees it (the share's first-order filter at about
+   81 Hz and the difference of two reads a frame apart), the sampling state's
    .noise at typ puts about 80 % of the sink sample in the servo (the AMP
    devices of its replica pixels 34 %, the gm loop's pairs 31 %), because
    the pixel keeps the VRST of its reset while the sink is sampled again a
-   frame later. Half the share fraction lowers the sampled gate noise by 14
-   % only, against a static gate error that doubles. A copy of VRST for the
+   frame later. Half the share fraction lowers the sampled gate noise by
+   14 % only, against a static gate error that doubles. A copy of VRST for the
    sink's replica, low-passed well below the frame rate and bypassed while
    ACQ is asserted, would remove most of that part; this changes the
    architecture and has not been tried.
