@@ -531,7 +531,7 @@ def about_table(rows):
     return table(["row", "what is measured"], [[row["name"], row["about"]] for row in rows])
 
 
-def write(root, build, out, make_runs=True):
+def write(root, build, out):
     reports = {name: load_report(build, name) for name in CONFIGS}
     run = run_name(root, reports, build)
     spec_folder = build / "signoff" / "spot" / "spec"
@@ -554,9 +554,9 @@ def write(root, build, out, make_runs=True):
     terms = model.noise_terms(parameters)
 
     # curves of the run
-    gains = temperature_runs(root, build) if make_runs else {}
+    gains = temperature_runs(root, build)
     plot_gain(values, gains, corners, pictures / "gain_temperature.png",
-              run + (", typ at 0 and 70 C from runs of `make datasheet`" if gains else ""))
+              run + ", typ at 0 and 70 C from runs of `make datasheet`")
     plot_inl(spec_folder, pictures / "inl.png", run)
     noise = noise_terms(spec_folder)
     plot_noise(noise, modelled_noise(terms), pictures / "noise_terms.png", run)
@@ -666,7 +666,8 @@ def write(root, build, out, make_runs=True):
         "### 8.1 Charge gain over corners and temperature",
         "",
         "The charge gain is judged at the five corners of the sign-off run. The typical",
-        "process is also run at 0 and 70 C" + (" by `make datasheet` on the same tree." if gains else "."),
+        "process is also run at 0 and 70 C by `make datasheet` on the same tree, where",
+        "it reads " + " and ".join(f"{value:.2f} at {temp} C" for temp, value in gains.items()) + ".",
         "",
         "![gain over temperature](datasheet/gain_temperature.png)",
         "",

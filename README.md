@@ -52,18 +52,19 @@ The blocks are listed below, one hand-written subcircuit a file.
 
 The table below gives every row of the specification from
 `signoff run signoff/spot.toml` that `.ci/run` made on a clean clone of
-commit e612fd3 on 2026-12-23 (report `build/signoff/spot/report.json`). The
+commit 6a0c878 on 2026-12-23 (report `build/signoff/spot/report.json`), as
+doc/datasheet.md gives it with the margins. The
 channel benches simulate the drawn spot_integrator and spot_sink as their
 devices with the wiring capacitance that Magic extracts from the layout
-(tagged extracted); the other blocks are schematics. Rows that are not met or
-not built stand in `signoff/pending` with their reasons.
+(tagged extracted); the other blocks are schematics. The one row that is not
+met stands in `signoff/pending` with its reason.
 
 | row | limit | typ | slow_cold | slow_hot | fast_cold | fast_hot | tag |
 |---|---|---|---|---|---|---|---|
 | function, output at 100,000 e (V) | 0.85 to 1.15 typ, 0.6 to 1.5 | 0.998 | 0.924 | 0.931 | 1.070 | 1.093 | extracted |
 | charge gain at 1 us | 17 to 23 typ, 14 to 26 | 19.92 | 20.25 | 20.41 | 19.27 | 19.70 | extracted |
 | inl (% of full scale) | at most 2 | 0.38 | 0.31 | 0.16 | 0.67 | 0.64 | extracted |
-| noise, array operation, estimate from .noise (e rms) | at most 300 | 449, not met | | | | | extracted |
+| noise, array operation, estimate from .noise (e rms) | at most 300 | 356, not met | | | | | extracted |
 | wakeup (us) | at most 2 | 0.074 | 0.079 | 0.074 | 0.214 | 0.069 | extracted |
 | current per column over a row (uA) | at most 30 | 25.8 | | | | | extracted |
 | offset, sigma of 40 samples (mV) | at most 10 | 3.31 | | | | | extracted |
@@ -71,7 +72,7 @@ not built stand in `signoff/pending` with their reasons.
 | swing, 3 sigma of 30 samples (V) | at least 0 | | 0.247 | | | | extracted |
 | leakage at 70 C (nA) | at most 1 | 0.0020 | 0.0020 | 0.0020 | 0.0021 | 0.0021 | schematic |
 | startup, first wake after a supply ramp (us) | at most 2 | 1.77 | 1.79 | 1.77 | 1.77 | 1.78 | extracted |
-| model_agreement, model gain against the transistors (%) | at most 3 | 2.90 | | | | | model |
+| model_agreement, model gain against the transistors (%) | at most 3 | 0.008 | | | | | model |
 | logic_bench, mismatches against the reference model | 0 | 0 | | | | | RTL |
 | logic_reset, outputs unknown after reset | 0 | 0 | | | | | RTL |
 | flow, worst setup and hold slack over slow and fast, 5% derate (ns) | at least 0 | 81.96, 0.13 | | | | | routed |
@@ -88,9 +89,10 @@ under a full-scale row every 33.3 us (0.31 to 0.36 mV) and its start-up
 (at most 0.62%). The three planted faults (a short pixel READ, ts_code
 reloaded at every start, a narrow pixel AMP) are caught by gain_typ,
 logic_bench and model_agreement. The noise row has had three recorded
-attempts (doc/design_failures.rst); its terms are in signoff/pending, with
-the parts not built yet (the model's sampled noise terms and the
-datasheet).
+attempts, judged with an earlier estimate that read 449 e at the same
+design (doc/design_failures.rst 4.1). Its terms are sink sample 241 e, read
+203 e, integrator and hold buffer 163 e and column reset 26 e, and the
+model, fitted from block .noise runs, gives 373 e in all.
 
 The drawn blocks are signed off on their own by `signoff/spot_integrator.toml`
 and `signoff/spot_sink.toml`: zero DRC errors, an LVS match, and one row on
@@ -124,7 +126,7 @@ make sim test
 `make sim CORNER=slow TEMP=0` runs the channel at another corner (typ, slow,
 fast) and writes a PNG of the phases. `make layout` draws spot_integrator and
 spot_sink from the kit's PCells (spot/layout.py), extracts them and writes
-the pictures that doc/ keeps as layout_*.png. `make crossings` runs each
+the layout pictures. `make crossings` runs each
 block's shortest bench at the crossings beyond the corners and writes
 doc/crossings.rst. `make model` fits the Python model (spot/model.py) from
 block simulations at typ, compares it with the transistors and writes the
