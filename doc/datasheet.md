@@ -222,7 +222,8 @@ it reads 19.84 at 0 C and 20.02 at 70 C.
 ### 8.3 Noise by term
 
 The noise is an estimate from .noise in array operation, because ngspice has
-no periodic noise analysis. It is not met at typical.
+no periodic noise analysis. It is not met at typical. The model's terms come
+from .noise runs of each block in the state that a read or a sample sees.
 
 ![noise by term](datasheet/noise_terms.png)
 
@@ -291,7 +292,9 @@ listed below, tagged model except transistor_charge_gain (extracted).
 | model_noise_amplifier | 184.8 | e rms |
 | model_noise_total | 372.73 | e rms |
 
-The gain and full scale of each ts_code follow.
+The gain and full scale of each ts_code follow. A full scale above 100,000
+electrons lies outside the specified input range and is the model's
+extrapolation of the pixel.
 
 ```
 ts_code  t_s_us  charge_gain  full_scale_e
