@@ -329,8 +329,9 @@ fix. Figures are schematic figures from ``signoff sim`` at the corner named.
 ==============================
 
 4.1 Noise in array operation
-   The row holds the array figure at typ to 300 e. Three attempts are on
-   record, each from the noise bench at typ (estimate from .noise).
+   The row holds the array figure at typ to 300 e. Four attempts are on
+   record, each from the noise bench at typ (estimate from .noise); the
+   first three were judged with the estimate that was corrected later.
 
    1. Charge-shared sink gate (a about 0.016) on a 10 pF hold, cascoded
       sink, tail split between the first wake and normal rows: 421 e
@@ -375,10 +376,30 @@ fix. Figures are schematic figures from ``signoff sim`` at the corner named.
    devices of its replica pixels 34 %, the gm loop's pairs 31 %), because
    the pixel keeps the VRST of its reset while the sink is sampled again a
    frame later. Half the share fraction lowers the sampled gate noise by
-   14 % only, against a static gate error that doubles. A copy of VRST for the
-   sink's replica, low-passed well below the frame rate and bypassed while
-   ACQ is asserted, would remove most of that part; this changes the
-   architecture and has not been tried.
+   14 % only, against a static gate error that doubles.
+
+   4. A copy of VRST for the sink's replica, low-passed by a PMOS
+      pseudo-resistor (two 10/1 um devices, gates on the filtered node)
+      onto 5 pF, with a PMOS bypass and a half-width dummy switched by ACQ,
+      in a block of its own between the column's VRST pin and the sink. On
+      a copy of the noise deck that ties the filtered node for DC and puts
+      the share step on it, the array figure read 288 e at typ (sink sample
+      121 e). It was not taken. The filtered node is held by 2 to 18 TOhm
+      at the cold corners, where the channel deck found no operating point
+      ('timestep too small' at slow_cold and fast_cold). It moved by 9 mV
+      over 10 us with SMP low and by about 6 mV in one row, which the
+      replica's gate capacitance against RMID may explain but which was not
+      traced. The pseudo-resistor's corner spans 0.002 Hz (slow_cold) to
+      3.9 Hz (fast_hot), so at 70 C on ff the filter's own noise would
+      exceed what it removes. A review of the proposal found two serious
+      faults that short benches cannot show: the replica's channel charge,
+      drawn from the floating node at every wake, settles it a few
+      millivolts low over seconds (tens of nanoamperes of sink error, the
+      swing margin at code 15), and the first ACQ after power-up shares
+      1,000 filter capacitors onto the array's VRST line (design review
+      1.8). A buffered replica gate, a bypass held closed until the servo
+      has settled, and a filter corner set from its own kT/C noise would be
+      needed first (vfilt bench and noise bench copies of 2026-12-23).
 
 4.2 Holds switched straight onto OUT
    The holds were switched straight onto OUT after SEL falls, without the

@@ -401,3 +401,59 @@ see it, as a shift of up to about 34 mV in the code-7 reset-read residual
 between their two reads, so the first frame after reset should be
 discarded. No bench follows the walk in array operation, and no row of the
 specification depends on the first frame.
+
+1.8 Review of a low-passed VRST for the sink
+--------------------------------------------
+
+A change was proposed to lower the sink-sample noise: a copy of VRST,
+low-passed by a pseudo-resistor onto a few picofarads in each column and
+bypassed while ACQ is asserted, feeds the sink's replica. It was reviewed
+from the specification, the plan and the proposal alone, and the findings
+below were worked by hand. The change was tried on a branch and not taken
+(design failures 4.1, fourth attempt), so none of the fixes is in the
+design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - V1
+     - The replica's READ follows PDB, so at every wake its AMP draws about
+       20 fC of channel charge from the floating node. On 3 pF the node
+       sits about 4.9 mV low while awake once the pseudo-resistor has
+       settled its mean, about 120 nA of sink error and 0.35 V of
+       reset-read shift at code 7.
+     - serious
+     - A buffered replica gate, or a replica that never sleeps. Not taken.
+     - None; the error builds over the filter's seconds, beyond any bench.
+   * - V2
+     - The pseudo-resistor charges the node at tens of millivolts a
+       second, and the first ACQ after power-up shares 1,000 filter
+       capacitors (3 to 5 nF) onto the 33 nF VRST line, which dips by
+       about 0.1 V for longer than ACQ lasts.
+     - serious
+     - A bypass held closed from reset until the servo has settled. Not
+       taken.
+     - None.
+   * - V3
+     - The filter's own kT/C on 3 pF reaches the difference of two reads
+       as 2kT/C·(1 - exp(-T_frame/RC)); at RC = 0.3 s the array figure is
+       311 e, and meeting 300 e needs RC of about 0.5 s or more.
+     - moderate
+     - RC set from the filter's own noise, and the term carried by the
+       noise script. Not taken.
+     - None.
+   * - V4
+     - The bypass switch injects 0.5 to 1 fC when ACQ falls, 0.2 to
+       0.3 mV on the node, a reset-read shift of 12 to 24 mV that differs
+       by column.
+     - minor
+     - A half-width dummy switch; the tried block measured 0.009 to
+       0.014 mV at the five corners.
+     - vfilt bench on the branch, not in the design.
+
