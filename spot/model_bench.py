@@ -62,26 +62,29 @@ def header():
         raise BenchError(f"{error.args[0]} is not set; run through signoff") from None
 
 
-BLOCKS = """model blocks: pixel, sink and column at the read bias
-{header}
-.include {root}/benches/lib/column_load.spice
-
-* ---------------------------------------------------------------- supplies and references
-VDD     vdd      0  {{vdd}}
-VREFS   vref     0  0.6
-IREFRST 0  iref_rst 2u
+# references, controls and the servo that sets VRST, as the blocks and noise
+# decks share them
+SOURCES = """IREFRST 0  iref_rst 2u
 RIRST   iref_rst 0  10Meg
 IREF    0  iref     2u
 RIREF   iref     0  10Meg
 VPD     pd       0  0
-VPDB    pdb      0  {{vdd}}
-VON     on       0  {{vdd}}
+VPDB    pdb      0  {vdd}
+VON     on       0  {vdd}
 VOFF    off      0  0
-
-* ---------------------------------------------------------------- servo sets VRST
 XVRST   iref_rst vref vrst vdd 0 spot_vrst
-CVRST   vrst 0 10n
+CVRST   vrst     0  10n
+"""
 
+
+BLOCKS = """model blocks: pixel, sink and column at the read bias
+{header}
+.include {root}/benches/lib/column_load.spice
+
+* ---------------------------------------------------------------- supplies, references, servo
+VDD     vdd      0  {{vdd}}
+VREFS   vref     0  0.6
+{sources}
 * ---------------------------------------------------------------- pixel read, column held at VREF
 * RPIX opens to let PIX float on the detector, as it does in a read
 VPIX    pix_src  0  1.6
@@ -263,17 +266,7 @@ VDD     vdd      0  {{vdd}}
 VREFS   vref_src 0  0.6 ac 0
 RREF    vref_src vref 1k
 CREF    vref     0  100p
-IREFRST 0  iref_rst 2u
-RIRST   iref_rst 0  10Meg
-IREF    0  iref     2u
-RIREF   iref     0  10Meg
-VPD     pd       0  0
-VPDB    pdb      0  {{vdd}}
-VON     on       0  {{vdd}}
-VOFF    off      0  0
-XVRST   iref_rst vref vrst vdd 0 spot_vrst
-CVRST   vrst     0  10n
-XBIAS   iref pd pdb vbp vbpc vbn vbnc vdd 0 spot_bias
+{sources}XBIAS   iref pd pdb vbp vbpc vbn vbnc vdd 0 spot_bias
 
 * ---------------------------------------------------------------- pixel in the read
 * PIX and COL held; HPIXR gives the current at COL as 1 V per A
@@ -634,7 +627,7 @@ def fit(folder):
     temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
     top = header()
 
-    blocks = run(BLOCKS.format(header=top, root=ROOT), "blocks", folder)
+    blocks = run(BLOCKS.format(header=top, root=ROOT, sources=SOURCES), "blocks", folder)
     vrst, i_pixel, gm_op, g, g_held, i_sink, gm_sink, gate, c_load = need(
         blocks, ["vrst_v", "i_pixel", "gm_op", "g", "g_held", "i_sink", "gm_sink", "gate_v", "c_load"], "blocks")
 
@@ -657,7 +650,8 @@ def fit(folder):
         step, ["out_0", "far_0", "far_mid", "out_hold", "out_end", "col_0", "col_hold", "col_end", "c_f",
                "gm_o_op", "outr_v", "outs_v"], "integrator")
 
-    figures = run(NOISE.format(header=top, root=ROOT, vrst=vrst, gate=gate, c_f=c_f, r_fb=R_FB), "noise", folder)
+    figures = run(NOISE.format(header=top, root=ROOT, sources=SOURCES, vrst=vrst, gate=gate, c_f=c_f, r_fb=R_FB),
+                  "noise", folder)
     noisy = noise_parameters(folder, figures, c_f, temp)
     offset_mean, offset_sigma = offset_spread(folder)
 
