@@ -88,11 +88,11 @@ under a full-scale row every 33.3 us (0.31 to 0.36 mV) and its start-up
 84.2 dB) and hold settling (0.91 to 1.06 us), and the overrange recovery
 (at most 0.62%). The three planted faults (a short pixel READ, ts_code
 reloaded at every start, a narrow pixel AMP) are caught by gain_typ,
-logic_bench and model_agreement. The noise row has had three recorded
-attempts, judged with an earlier estimate that read 449 e at the same
-design (doc/design_failures.rst 4.1). Its terms are sink sample 241 e, read
-203 e, integrator and hold buffer 163 e and column reset 26 e, and the
-model, fitted from block .noise runs, gives 373 e in all.
+logic_bench and model_agreement. The noise row has had four recorded
+attempts, the first three judged with an earlier estimate that read 449 e
+at the same design (doc/design_failures.rst 4.1). Its terms are sink sample
+241 e, read 203 e, integrator and hold buffer 163 e and column reset 26 e,
+and the model, fitted from block .noise runs, gives 373 e in all.
 
 The drawn blocks are signed off on their own by `signoff/spot_integrator.toml`
 and `signoff/spot_sink.toml`: zero DRC errors, an LVS match, and one row on
