@@ -402,6 +402,15 @@ between their two reads, so the first frame after reset should be
 discarded. No bench follows the walk in array operation, and no row of the
 specification depends on the first frame.
 
+The channel deck's reset read is the first wake from its DC state, with
+direct acquisition of the sink gate, while a read in array operation
+follows about 20 us of sleep after the row before and updates the gate by
+charge sharing. A copy of the deck with one cycle ahead of the measured one
+(starts 33.3 us apart) reads G_i 19.975 against 19.919 (+0.28 %) and a
+reset-read residual of 0.555 V against 0.543 V (channel deck, typ,
+schematic with the extracted integrator and sink, 2026-12-23). The offset,
+swing, inl and overrange decks likewise leave ACQ high in every wake.
+
 1.8 Review of a low-passed VRST for the sink
 --------------------------------------------
 
