@@ -12,7 +12,6 @@ import csv
 import hashlib
 import json
 import math
-import re
 import shutil
 import subprocess
 import sys
@@ -26,7 +25,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from spot import model, records
+from spot import measure, model, records
 from spot.inl import InlError, read_cycles
 from spot.measure import MeasureError, inl_percent, read_values
 from spot.phases import draw as draw_phases
@@ -39,9 +38,6 @@ TEMPERATURE_RUNS = [0, 70]
 DPI = 80
 
 
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
-
-
 class DatasheetError(ValueError):
     """A sign-off run that is missing, garbled or of other sources."""
 
@@ -49,18 +45,11 @@ class DatasheetError(ValueError):
 def log_figures(path):
     """{name: value} of the `name = number` lines of an ngspice log."""
     try:
-        text = Path(path).read_text(errors="replace")
+        return measure.log_figures(Path(path).read_text(errors="replace"))
     except OSError:
         raise DatasheetError(f"{path} is missing") from None
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                figures[match[1].lower()] = float(match[2])
-            except ValueError:
-                raise DatasheetError(f"{path}: garbled value in '{line.strip()}'") from None
-    return figures
+    except MeasureError as error:
+        raise DatasheetError(f"{path}: {error}") from None
 
 
 # ============================================================================
@@ -125,13 +114,22 @@ def run_name(root, reports, build):
 # ============================================================================
 
 def load_rows(root):
-    """[[spec]] rows of the lock's limits and of the project's configuration."""
-    rows = []
+    """[[spec]] rows of the lock's limits and of the project's configuration,
+    and the lock's corners by name."""
+    rows, corners = [], {}
     for path, own in ((root / "signoff" / "spot.limits.toml", False), (root / "signoff" / "spot.toml", True)):
         with open(path, "rb") as handle:
-            for spec in tomllib.load(handle).get("spec", []):
-                rows.append({**spec, "own": own})
-    return rows
+            config = tomllib.load(handle)
+        rows += [{**spec, "own": own} for spec in config.get("spec", [])]
+        corners.update({corner["name"]: corner for corner in config.get("corner", [])})
+    return rows, corners
+
+
+def row_named(rows, name):
+    for row in rows:
+        if row["name"] == name:
+            return row
+    raise DatasheetError(f"no row {name} in the configuration")
 
 
 def load_values(spec_folder):
@@ -305,11 +303,12 @@ def temperature_runs(root, build):
     return gains
 
 
-def plot_gain(values, extra, corners, path, run):
+def plot_gain(values, extra, corners, rows, path, run):
     gain = {name: value for name, (value,) in values["gain_corners"].items()}
     figure, axis = plt.subplots(figsize=(6, 3.8))
-    axis.axhspan(14, 26, color="green", alpha=0.06, label="every corner, 14 to 26")
-    axis.axhspan(17, 23, color="green", alpha=0.10, label="typical, 17 to 23")
+    for name, label, alpha in (("gain_corners", "every corner", 0.06), ("gain_typ", "typical", 0.10)):
+        row = row_named(rows, name)
+        axis.axhspan(row["min"], row["max"], color="green", alpha=alpha, label=f"{label}, {limit_text(row)}")
     lines = {"ss": [], "tt": [], "ff": []}
     for name in CORNERS:
         corner = corners[name]
@@ -375,7 +374,7 @@ def modelled_noise(terms):
         raise DatasheetError(f"the model has no noise term {error.args[0]}") from None
 
 
-def plot_noise(figures, modelled, path, run):
+def plot_noise(figures, modelled, limit, path, run):
     labels = [label for _, label in NOISE_TERMS] + ["total"]
     bench = [figures[key] for key, _ in NOISE_TERMS] + [figures["input_noise_e"]]
     figure, axis = plt.subplots(figsize=(6, 3.8))
@@ -383,7 +382,7 @@ def plot_noise(figures, modelled, path, run):
     axis.bar(place - 0.2, bench, 0.4, label="noise bench, .noise (extracted)")
     if modelled:
         axis.bar(place + 0.2, [modelled.get(label, np.nan) for label in labels], 0.4, label="model")
-    axis.axhline(300, color="red", ls="--", lw=1, label="limit, 300 e")
+    axis.axhline(limit, color="red", ls="--", lw=1, label=f"limit, {limit:g} e")
     axis.set_xticks(place, labels, fontsize=7)
     finish(figure, axis, path, ("", "input-referred noise (e rms)", "noise by term in array operation, typ, ts_code 7"),
            run, grid="y")
@@ -514,7 +513,7 @@ def spec_table(rows, values, report, spec_folder, stretch=False, own=False):
         figures = values.get(row["name"])
         if not figures:
             raise DatasheetError(f"the run has no value for row {row['name']}")
-        worst_at = {name: worst_of(row, values) for name, values in figures.items()}
+        worst_at = {name: worst_of(row, corner) for name, corner in figures.items()}
         worst = worst_of(row, worst_at.values())
         cells = [number(worst_at[name]) if name in worst_at else "" for name in CORNERS]
         extra = [key for key in figures if key not in CORNERS]
@@ -535,10 +534,8 @@ def write(root, build, out):
     reports = {name: load_report(build, name) for name in CONFIGS}
     run = run_name(root, reports, build)
     spec_folder = build / "signoff" / "spot" / "spec"
-    rows = load_rows(root)
+    rows, corners = load_rows(root)
     values = load_values(spec_folder)
-    with open(root / "signoff" / "spot.limits.toml", "rb") as handle:
-        corners = {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
 
     pictures = out / "datasheet"
     pictures.mkdir(parents=True, exist_ok=True)
@@ -555,11 +552,11 @@ def write(root, build, out):
 
     # curves of the run
     gains = temperature_runs(root, build)
-    plot_gain(values, gains, corners, pictures / "gain_temperature.png",
+    plot_gain(values, gains, corners, rows, pictures / "gain_temperature.png",
               run + ", typ at 0 and 70 C from runs of `make datasheet`")
     plot_inl(spec_folder, pictures / "inl.png", run)
     noise = noise_terms(spec_folder)
-    plot_noise(noise, modelled_noise(terms), pictures / "noise_terms.png", run)
+    plot_noise(noise, modelled_noise(terms), row_named(rows, "noise")["max"], pictures / "noise_terms.png", run)
     plot_wakeup(spec_folder, pictures / "wakeup.png", run)
     raw = spec_folder / "channel" / "typ" / "channel.raw"
     draw_phases(raw, pictures / "channel_typ.png", f"channel at typ, extracted core, {run}")
@@ -576,7 +573,6 @@ def write(root, build, out):
                       checks["drc"]["status"], checks["lvs"]["status"], reports[name]["verdict"]])
 
     # ---------------------------------------------------------------- text
-    binding = [row for row in rows if not row["own"] and not row.get("stretch")]
     text = [
         "# spot-readout datasheet",
         "",
@@ -630,7 +626,7 @@ def write(root, build, out):
         "",
         "## 6 Electrical characteristics",
         "",
-        f"The table below holds every row of the specification at each corner that it",
+        "The table below holds every row of the specification at each corner that it",
         f"names, from the {run}. The margin is the distance of the worst",
         "figure inside its limit, negative where the limit is missed.",
         "",

@@ -4,8 +4,8 @@
 """Measurements on simulated waveforms. Every function raises MeasureError
 rather than return a figure from data that cannot give one."""
 
+import re
 from dataclasses import dataclass
-
 from pathlib import Path
 
 import numpy as np
@@ -213,6 +213,24 @@ def settling_time(t, y, *, start, band, final=None):
 # ============================================================================
 # Bench value files
 # ============================================================================
+
+FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def log_figures(text):
+    """{name: number} of the `name = number` lines in an ngspice log, names in
+    lower case; every other line is skipped, and a number that does not read
+    fails."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if match:
+            try:
+                figures[match[1].lower()] = float(match[2])
+            except ValueError:
+                raise MeasureError(f"garbled value in '{line.strip()}'") from None
+    return figures
+
 
 def read_values(path):
     """{name: number} from the `name = value` lines that a deck writes with echo;

@@ -17,11 +17,11 @@ from pathlib import Path
 import numpy as np
 
 from spot import model, noise
+from spot.measure import MeasureError, log_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = {"spot_pixel", "spot_sink", "spot_integrator", "spot_hold", "spot_bias", "spot_lvlshift", "spot_vrst"}
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
 MODEL_SECTION = re.compile(r"^(\.lib\s+\S*corner(?:MOSlv|MOShv|RES|CAP|HBT)\.lib\s+)(\S+)\s*$", re.IGNORECASE)
 
@@ -460,12 +460,10 @@ def run(deck, name, folder):
     (Path(folder) / f"{name}.log").write_text(log)
     if result.returncode != 0 or re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE):
         raise BenchError(f"{name}: ngspice failed, see {name}.log")
-    figures = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match[1]] = float(match[2])
-    return figures
+    try:
+        return log_figures(log)
+    except MeasureError as error:
+        raise BenchError(f"{name}: {error}, see {name}.log") from None
 
 
 def need(figures, names, deck):

@@ -205,3 +205,17 @@ def test_settling_never_reached():
     time = np.linspace(0, 1e-6, 101)
     with pytest.raises(MeasureError):
         measure.settling_time(time, np.sin(2e7 * time), start=0.0, band=1e-3, final=0.0)
+
+
+# ---------------------------------------------------------------- ngspice log figures
+
+def test_log_figures_keep_only_number_lines():
+    text = ("Note: x = y\ncharge_gain         =  1.99191e+01\nGAIN_ERROR_PCT = 0.0077\n"
+            "No. of Data Rows : 10\nreset_residual_v = 5.43e-01 V\n")
+    assert measure.log_figures(text) == {"charge_gain": pytest.approx(19.9191),
+                                         "gain_error_pct": pytest.approx(0.0077)}
+
+
+def test_log_figures_garbled_number_fails():
+    with pytest.raises(measure.MeasureError, match="garbled"):
+        measure.log_figures("ds_fullscale_v = 1.0e-3e\n")
