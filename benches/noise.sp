@@ -16,11 +16,12 @@ VPIXS  pix_src 0 dc 1.5
 VPIXD  pix_drv pix_src pwl(0 0 7.7u 0 7.71u -5m)
 RPIX   pix_drv pix 1m
 
-* spot_vrst on the array's line with its decoupling; VSTEP moves VRST by 10 mV
-* for the normal row at the end of the transient
+* spot_vrst on the array's line with its decoupling; VSTEP moves VRST by
+* +10 mV and then by -20 mV for the two normal rows at the end of the
+* transient
 XVRST  iref_rst vref vrst_servo vddrst 0 spot_vrst
 CVRST  vrst_servo 0 10n
-VSTEP  vrst vrst_servo pwl(0 0 11.1u 0 11.11u 10m)
+VSTEP  vrst vrst_servo pwl(0 0 11.1u 0 11.11u 10m 13.2u 10m 13.21u -10m)
 
 * The held sink gate and Cs have no DC path while SMP is high in a normal
 * row, the state whose noise the gate samples, so every node gets 1 TOhm.
@@ -71,8 +72,10 @@ EQF    qc    qw4 col out  1
 *   7.5 IRST closes, 7.7 the detector node falls by 5 mV
 *   8.5 IRST opens, SEL and EN high for T_S, OUT read at 11.0 (third read)
 *   11.0 IRST closes, 11.1 VRST rises by 10 mV, 11.5 to 13.0 SMP high with
-*        ACQ low (one normal row, whose step of the held gate gives the
-*        share fraction)
+*        ACQ low (a normal row)
+*   13.2 VRST falls by 20 mV, 13.5 to 15.0 SMP high (a second normal row)
+* The two rows' errors have opposite signs, so the charge that the switches
+* give the held gate in every row drops out of the share fraction.
 * OUT at the end of a read drifts down for tens of microseconds after the
 * wake state ends: with no step, the first read ends 6 mV above the second
 * and the second 1.3 mV above the third. The gain is taken from the second
@@ -84,7 +87,8 @@ VIRD    irst_d  0       {lv}
 VIRT    irst_t  irst_d  pwl(0 0 1.5u 0 1.502u {-lv} 4u {-lv} 4.002u 0 5u 0 5.002u {-lv} 7.5u {-lv} 7.502u 0
 +                           8.5u 0 8.502u {-lv} 11u {-lv} 11.002u 0)
 VSMD    smp_d   0       {lv}
-VSMT    smp_t   smp_d   pwl(0 0 1u 0 1.002u {-lv} 11.5u {-lv} 11.502u 0 13u 0 13.002u {-lv})
+VSMT    smp_t   smp_d   pwl(0 0 1u 0 1.002u {-lv} 11.5u {-lv} 11.502u 0 13u 0 13.002u {-lv}
++                           13.5u {-lv} 13.502u 0 15u 0 15.002u {-lv})
 VACD    acq_d   0       {lv}
 VACT    acq_t   acq_d   pwl(0 0 1u 0 1.002u {-lv})
 VSLD    sel_d   0       {lv}
@@ -124,13 +128,16 @@ alter @vpixs[dc] = $vrst_v
 * current, against the column's rise at the pixel, gives the column's
 * voltage per current during the window.
 alter @rfb[resistance] = 1e12
-tran 5n 13.3u
+tran 5n 15.3u
 meas tran out_first  find v(out) at=3.95u
 meas tran out_second find v(out) at=7.45u
 meas tran out_third  find v(out) at=10.95u
 meas tran gate_before find v(xcol.xsink.gate) at=12.95u
 meas tran mg_end      find v(xcol.xsink.mg)   at=12.95u
 meas tran gate_after  find v(xcol.xsink.gate) at=13.25u
+meas tran gate_before2 find v(xcol.xsink.gate) at=14.95u
+meas tran mg_end2      find v(xcol.xsink.mg)   at=14.95u
+meas tran gate_after2  find v(xcol.xsink.gate) at=15.25u
 meas tran far_second avg v(col_far) from=5.2u to=5.9u
 meas tran far_third  avg v(col_far) from=8.7u to=9.4u
 meas tran pix_second avg i(vpixi) from=5.2u to=5.9u
@@ -138,7 +145,8 @@ meas tran pix_third  avg i(vpixi) from=8.7u to=9.4u
 let read_step = out_third - out_second
 let k_col = (far_third - far_second) / (pix_third - pix_second)
 set k_col_v = "$&k_col"
-let share_fraction = (gate_after - gate_before) / (mg_end - gate_before)
+let share_step = gate_after - gate_before - gate_after2 + gate_before2
+let share_fraction = share_step / (mg_end - gate_before - mg_end2 + gate_before2)
 set read_step_v = "$&read_step"
 set share_v = "$&share_fraction"
 alter @rfb[resistance] = 300e3
@@ -296,6 +304,15 @@ echo "temp_c = $temp" >> noise.txt
 echo "sink_gm = $sink_gm_v" >> noise.txt
 echo "share_fraction = $share_v" >> noise.txt
 echo "c_share = $cs_v" >> noise.txt
+* The sink samples in wake B: its sample ends 3 ticks before IRST opens for
+* the signal read, and 47 ticks before it opens for the reset read.
+echo "sample_to_signal = 0.375e-6" >> noise.txt
+echo "sample_to_reset = 5.875e-6" >> noise.txt
+* VREF as its pin must be driven, white with a flicker corner, in place of
+* the bench resistor RREF's own noise
+echo "vref_white = 2.5e-9" >> noise.txt
+echo "vref_corner = 100" >> noise.txt
+echo "vref_r = 1e3" >> noise.txt
 
 * devices whose noise reaches the column only through the sink gate
 echo "n.xcol.xsink.xramp." > noise_frozen.txt
@@ -335,6 +352,12 @@ echo "n.xcol.xint." > noise_output.txt
 echo "n.xcol.xbias." >> noise_output.txt
 echo "rref" >> noise_output.txt
 echo "n.xcol.xhold." > noise_hold.txt
+* array-wide sources, common to every column of a row
+echo "n.xvrst." > noise_row.txt
+echo "rirst" >> noise_row.txt
+echo "rref" > noise_vref.txt
+* the integrator, whose noise the sink sample copies
+echo "n.xcol.xint." > noise_joint.txt
 * the same amplifier in the reset state; the reset switch stays in
 echo "n.xcol.xint." > noise_reset_excluded.txt
 echo "n.xcol.xbias." >> noise_reset_excluded.txt

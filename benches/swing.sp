@@ -12,7 +12,7 @@ swing: reset reads and full scale against the linear swing of OUT, OUTR and OUTS
 * sequencer bench checks them, so that the ramp can follow in the same run.
 * Cycle at code 7 (T_S = 8 ticks): wake A at tick 0, reset read at 16, wake
 * B at 80, signal read at 96. Cycle at code 15 (T_S = 16 ticks): wake A at
-* 130, reset read at 146. Ramp from tick 180: wake, IRST opens at tick 196,
+* 130, reset read at 146. The sink samples in the first wake A and in wake B. Ramp from tick 180: wake, IRST opens at tick 196,
 * both holds track.
 .param tk = 125n
 .param t0 = 0.5u
@@ -26,7 +26,7 @@ VIRST irst_src 0 pwl(0 {lv} {t0+16*tk} {lv} {t0+16*tk+2n} 0 {t0+37*tk} 0 {t0+37*
 +                    {t0+146*tk} {lv} {t0+146*tk+2n} 0 {t0+175*tk} 0 {t0+175*tk+2n} {lv}
 +                    {t0+196*tk} {lv} {t0+196*tk+2n} 0)
 VSMP  smp_src  0 pwl(0 0 {t0} 0 {t0+2n} {lv} {t0+13*tk} {lv} {t0+13*tk+2n} 0
-+                    {t0+130*tk} 0 {t0+130*tk+2n} {lv} {t0+143*tk} {lv} {t0+143*tk+2n} 0)
++                    {t0+80*tk} 0 {t0+80*tk+2n} {lv} {t0+93*tk} {lv} {t0+93*tk+2n} 0)
 VRSTL rst_src  0 pwl(0 0 {t0+4*tk} 0 {t0+4*tk+2n} {lv} {t0+12*tk} {lv} {t0+12*tk+2n} 0
 +                    {t0+134*tk} 0 {t0+134*tk+2n} {lv} {t0+142*tk} {lv} {t0+142*tk+2n} 0)
 VSEL  sel_src  0 pwl(0 0 {t0+3*tk} 0 {t0+3*tk+2n} {lv} {t0+14*tk} {lv} {t0+14*tk+2n} 0

@@ -28,7 +28,7 @@ VPD   pd_src   0 pwl(0 {lv} {t0} {lv} {t0+2n} 0 {t0+37*tk} 0 {t0+37*tk+2n} {lv}
 VIRST irst_src 0 pwl(0 {lv} {t0+16*tk} {lv} {t0+16*tk+2n} 0 {t0+37*tk} 0 {t0+37*tk+2n} {lv}
 +                    {t0+60*tk} {lv} {t0+60*tk+2n} 0 {t0+81*tk} 0 {t0+81*tk+2n} {lv})
 VSMP  smp_src  0 pwl(0 0 {t0} 0 {t0+2n} {lv} {t0+13*tk} {lv} {t0+13*tk+2n} 0
-+                    {t1} 0 {t1+2n} {lv} {t1+13*tk} {lv} {t1+13*tk+2n} 0)
++                    {t0+44*tk} 0 {t0+44*tk+2n} {lv} {t0+57*tk} {lv} {t0+57*tk+2n} 0)
 VRSTL rst_src  0 pwl(0 0 {t0+4*tk} 0 {t0+4*tk+2n} {lv} {t0+12*tk} {lv} {t0+12*tk+2n} 0
 +                    {t1+4*tk} 0 {t1+4*tk+2n} {lv} {t1+12*tk} {lv} {t1+12*tk+2n} 0)
 VSEL  sel_src  0 pwl(0 0 {t0+3*tk} 0 {t0+3*tk+2n} {lv} {t0+14*tk} {lv} {t0+14*tk+2n} 0

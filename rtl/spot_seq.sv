@@ -107,10 +107,13 @@ module spot_seq #(
             WAKE: begin
                 pd_next  = 1'b0;
                 sel_next = (count_next >= COUNT_BITS'(SEL_FIRST)) && (count_next <= COUNT_BITS'(SEL_LAST));
-                if (!signal_next) begin
-                    smp_next = count_next <= COUNT_BITS'(SMP_END);
+                if (!signal_next)
                     rst_next = (count_next >= COUNT_BITS'(RST_FIRST)) && (count_next <= COUNT_BITS'(RST_LAST));
-                end
+                // The sink samples in wake B, which resets no row, so VRST has
+                // recovered from the last reset. Only the first wake A after
+                // reset samples too, to acquire the gate before the first read.
+                if (signal_next || first_next)
+                    smp_next = count_next <= COUNT_BITS'(SMP_END);
             end
 
             READ: begin
@@ -131,8 +134,8 @@ module spot_seq #(
             valid_next = 1'b0;
 
         // The sink gate is acquired directly only in the first wake A after
-        // reset; later wakes update it by charge sharing.
-        acq_next = smp_next && first_next;
+        // reset; later samples update it by charge sharing.
+        acq_next = smp_next && first_next && !signal_next;
         en_next  = sel_next;
         shr_next = hold_next && !signal_next;
         shs_next = hold_next && signal_next;

@@ -86,7 +86,8 @@ BOLTZMANN = 1.380649e-23
 ELECTRON = 1.602176634e-19
 SCALARS = ("t_s", "t_frame", "t_row", "charge_gain", "cf", "cf_total", "r_fb", "c_col", "g_col",
            "g_read", "k_col", "c_pix", "pixel_gm", "delta_s", "temp_c", "sink_gm", "share_fraction",
-           "c_share", "col_v", "vref_v", "out_v")
+           "c_share", "col_v", "vref_v", "out_v", "vref_white", "vref_corner", "vref_r",
+           "sample_to_signal", "sample_to_reset")
 
 # Fine grids resolve the sin^2 terms up to these many periods, then take their mean.
 PERIODS_RESOLVED = 200
@@ -182,10 +183,14 @@ class Spectrum:
     frozen: np.ndarray
     at_output: np.ndarray
     at_hold: np.ndarray = None
+    row: np.ndarray = None
+    vref: np.ndarray = None
+    joint: np.ndarray = None
 
     def __post_init__(self):
-        if self.at_hold is None:
-            self.at_hold = np.zeros_like(self.frequency)
+        for name in ("at_hold", "row", "vref", "joint"):
+            if getattr(self, name) is None:
+                setattr(self, name, np.zeros_like(self.frequency))
 
     @property
     def column(self):
@@ -229,7 +234,22 @@ def _share(plot, prefixes, total, path):
     return power / total
 
 
-def read_spectrum(path, frozen=(), at_output=(), at_hold=()):
+def _under(prefix, groups):
+    return any(prefix.startswith(other) for other in groups)
+
+
+def read_spectrum(path, frozen=(), at_output=(), at_hold=(), row=(), vref=(), joint=()):
+    """The read state's densities and the share of each class of device. row
+    names the array-wide devices; those under a frozen, output or hold prefix
+    stay in that class. vref and joint are parts of the output class: the
+    reference's own source, and the integrator's devices whose copy in the
+    sink sample is taken jointly."""
+    for name, group in (("vref", vref), ("joint", joint)):
+        stray = [prefix for prefix in group if not _under(prefix, at_output)]
+        if stray:
+            raise NoiseError(f"{path}: {name} device {stray[0]} is not under an output prefix")
+    classes = list(frozen) + list(at_output) + list(at_hold)
+    row = [prefix for prefix in row if not _under(prefix, classes)]
     try:
         plot = read_plot(path, "noise spectral")
         frequency = np.asarray(plot["frequency"], dtype=float)
@@ -243,8 +263,13 @@ def read_spectrum(path, frozen=(), at_output=(), at_hold=()):
         frozen_share = _share(plot, frozen, total, path)
         output_share = _share(plot, at_output, total, path)
         hold_share = _share(plot, at_hold, total, path)
+        row_share = _share(plot, row, total, path)
+        vref_share = _share(plot, vref, total, path)
+        joint_share = _share(plot, joint, total, path)
     except RawError as error:
         raise NoiseError(str(error)) from None
+    if np.any(vref_share + joint_share > output_share + 1e-9):
+        raise NoiseError(f"{path}: the reference and joint devices exceed the output class")
     if frequency.size < 2 or np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
         raise NoiseError(f"{path}: frequency grid is not positive and increasing")
     shares = frozen_share + output_share + hold_share
@@ -252,7 +277,8 @@ def read_spectrum(path, frozen=(), at_output=(), at_hold=()):
         raise NoiseError(f"{path}: a device's noise holds non-finite values")
     if np.any(shares > 1 + 1e-9):
         raise NoiseError(f"{path}: the named devices exceed the total output noise")
-    return Spectrum(frequency, current, output, frozen_share, output_share, hold_share)
+    return Spectrum(frequency, current, output, frozen_share, output_share, hold_share,
+                    row_share, vref_share, joint_share)
 
 
 def read_switch(path, netlist):
@@ -283,10 +309,39 @@ def read_switch(path, netlist):
     return kept
 
 
-def read_output_density(path, excluded=(), kept=()):
-    """Frequency and the output noise density (V/sqrt(Hz)) of a .noise run,
-    less the devices under the excluded prefixes that are not under a kept
-    one."""
+@dataclass
+class Density:
+    """Output density (V/sqrt(Hz)) of a .noise run, less its excluded
+    devices, and the share of that density's power held by the array-wide
+    devices (row), the reference's source (vref) and the integrator's
+    devices taken jointly with the read (joint)."""
+
+    frequency: np.ndarray
+    density: np.ndarray
+    row: np.ndarray = None
+    vref: np.ndarray = None
+    joint: np.ndarray = None
+
+    def __post_init__(self):
+        for name in ("row", "vref", "joint"):
+            if getattr(self, name) is None:
+                setattr(self, name, np.zeros_like(self.frequency))
+
+    def __iter__(self):
+        return iter((self.frequency, self.density))
+
+    def __getitem__(self, index):
+        return (self.frequency, self.density)[index]
+
+    @property
+    def rest(self):
+        return np.clip(1 - self.row - self.vref - self.joint, 0, 1)
+
+
+def read_output_density(path, excluded=(), kept=(), row=(), vref=(), joint=()):
+    """The output noise density of a .noise run, less the devices under the
+    excluded prefixes that are not under a kept one, with the shares of the
+    row, vref and joint devices that remain."""
     try:
         plot = read_plot(path, "noise spectral")
         frequency = np.asarray(plot["frequency"], dtype=float)
@@ -296,17 +351,26 @@ def read_output_density(path, excluded=(), kept=()):
             raise NoiseError(f"{path}: onoise_spectrum is not positive and finite")
         share = _share(plot, excluded, total, path)
         if kept:
-            stray = [prefix for prefix in kept if not any(prefix.startswith(other) for other in excluded)]
+            stray = [prefix for prefix in kept if not _under(prefix, excluded)]
             if stray:
                 raise NoiseError(f"{path}: {stray[0]} is kept but not under an excluded prefix")
             share -= _share(plot, kept, total, path)
+        groups = []
+        for group in (row, vref, joint):
+            group = [prefix for prefix in group if not _under(prefix, excluded)]
+            groups.append(_share(plot, group, total, path))
     except RawError as error:
         raise NoiseError(str(error)) from None
     if frequency.size < 2 or np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
         raise NoiseError(f"{path}: frequency grid is not positive and increasing")
     if not np.all(np.isfinite(share)) or np.any(share > 1 + 1e-9):
         raise NoiseError(f"{path}: the named devices exceed the total output noise")
-    return frequency, output * np.sqrt(np.clip(1 - share, 0, 1))
+    remaining = np.clip(1 - share, 0, 1)
+    if np.any(sum(groups) > remaining + 1e-9):
+        raise NoiseError(f"{path}: the row, reference and joint devices exceed the remaining noise")
+    floor = np.finfo(float).tiny
+    row_share, vref_share, joint_share = (group / np.maximum(remaining, floor) for group in groups)
+    return Density(frequency, output * np.sqrt(remaining), row_share, vref_share, joint_share)
 
 
 # ============================================================================
@@ -410,55 +474,168 @@ def to_electrons(charge_variance, gain):
     return math.sqrt(charge_variance) / gain / ELECTRON
 
 
+def vref_scale(frequency, scalars):
+    """Power ratio of the VREF density that the pin must meet, white with a
+    flicker corner, to the thermal density of the bench's source resistor."""
+    thermal = 4 * BOLTZMANN * (scalars["temp_c"] + 273.15) * scalars["vref_r"]
+    stated = scalars["vref_white"] ** 2 * (1 + scalars["vref_corner"] / frequency)
+    return stated / thermal
+
+
+def share_filter(frequency, share, t_row):
+    """Held gate per sample, the latest sample taken at time zero."""
+    return share / (1 - (1 - share) * np.exp(-2j * np.pi * frequency * t_row))
+
+
+def joint_cross_variance(e_frequency, e_psd, read, sample_frequency, sample_psd, scalars, pixel_gain):
+    """Cross term (C^2, input-referred) of the integrator's input noise e
+    through the read and through its copy in the sink sample.
+
+    e_psd is e's density, read the held OUT per volt of e on the same grid,
+    and sample_psd the density that e gives the sampling capacitor. The
+    sample moves the sink current against the pixel's, so its input charge
+    per volt of e is -sink_gm*T_S*|T|*F(f)/pixel_gain, with |T| the sampling
+    capacitor's voltage per volt of e, F the share filter and the delay from
+    the latest sample to the hold. The double sample subtracts the reset read
+    of one frame from the signal read of the next, each with its own delay
+    after the sample, so the cross term is the integral of
+    2 S_e Re{H_A [conj(H_S)(1 - exp(-jwT)) + conj(H_R)(1 - exp(jwT))]}. It is
+    resolved up to LOW_ROWS/T_row; above, the delay's phase turns it to zero."""
+    t_s, t_frame, t_row = scalars["t_s"], scalars["t_frame"], scalars["t_row"]
+    share = scalars["share_fraction"]
+    f_low = max(e_frequency[0], sample_frequency[0])
+    edge = min(e_frequency[-1], sample_frequency[-1], LOW_ROWS / t_row)
+    step = min(1 / t_frame, share / (2 * np.pi * t_row)) / POINTS_PER_PERIOD
+    grid = np.linspace(f_low, edge, int(np.ceil((edge - f_low) / step)) + 1)
+    omega = 2 * np.pi * grid
+    e_grid = _loglog(e_frequency, e_psd, grid)
+    floor = np.finfo(float).tiny
+    transfer = np.sqrt(_loglog(sample_frequency, sample_psd, grid) / np.maximum(e_grid, floor))
+    transfer = np.where(e_grid > floor, transfer, 0.0)
+    read_charge = scalars["cf"] * np.interp(grid, e_frequency, read.real) / scalars["charge_gain"] \
+        + 1j * scalars["cf"] * np.interp(grid, e_frequency, read.imag) / scalars["charge_gain"]
+    held = -scalars["sink_gm"] * t_s * transfer * share_filter(grid, share, t_row) / pixel_gain
+    before_hold = scalars["delta_s"]
+    signal = held * np.exp(-1j * omega * (before_hold + scalars["sample_to_signal"]))
+    reset = held * np.exp(-1j * omega * (before_hold + scalars["sample_to_reset"]))
+    frame = np.exp(1j * omega * t_frame)
+    integrand = 2 * e_grid * np.real(read_charge * (np.conj(signal) * (1 - np.conj(frame))
+                                                    + np.conj(reset) * (1 - frame)))
+    return float(np.trapezoid(integrand, grid))
+
+
+def _as_density(value):
+    if value is None or isinstance(value, Density):
+        return value
+    frequency, density = value
+    return Density(np.asarray(frequency), np.asarray(density))
+
+
 def estimate(spectrum, scalars, reset=None, sample=None):
-    """Input-referred figures in electrons rms. reset and sample are
-    (frequency, density) of the column net's charge over C_F in the reset
-    state, less the integrator's amplifier, and of the sampling capacitor in
-    the sampling state.
+    """Input-referred figures in electrons rms. reset and sample are the
+    Density of the column net's charge over C_F in the reset state, less the
+    integrator's amplifier, and of the sampling capacitor in the sampling
+    state.
 
     The column term is the charge that the whole net keeps when IRST opens,
     C_F times the reset density, not C_COL times the column's voltage: the
     column wire's own noise moves charge along the wire and leaves the net's
-    total as it was, and C_F holds part of that total."""
-    t_s, t_frame, c_f = scalars["t_s"], scalars["t_frame"], scalars["cf"]
-    # the bench's low-frequency loss is its own, so only the roll-off is kept
-    division = spectrum.low_frequency_division(c_f, scalars["r_fb"])
-    current_psd = spectrum.current ** 2 * spectrum.loop_gain_squared(c_f, scalars["r_fb"]) / division
-    read = read_charge_variance(spectrum.frequency, current_psd * spectrum.column, t_s, t_frame)
-    transfer = spectrum.amplifier_transfer_squared(scalars["cf_total"], scalars["r_fb"], scalars["c_col"],
-                                                   scalars["delta_s"], t_s, scalars["g_col"],
-                                                   scalars["g_read"], scalars["k_col"])
-    transfer = transfer / division
-    output_psd = spectrum.output ** 2 * (spectrum.at_output * transfer + spectrum.at_hold)
-    amplifier = c_f ** 2 * sampled_voltage_variance(spectrum.frequency, output_psd, t_frame)
-    column = 0.0
-    if reset is not None:
-        column = c_f ** 2 * sampled_voltage_variance(reset[0], reset[1] ** 2, t_frame)
-    share = scalars["share_fraction"]
-    gate = partition_variance(scalars["c_share"], share, scalars["temp_c"]) if share < 1 else 0.0
-    if sample is not None:
-        gate += shared_gate_variance(sample[0], sample[1] ** 2, share, scalars["t_row"], t_frame)
-    sink = (scalars["sink_gm"] * t_s) ** 2 * gate
+    total as it was, and C_F holds part of that total.
 
+    Each term is split into the part common to a row (array-wide devices,
+    and VREF at the density that its pin must meet, which replaces the
+    bench resistor's own) and the part of the pixel's own column."""
+    reset, sample = _as_density(reset), _as_density(sample)
+    t_s, t_frame, c_f = scalars["t_s"], scalars["t_frame"], scalars["cf"]
     gain = scalars["charge_gain"]
     pixel_gain = scalars["pixel_gm"] * t_s / scalars["c_pix"]
-    terms = {
-        "noise_read_e": to_electrons(read, pixel_gain),
-        "noise_amplifier_e": to_electrons(amplifier, gain),
-        "noise_reset_e": to_electrons(column, pixel_gain),
-        "noise_sink_sample_e": to_electrons(sink, pixel_gain),
+    frequency = spectrum.frequency
+
+    # read: column current, the loop's roll-off only
+    division = spectrum.low_frequency_division(c_f, scalars["r_fb"])
+    current_psd = spectrum.current ** 2 * spectrum.loop_gain_squared(c_f, scalars["r_fb"]) / division
+    row_column = np.minimum(spectrum.row, spectrum.column)
+    read_row = read_charge_variance(frequency, current_psd * row_column, t_s, t_frame)
+    read_pixel = read_charge_variance(frequency, current_psd * (spectrum.column - row_column), t_s, t_frame)
+
+    # amplifier: e through the read's transfer, the hold buffer as sampled
+    read = read_transfer(frequency, scalars["cf_total"], scalars["c_col"], scalars["g_read"], t_s,
+                         scalars["delta_s"], scalars["k_col"])
+    bench = bench_gain(frequency, scalars["cf_total"], scalars["r_fb"], scalars["c_col"], scalars["g_col"])
+    e_per_share = spectrum.output ** 2 / (np.abs(bench) ** 2 * division)
+    transfer = np.abs(read) ** 2
+    scale = vref_scale(frequency, scalars)
+    own = np.clip(spectrum.at_output - spectrum.vref - spectrum.joint, 0, 1)
+    amplifier_psd = e_per_share * own * transfer + spectrum.output ** 2 * spectrum.at_hold
+    amplifier_own = c_f ** 2 * sampled_voltage_variance(frequency, amplifier_psd, t_frame)
+    amplifier_joint = c_f ** 2 * sampled_voltage_variance(
+        frequency, e_per_share * spectrum.joint * transfer, t_frame)
+    amplifier_vref = c_f ** 2 * sampled_voltage_variance(
+        frequency, e_per_share * spectrum.vref * scale * transfer, t_frame)
+
+    # column reset
+    reset_row = reset_pixel = 0.0
+    if reset is not None:
+        reset_psd = reset.density ** 2
+        reset_row = c_f ** 2 * sampled_voltage_variance(reset.frequency, reset_psd * reset.row, t_frame)
+        reset_pixel = c_f ** 2 * sampled_voltage_variance(reset.frequency,
+                                                          reset_psd * (1 - reset.row), t_frame)
+
+    # sink sample
+    share = scalars["share_fraction"]
+    sink_per_gate = (scalars["sink_gm"] * t_s) ** 2
+    gate = {"pixel": partition_variance(scalars["c_share"], share, scalars["temp_c"]) if share < 1 else 0.0,
+            "row": 0.0, "vref": 0.0, "joint": 0.0}
+    cross = 0.0
+    if sample is not None:
+        sample_psd = sample.density ** 2
+        sample_scale = vref_scale(sample.frequency, scalars)
+        parts = {"pixel": sample.rest, "row": sample.row, "vref": sample.vref * sample_scale,
+                 "joint": sample.joint}
+        for name, part in parts.items():
+            gate[name] += shared_gate_variance(sample.frequency, sample_psd * part, share,
+                                               scalars["t_row"], t_frame)
+        if np.any(sample.joint > 0) and np.any(spectrum.joint > 0):
+            cross = joint_cross_variance(frequency, e_per_share * spectrum.joint, read,
+                                         sample.frequency, sample_psd * sample.joint, scalars,
+                                         pixel_gain)
+
+    # input-referred variances, electrons squared
+    def electrons(variance, referred):
+        return variance / (referred * ELECTRON) ** 2
+
+    joint = (electrons(amplifier_joint, gain) + electrons(sink_per_gate * gate["joint"], pixel_gain)
+             + electrons(cross, 1.0))
+    if joint < 0:
+        raise NoiseError(f"the integrator's joint variance is negative ({joint:.4g} e^2)")
+    parts = {
+        "read_pixel": electrons(read_pixel, pixel_gain),
+        "read_row": electrons(read_row, pixel_gain),
+        "amplifier": electrons(amplifier_own, gain) + joint,
+        "vref": electrons(amplifier_vref, gain) + electrons(sink_per_gate * gate["vref"], pixel_gain),
+        "reset_pixel": electrons(reset_pixel, pixel_gain),
+        "reset_row": electrons(reset_row, pixel_gain),
+        "sink_pixel": electrons(sink_per_gate * gate["pixel"], pixel_gain),
+        "servo": electrons(sink_per_gate * gate["row"], pixel_gain),
     }
-    short_cycle = math.sqrt(sum(terms[name] ** 2 for name in
-                                ("noise_read_e", "noise_amplifier_e", "noise_reset_e")))
+    row = parts["read_row"] + parts["vref"] + parts["reset_row"] + parts["servo"]
+    total = sum(parts.values())
     figures = {
-        "input_noise_e": math.hypot(short_cycle, terms["noise_sink_sample_e"]),
-        "short_cycle_noise_e": short_cycle,
-        **terms,
-        "sink_gate_uv": math.sqrt(gate / 2) * 1e6,
+        "input_noise_e": math.sqrt(total),
+        "pixel_noise_e": math.sqrt(max(total - row, 0.0)),
+        "row_noise_e": math.sqrt(row),
+        "noise_read_e": math.sqrt(parts["read_pixel"] + parts["read_row"]),
+        "noise_amplifier_e": math.sqrt(parts["amplifier"]),
+        "noise_reset_e": math.sqrt(parts["reset_pixel"] + parts["reset_row"]),
+        "noise_sink_sample_e": math.sqrt(parts["sink_pixel"] + parts["servo"]),
+        "noise_servo_e": math.sqrt(parts["servo"]),
+        "noise_vref_e": math.sqrt(parts["vref"]),
+        "noise_joint_cross_e": math.copysign(math.sqrt(abs(electrons(cross, 1.0))), cross),
+        "sink_gate_uv": math.sqrt(sum(gate.values()) / 2) * 1e6,
         "pixel_gain": pixel_gain,
     }
     for name, value in figures.items():
-        if not math.isfinite(value) or value < 0:
+        if not math.isfinite(value) or (value < 0 and name != "noise_joint_cross_e"):
             raise NoiseError(f"{name} = {value}")
     return figures
 
@@ -472,14 +649,18 @@ def main():
         frozen = read_paths(Path(folder) / "noise_frozen.txt")
         at_output = read_paths(Path(folder) / "noise_output.txt")
         at_hold = read_paths(Path(folder) / "noise_hold.txt")
+        row = read_paths(Path(folder) / "noise_row.txt")
+        vref = read_paths(Path(folder) / "noise_vref.txt")
+        joint = read_paths(Path(folder) / "noise_joint.txt")
         netlist = os.environ.get("SIGNOFF_NETLIST")
         if not netlist:
             raise NoiseError("SIGNOFF_NETLIST is not set")
         reset_excluded = read_paths(Path(folder) / "noise_reset_excluded.txt")
         reset_switch = read_switch(Path(folder) / "noise_reset_switch.txt", netlist)
-        spectrum = read_spectrum(Path(folder) / "noise.raw", frozen, at_output, at_hold)
-        reset = read_output_density(Path(folder) / "noise_reset.raw", reset_excluded, reset_switch)
-        sample = read_output_density(Path(folder) / "noise_sample.raw")
+        spectrum = read_spectrum(Path(folder) / "noise.raw", frozen, at_output, at_hold, row, vref, joint)
+        reset = read_output_density(Path(folder) / "noise_reset.raw", reset_excluded, reset_switch,
+                                    row, vref, joint)
+        sample = read_output_density(Path(folder) / "noise_sample.raw", (), (), row, vref, joint)
         figures = estimate(spectrum, scalars, reset, sample)
     except NoiseError as error:
         print(f"spot.noise: {error}", file=sys.stderr)

@@ -96,12 +96,11 @@ module spot_seq_tb;
             WAKING: begin
                 want.pd  = 1'b0;
                 want.sel = tick >= 3 && tick <= 13;
-                if (!second) begin
-                    want.smp = tick <= 12;
-                    want.rst = tick >= 4 && tick <= 11;
-                    // direct acquisition in the first wake A only
-                    want.acq = want.smp && fresh;
-                end
+                want.rst = !second && tick >= 4 && tick <= 11;
+                // the sink samples in wake B, and in the first wake A after
+                // reset with direct acquisition
+                want.smp = (second || fresh) && tick <= 12;
+                want.acq = want.smp && fresh && !second;
             end
             READING: begin
                 hold      = tick >= window && tick < window + SETTLE;
@@ -197,6 +196,8 @@ module spot_seq_tb;
             smp_pulses++;
         if (now.acq && !(now.smp && smp_pulses == 1))
             fail(ticks, "ACQ high outside the first wake A after reset");
+        if (now.smp && now.rst && !now.acq)
+            fail(ticks, "SMP high while a row is reset, outside the first wake A");
 
         if (!now.pd && last.pd)
             wake_code = code_at_edge;

@@ -21,7 +21,8 @@ SCALARS = {
     "t_row": 33.3e-6, "charge_gain": 20.0, "c_col": 13e-12, "g_col": 38e-6, "g_read": 34e-6,
     "k_col": 4e3, "c_pix": 1.2e-12, "pixel_gm": 30e-6, "delta_s": 2.5e-6, "temp_c": 27.0,
     "sink_gm": 10e-6, "share_fraction": 0.02, "c_share": 100e-15, "col_v": 0.6003, "vref_v": 0.6,
-    "out_v": 1.2,
+    "out_v": 1.2, "vref_white": 4.07e-9, "vref_corner": 100.0, "vref_r": 1e3,
+    "sample_to_signal": 0.375e-6, "sample_to_reset": 5.875e-6,
 }
 # gm*T_S/C_pix of the pixel, which refers the sink and column terms
 PIXEL_GAIN = 25.0
@@ -102,7 +103,7 @@ XTGN  INN   IRST OUT  VSS  sg13_hv_nmos w=1u l=0.5u ng=1
 
 def write_inputs(folder, density=None, scalars=SCALARS, frozen="", at_output="", at_hold="",
                  reset_excluded="n.xcol.xint.\n",
-                 reset_switch="n.xcol.xint. spot_integrator irst irstb\n"):
+                 reset_switch="n.xcol.xint. spot_integrator irst irstb\n", row="", vref="", joint=""):
     density = white_current_density() if density is None else density
     write_raw(folder / "noise.raw", FREQUENCY, density)
     write_output_raw(folder / "noise_reset.raw", lorentzian(RESET_TOTAL, CORNER), RESET_DEVICES)
@@ -110,6 +111,9 @@ def write_inputs(folder, density=None, scalars=SCALARS, frozen="", at_output="",
     (folder / "noise_frozen.txt").write_text(frozen)
     (folder / "noise_output.txt").write_text(at_output)
     (folder / "noise_hold.txt").write_text(at_hold)
+    (folder / "noise_row.txt").write_text(row)
+    (folder / "noise_vref.txt").write_text(vref)
+    (folder / "noise_joint.txt").write_text(joint)
     (folder / "noise_reset_excluded.txt").write_text(reset_excluded)
     (folder / "noise_reset_switch.txt").write_text(reset_switch)
     (folder / "cells.spice").write_text(NETLIST)
@@ -258,11 +262,11 @@ def test_sink_sample_term_and_sums(tmp_path):
     sink = math.sqrt(gate) * 10e-6 * 1e-6 / PIXEL_GAIN / Q
     assert figures["noise_sink_sample_e"] == pytest.approx(sink, rel=2e-2)
     assert figures["sink_gate_uv"] == pytest.approx(math.sqrt(gate / 2) * 1e6, rel=2e-2)
-    assert figures["short_cycle_noise_e"] == pytest.approx(math.sqrt(
+    assert figures["input_noise_e"] == pytest.approx(math.sqrt(
         figures["noise_read_e"] ** 2 + figures["noise_amplifier_e"] ** 2
-        + figures["noise_reset_e"] ** 2), rel=1e-9)
-    assert figures["input_noise_e"] == pytest.approx(
-        math.hypot(figures["short_cycle_noise_e"], figures["noise_sink_sample_e"]), rel=1e-9)
+        + figures["noise_reset_e"] ** 2 + figures["noise_sink_sample_e"] ** 2), rel=1e-9)
+    assert figures["row_noise_e"] == pytest.approx(0, abs=1e-9)
+    assert figures["pixel_noise_e"] == pytest.approx(figures["input_noise_e"], rel=1e-12)
 
 
 def test_sink_sample_follows_the_gain_of_the_output(tmp_path):
@@ -313,7 +317,8 @@ def test_script_fails_on_missing_files(tmp_path):
     assert run(tmp_path).returncode != 0
     for name in ("noise.raw", "noise_reset.raw", "noise_sample.raw", "noise_frozen.txt",
                  "noise_output.txt", "noise_hold.txt", "noise_reset_excluded.txt",
-                 "noise_reset_switch.txt", "cells.spice"):
+                 "noise_reset_switch.txt", "noise_row.txt", "noise_vref.txt", "noise_joint.txt",
+                 "cells.spice"):
         write_inputs(tmp_path)
         (tmp_path / name).unlink()
         assert run(tmp_path).returncode != 0, name
@@ -341,9 +346,9 @@ def test_device_classes_split_the_noise(tmp_path):
                (line.split(" = ") for line in result.stdout.splitlines())}
     whole = noise.estimate(column_only(), SCALARS)
     assert printed["noise_read_e"] == pytest.approx(whole["noise_read_e"] * math.sqrt(0.5), rel=1e-3)
-    assert printed["short_cycle_noise_e"] == pytest.approx(math.sqrt(
+    assert printed["input_noise_e"] == pytest.approx(math.sqrt(
         printed["noise_read_e"] ** 2 + printed["noise_amplifier_e"] ** 2
-        + printed["noise_reset_e"] ** 2), rel=1e-3)
+        + printed["noise_reset_e"] ** 2 + printed["noise_sink_sample_e"] ** 2), rel=1e-3)
 
 
 def test_amplifier_noise_through_reset_and_sample():
@@ -546,3 +551,91 @@ def test_script_fails_on_nan_density(tmp_path):
     density[500] = np.nan
     write_inputs(tmp_path, density=density)
     assert run(tmp_path).returncode != 0
+
+
+# ============================================================================
+# Row and pixel parts, VREF, the integrator taken jointly
+# ============================================================================
+
+def test_row_devices_make_the_row_part(tmp_path):
+    # xamp holds half of the read state's output; named array-wide, its read
+    # share moves to the row part, and the two parts add in power to the
+    # whole. A row device that a state does not hold fails.
+    write_inputs(tmp_path)
+    alone = noise.estimate(noise.read_spectrum(tmp_path / "noise.raw"), SCALARS)
+    shared = noise.estimate(noise.read_spectrum(tmp_path / "noise.raw", row=["n.xpix."]), SCALARS)
+    assert alone["row_noise_e"] == pytest.approx(0, abs=1e-3)
+    assert shared["input_noise_e"] == pytest.approx(alone["input_noise_e"], rel=1e-6)
+    assert shared["row_noise_e"] == pytest.approx(alone["noise_read_e"] * math.sqrt(0.5), rel=1e-3)
+    assert math.hypot(shared["row_noise_e"], shared["pixel_noise_e"]) == pytest.approx(
+        shared["input_noise_e"], rel=1e-6)
+    write_inputs(tmp_path, row="n.xpix.\n")
+    assert "n.xpix." in run(tmp_path).stderr
+
+
+def test_vref_takes_the_stated_density():
+    # A reference device that holds all of e: at the bench resistor's own
+    # thermal density it reads as the amplifier did, at twice the density
+    # twice as much, and with a flicker corner more.
+    scalars = dict(SCALARS, c_col=1e-15, r_fb=300e3, k_col=0.0, temp_c=27.0)
+    thermal = math.sqrt(4 * 1.380649e-23 * 300.15 * 1e3)
+    spectrum = amplifier_only(scalars)
+    base = noise.estimate(spectrum, scalars)
+    spectrum.vref = np.ones_like(FREQUENCY)
+    same = noise.estimate(spectrum, dict(scalars, vref_white=thermal, vref_corner=1e-30))
+    double = noise.estimate(spectrum, dict(scalars, vref_white=2 * thermal, vref_corner=1e-30))
+    flicker = noise.estimate(spectrum, dict(scalars, vref_white=thermal, vref_corner=1e4))
+    assert same["noise_vref_e"] == pytest.approx(base["noise_amplifier_e"], rel=1e-6)
+    assert same["noise_amplifier_e"] == pytest.approx(0, abs=1e-9)
+    assert double["noise_vref_e"] == pytest.approx(2 * base["noise_amplifier_e"], rel=1e-6)
+    assert flicker["noise_vref_e"] > 1.05 * same["noise_vref_e"]
+    assert same["row_noise_e"] == pytest.approx(same["noise_vref_e"], rel=1e-9)
+
+
+def joint_case(copy):
+    """A slow e (one pole at 20 Hz) that the amplifier class holds whole,
+    and a sample that copies it with a gain of copy volts per volt."""
+    scalars = dict(SCALARS, c_col=1e-15, r_fb=300e3, k_col=0.0)
+    spectrum = amplifier_only(scalars, white=1e-12, corner=20.0)
+    spectrum.joint = np.ones_like(FREQUENCY)
+    read = noise.read_transfer(FREQUENCY, scalars["cf_total"], scalars["c_col"], scalars["g_read"],
+                               1e-6, scalars["delta_s"], 0.0)
+    bench = noise.bench_gain(FREQUENCY, scalars["cf_total"], scalars["r_fb"], scalars["c_col"],
+                             scalars["g_col"])
+    division = spectrum.low_frequency_division(scalars["cf"], scalars["r_fb"])
+    e_psd = spectrum.output ** 2 / (np.abs(bench) ** 2 * division)
+    sample = noise.Density(FREQUENCY, np.sqrt(e_psd) * copy, joint=np.ones_like(FREQUENCY))
+    return spectrum, scalars, sample, read, e_psd
+
+
+def test_joint_copy_against_the_read_cancels_in_part():
+    # The sink's copy of a slow e moves the sink current against the
+    # pixel's, so the cross term is negative, within twice the geometric
+    # mean of the two paths, and the joint term is their sum with it.
+    copy = scalars_copy()
+    spectrum, scalars, sample, read, e_psd = joint_case(copy)
+    pixel_gain = scalars["pixel_gm"] * 1e-6 / scalars["c_pix"]
+    together = noise.estimate(spectrum, scalars, sample=sample)
+    apart = noise.estimate(spectrum, scalars)
+    gate = noise.shared_gate_variance(FREQUENCY, e_psd * copy ** 2, scalars["share_fraction"],
+                                      scalars["t_row"], scalars["t_frame"])
+    sink = (10e-6 * 1e-6) ** 2 * gate / (pixel_gain * Q) ** 2
+    cross = noise.joint_cross_variance(FREQUENCY, e_psd, read, FREQUENCY, e_psd * copy ** 2,
+                                       scalars, pixel_gain) / Q ** 2
+    assert cross < 0
+    assert abs(cross) < 2 * math.sqrt(sink) * apart["noise_amplifier_e"]
+    assert together["noise_amplifier_e"] ** 2 == pytest.approx(
+        apart["noise_amplifier_e"] ** 2 + sink + cross, rel=1e-3)
+    assert together["noise_amplifier_e"] < math.hypot(apart["noise_amplifier_e"], math.sqrt(sink))
+
+
+def scalars_copy():
+    # sampling capacitor per volt of e, so that sink_gm times it is the read's G
+    return SCALARS["g_read"] / SCALARS["sink_gm"]
+
+
+def test_joint_cross_vanishes_without_a_copy():
+    spectrum, scalars, sample, read, e_psd = joint_case(copy=0.0)
+    pixel_gain = scalars["pixel_gm"] * 1e-6 / scalars["c_pix"]
+    assert noise.joint_cross_variance(FREQUENCY, e_psd, read, FREQUENCY, np.zeros_like(e_psd),
+                                      scalars, pixel_gain) == pytest.approx(0, abs=1e-60)

@@ -20,10 +20,11 @@ VPD2   pd_src   pd_b   pulse(0 {-lv} {t0+tb} 2n 2n {37*tk-2n} {tper})
 VIR0   irst_a   0      {lv}
 VIR1   irst_b   irst_a pulse(0 {-lv} {t0+16*tk} 2n 2n {21*tk-2n} {tper})
 VIR2   irst_src irst_b pulse(0 {-lv} {t0+tb+16*tk} 2n 2n {21*tk-2n} {tper})
-* sink sampled and pixel reset in wake A
-VSMP   smp_src  0      pulse(0 {lv} {t0}       2n 2n {13*tk-2n} {tper})
+* pixel reset in wake A, sink sampled in wake B
 VRSTL  rst_src  0      pulse(0 {lv} {t0+4*tk}  2n 2n {8*tk-2n}  {tper})
-* direct acquisition of the sink gate in the first wake A only, as after reset
+VSMP1  smp_a    0      pulse(0 {lv} {t0+tb}    2n 2n {13*tk-2n} {tper})
+* the first wake A samples too, with direct acquisition, as after reset
+VSMP2  smp_src  smp_a  pwl(0 0 {t0} 0 {t0+2n} {lv} {t0+13*tk} {lv} {t0+13*tk+2n} 0)
 VACQ   acq_src  0      pwl(0 0 {t0} 0 {t0+2n} {lv} {t0+13*tk} {lv} {t0+13*tk+2n} 0)
 * SEL and EN: wake A, reset read, wake B, signal read
 VSE1   sel_a    0      pulse(0 {lv} {t0+3*tk}  2n 2n {11*tk-2n} {tper})

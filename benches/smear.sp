@@ -1,0 +1,138 @@
+smear: held sink gate after full-scale rows on the servo line, against dark rows
+* ============================================================================
+* smear.sp: sink sample after bright rows, referred to the input
+* ============================================================================
+.include lib/supplies.spice
+.include lib/servo_line.spice
+.include ../spice/spot_sink.spice
+.include ../spice/spot_bias.spice
+.include ../spice/spot_pixel.spice
+.include lib/row_driver.spice
+.include lib/row_line.spice
+
+* The held gate and Cs have no DC path while SMP is high in a normal row.
+.option rshunt=1e12
+
+* ---------------------------------------------------------------- references
+VREFS   vref_src 0  0.6
+RREF    vref_src vref 1k
+CREF    vref     0   100p
+IREF    0  iref      2u
+RIREF   iref 0       10Meg
+IREFRST 0  iref_rst  2u
+RIRST   iref_rst 0   10Meg
+
+* ---------------------------------------------------------------- array rows
+* Rows of 33.3 us at the sequencer's ticks from t0: wake B at tick 0 (the
+* sink samples for 13 ticks), wake A at tick 44 with RST high from tick 48
+* to 55. The 1,000 pixels that each reset returns to VRST are lumped as in
+* the servo bench. The photocurrent starts after the reset of row ndark - 1,
+* so the first ndark resets draw nothing and every later one returns a
+* full-scale 16.0 fC to each pixel.
+.param tk = 125n
+.param trow = 33.3u
+.param t0 = 3u
+.param ndark = 3
+.param nrows = 30
+.param tstop = {t0 + nrows*trow}
+.param qrow = {1000 * 16.0218f}
+.csparam t0 = {t0}
+.csparam trow = {trow}
+.csparam tk = {tk}
+.csparam ndark = {ndark}
+.csparam nrows = {nrows}
+.csparam tstop = {tstop}
+.param lv = {vdd_lv}
+XROWRES vrst rst_far pix_row 0 sg13_hv_nmos w=0.6u l=0.6u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u m=1000
+CROWPIX pix_row 0 1.2n
+IPH     pix_row 0 pulse(0 {qrow / 25u} {t0 + (ndark-1)*trow + 58*tk} 10n 10n 25u {trow})
+* RST is high until shortly before t0, so the operating point has every
+* detector node at VRST.
+VRSTL1  rst_a   0 pwl(0 {lv} {t0-0.5u} {lv} {t0-0.5u+2n} 0)
+VRSTL2  rst_src rst_a pulse(0 {lv} {t0 + 48*tk} 2n 2n {8*tk-2n} {trow})
+RRSTL   rst_src rst_lv 100
+CRSTL   rst_lv  0 20f
+XDRST   rst_lv rst_near vdd_lv vddrow 0 spot_row_driver
+XLRST   rst_near rst_far 0 spot_row_line
+
+* ---------------------------------------------------------------- sink controls, 3.3 V through 100 Ohm
+* Awake for wake B and the signal read (ticks 0 to 36) and for wake A and
+* the reset read (44 to 80). Before t0 the sink acquires its gate directly.
+VPD     pd_src   0  pwl(0 0 {t0-1u} 0 {t0-1u+2n} {vdd})
+VPDR1   pd_a     pd_src  pulse(0 {-vdd} {t0}        2n 2n {37*tk-2n} {trow})
+VPDR2   pd_b     pd_a    pulse(0 {-vdd} {t0+44*tk}  2n 2n {37*tk-2n} {trow})
+BPDB    pdb_b    0  v = {vdd} - v(pd_b)
+RPD     pd_b     pd   100
+RPDB    pdb_b    pdb  100
+VSMP1   smp_a    0  pwl(0 {vdd} {t0-1u} {vdd} {t0-1u+2n} 0)
+VSMP2   smp_b    smp_a  pulse(0 {vdd} {t0} 2n 2n {13*tk-2n} {trow})
+BSMPB   smpb_b   0  v = {vdd} - v(smp_b)
+RSMP    smp_b    smp   100
+RSMPB   smpb_b   smpb  100
+VACQ    acq_b    0  pwl(0 {vdd} {t0-1u} {vdd} {t0-1u+2n} 0)
+BACQB   acqb_b   0  v = {vdd} - v(acq_b)
+RACQ    acq_b    acq   100
+RACQB   acqb_b   acqb  100
+VEN     en_src   0  pulse(0 {vdd} {t0+3*tk} 2n 2n {11*tk-2n} {trow})
+BENB    enb_src  0  v = {vdd} - v(en_src)
+REN     en_src   en    100
+RENB    enb_src  enb   100
+
+* ---------------------------------------------------------------- sink and pixel
+* The column is held at its reset level, as the integrator holds it while
+* the sink samples. The pixel at the reset level gives gm and C_PIX.
+XBIAS   iref pd pdb vbp vbpc vbn vbnc vdd 0 spot_bias
+XSINK   col vdd vrst en enb smp smpb acq acqb pd pdb vbn 0 spot_sink
+VCOL    col  0 0.6
+BPIX    pix_level 0 v = v(vrst)
+VPAC    pix pix_level dc 0 ac 0
+CDET    pix 0 1p
+XPIX    pix colp vdd vrst 0 vdd 0 spot_pixel
+VCOLP   colp 0 0.6
+
+.control
+* ---------------------------------------------------------------- pixel gm and C_PIX at the reset level
+op
+let gm_master = @n.xsink.xmas.nsg13_hv_nmos[gm]
+let gmb_master = @n.xsink.xmas.nsg13_hv_nmos[gmb]
+let r_master = v(xsink.ms) / @n.xsink.xmas.nsg13_hv_nmos[ids]
+let sink_gm = gm_master / (1 + (gm_master + gmb_master) * r_master)
+set sink_gm_v = "$&sink_gm"
+alter @vpac[acmag] = 1
+ac lin 1 10k 10k
+let c_pix = mean(imag(i(vpac))) / (2 * pi * 10e3)
+let c_pix = abs(c_pix)
+let pixel_gm = abs(mean(real(i(vcolp))))
+set c_pix_v = "$&c_pix"
+set pixel_gm_v = "$&pixel_gm"
+alter @vpac[acmag] = 0
+
+* ---------------------------------------------------------------- rows
+save v(xsink.sh) v(vrst)
+tran 10n $&tstop 0 100n
+let t_dark = t0 + (ndark - 1) * trow + 13 * tk - 20n
+let t_last = t0 + (nrows - 1) * trow + 13 * tk - 20n
+let t_before = t_last - trow
+meas tran sample_dark   find v(xsink.sh) at=$&t_dark
+meas tran sample_last   find v(xsink.sh) at=$&t_last
+meas tran sample_before find v(xsink.sh) at=$&t_before
+meas tran vrst_dark     find v(vrst) at=$&t_dark
+meas tran vrst_last     find v(vrst) at=$&t_last
+
+* ---------------------------------------------------------------- figures
+* The held gate settles to the sample, so a shift of the sample becomes a
+* sink current sink_gm times as large in every read; over T_S it equals an
+* input charge C_PIX / pixel_gm times that current.
+let sink_gm = $sink_gm_v
+let per_volt = sink_gm * $c_pix_v / ($pixel_gm_v * 1.602177e-19)
+let smear_e = (sample_last - sample_dark) * per_volt
+let smear_change_e = (sample_last - sample_before) * per_volt
+let vrst_shift_uv = (vrst_last - vrst_dark) * 1e6
+let c_pix_ff = $c_pix_v * 1e15
+let pixel_gm_us = $pixel_gm_v * 1e6
+let sink_gm_us = sink_gm * 1e6
+print smear_e smear_change_e vrst_shift_uv c_pix_ff pixel_gm_us sink_gm_us
+* batch mode would run the analysis a second time
+quit
+.endc
+.end
