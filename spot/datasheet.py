@@ -343,7 +343,21 @@ def plot_inl(spec_folder, path, run):
 
 
 NOISE_TERMS = [("noise_sink_sample_e", "sink sample"), ("noise_amplifier_e", "integrator and hold"),
-               ("noise_read_e", "read"), ("noise_reset_e", "column reset")]
+               ("noise_read_e", "read"), ("noise_reset_e", "column reset"), ("noise_vref_e", "VREF")]
+
+
+def vref_pins(spec_folder):
+    """The pin table with VREF's noise density, as the noise bench carries it."""
+    path = spec_folder / "noise" / "typ" / "noise.txt"
+    try:
+        scalars = read_values(path)
+        white, corner = scalars["vref_white"], scalars["vref_corner"]
+    except (MeasureError, KeyError) as error:
+        raise DatasheetError(f"{path}: no VREF density ({error})") from None
+    density = (f"; its source must stay within {white * 1e9:.2g} nV/sqrt(Hz) white, "
+               f"with a 1/f corner at most {corner:g} Hz")
+    return [(pin, kind, level, function + density if pin == "VREF" else function)
+            for pin, kind, level, function in PINS]
 
 
 def noise_terms(spec_folder):
@@ -353,7 +367,8 @@ def noise_terms(spec_folder):
     except MeasureError as error:
         raise DatasheetError(f"noise: {error}") from None
     missing = [key for key, _ in NOISE_TERMS if key not in figures] + \
-        [key for key in ("input_noise_e",) if key not in figures]
+        [key for key in ("input_noise_e", "row_noise_e", "pixel_noise_e", "noise_servo_e")
+         if key not in figures]
     if missing:
         raise DatasheetError(f"{log}: no {', '.join(missing)}")
     return figures
@@ -474,7 +489,7 @@ PINS = [
     ("OUTR", "analog out", "3.3 V", "held reset-level read, 2 pF load"),
     ("OUTS", "analog out", "3.3 V", "held signal read, 2 pF load"),
     ("OUT", "analog out", "3.3 V", "integrator output, for test only"),
-    ("VREF", "analog in", "0.6 V", "integrator and hold reference"),
+    ("VREF", "analog in", "0.6 V", "integrator, hold and servo reference, shared by the array"),
     ("VRST", "analog in", "3.3 V", "reset level from spot_vrst, shared by the array"),
     ("IREF", "current in", "2 uA", "bias reference of spot_bias, one a column"),
     ("PD_LV, EN_LV, IRST_LV, SMP_LV, ACQ_LV, SHR_LV, SHS_LV", "digital in", "1.2 V",
@@ -491,8 +506,8 @@ PINS = [
 ]
 
 TIMING = [
-    ("wake, first start", "0 to 15", "PD low; SMP 0 to 12; SEL and EN 3 to 13; RST 4 to 11"),
-    ("wake, second start", "0 to 15", "PD low; SEL and EN 3 to 13"),
+    ("wake, first start", "0 to 15", "PD low; SEL and EN 3 to 13; RST 4 to 11"),
+    ("wake, second start", "0 to 15", "PD low; SMP 0 to 12; SEL and EN 3 to 13"),
     ("read window", "0 to T_S - 1", "SEL and EN; IRST open from here to the end of the read"),
     ("hold", "T_S to T_S + 11", "SHR after the first start, SHS after the second"),
     ("power-down", "T_S + 13", "PD and IRST asserted, one tick after the hold opens"),
@@ -556,7 +571,8 @@ def write(root, build, out):
               run + ", typ at 0 and 70 C from runs of `make datasheet`")
     plot_inl(spec_folder, pictures / "inl.png", run)
     noise = noise_terms(spec_folder)
-    plot_noise(noise, modelled_noise(terms), row_named(rows, "noise")["max"], pictures / "noise_terms.png", run)
+    noise_limit = row_named(rows, "noise")["max"]
+    plot_noise(noise, modelled_noise(terms), noise_limit, pictures / "noise_terms.png", run)
     plot_wakeup(spec_folder, pictures / "wakeup.png", run)
     raw = spec_folder / "channel" / "typ" / "channel.raw"
     draw_phases(raw, pictures / "channel_typ.png", f"channel at typ, extracted core, {run}")
@@ -598,7 +614,7 @@ def write(root, build, out):
         "The column's pins are those of spot_column, and the array-wide and sequencer",
         "pins follow them.",
         "",
-        table(["pin", "type", "level", "function"], PINS),
+        table(["pin", "type", "level", "function"], vref_pins(spec_folder)),
         "",
         "## 4 Sequencer timing",
         "",
@@ -610,8 +626,11 @@ def write(root, build, out):
         "",
         table(["phase", "ticks", "lines asserted"], TIMING),
         "",
-        "ACQ is asserted with SMP only in the first wake after rst_n, and the later",
-        "wakes update the sink gate by charge sharing. VALID rises as SHS opens at",
+        "The sink samples in the second wake, which resets no row, so VRST has",
+        "recovered from the last row's reset. Only the first wake after rst_n",
+        "samples too, with ACQ asserted beside SMP, and acquires the sink gate",
+        "directly before the first read. Every later sample updates the gate by",
+        "charge sharing. VALID rises as SHS opens at",
         "the end of the signal read, and stays high until the next accepted start.",
         "",
         "## 5 Operating conditions",
@@ -674,8 +693,16 @@ def write(root, build, out):
         "### 8.3 Noise by term",
         "",
         "The noise is an estimate from .noise in array operation, because ngspice has",
-        "no periodic noise analysis. It is not met at typical. The model's terms come",
-        "from .noise runs of each block in the state that a read or a sample sees.",
+        "no periodic noise analysis. At typical it is "
+        f"{noise['input_noise_e']:.0f} e rms against the limit of {noise_limit:g} e, "
+        f"{'met' if noise['input_noise_e'] <= noise_limit else 'not met'}. Of it, "
+        f"{noise['row_noise_e']:.0f} e is common to every column of a row (VRST through",
+        f"the sink sample, {noise['noise_servo_e']:.0f} e, and VREF at the density of",
+        f"its pin, {noise['noise_vref_e']:.0f} e), and {noise['pixel_noise_e']:.0f} e is "
+        "the pixel's own. The integrator's term",
+        "holds its copy in the sink sample, which partly cancels its read. The model's",
+        "terms come from .noise runs of each block in the state that a read or a",
+        "sample sees.",
         "",
         "![noise by term](datasheet/noise_terms.png)",
         "",
