@@ -18,7 +18,8 @@ RPIX   pix_drv pix 1m
 
 * spot_vrst on the array's line with its decoupling; VSTEP moves VRST by 10 mV
 * for the normal row at the end of the transient
-XVRST  iref_rst vref vrst_servo vddrst 0 spot_vrst
+XVRST  iref_rst vref vrst_servo noise_fast vddrst 0 spot_vrst
+VNOISEFAST noise_fast 0 0
 CVRST  vrst_servo 0 10n
 VSTEP  vrst vrst_servo pwl(0 0 11.1u 0 11.11u 10m)
 

@@ -62,6 +62,13 @@ let phase_margin_deg = (180 + phu) * op_ok
 let fu_khz = fu_hz / 1e3
 print phase_margin_deg fu_khz dc_gain_db
 
+* ---------------------------------------------------------------- row-correlated noise
+* VRST's density on its line for spot.servo_noise, which passes it through
+* the held gate's share filter and the frame difference
+noise v(vrst) vrefs dec 20 0.1 1g
+setplot previous
+write servo_noise.raw
+
 * ---------------------------------------------------------------- repeated rows
 * Thirty rows. The worst error is taken over the last row against the
 * unloaded level; its change from the row before shows that the line is
@@ -85,6 +92,11 @@ meas tran rst_fall when v(rst_far)=1.5 fall=last
 meas tran at_release find v(vrst) at=rst_fall
 let release_error_mv = (unloaded_v - at_release) * 1e3
 print vrst_error_mv period_change_uv release_error_mv
+let shift_uv = (v(vrst) - unloaded_v) * 1e6
+meas tran presample_shift_uv find shift_uv at=998.8u
+meas tran presample_before_uv find shift_uv at=965.5u
+let presample_change_uv = presample_shift_uv - presample_before_uv
+print presample_shift_uv presample_change_uv
 
 * ---------------------------------------------------------------- clamp
 * VREF raised until the loop asks for more than RESET can pass

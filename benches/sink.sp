@@ -21,7 +21,8 @@ IREF   0 iref 2u
 RIREF  iref 0 10Meg
 IRR    0 iref_rst 2u
 RIRR   iref_rst 0 10Meg
-XVRST  iref_rst vref vrst_servo vdd 0 spot_vrst
+XVRST  iref_rst vref vrst_servo sink_fast vdd 0 spot_vrst
+VSINKFAST sink_fast 0 0
 CVRST  vrst_servo 0 10n
 * VRST steps by 5 mV at 1.2 us (loop step, first wake) and by 10 mV more at
 * 25.3 us (one normal row's share of the new error)

@@ -3,7 +3,7 @@
 * ============================================================================
 * Junction areas and perimeters by the kit rule: 0.34 um end, 0.38 um shared.
 
-.subckt spot_vrst IREF_RST VREF VRST VDD VSS
+.subckt spot_vrst IREF_RST VREF VRST FAST VDD VSS
 
 * ---------------------------------------------------------------- replica pixels
 * Each is four of spot_pixel's AMP and READ in parallel, READ fully on as
@@ -13,9 +13,9 @@
 * loop moves the current of both until the source transconductance between
 * them is DI / DV, which holds the gain over process and temperature where a
 * fixed current would not.
-XRAMP   VDD   VRST  RMID  VSS  sg13_hv_nmos w=80u   l=5u    ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u
-XRREAD  RMID  VDD   RCOL  VSS  sg13_hv_nmos w=8u    l=2u    ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-XBAMP   VDD   VRST  BMID  VSS  sg13_hv_nmos w=80u   l=5u    ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u
+XRAMP   VDD   VRR   RMID  VSS  sg13_hv_nmos w=640u  l=5u    ng=64 as=124.6p ad=121.6p ps=684.92u pd=664.32u
+XRREAD  RMID  VDD   RCOL  VSS  sg13_hv_nmos w=64u   l=2u    ng=32 as=12.76p ad=12.16p ps=80.76u pd=76.16u
+XBAMP   VDD   VRR   BMID  VSS  sg13_hv_nmos w=80u   l=5u    ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u
 XBREAD  BMID  VDD   BCOL  VSS  sg13_hv_nmos w=8u    l=2u    ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 
 * ---------------------------------------------------------------- unit mirror
@@ -33,7 +33,7 @@ XPB     PB    PB    VDD   VDD  sg13_hv_pmos w=2u    l=4u    ng=1 as=0.68p ad=0.6
 * ---------------------------------------------------------------- tracking sinks
 * equal currents under both replicas, 10 to 25 uA over the corners; W/L of
 * 8 keeps them saturated at BCOL, 2048 um2 each because their mismatch adds to DI
-XTRA    RCOL  VX    VSS   VSS  sg13_hv_nmos w=128u  l=16u   ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u
+XTRA    RCOL  VX    VSS   VSS  sg13_hv_nmos w=1024u l=16u   ng=128 as=197p ad=194.6p ps=1089.24u pd=1072.64u
 XTRB    BCOL  VX    VSS   VSS  sg13_hv_nmos w=128u  l=16u   ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u
 
 * ---------------------------------------------------------------- tap, DV near VREF / 14
@@ -53,48 +53,61 @@ XRB10   T9    T10   VSS  rhigh w=1u l=72u
 XRB11   T10   T11   VSS  rhigh w=1u l=72u
 XRB12   T11   VSS   VSS  rhigh w=1u l=72u
 
-* ---------------------------------------------------------------- gm loop amplifier
+* ---------------------------------------------------------------- gm loop, slow transconductor
 * Two pairs on one mirror: VX rises while RCOL - BCOL exceeds VREF - TAP.
-* Comparing the two differences keeps VRST out of this loop. Tails of 1 uA
-* and 160 pF put its crossover near 1 kHz, a tenth of the VRST loop's, so that
-* the VRST loop's margin can be read with this one closed. The tails are four
-* times the reference so that the pairs' thermal noise, which reaches VRST
-* within this loop's bandwidth, stays under their flicker.
-* Each pair leans DV to one side, so each tail's noise reaches VX; 2048 um2
-* against flicker, since this loop's noise moves VRST between two reads
+* Comparing the two differences keeps VRST out of this loop. The gm loop only
+* follows temperature, so tails of about 1 nA on XCX put its crossover near
+* 1 Hz, where the frame difference takes out most of its noise.
+XSN     SB    IREF_RST VSS VSS sg13_hv_nmos w=2u    l=8u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSP     SB    SB    VDD   VDD  sg13_hv_pmos w=64u   l=1u    ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u
+XST1    SS1   SB    VDD   VDD  sg13_hv_pmos w=1u    l=96u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XST2    SS2   SB    VDD   VDD  sg13_hv_pmos w=1u    l=96u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSA     SD    RCOL  SS1   VDD  sg13_hv_pmos w=8u    l=16u   ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XSB     VX    BCOL  SS1   VDD  sg13_hv_pmos w=8u    l=16u   ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XSC     VX    VREF  SS2   VDD  sg13_hv_pmos w=8u    l=16u   ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XSD     SD    TAP   SS2   VDD  sg13_hv_pmos w=8u    l=16u   ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XSL     SM    SM    VSS   VSS  sg13_hv_nmos w=4u    l=64u   ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XSO     SO    SM    VSS   VSS  sg13_hv_nmos w=4u    l=64u   ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XSLC    SD    SD    SM    VSS  sg13_hv_nmos w=4u    l=64u   ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XSOC    VX    SD    SO    VSS  sg13_hv_nmos w=4u    l=64u   ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XSTP    SDP   SB    VDD   VDD  sg13_hv_pmos w=16u   l=16u   ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XSLCP   SDP   SDP   SMP   VSS  sg13_hv_nmos w=96u   l=16u   ng=4 as=25.44p ad=18.24p ps=146.12u pd=97.52u
+XSLP    SMP   SMP   VSS   VSS  sg13_hv_nmos w=96u   l=16u   ng=4 as=25.44p ad=18.24p ps=146.12u pd=97.52u
+XPSD    SD    FAST  SDP   VSS  sg13_hv_nmos w=0.5u  l=2u    ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPSM    SM    FAST  SMP   VSS  sg13_hv_nmos w=0.5u  l=2u    ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCX     VX    VSS   cap_cmim w=326u l=326u
+XCXM    VSS   VX    VSS   VSS  sg13_hv_pmos w=200u  l=200u  ng=8 as=45.5p ad=38p ps=253.64u pd=203.04u
+
+* ---------------------------------------------------------------- gm loop, start-up transconductor
+* The same pairs at 1 uA tails bring the gm loop in near 1 kHz while FAST is
+* high. XFS joins it to VX; once FAST falls it rails on its own node and the
+* slow transconductor holds VX.
 XGT1    GS1   PB    VDD   VDD  sg13_hv_pmos w=32u   l=64u   ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u
 XGT2    GS2   PB    VDD   VDD  sg13_hv_pmos w=32u   l=64u   ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u
-* pairs of 1600 um2 and long loads at the current density of XTRA, because
-* this amplifier's offset and flicker add to DV directly
 XGA     GD    RCOL  GS1   VDD  sg13_hv_pmos w=80u   l=20u   ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u
-XGB     VX    BCOL  GS1   VDD  sg13_hv_pmos w=80u   l=20u   ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u
-XGC     VX    VREF  GS2   VDD  sg13_hv_pmos w=80u   l=20u   ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u
+XGB     VF    BCOL  GS1   VDD  sg13_hv_pmos w=80u   l=20u   ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u
+XGC     VF    VREF  GS2   VDD  sg13_hv_pmos w=80u   l=20u   ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u
 XGD     GD    TAP   GS2   VDD  sg13_hv_pmos w=80u   l=20u   ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u
-XGL     GD    GD    VSS   VSS  sg13_hv_nmos w=16u   l=256u  ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-XGO     VX    GD    VSS   VSS  sg13_hv_nmos w=16u   l=256u  ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-XCX     VX    VSS   cap_cmim w=326u l=326u
+XGL     GD    GD    VSS   VSS  sg13_hv_nmos w=112u  l=256u  ng=1 as=38.08p ad=38.08p ps=224.68u pd=224.68u
+XGO     VF    GD    VSS   VSS  sg13_hv_nmos w=112u  l=256u  ng=1 as=38.08p ad=38.08p ps=224.68u pd=224.68u
+XFS     VF    FAST  VX    VSS  sg13_hv_nmos w=0.5u  l=2u    ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ---------------------------------------------------------------- VRST amplifier
 * 1 uA tail; VREF on the diode side so that O1 falls as RCOL rises
 XTAIL   TAIL  PB    VDD   VDD  sg13_hv_pmos w=2u    l=4u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * pair of 400 um2 and loads of 512 um2 against flicker at the replica's
 * column level
-XINP    D1    VREF  TAIL  VDD  sg13_hv_pmos w=40u   l=10u   ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-XINM    O1    RCOL  TAIL  VDD  sg13_hv_pmos w=40u   l=10u   ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-XLD     D1    D1    VSS   VSS  sg13_hv_nmos w=16u   l=32u   ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-XLO     O1    D1    VSS   VSS  sg13_hv_nmos w=16u   l=32u   ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-* 2 MOhm and 40 pF: an integrator for the DC error, with its zero near 2 kHz,
-* well under the 10 to 23 kHz crossover, above which the line's pole sets the
-* slope
-XRZ     O1    CZ    VSS  rhigh w=0.5u l=680u
-XCZ     CZ    VSS   cap_cmim w=163u l=163u
+XINP    D1    VREF  TAIL  VDD  sg13_hv_pmos w=80u   l=20u   ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u
+XINM    O1    RCOL  TAIL  VDD  sg13_hv_pmos w=80u   l=20u   ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u
+XLD     D1    D1    VSS   VSS  sg13_hv_nmos w=32u   l=64u   ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u
+XLO     O1    D1    VSS   VSS  sg13_hv_nmos w=32u   l=64u   ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u
+XCZ     O1    VSS   cap_cmim w=326u l=326u
 
 * ---------------------------------------------------------------- output stage
-* About 37 uA from VDD into the line, and a PMOS follower in its own well that
-* sinks what the line does not take. The follower's 0.25 mS and the line's
-* 33 nF put the loop's second pole near 1.2 kHz.
-XSRC    VRST  PB    VDD   VDD  sg13_hv_pmos w=80u   l=4u    ng=4 as=21.2p ad=15.2p ps=122.12u pd=81.52u
-XFOL    VSS   O1    VRST  VRST sg13_hv_pmos w=40u   l=1u    ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+XSRR    VRR   PB    VDD   VDD  sg13_hv_pmos w=600u  l=4u    ng=12 as=129p ad=114p ps=705.16u pd=604.56u
+XFOR    VSS   O1    VRR   VRR  sg13_hv_pmos w=1600u l=1u    ng=32 as=319p ad=304p ps=1712.76u pd=1612.16u
+XSRC    VRST  PB    VDD   VDD  sg13_hv_pmos w=1200u l=4u    ng=24 as=243p ad=228p ps=1309.72u pd=1209.12u
+XFOL    VSS   O1    VRST  VRST sg13_hv_pmos w=3200u l=1u    ng=64 as=623p ad=608p ps=3324.92u pd=3224.32u
 
 * ---------------------------------------------------------------- clamp
 * K1 sits one body-affected NMOS threshold below VDD, as the highest level that
@@ -105,6 +118,6 @@ XFOL    VSS   O1    VRST  VRST sg13_hv_pmos w=40u   l=1u    ng=2 as=13.6p ad=7.6
 XCN     VDD   VDD   K1    VSS  sg13_hv_nmos w=1u    l=1u    ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCP     K1    K2    K2    VDD  sg13_hv_pmos w=1u    l=1u    ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCS     K2    IREF_RST VSS VSS sg13_hv_nmos w=2u    l=8u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCL     VSS   K2    VRST  VDD  sg13_hv_pmos w=80u   l=1u    ng=4 as=21.2p ad=15.2p ps=122.12u pd=81.52u
+XCL     VSS   K2    VRST  VDD  sg13_hv_pmos w=1440u l=1u    ng=72 as=279.6p ad=273.6p ps=1507.96u pd=1467.36u
 
 .ends spot_vrst

@@ -72,7 +72,8 @@ VPD     pd       0  0
 VPDB    pdb      0  {vdd}
 VON     on       0  {vdd}
 VOFF    off      0  0
-XVRST   iref_rst vref vrst vdd 0 spot_vrst
+XVRST   iref_rst vref vrst model_fast vdd 0 spot_vrst
+VMODELFAST model_fast 0 0
 CVRST   vrst     0  10n
 """
 

@@ -7,5 +7,6 @@
 * 1.6 mV, over the 1 mV that the servo row allows.
 .include ../../spice/spot_vrst.spice
 
-XVRST   iref_rst vref vrst vddrst 0 spot_vrst
+XVRST   iref_rst vref vrst servo_fast vddrst 0 spot_vrst
+VSERVOFAST servo_fast 0 0
 CVRST   vrst 0 33n
