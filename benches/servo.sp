@@ -40,9 +40,9 @@ set num_threads=1
 * The loop is opened for AC at the amplifier's input: VREF carries the test
 * signal and the return ratio is T = V(RCOL) / (V(VREF) - V(RCOL)), a series
 * injection at the differential input. VREF reaches the gm loop too, through
-* the tap, but with FAST low that loop crosses over below 1 Hz. Against a copy of spot_vrst
-* with the amplifier's input gate broken out by 1 GH and 1 F, this read the
-* margin 1.2 to 2.4 degrees low at the five corners.
+* the tap, but with FAST low that loop crosses over below 1 Hz. Against a copy
+* of spot_vrst with the amplifier's input gate broken out by 1 GH and 1 F,
+* this read the margin 1.2 to 2.4 degrees low at the five corners.
 op
 let unloaded_v = v(vrst)
 let replica_col_v = v(xvrst.rcol)
