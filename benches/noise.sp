@@ -16,10 +16,11 @@ VPIXS  pix_src 0 dc 1.5
 VPIXD  pix_drv pix_src pwl(0 0 7.7u 0 7.71u -5m)
 RPIX   pix_drv pix 1m
 
-* spot_vrst on the array's line with its decoupling; VSTEP moves VRST by
-* +10 mV and then by -20 mV for the two normal rows at the end of the
-* transient
-XVRST  iref_rst vref vrst_servo vddrst 0 spot_vrst
+* spot_vrst on the array's line with its decoupling, its start-up mode off;
+* VSTEP moves VRST by +10 mV and then by -20 mV for the two normal rows at
+* the end of the transient
+XVRST  iref_rst vref vrst_servo noise_fast vddrst 0 spot_vrst
+VNOISEFAST noise_fast 0 0
 CVRST  vrst_servo 0 10n
 VSTEP  vrst vrst_servo pwl(0 0 11.1u 0 11.11u 10m 13.2u 10m 13.21u -10m)
 
