@@ -20,10 +20,10 @@ XBFD    DBF   PDB   VBF   VSS   sg13_hv_nmos w=1u   l=0.5u ng=1  as=0.34p ad=0.3
 * ---------------------------------------------------------------- input pair
 * 44 uA tail, 22x the VBP reference
 XTAIL   TAILD VBP   VDD   VDD   sg13_hv_pmos w=88u  l=2u   ng=8  as=20.02p ad=16.72p ps=113.64u pd=91.04u
-* weak inversion for gm (0.42 mS at typical); 210 um2 each against flicker
-* noise at a noise gain of 42
-XINN    FOLDN INN   TAIL  TAIL  sg13_hv_pmos w=300u l=0.7u ng=12 as=64.5p ad=57p   ps=355.16u pd=304.56u
-XINP    FOLDP VREF  TAIL  TAIL  sg13_hv_pmos w=300u l=0.7u ng=12 as=64.5p ad=57p   ps=355.16u pd=304.56u
+* deep weak inversion for gm; 480 um2 each against flicker noise at a noise
+* gain of 42
+XINN    FOLDN INN   TAIL  TAIL  sg13_hv_pmos w=600u l=0.8u ng=16 as=125.25p ad=114p ps=681.68u pd=606.08u
+XINP    FOLDP VREF  TAIL  TAIL  sg13_hv_pmos w=600u l=0.8u ng=16 as=125.25p ad=114p ps=681.68u pd=606.08u
 
 * ---------------------------------------------------------------- folding sink bias
 * The degenerated sinks need a gate line of their own, because VBN also feeds
