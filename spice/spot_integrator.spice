@@ -14,8 +14,6 @@ XTSW    TAIL  PD    TAILD VDD   sg13_hv_pmos w=20u  l=0.5u ng=4  as=5.3p  ad=3.8
 XSSWN   FOLDN PDB   SINKN VSS   sg13_hv_nmos w=20u  l=0.5u ng=4  as=5.3p  ad=3.8p  ps=32.12u  pd=21.52u
 XSSWP   FOLDP PDB   SINKP VSS   sg13_hv_nmos w=20u  l=0.5u ng=4  as=5.3p  ad=3.8p  ps=32.12u  pd=21.52u
 XHEAD   VDDI  PD    VDD   VDD   sg13_hv_pmos w=8u   l=0.5u ng=2  as=2.72p ad=1.52p ps=17.36u  pd=8.76u
-XBFS    SBF   PD    VDD   VDD   sg13_hv_pmos w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u   pd=2.68u
-XBFD    DBF   PDB   VBF   VSS   sg13_hv_nmos w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u   pd=2.68u
 
 * ---------------------------------------------------------------- input pair
 * 44 uA tail, 22x the VBP reference
@@ -27,11 +25,12 @@ XINP    FOLDP VREF  TAIL  TAIL  sg13_hv_pmos w=600u l=0.8u ng=16 as=125.25p ad=1
 
 * ---------------------------------------------------------------- folding sink bias
 * The degenerated sinks need a gate line of their own, because VBN also feeds
-* plain mirrors elsewhere. A 2 uA copy of the VBP reference runs a diode with
-* 13.75x the sinks' resistance, so the line is VBN's diode plus about 0.1 V.
-* Asleep the diode is split from VBF and the sinks' gates hold the line.
-XBFP    DBF   VBP   SBF   VDD   sg13_hv_pmos w=4u   l=2u   ng=1  as=1.36p ad=1.36p ps=8.68u   pd=8.68u
-XBFN    DBF   VBF   RBF   VSS   sg13_hv_nmos w=8u   l=2u   ng=1  as=2.72p ad=2.72p ps=16.68u  pd=16.68u
+* plain mirrors elsewhere. A 1 uA copy of the VBP reference runs a diode with
+* 27.5x the sinks' resistance, so the line is VBN's diode plus about 0.1 V.
+* The branch stays on asleep: a switched one left VBF floating, and the
+* channel's operating point then failed for some mismatch samples.
+XBFP    VBF   VBP   VDD   VDD   sg13_hv_pmos w=4u   l=4.1u ng=1  as=1.36p ad=1.36p ps=8.68u   pd=8.68u
+XBFN    VBF   VBF   RBF   VSS   sg13_hv_nmos w=4u   l=2u   ng=1  as=1.36p ad=1.36p ps=8.68u   pd=8.68u
 XRBF1   RBF   RBF1  VSS   rppd w=0.5u l=13.5u
 XRBF2   RBF1  RBF2  VSS   rppd w=0.5u l=13.5u
 XRBF3   RBF2  RBF3  VSS   rppd w=0.5u l=13.5u
@@ -39,10 +38,18 @@ XRBF4   RBF3  RBF4  VSS   rppd w=0.5u l=13.5u
 XRBF5   RBF4  RBF5  VSS   rppd w=0.5u l=13.5u
 XRBF6   RBF5  RBF6  VSS   rppd w=0.5u l=13.5u
 XRBF7   RBF6  RBF7  VSS   rppd w=0.5u l=13.5u
-XRBF8   RBF7  VSS   VSS   rppd w=0.5u l=13.5u
+XRBF8   RBF7  RBF8  VSS   rppd w=0.5u l=13.5u
+XRBF9   RBF8  RBF9  VSS   rppd w=0.5u l=13.5u
+XRBF10  RBF9  RBF10 VSS   rppd w=0.5u l=13.5u
+XRBF11  RBF10 RBF11 VSS   rppd w=0.5u l=13.5u
+XRBF12  RBF11 RBF12 VSS   rppd w=0.5u l=13.5u
+XRBF13  RBF12 RBF13 VSS   rppd w=0.5u l=13.5u
+XRBF14  RBF13 RBF14 VSS   rppd w=0.5u l=13.5u
+XRBF15  RBF14 RBF15 VSS   rppd w=0.5u l=13.5u
+XRBF16  RBF15 VSS   VSS   rppd w=0.5u l=13.5u
 
 * ---------------------------------------------------------------- folding sinks and cascodes
-* 13.75x the bias diode, about 26 uA each, leaving 3.5 to 4 uA in each output
+* 27.5x the bias diode, about 26 uA each, leaving 3.5 to 4 uA in each output
 * branch. About 0.1 V of degeneration halves the sinks' noise current.
 XSINKN  SINKN VBF   SDN   VSS   sg13_hv_nmos w=110u l=2u   ng=10 as=24.2p ad=20.9p ps=136.4u  pd=113.8u
 XSINKP  SINKP VBF   SDP   VSS   sg13_hv_nmos w=110u l=2u   ng=10 as=24.2p ad=20.9p ps=136.4u  pd=113.8u
