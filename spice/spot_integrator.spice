@@ -20,16 +20,20 @@ XHEAD   VDDI  PD    VDD   VDD   sg13_hv_pmos w=8u   l=0.5u ng=2  as=2.72p ad=1.5
 XTAIL   TAILD VBP   VDD   VDD   sg13_hv_pmos w=88u  l=2u   ng=8  as=20.02p ad=16.72p ps=113.64u pd=91.04u
 * deep weak inversion for gm; 480 um2 each against flicker noise at a noise
 * gain of 42
-XINN    FOLDN INN   TAIL  TAIL  sg13_hv_pmos w=600u l=0.8u ng=16 as=125.25p ad=114p ps=681.68u pd=606.08u
-XINP    FOLDP VREF  TAIL  TAIL  sg13_hv_pmos w=600u l=0.8u ng=16 as=125.25p ad=114p ps=681.68u pd=606.08u
+XINN    FOLDN INN   TAIL  TAIL  sg13_hv_pmos w=900u l=0.8u ng=20 as=184.5p ad=171p ps=998.2u pd=907.6u
+XINP    FOLDP VREF  TAIL  TAIL  sg13_hv_pmos w=900u l=0.8u ng=20 as=184.5p ad=171p ps=998.2u pd=907.6u
 
 * ---------------------------------------------------------------- folding sink bias
 * The degenerated sinks need a gate line of their own, because VBN also feeds
-* plain mirrors elsewhere. A 1 uA copy of the VBP reference runs a diode with
+* plain mirrors elsewhere. A 1 uA copy of the VBN reference runs a diode with
 * 27.5x the sinks' resistance, so the line is VBN's diode plus about 0.1 V.
-* The branch stays on asleep: a switched one left VBF floating, and the
-* channel's operating point then failed for some mismatch samples.
-XBFP    VBF   VBP   VDD   VDD   sg13_hv_pmos w=4u   l=4.1u ng=1  as=1.36p ad=1.36p ps=8.68u   pd=8.68u
+* Both branches stay on asleep and take VBN, which is never switched: VBF
+* then never floats, and it is already settled at the first wake after
+* power-up, when the switched lines are not.
+* 3.4 um, not 4 um: at 2.4 V of drain it carries 18% more than the reference
+XBFM    BFQ   VBN   VSS   VSS   sg13_hv_nmos w=3.4u l=2u   ng=1  as=1.156p ad=1.156p ps=7.48u pd=7.48u
+XBFQ    BFQ   BFQ   VDD   VDD   sg13_hv_pmos w=2u   l=2u   ng=1  as=0.68p ad=0.68p ps=4.68u   pd=4.68u
+XBFP    VBF   BFQ   VDD   VDD   sg13_hv_pmos w=2u   l=2u   ng=1  as=0.68p ad=0.68p ps=4.68u   pd=4.68u
 XBFN    VBF   VBF   RBF   VSS   sg13_hv_nmos w=4u   l=2u   ng=1  as=1.36p ad=1.36p ps=8.68u   pd=8.68u
 XRBF1   RBF   RBF1  VSS   rppd w=0.5u l=13.5u
 XRBF2   RBF1  RBF2  VSS   rppd w=0.5u l=13.5u
