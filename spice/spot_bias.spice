@@ -28,9 +28,9 @@ XP2     D2    VBPC  VDD   VDD   sg13_hv_pmos w=1u   l=2u   ng=1 as=0.34p ad=0.34
 XCBPC   VBPC  VDD   cap_cmim w=14u l=14u
 
 * ---------------------------------------------------------------- VBNC, 2 uA
-* narrow diode: VBNC leaves the integrator's folding sinks 0.19 to 0.23 V
-* across them. Its source resistor is the integrator's folding bias resistor,
-* so VBNC rises with the sinks' degeneration at every corner.
+* narrow diode: VBNC leaves 0.17 to 0.22 V across the integrator's folding
+* sinks, above their 0.1 V of degeneration. The source resistor is rppd like
+* the degeneration, so the two move together over the corners.
 XP3     D3    VBP   S3    VDD   sg13_hv_pmos w=4u   l=2u   ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 XN3     D3    VBNC  R3    VSS   sg13_hv_nmos w=1u   l=1.8u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 XR31    R3    R31   VSS   rppd w=0.5u l=23.5u

@@ -18,8 +18,8 @@ XHEAD   VDDI  PD    VDD   VDD   sg13_hv_pmos w=8u   l=0.5u ng=2  as=2.72p ad=1.5
 * ---------------------------------------------------------------- input pair
 * 44 uA tail, 22x the VBP reference
 XTAIL   TAILD VBP   VDD   VDD   sg13_hv_pmos w=88u  l=2u   ng=8  as=20.02p ad=16.72p ps=113.64u pd=91.04u
-* deep weak inversion for gm; 480 um2 each against flicker noise at a noise
-* gain of 42
+* deep weak inversion for gm (0.50 mS at typical); 720 um2 each against
+* flicker noise at a noise gain of 42
 XINN    FOLDN INN   TAIL  TAIL  sg13_hv_pmos w=900u l=0.8u ng=20 as=184.5p ad=171p ps=998.2u pd=907.6u
 XINP    FOLDP VREF  TAIL  TAIL  sg13_hv_pmos w=900u l=0.8u ng=20 as=184.5p ad=171p ps=998.2u pd=907.6u
 
@@ -53,8 +53,9 @@ XRBF15  RBF14 RBF15 VSS   rppd w=0.5u l=13.5u
 XRBF16  RBF15 VSS   VSS   rppd w=0.5u l=13.5u
 
 * ---------------------------------------------------------------- folding sinks and cascodes
-* 27.5x the bias diode, about 26 uA each, leaving 3.5 to 4 uA in each output
-* branch. About 0.1 V of degeneration halves the sinks' noise current.
+* 27.5x the bias diode, 26 to 27 uA each, leaving about 4 uA in each output
+* branch. About 0.1 V of degeneration: sinks and resistors give 62 e of the
+* amplifier's noise at typical, the plain sinks gave 109 e.
 XSINKN  SINKN VBF   SDN   VSS   sg13_hv_nmos w=110u l=2u   ng=10 as=24.2p ad=20.9p ps=136.4u  pd=113.8u
 XSINKP  SINKP VBF   SDP   VSS   sg13_hv_nmos w=110u l=2u   ng=10 as=24.2p ad=20.9p ps=136.4u  pd=113.8u
 XRSN1   SDN   SDN1  VSS   rppd w=2u l=14.5u
