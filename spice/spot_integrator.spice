@@ -20,8 +20,8 @@ XHEAD   VDDI  PD    VDD   VDD   sg13_hv_pmos w=8u   l=0.5u ng=2  as=2.72p ad=1.5
 XTAIL   TAILD VBP   VDD   VDD   sg13_hv_pmos w=88u  l=2u   ng=8  as=20.02p ad=16.72p ps=113.64u pd=91.04u
 * deep weak inversion for gm (0.50 mS at typical); 720 um2 each against
 * flicker noise at a noise gain of 42
-XINN    FOLDN INN   TAIL  TAIL  sg13_hv_pmos w=900u l=0.8u ng=20 as=184.5p ad=171p ps=998.2u pd=907.6u
-XINP    FOLDP VREF  TAIL  TAIL  sg13_hv_pmos w=900u l=0.8u ng=20 as=184.5p ad=171p ps=998.2u pd=907.6u
+XINN    FOLDN INN   TAIL  TAIL  sg13_hv_pmos w=816u l=0.8u ng=24 as=165.2p ad=155p ps=893.72u pd=825.12u
+XINP    FOLDP VREF  TAIL  TAIL  sg13_hv_pmos w=816u l=0.8u ng=24 as=165.2p ad=155p ps=893.72u pd=825.12u
 
 * ---------------------------------------------------------------- folding sink bias
 * The degenerated sinks need a gate line of their own, because VBN also feeds
