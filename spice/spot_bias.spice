@@ -33,10 +33,10 @@ XCBPC   VBPC  VDD   cap_cmim w=14u l=14u
 * the degeneration, so the two move together over the corners.
 XP3     D3    VBP   S3    VDD   sg13_hv_pmos w=4u   l=2u   ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 XN3     D3    VBNC  R3    VSS   sg13_hv_nmos w=1u   l=1.8u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-XR31    R3    R31   VSS   rppd w=0.5u l=23.5u
-XR32    R31   R32   VSS   rppd w=0.5u l=23.5u
-XR33    R32   R33   VSS   rppd w=0.5u l=23.5u
-XR34    R33   VSS   VSS   rppd w=0.5u l=23.5u
+XR31    R3    R31   VSS   rppd w=0.5u l=17u
+XR32    R31   R32   VSS   rppd w=0.5u l=17u
+XR33    R32   R33   VSS   rppd w=0.5u l=17u
+XR34    R33   VSS   VSS   rppd w=0.5u l=17u
 XCBNC   VBNC  VSS   cap_cmim w=14u l=14u
 
 * ---------------------------------------------------------------- power-down switches

@@ -18,8 +18,9 @@ XHEAD   VDDI  PD    VDD   VDD   sg13_hv_pmos w=8u   l=0.5u ng=2  as=2.72p ad=1.5
 * ---------------------------------------------------------------- input pair
 * 44 uA tail, 22x the VBP reference
 XTAIL   TAILD VBP   VDD   VDD   sg13_hv_pmos w=88u  l=2u   ng=8  as=20.02p ad=16.72p ps=113.64u pd=91.04u
-* deep weak inversion for gm (0.50 mS at typical); 720 um2 each against
-* flicker noise at a noise gain of 42
+* deep weak inversion for gm (0.49 mS at typical); 653 um2 each against
+* flicker noise at a noise gain of 42. 34 um fingers are the longest that the
+* latch-up rule allows between the row's taps.
 XINN    FOLDN INN   TAIL  TAIL  sg13_hv_pmos w=816u l=0.8u ng=24 as=165.2p ad=155p ps=893.72u pd=825.12u
 XINP    FOLDP VREF  TAIL  TAIL  sg13_hv_pmos w=816u l=0.8u ng=24 as=165.2p ad=155p ps=893.72u pd=825.12u
 
@@ -34,7 +35,7 @@ XINP    FOLDP VREF  TAIL  TAIL  sg13_hv_pmos w=816u l=0.8u ng=24 as=165.2p ad=15
 XBFM    BFQ   VBN   VSS   VSS   sg13_hv_nmos w=3.4u l=2u   ng=1  as=1.156p ad=1.156p ps=7.48u pd=7.48u
 XBFQ    BFQ   BFQ   VDD   VDD   sg13_hv_pmos w=2u   l=2u   ng=1  as=0.68p ad=0.68p ps=4.68u   pd=4.68u
 XBFP    VBF   BFQ   VDD   VDD   sg13_hv_pmos w=2u   l=2u   ng=1  as=0.68p ad=0.68p ps=4.68u   pd=4.68u
-XBFN    VBF   VBF   RBF   VSS   sg13_hv_nmos w=4u   l=2u   ng=1  as=1.36p ad=1.36p ps=8.68u   pd=8.68u
+XBFN    VBF   VBF   RBF   VSS   sg13_hv_nmos w=5.8u l=2u   ng=1  as=1.972p ad=1.972p ps=12.28u pd=12.28u
 XRBF1   RBF   RBF1  VSS   rppd w=0.5u l=13.5u
 XRBF2   RBF1  RBF2  VSS   rppd w=0.5u l=13.5u
 XRBF3   RBF2  RBF3  VSS   rppd w=0.5u l=13.5u
@@ -56,8 +57,8 @@ XRBF16  RBF15 VSS   VSS   rppd w=0.5u l=13.5u
 * 27.5x the bias diode, 26 to 27 uA each, leaving about 4 uA in each output
 * branch. About 0.1 V of degeneration: sinks and resistors give 62 e of the
 * amplifier's noise at typical, the plain sinks gave 109 e.
-XSINKN  SINKN VBF   SDN   VSS   sg13_hv_nmos w=110u l=2u   ng=10 as=24.2p ad=20.9p ps=136.4u  pd=113.8u
-XSINKP  SINKP VBF   SDP   VSS   sg13_hv_nmos w=110u l=2u   ng=10 as=24.2p ad=20.9p ps=136.4u  pd=113.8u
+XSINKN  SINKN VBF   SDN   VSS   sg13_hv_nmos w=160u l=2u   ng=10 as=35.2p ad=30.4p ps=196.4u  pd=163.8u
+XSINKP  SINKP VBF   SDP   VSS   sg13_hv_nmos w=160u l=2u   ng=10 as=35.2p ad=30.4p ps=196.4u  pd=163.8u
 XRSN1   SDN   SDN1  VSS   rppd w=2u l=14.5u
 XRSN2   SDN1  VSS   VSS   rppd w=2u l=14.5u
 XRSP1   SDP   SDP1  VSS   rppd w=2u l=14.5u
