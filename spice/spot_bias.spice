@@ -28,7 +28,7 @@ XP2     D2    VBPC  VDD   VDD   sg13_hv_pmos w=1u   l=2u   ng=1 as=0.34p ad=0.34
 XCBPC   VBPC  VDD   cap_cmim w=14u l=14u
 
 * ---------------------------------------------------------------- VBNC, 2 uA
-* narrow diode: VBNC leaves 0.17 to 0.22 V across the integrator's folding
+* narrow diode: VBNC leaves 0.15 to 0.19 V across the integrator's folding
 * sinks, above their 0.1 V of degeneration. The source resistor is rppd like
 * the degeneration, so the two move together over the corners.
 XP3     D3    VBP   S3    VDD   sg13_hv_pmos w=4u   l=2u   ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u

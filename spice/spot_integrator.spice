@@ -55,8 +55,10 @@ XRBF16  RBF15 VSS   VSS   rppd w=0.5u l=13.5u
 
 * ---------------------------------------------------------------- folding sinks and cascodes
 * 27.5x the bias diode, 26 to 27 uA each, leaving about 4 uA in each output
-* branch. About 0.1 V of degeneration: sinks and resistors give 62 e of the
-* amplifier's noise at typical, the plain sinks gave 109 e.
+* branch. About 0.1 V of degeneration: sinks and resistors give 55 e of the
+* amplifier's noise at typical, the plain sinks gave 109 e. Wide for a low
+* saturation voltage, because the degeneration already takes 0.1 V from the
+* low end of the swing.
 XSINKN  SINKN VBF   SDN   VSS   sg13_hv_nmos w=160u l=2u   ng=10 as=35.2p ad=30.4p ps=196.4u  pd=163.8u
 XSINKP  SINKP VBF   SDP   VSS   sg13_hv_nmos w=160u l=2u   ng=10 as=35.2p ad=30.4p ps=196.4u  pd=163.8u
 XRSN1   SDN   SDN1  VSS   rppd w=2u l=14.5u
