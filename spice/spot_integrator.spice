@@ -18,11 +18,14 @@ XHEAD   VDDI  PD    VDD   VDD   sg13_hv_pmos w=8u   l=0.5u ng=2  as=2.72p ad=1.5
 * ---------------------------------------------------------------- input pair
 * 44 uA tail, 22x the VBP reference
 XTAIL   TAILD VBP   VDD   VDD   sg13_hv_pmos w=88u  l=2u   ng=8  as=20.02p ad=16.72p ps=113.64u pd=91.04u
-* deep weak inversion for gm (0.49 mS at typical); 653 um2 each against
+* deep weak inversion for gm (0.47 mS at typical); 490 um2 each against
 * flicker noise at a noise gain of 42. 34 um fingers are the longest that the
-* latch-up rule allows between the row's taps.
-XINN    FOLDN INN   TAIL  TAIL  sg13_hv_pmos w=816u l=0.8u ng=24 as=165.2p ad=155p ps=893.72u pd=825.12u
-XINP    FOLDP VREF  TAIL  TAIL  sg13_hv_pmos w=816u l=0.8u ng=24 as=165.2p ad=155p ps=893.72u pd=825.12u
+* latch-up rule allows between the row's taps. A larger pair couples the
+* tail's wake edge into the column through its gate capacitance: at 653 um2
+* the column was still 0.3 V low at the end of wake A at fast_hot, and the
+* channel's reads ran into the rail.
+XINN    FOLDN INN   TAIL  TAIL  sg13_hv_pmos w=612u l=0.8u ng=18 as=126.5p ad=116.3p ps=687.44u pd=618.84u
+XINP    FOLDP VREF  TAIL  TAIL  sg13_hv_pmos w=612u l=0.8u ng=18 as=126.5p ad=116.3p ps=687.44u pd=618.84u
 
 * ---------------------------------------------------------------- folding sink bias
 * The degenerated sinks need a gate line of their own, because VBN also feeds
