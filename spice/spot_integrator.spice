@@ -58,7 +58,7 @@ XRBF16  RBF15 VSS   VSS   rppd w=0.5u l=13.5u
 
 * ---------------------------------------------------------------- folding sinks and cascodes
 * 27.5x the bias diode, 26 to 27 uA each, leaving about 4 uA in each output
-* branch. About 0.1 V of degeneration: sinks and resistors give 55 e of the
+* branch. About 0.1 V of degeneration: sinks and resistors give 57 e of the
 * amplifier's noise at typical, the plain sinks gave 109 e. Wide for a low
 * saturation voltage, because the degeneration already takes 0.1 V from the
 * low end of the swing.
