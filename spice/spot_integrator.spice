@@ -18,16 +18,56 @@ XHEAD   VDDI  PD    VDD   VDD   sg13_hv_pmos w=8u   l=0.5u ng=2  as=2.72p ad=1.5
 * ---------------------------------------------------------------- input pair
 * 44 uA tail, 22x the VBP reference
 XTAIL   TAILD VBP   VDD   VDD   sg13_hv_pmos w=88u  l=2u   ng=8  as=20.02p ad=16.72p ps=113.64u pd=91.04u
-* weak inversion for gm (0.42 mS at typical); 210 um2 each against flicker
-* noise at a noise gain of 42
-XINN    FOLDN INN   TAIL  TAIL  sg13_hv_pmos w=300u l=0.7u ng=12 as=64.5p ad=57p   ps=355.16u pd=304.56u
-XINP    FOLDP VREF  TAIL  TAIL  sg13_hv_pmos w=300u l=0.7u ng=12 as=64.5p ad=57p   ps=355.16u pd=304.56u
+* deep weak inversion for gm (0.47 mS at typical); 490 um2 each against
+* flicker noise at a noise gain of 42. 34 um fingers are the longest that the
+* latch-up rule allows between the row's taps. A larger pair couples the
+* tail's wake edge into the column through its gate capacitance: at 653 um2
+* the column was still 0.3 V low at the end of wake A at fast_hot, and the
+* channel's reads ran into the rail.
+XINN    FOLDN INN   TAIL  TAIL  sg13_hv_pmos w=612u l=0.8u ng=18 as=126.5p ad=116.3p ps=687.44u pd=618.84u
+XINP    FOLDP VREF  TAIL  TAIL  sg13_hv_pmos w=612u l=0.8u ng=18 as=126.5p ad=116.3p ps=687.44u pd=618.84u
+
+* ---------------------------------------------------------------- folding sink bias
+* The degenerated sinks need a gate line of their own, because VBN also feeds
+* plain mirrors elsewhere. A 1 uA copy of the VBN reference runs a diode with
+* 27.5x the sinks' resistance, so the line is VBN's diode plus about 0.1 V.
+* Both branches stay on asleep and take VBN, which is never switched: VBF
+* then never floats, and it is already settled at the first wake after
+* power-up, when the switched lines are not.
+* 3.4 um, not 4 um: at 2.4 V of drain it carries 18% more than the reference
+XBFM    BFQ   VBN   VSS   VSS   sg13_hv_nmos w=3.4u l=2u   ng=1  as=1.156p ad=1.156p ps=7.48u pd=7.48u
+XBFQ    BFQ   BFQ   VDD   VDD   sg13_hv_pmos w=2u   l=2u   ng=1  as=0.68p ad=0.68p ps=4.68u   pd=4.68u
+XBFP    VBF   BFQ   VDD   VDD   sg13_hv_pmos w=2u   l=2u   ng=1  as=0.68p ad=0.68p ps=4.68u   pd=4.68u
+XBFN    VBF   VBF   RBF   VSS   sg13_hv_nmos w=5.8u l=2u   ng=1  as=1.972p ad=1.972p ps=12.28u pd=12.28u
+XRBF1   RBF   RBF1  VSS   rppd w=0.5u l=13.5u
+XRBF2   RBF1  RBF2  VSS   rppd w=0.5u l=13.5u
+XRBF3   RBF2  RBF3  VSS   rppd w=0.5u l=13.5u
+XRBF4   RBF3  RBF4  VSS   rppd w=0.5u l=13.5u
+XRBF5   RBF4  RBF5  VSS   rppd w=0.5u l=13.5u
+XRBF6   RBF5  RBF6  VSS   rppd w=0.5u l=13.5u
+XRBF7   RBF6  RBF7  VSS   rppd w=0.5u l=13.5u
+XRBF8   RBF7  RBF8  VSS   rppd w=0.5u l=13.5u
+XRBF9   RBF8  RBF9  VSS   rppd w=0.5u l=13.5u
+XRBF10  RBF9  RBF10 VSS   rppd w=0.5u l=13.5u
+XRBF11  RBF10 RBF11 VSS   rppd w=0.5u l=13.5u
+XRBF12  RBF11 RBF12 VSS   rppd w=0.5u l=13.5u
+XRBF13  RBF12 RBF13 VSS   rppd w=0.5u l=13.5u
+XRBF14  RBF13 RBF14 VSS   rppd w=0.5u l=13.5u
+XRBF15  RBF14 RBF15 VSS   rppd w=0.5u l=13.5u
+XRBF16  RBF15 VSS   VSS   rppd w=0.5u l=13.5u
 
 * ---------------------------------------------------------------- folding sinks and cascodes
-* 13.75x the VBN reference, about 25 uA each, leaving 3.5 to 4 uA in each
-* output branch
-XSINKN  SINKN VBN   VSS   VSS   sg13_hv_nmos w=110u l=2u   ng=10 as=24.2p ad=20.9p ps=136.4u  pd=113.8u
-XSINKP  SINKP VBN   VSS   VSS   sg13_hv_nmos w=110u l=2u   ng=10 as=24.2p ad=20.9p ps=136.4u  pd=113.8u
+* 27.5x the bias diode, 26 to 27 uA each, leaving about 4 uA in each output
+* branch. About 0.1 V of degeneration: sinks and resistors give 57 e of the
+* amplifier's noise at typical, the plain sinks gave 109 e. Wide for a low
+* saturation voltage, because the degeneration already takes 0.1 V from the
+* low end of the swing.
+XSINKN  SINKN VBF   SDN   VSS   sg13_hv_nmos w=160u l=2u   ng=10 as=35.2p ad=30.4p ps=196.4u  pd=163.8u
+XSINKP  SINKP VBF   SDP   VSS   sg13_hv_nmos w=160u l=2u   ng=10 as=35.2p ad=30.4p ps=196.4u  pd=163.8u
+XRSN1   SDN   SDN1  VSS   rppd w=2u l=14.5u
+XRSN2   SDN1  VSS   VSS   rppd w=2u l=14.5u
+XRSP1   SDP   SDP1  VSS   rppd w=2u l=14.5u
+XRSP2   SDP1  VSS   VSS   rppd w=2u l=14.5u
 * wide for a low saturation voltage at the 0.40 V end of the swing
 XNCASN  OUT   VBNC  FOLDN VSS   sg13_hv_nmos w=80u  l=2u   ng=8  as=18.2p ad=15.2p ps=103.64u pd=83.04u
 XNCASP  MIR   VBNC  FOLDP VSS   sg13_hv_nmos w=80u  l=2u   ng=8  as=18.2p ad=15.2p ps=103.64u pd=83.04u
