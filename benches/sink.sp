@@ -1,4 +1,4 @@
-sink: baseline sink acquisition, excess, output drop, charge sharing, drift and loop margin
+sink: baseline sink acquisition, excess, output drop, cascode margin, charge sharing, drift and loop margin
 * ============================================================================
 * sink.sp: spot_sink against a pixel at the reset level
 * ============================================================================
@@ -69,6 +69,8 @@ VCOLP  colp 0 0.6
 
 .control
 save i(vcol) i(vcolp) v(xsink.gate) v(xsink.mg) v(xsink.rcol) v(col) v(vdd)
++ @n.xsink.xoutc.nsg13_hv_nmos[vds] @n.xsink.xoutc.nsg13_hv_nmos[vdss]
++ @n.xsink.xmasc.nsg13_hv_nmos[vds] @n.xsink.xmasc.nsg13_hv_nmos[vdss]
 run
 
 * ---------------------------------------------------------------- first wake, direct
@@ -85,6 +87,19 @@ let step_settled_pct = 100 * (gate_final - gate_mid) / (gate_final - gate_before
 let step_overshoot_pct = 100 * (gate_peak - gate_final) / (gate_final - gate_before)
 meas tran sink_low_i find i(vcol) at=6.9u
 let sink_drop_pct = 100 * (sink_i - sink_low_i) / sink_i
+
+* ---------------------------------------------------------------- cascode saturation, COL at 0.5 V
+* vdss is PSP's drain saturation voltage at the bias point. At typ it reads
+* 110 mV for XOUTC, where 2 UT sqrt(IC + 1/4) + 3 UT gives 119 mV with IC
+* 0.39 from its gm/ID and n = 1 + gmb/gm. A device that is not found fails
+* its measurement, so no margin is printed and the row is not met.
+meas tran outc_vds  find @n.xsink.xoutc.nsg13_hv_nmos[vds]  at=6.9u
+meas tran outc_vdss find @n.xsink.xoutc.nsg13_hv_nmos[vdss] at=6.9u
+meas tran masc_vds  find @n.xsink.xmasc.nsg13_hv_nmos[vds]  at=6.9u
+meas tran masc_vdss find @n.xsink.xmasc.nsg13_hv_nmos[vdss] at=6.9u
+let outc_margin_mv = 1000 * (outc_vds - outc_vdss)
+let masc_margin_mv = 1000 * (masc_vds - masc_vdss)
+let cascode_margin_mv = (outc_margin_mv + masc_margin_mv - abs(outc_margin_mv - masc_margin_mv)) / 2
 
 * ---------------------------------------------------------------- normal rows, charge sharing
 * Each row moves the gate by a (MG - gate) + d: a is the share fraction and
@@ -114,6 +129,7 @@ let share_fraction_next = (gate_8 - gate_7 - share_drift) / (mg_7 - gate_7)
 let share_drift_mv = share_drift * 1000
 let share_offset_mv = share_drift / share_fraction * 1000
 print sink_excess_na acquire_us step_overshoot_pct step_settled_pct sink_drop_pct
+print outc_margin_mv masc_margin_mv cascode_margin_mv
 print share_fraction share_fraction_next share_drift_mv share_offset_mv
 
 * ---------------------------------------------------------------- loop gain

@@ -16,43 +16,45 @@ XRREAD  RMID  PDB   RCOL  VSS  sg13_hv_nmos w=2u    l=2u    ng=1 as=0.68p ad=0.6
 * the output. The enable device sits at the foot, below the resistor, so that
 * switching the sink moves its source node and not COL; the master has the
 * same device, always on while awake.
-* weak inversion, 0.1 V of saturation at COL = 0.5 V
+* weak inversion; VCAS leaves it 0.17 V of saturation at COL = 0.5 V (typ)
 XMASC   RCOL  VCAS  MD    VSS  sg13_hv_nmos w=40u   l=1u    ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 * 200 um2 against mismatch and flicker, W/L 8 for a low saturation voltage
 XMAS    MD    MG    MS    VSS  sg13_hv_nmos w=40u   l=2.5u   ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-* about 0.25 V at 3 uA, re-split with the cascode against the sink's noise.
-* 2 um wide in four pieces, interdigitated with the output's, because the
-* 0.5 um resistors gave most of the reset read's spread with mismatch.
-XRMAS1  MS    MR1   VSS  rhigh w=2u l=29.8u
-XRMAS2  MR1   MR2   VSS  rhigh w=2u l=29.8u
-XRMAS3  MR2   MR3   VSS  rhigh w=2u l=29.8u
-XRMAS4  MR3   MF    VSS  rhigh w=2u l=29.8u
+* About 0.12 V at 3.2 uA. The drop is what the cascode and XMAS leave of
+* the 0.5 V column at slow_hot, where the pixel current is 4.6 uA. rppd
+* spreads 10% over process against 25% for rhigh and matches three times
+* better for its area, so the drop is set tighter and the mismatch falls.
+* Four pieces, interdigitated with the output's.
+XRMAS1  MS    MR1   VSS  rppd  w=1u l=36u
+XRMAS2  MR1   MR2   VSS  rppd  w=1u l=36u
+XRMAS3  MR2   MR3   VSS  rppd  w=1u l=36u
+XRMAS4  MR3   MF    VSS  rppd  w=1u l=36u
 XMSW    MF    PDB   VSS   VSS  sg13_hv_nmos w=4u    l=0.5u  ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * ---------------------------------------------------------------- output, gated by EN
 XOUTC   COL   VCAS  OD    VSS  sg13_hv_nmos w=40u   l=1u    ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 XOUT    OD    GATE  OS    VSS  sg13_hv_nmos w=40u   l=2.5u   ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-* 2.5% less resistance than the master's: a deliberate excess near 85 nA
-XROUT1  OS    OR1   VSS  rhigh w=2u l=29.08u
-XROUT2  OR1   OR2   VSS  rhigh w=2u l=29.08u
-XROUT3  OR2   OR3   VSS  rhigh w=2u l=29.08u
-XROUT4  OR3   OF    VSS  rhigh w=2u l=29.08u
+* 1.7% less resistance than the master's: a deliberate excess near 85 nA
+XROUT1  OS    OR1   VSS  rppd  w=1u l=35.4u
+XROUT2  OR1   OR2   VSS  rppd  w=1u l=35.4u
+XROUT3  OR2   OR3   VSS  rppd  w=1u l=35.4u
+XROUT4  OR3   OF    VSS  rppd  w=1u l=35.4u
 XOSW    OF    EN    VSS   VSS  sg13_hv_nmos w=4u    l=0.5u  ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * ---------------------------------------------------------------- cascode bias
-* VCAS is a diode on a resistor of the same kind as the degeneration, so the
-* cascodes' sources follow the resistor corner. 1 uA from VBN, off asleep.
+* XCD runs in strong inversion at 1 uA, 0.2 V above the cascodes' VGS. Its
+* overdrive grows at hot as the cascodes' saturation voltage does, so OD and
+* MD stay near 0.3 V at every corner. 1 uA from VBN, off asleep.
 XCBN    CBP   VBN   CBS   VSS  sg13_hv_nmos w=4u    l=2u    ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XCBSW   CBS   PDB   VSS   VSS  sg13_hv_nmos w=1u    l=0.5u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCBP    CBP   CBP   VDD   VDD  sg13_hv_pmos w=2u    l=4u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCBM    VCAS  CBP   VDD   VDD  sg13_hv_pmos w=2u    l=4u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCD     VCAS  VCAS  CR    VSS  sg13_hv_nmos w=4u    l=1u    ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* 180 um of rhigh in four upright pieces, to fit the column's pitch; the
-* length keeps the master out of triode at fast_hot
-XRC1    CR    CR1   VSS  rhigh w=0.5u l=45u
-XRC2    CR1   CR2   VSS  rhigh w=0.5u l=45u
-XRC3    CR2   CR3   VSS  rhigh w=0.5u l=45u
-XRC4    CR3   VSS   VSS  rhigh w=0.5u l=45u
+XCD     VCAS  VCAS  CR    VSS  sg13_hv_nmos w=1u    l=4u    ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 70 mV on rppd in four upright pieces, the same kind as the degeneration
+XRC1    CR    CR1   VSS  rppd  w=0.5u l=33u
+XRC2    CR1   CR2   VSS  rppd  w=0.5u l=33u
+XRC3    CR2   CR3   VSS  rppd  w=0.5u l=33u
+XRC4    CR3   VSS   VSS  rppd  w=0.5u l=33u
 
 * ---------------------------------------------------------------- sampled gate
 * Normal rows: Cs follows MG while SMP is high and shares its charge with the
@@ -68,8 +70,8 @@ XCG3    GATE  VSS  cap_cmim w=30u l=55.5u
 XCG4    GATE  VSS  cap_cmim w=30u l=55.5u
 XCS     SH    VSS  cap_cmim w=10u   l=10u
 * compensation of the loop in normal rows, when MG carries no hold
-XCM1    MG    VSS  cap_cmim w=30u l=33.3u
-XCM2    MG    VSS  cap_cmim w=30u l=33.3u
+XCM1    MG    VSS  cap_cmim w=30u l=42u
+XCM2    MG    VSS  cap_cmim w=30u l=42u
 * The gate sits 0.7 to 1.2 V from VSS, so NMOS switches suffice. SHB, the
 * share switch's gate, is SMP inverted here with a slow rise, because SMPB
 * from the level shifter leads SMP by a few nanoseconds and would join MG
