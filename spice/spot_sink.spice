@@ -20,25 +20,25 @@ XRREAD  RMID  PDB   RCOL  VSS  sg13_hv_nmos w=2u    l=2u    ng=1 as=0.68p ad=0.6
 XMASC   RCOL  VCAS  MD    VSS  sg13_hv_nmos w=40u   l=1u    ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 * 200 um2 against mismatch and flicker, W/L 8 for a low saturation voltage
 XMAS    MD    MG    MS    VSS  sg13_hv_nmos w=40u   l=2.5u   ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-* About 0.12 V at 3.2 uA. The drop is what the cascode and XMAS leave of
+* About 0.14 V at 3.2 uA. The drop is what the cascode and XMAS leave of
 * the 0.5 V column at slow_hot, where the pixel current is 4.6 uA. rppd
 * spreads 10% over process against 25% for rhigh and matches three times
 * better for its area, so the drop is set tighter and the mismatch falls.
 * Four pieces, interdigitated with the output's.
-XRMAS1  MS    MR1   VSS  rppd  w=1u l=36u
-XRMAS2  MR1   MR2   VSS  rppd  w=1u l=36u
-XRMAS3  MR2   MR3   VSS  rppd  w=1u l=36u
-XRMAS4  MR3   MF    VSS  rppd  w=1u l=36u
+XRMAS1  MS    MR1   VSS  rppd  w=1u l=42.3u
+XRMAS2  MR1   MR2   VSS  rppd  w=1u l=42.3u
+XRMAS3  MR2   MR3   VSS  rppd  w=1u l=42.3u
+XRMAS4  MR3   MF    VSS  rppd  w=1u l=42.3u
 XMSW    MF    PDB   VSS   VSS  sg13_hv_nmos w=4u    l=0.5u  ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * ---------------------------------------------------------------- output, gated by EN
 XOUTC   COL   VCAS  OD    VSS  sg13_hv_nmos w=40u   l=1u    ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 XOUT    OD    GATE  OS    VSS  sg13_hv_nmos w=40u   l=2.5u   ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 * 1.7% less resistance than the master's: a deliberate excess near 85 nA
-XROUT1  OS    OR1   VSS  rppd  w=1u l=35.4u
-XROUT2  OR1   OR2   VSS  rppd  w=1u l=35.4u
-XROUT3  OR2   OR3   VSS  rppd  w=1u l=35.4u
-XROUT4  OR3   OF    VSS  rppd  w=1u l=35.4u
+XROUT1  OS    OR1   VSS  rppd  w=1u l=41.6u
+XROUT2  OR1   OR2   VSS  rppd  w=1u l=41.6u
+XROUT3  OR2   OR3   VSS  rppd  w=1u l=41.6u
+XROUT4  OR3   OF    VSS  rppd  w=1u l=41.6u
 XOSW    OF    EN    VSS   VSS  sg13_hv_nmos w=4u    l=0.5u  ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * ---------------------------------------------------------------- cascode bias
@@ -50,11 +50,11 @@ XCBSW   CBS   PDB   VSS   VSS  sg13_hv_nmos w=1u    l=0.5u  ng=1 as=0.34p ad=0.3
 XCBP    CBP   CBP   VDD   VDD  sg13_hv_pmos w=2u    l=4u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCBM    VCAS  CBP   VDD   VDD  sg13_hv_pmos w=2u    l=4u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCD     VCAS  VCAS  CR    VSS  sg13_hv_nmos w=1u    l=4u    ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 70 mV on rppd in four upright pieces, the same kind as the degeneration
-XRC1    CR    CR1   VSS  rppd  w=0.5u l=33u
-XRC2    CR1   CR2   VSS  rppd  w=0.5u l=33u
-XRC3    CR2   CR3   VSS  rppd  w=0.5u l=33u
-XRC4    CR3   VSS   VSS  rppd  w=0.5u l=33u
+* 80 mV on rppd in four upright pieces, the same kind as the degeneration
+XRC1    CR    CR1   VSS  rppd  w=0.5u l=36.5u
+XRC2    CR1   CR2   VSS  rppd  w=0.5u l=36.5u
+XRC3    CR2   CR3   VSS  rppd  w=0.5u l=36.5u
+XRC4    CR3   VSS   VSS  rppd  w=0.5u l=36.5u
 
 * ---------------------------------------------------------------- sampled gate
 * Normal rows: Cs follows MG while SMP is high and shares its charge with the
