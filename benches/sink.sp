@@ -64,13 +64,25 @@ VCOL   col 0 pwl(0 0.6 4u 0.6 4.01u 0.5 7u 0.5 7.01u 0.6) ac 1
 XPIX   vrst colp vdd vrst vdd vdd 0 spot_pixel
 VCOLP  colp 0 0.6
 
+* ---------------------------------------------------------------- cascode probes
+* The drawn sink's extraction renames and splits its devices, so vdss is read
+* from kit devices of the cascodes' size held at the cascodes' own terminal
+* voltages.
+EPOD   probe_od  0 col        0 1
+EPOG   probe_g   0 xsink.vcas 0 1
+EPOS   probe_os  0 xsink.od   0 1
+XPOUTC probe_od  probe_g  probe_os 0 sg13_hv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+EPMD   probe_md  0 xsink.rcol 0 1
+EPMS   probe_ms  0 xsink.md   0 1
+XPMASC probe_md  probe_g  probe_ms 0 sg13_hv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+
 .ic v(xsink.gate)=0 v(xsink.mg)=0 v(xsink.sh)=0
 .tran 2n 30.5u
 
 .control
 save i(vcol) i(vcolp) v(xsink.gate) v(xsink.mg) v(xsink.rcol) v(col) v(vdd)
-+ @n.xsink.xoutc.nsg13_hv_nmos[vds] @n.xsink.xoutc.nsg13_hv_nmos[vdss]
-+ @n.xsink.xmasc.nsg13_hv_nmos[vds] @n.xsink.xmasc.nsg13_hv_nmos[vdss]
++ @n.xpoutc.nsg13_hv_nmos[vds] @n.xpoutc.nsg13_hv_nmos[vdss] @n.xpoutc.nsg13_hv_nmos[ids]
++ @n.xpmasc.nsg13_hv_nmos[vds] @n.xpmasc.nsg13_hv_nmos[vdss] @n.xpmasc.nsg13_hv_nmos[ids]
 run
 
 * ---------------------------------------------------------------- first wake, direct
@@ -91,15 +103,25 @@ let sink_drop_pct = 100 * (sink_i - sink_low_i) / sink_i
 * ---------------------------------------------------------------- cascode saturation, COL at 0.5 V
 * vdss is PSP's drain saturation voltage at the bias point. At typ it reads
 * 110 mV for XOUTC, where 2 UT sqrt(IC + 1/4) + 3 UT gives 119 mV with IC
-* 0.39 from its gm/ID and n = 1 + gmb/gm. A device that is not found fails
-* its measurement, so no margin is printed and the row is not met.
-meas tran outc_vds  find @n.xsink.xoutc.nsg13_hv_nmos[vds]  at=6.9u
-meas tran outc_vdss find @n.xsink.xoutc.nsg13_hv_nmos[vdss] at=6.9u
-meas tran masc_vds  find @n.xsink.xmasc.nsg13_hv_nmos[vds]  at=6.9u
-meas tran masc_vdss find @n.xsink.xmasc.nsg13_hv_nmos[vdss] at=6.9u
-let outc_margin_mv = 1000 * (outc_vds - outc_vdss)
-let masc_margin_mv = 1000 * (masc_vds - masc_vdss)
-let cascode_margin_mv = (outc_margin_mv + masc_margin_mv - abs(outc_margin_mv - masc_margin_mv)) / 2
+* 0.38 from its gm/ID and n = 1 + gmb/gm. On the schematic the probes read
+* the cascodes' own vds and vdss within 0.1 mV. A node that the sink lacks
+* would float to 0 V and give its probe tens of microamperes, so a probe
+* half or more off the sink's current leaves the margins undefined and the
+* bench fails. The master runs 10 to 18% low here, with MG held since the
+* first wake.
+meas tran outc_vds  find @n.xpoutc.nsg13_hv_nmos[vds]  at=6.9u
+meas tran outc_vdss find @n.xpoutc.nsg13_hv_nmos[vdss] at=6.9u
+meas tran outc_i    find @n.xpoutc.nsg13_hv_nmos[ids]  at=6.9u
+meas tran masc_vds  find @n.xpmasc.nsg13_hv_nmos[vds]  at=6.9u
+meas tran masc_vdss find @n.xpmasc.nsg13_hv_nmos[vdss] at=6.9u
+meas tran masc_i    find @n.xpmasc.nsg13_hv_nmos[ids]  at=6.9u
+let outc_off = abs(outc_i / sink_low_i + 1)
+let masc_off = abs(masc_i / sink_low_i + 1)
+if outc_off < 0.5 & masc_off < 0.5
+  let outc_margin_mv = 1000 * (outc_vds - outc_vdss)
+  let masc_margin_mv = 1000 * (masc_vds - masc_vdss)
+  let cascode_margin_mv = (outc_margin_mv + masc_margin_mv - abs(outc_margin_mv - masc_margin_mv)) / 2
+end
 
 * ---------------------------------------------------------------- normal rows, charge sharing
 * Each row moves the gate by a (MG - gate) + d: a is the share fraction and

@@ -16,15 +16,15 @@ XRREAD  RMID  PDB   RCOL  VSS  sg13_hv_nmos w=2u    l=2u    ng=1 as=0.68p ad=0.6
 * the output. The enable device sits at the foot, below the resistor, so that
 * switching the sink moves its source node and not COL; the master has the
 * same device, always on while awake.
-* weak inversion; VCAS leaves it 0.17 V of saturation at COL = 0.5 V (typ)
+* weak inversion, 0.19 V above saturation at typ
 XMASC   RCOL  VCAS  MD    VSS  sg13_hv_nmos w=40u   l=1u    ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-* 200 um2 against mismatch and flicker, W/L 8 for a low saturation voltage
+* 100 um2 against mismatch and flicker, W/L 16 for a low saturation voltage
 XMAS    MD    MG    MS    VSS  sg13_hv_nmos w=40u   l=2.5u   ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-* About 0.14 V at 3.2 uA. The drop is what the cascode and XMAS leave of
-* the 0.5 V column at slow_hot, where the pixel current is 4.6 uA. rppd
-* spreads 10% over process against 25% for rhigh and matches three times
-* better for its area, so the drop is set tighter and the mismatch falls.
-* Four pieces, interdigitated with the output's.
+* About 0.14 V at 3.2 uA, the most that COL = 0.5 V leaves at slow_hot
+* (4.6 uA), where the output cascode keeps 59 mV of saturation and XOUT
+* 93 mV, 3 UT, within 5% of its saturated current. rppd spreads 10% over
+* process against 25% for rhigh and matches three times better for its
+* area. Four pieces, interdigitated with the output's.
 XRMAS1  MS    MR1   VSS  rppd  w=1u l=42.3u
 XRMAS2  MR1   MR2   VSS  rppd  w=1u l=42.3u
 XRMAS3  MR2   MR3   VSS  rppd  w=1u l=42.3u
@@ -42,7 +42,7 @@ XROUT4  OR3   OF    VSS  rppd  w=1u l=41.6u
 XOSW    OF    EN    VSS   VSS  sg13_hv_nmos w=4u    l=0.5u  ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * ---------------------------------------------------------------- cascode bias
-* XCD runs in strong inversion at 1 uA, 0.2 V above the cascodes' VGS. Its
+* XCD runs in strong inversion at 1 uA, 0.23 V above the cascodes' VGS. Its
 * overdrive grows at hot as the cascodes' saturation voltage does, so OD and
 * MD stay near 0.3 V at every corner. 1 uA from VBN, off asleep.
 XCBN    CBP   VBN   CBS   VSS  sg13_hv_nmos w=4u    l=2u    ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
