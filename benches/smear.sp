@@ -12,6 +12,9 @@ smear: held sink gate after full-scale rows on the servo line, against dark rows
 
 * The held gate and Cs have no DC path while SMP is high in a normal row.
 .option rshunt=1e12
+* A tenfold tighter relative tolerance holds the sample to about a
+* microvolt, a few electrons, where the sign-off's own leaves tens.
+.option reltol=1e-5
 
 * ---------------------------------------------------------------- references
 VREFS   vref_src 0  0.6
@@ -32,7 +35,7 @@ RIRST   iref_rst 0   10Meg
 .param tk = 125n
 .param trow = 33.3u
 .param t0 = 3u
-.param ndark = 3
+.param ndark = 4
 .param nrows = 30
 .param tstop = {t0 + nrows*trow}
 .param qrow = {1000 * 16.0218f}
@@ -58,23 +61,28 @@ XLRST   rst_near rst_far 0 spot_row_line
 * ---------------------------------------------------------------- sink controls, 3.3 V through 100 Ohm
 * Awake for wake B and the signal read (ticks 0 to 36) and for wake A and
 * the reset read (44 to 80). Before t0 the sink acquires its gate directly.
+* SMP rises 5 ns after PD falls: two pulse trains of one period with edges
+* at the same instant stopped the run on 'timestep too small'.
 VPD     pd_src   0  pwl(0 0 {t0-1u} 0 {t0-1u+2n} {vdd})
 VPDR1   pd_a     pd_src  pulse(0 {-vdd} {t0}        2n 2n {37*tk-2n} {trow})
 VPDR2   pd_b     pd_a    pulse(0 {-vdd} {t0+44*tk}  2n 2n {37*tk-2n} {trow})
-BPDB    pdb_b    0  v = {vdd} - v(pd_b)
+VPDB    pdb_src  0  pwl(0 {vdd} {t0-1u} {vdd} {t0-1u+2n} 0)
+VPDBR1  pdb_a    pdb_src pulse(0 {vdd} {t0}       2n 2n {37*tk-2n} {trow})
+VPDBR2  pdb_b    pdb_a   pulse(0 {vdd} {t0+44*tk} 2n 2n {37*tk-2n} {trow})
 RPD     pd_b     pd   100
 RPDB    pdb_b    pdb  100
 VSMP1   smp_a    0  pwl(0 {vdd} {t0-1u} {vdd} {t0-1u+2n} 0)
-VSMP2   smp_b    smp_a  pulse(0 {vdd} {t0} 2n 2n {13*tk-2n} {trow})
-BSMPB   smpb_b   0  v = {vdd} - v(smp_b)
+VSMP2   smp_b    smp_a  pulse(0 {vdd} {t0+5n} 2n 2n {13*tk-7n} {trow})
+VSMPB1  smpb_a   0  pwl(0 0 {t0-1u} 0 {t0-1u+2n} {vdd})
+VSMPB2  smpb_b   smpb_a pulse(0 {-vdd} {t0+5n} 2n 2n {13*tk-7n} {trow})
 RSMP    smp_b    smp   100
 RSMPB   smpb_b   smpb  100
 VACQ    acq_b    0  pwl(0 {vdd} {t0-1u} {vdd} {t0-1u+2n} 0)
-BACQB   acqb_b   0  v = {vdd} - v(acq_b)
+VACQB   acqb_b   0  pwl(0 0 {t0-1u} 0 {t0-1u+2n} {vdd})
 RACQ    acq_b    acq   100
 RACQB   acqb_b   acqb  100
 VEN     en_src   0  pulse(0 {vdd} {t0+3*tk} 2n 2n {11*tk-2n} {trow})
-BENB    enb_src  0  v = {vdd} - v(en_src)
+VENB    enb_src  0  pulse({vdd} 0 {t0+3*tk} 2n 2n {11*tk-2n} {trow})
 REN     en_src   en    100
 RENB    enb_src  enb   100
 
@@ -110,14 +118,37 @@ alter @vpac[acmag] = 0
 * ---------------------------------------------------------------- rows
 save v(xsink.sh) v(vrst)
 tran 10n $&tstop 0 100n
-let t_dark = t0 + (ndark - 1) * trow + 13 * tk - 20n
-let t_last = t0 + (nrows - 1) * trow + 13 * tk - 20n
-let t_before = t_last - trow
-meas tran sample_dark   find v(xsink.sh) at=$&t_dark
-meas tran sample_last   find v(xsink.sh) at=$&t_last
-meas tran sample_before find v(xsink.sh) at=$&t_before
-meas tran vrst_dark     find v(vrst) at=$&t_dark
-meas tran vrst_last     find v(vrst) at=$&t_last
+* three dark rows before the first bright reset, and the last three rows
+let t_first = t0 + 13 * tk - 20n
+let t_dark0 = t_first + (ndark - 3) * trow
+let t_last0 = t_first + (nrows - 3) * trow
+let t_before0 = t_first + (nrows - 6) * trow
+let t_dark1 = t_first + (ndark - 2) * trow
+let t_last1 = t_first + (nrows - 2) * trow
+let t_before1 = t_first + (nrows - 5) * trow
+let t_dark2 = t_first + (ndark - 1) * trow
+let t_last2 = t_first + (nrows - 1) * trow
+let t_before2 = t_first + (nrows - 4) * trow
+meas tran dark0   find v(xsink.sh) at=$&t_dark0
+meas tran bright0 find v(xsink.sh) at=$&t_last0
+meas tran before0 find v(xsink.sh) at=$&t_before0
+meas tran vrst_dark0   find v(vrst) at=$&t_dark0
+meas tran vrst_bright0 find v(vrst) at=$&t_last0
+meas tran dark1   find v(xsink.sh) at=$&t_dark1
+meas tran bright1 find v(xsink.sh) at=$&t_last1
+meas tran before1 find v(xsink.sh) at=$&t_before1
+meas tran vrst_dark1   find v(vrst) at=$&t_dark1
+meas tran vrst_bright1 find v(vrst) at=$&t_last1
+meas tran dark2   find v(xsink.sh) at=$&t_dark2
+meas tran bright2 find v(xsink.sh) at=$&t_last2
+meas tran before2 find v(xsink.sh) at=$&t_before2
+meas tran vrst_dark2   find v(vrst) at=$&t_dark2
+meas tran vrst_bright2 find v(vrst) at=$&t_last2
+let dark = (dark0 + dark1 + dark2) / 3
+let bright = (bright0 + bright1 + bright2) / 3
+let bright_before = (before0 + before1 + before2) / 3
+let vrst_dark = (vrst_dark0 + vrst_dark1 + vrst_dark2) / 3
+let vrst_bright = (vrst_bright0 + vrst_bright1 + vrst_bright2) / 3
 
 * ---------------------------------------------------------------- figures
 * The held gate settles to the sample, so a shift of the sample becomes a
@@ -125,9 +156,9 @@ meas tran vrst_last     find v(vrst) at=$&t_last
 * input charge C_PIX / pixel_gm times that current.
 let sink_gm = $sink_gm_v
 let per_volt = sink_gm * $c_pix_v / ($pixel_gm_v * 1.602177e-19)
-let smear_e = (sample_last - sample_dark) * per_volt
-let smear_change_e = (sample_last - sample_before) * per_volt
-let vrst_shift_uv = (vrst_last - vrst_dark) * 1e6
+let smear_e = (bright - dark) * per_volt
+let smear_change_e = (bright - bright_before) * per_volt
+let vrst_shift_uv = (vrst_bright - vrst_dark) * 1e6
 let c_pix_ff = $c_pix_v * 1e15
 let pixel_gm_us = $pixel_gm_v * 1e6
 let sink_gm_us = sink_gm * 1e6
