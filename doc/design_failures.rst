@@ -139,6 +139,67 @@ fix. Figures are schematic figures from ``signoff sim`` at the corner named.
    Cause: a 20/1 um PMOS pair settled a hold in 1.39 us at slow_hot
    (integrator bench, hold_settle). Fix: 80/0.5 um, 1.06 us.
 
+1.21 The servo's integrator carried the light of earlier rows
+   Cause: the VRST amplifier integrated the line's own error, so it held
+   the line's mean over a row at its level. After full-scale rows the
+   line then recovered to a level above the dark one by the dip's area
+   over the row time, 118 uV at the sample (smear bench, typ, about
+   900 e). Fix: the loop closes on a replica follower that drives the
+   replicas' gates, and the line is driven by a matched follower outside
+   the loop (0.4 to 5.6 uV of pre-sample shift over the corners).
+
+1.22 A step on VX when FAST fell
+   Cause: the fast and slow gm-loop amplifiers sat with their mirror
+   drains at different levels, so their offsets differed and VX stepped by
+   1.1 mV when the slow one took over. Fix: the slow mirror is cascoded and
+   the fast mirror's loads are wider (about 20 uV apart at typ).
+
+1.23 The slow amplifier's nodes walked after start-up
+   Cause: at 0.1 nA its internal nodes take tens of milliseconds to settle
+   after power-up, so VX walked 1.4 mV after FAST fell. A copy at the same
+   current could not precharge them. Fix: a copy at 96 times the current,
+   switched by FAST, holds those nodes at their levels.
+
+1.24 The noise of a nanoampere transconductor
+   Cause: its noise behaves as kT/C on VX, and small mirror devices
+   (32 um2) brought flicker back (88 e of VRST row noise). Fix: a lower
+   crossover (about 0.1 Hz), more capacitance on VX (a PMOS in
+   accumulation beside the MIM) and larger devices, 42 e at typ.
+
+1.25 The sink's cascode bias did not track the corners
+   Cause: 1 uA into rhigh under a diode like the cascodes spread the
+   cascodes' source node over 0.205 to 0.387 V, and no sizing kept both
+   XOUTC at slow_cold and XOUT at fast_hot saturated. Fix: a
+   strong-inversion diode (1/4 um) on rppd, 0.298 to 0.313 V.
+
+1.26 The sink's loop margin fell with less degeneration
+   Cause: at 0.12 V of degeneration the auxiliary loop kept 61.1 deg at
+   fast_cold. Fix: larger compensation plates and 0.14 V, 67.5 deg.
+
+1.27 The integrator's sink bias was off its ratio
+   Cause: the diode resistor of the folding sinks' bias line came out 12.3
+   times the sinks' resistor instead of 13.75 (end resistance of the narrow
+   pieces), so the sinks fell to 24.5 uA and the output branches to
+   2.1 uA. Fix: longer pieces, re-ratioed.
+
+1.28 The folding sinks' bias line floated or started late
+   Cause: a bias branch switched off asleep left the line floating, and
+   one offset sample found no operating point; copied from VBP, which is
+   restored only at wake, the line charged 1.5 pF from 1 uA and the
+   startup bench's first wake ended 135 mV off. Fix: a branch that is
+   always on, copied from VBN (about 2 uA in all), startup 1.77 us.
+
+1.29 A large input pair pulled the column at wake
+   Cause: with a 653 um2 pair the tail's fall at wake coupled into the
+   column through the pair's gates (0.24 V dip), the column was still low
+   while the sink sampled, and at fast_hot both reads reached the rail.
+   Fix: 490 um2 a side.
+
+1.30 The degeneration raised the integrator's swing floor
+   Cause: the linear floor at slow_cold rose from 0.32 to 0.40 V and the
+   swing row fell to 0.033 V. Fix: wider folding sinks and VBNC about
+   26 mV lower, floor 0.38 V.
+
 2. Benches
 ==========
 
@@ -280,6 +341,18 @@ fix. Figures are schematic figures from ``signoff sim`` at the corner named.
    hold_settle at the five corners and the five crossings (82.2 dB and
    1.04 us at ff, 70 C, 3.0 V; make crossings of 2026-12-23).
 
+2.17 Edges at one instant stopped the smear bench
+   Cause: with a tolerance ten times tighter, needed to hold the sample to
+   a microvolt, two pulse trains of the same period with edges at the same
+   instant gave 'timestep too small' at the third row. Fix: SMP rises 5 ns
+   after PD falls.
+
+2.18 The cascode margin read by device name failed on the drawn sink
+   Cause: the extraction renames and splits devices, so the sink bench's
+   probe of XOUTC by name broke every row of the drawn sign-off. Fix: two
+   kit probe devices of the cascodes' size at their terminal voltages,
+   with a check that fails the bench when a probe's current is off.
+
 3. Layout
 =========
 
@@ -325,11 +398,16 @@ fix. Figures are schematic figures from ``signoff sim`` at the corner named.
    read 20.13 at typ. Fix: each net is joined along the rows and down one
    column only, 5.2 fF, G_i 20.19 (channel bench, typ, drawn core).
 
+3.9 Input-pair fingers beyond the latch-up distance
+   Cause: 45 and 37.5 um fingers of the integrator's pair put P+ more than
+   20 um from an n-tie (LU.a). Fix: fingers of 34 um at most, and a 2/2 um
+   bias mirror to keep the block under 100 um wide (96.4 um).
+
 4. Attempts at rows still open
 ==============================
 
 4.1 Noise in array operation
-   The row holds the array figure at typ to 300 e. Four attempts are on
+   The row holds the array figure at typ to 300 e. Five attempts are on
    record, each from the noise bench at typ (estimate from .noise); the
    first three were judged with the estimate that was corrected later.
 
@@ -400,6 +478,23 @@ fix. Figures are schematic figures from ``signoff sim`` at the corner named.
       1.8). A buffered replica gate, a bypass held closed until the servo
       has settled, and a filter corner set from its own kT/C noise would be
       needed first (vfilt bench and noise bench copies of 2026-12-23).
+
+   5. The array-wide lines made quiet and the terms taken as the array
+      sees them. The servo's gm loop crosses over near 0.1 Hz on a
+      transconductor of about 0.1 nA tails, with a start-up copy on FAST,
+      and its replica A, amplifier pair and loads are four to eight times
+      larger (VRST row term 192 to 44 e). The integrator's folding sinks
+      are degenerated by about 0.1 V and its pair is 490 um2 a side. The
+      sink's cascodes are saturated, which takes the degeneration down to
+      about 0.14 V on rppd and raises the sink's output gm from 8.1 to
+      13.2 uS, so its sampled terms grew (sink sample 134 e with the old
+      servo). The script now takes the share fraction from two steps of
+      opposite sign (0.0247 to 0.0170), the integrator jointly with its
+      copy in the sink sample (cross term -43 e), and VREF at the density
+      of its pin (23 e). The estimate reads 282.9 e at typ (read 219 e,
+      sink sample 134 e, integrator and hold 114 e, column 25 e, VREF
+      23 e), row_noise 49.6 e (noise bench, typ, signoff sim of
+      2026-12-23 on the merged design); the row is met.
 
 4.2 Holds switched straight onto OUT
    The holds were switched straight onto OUT after SEL falls, without the
