@@ -12,9 +12,10 @@ while the integrator is in reset, copies OUT onto two switched holds, which
 keep the reset-level read and the signal read. The double-sampled output is
 V(OUTS) - V(OUTR). A servo shared by the array sets the reset level VRST so
 that a replica pixel keeps a set transconductance, which holds the charge
-gain over process, supply and temperature. The sink's sampled gate is updated
-by charge sharing in each row, with direct acquisition in the first wake
-after reset. A SystemVerilog sequencer, run in ngspice through d_cosim,
+gain over process, supply and temperature; its gm loop crosses over near
+0.1 Hz, with a start-up mode on its FAST pin. The sink samples in the wake
+of the signal read, which resets no row, and its sampled gate is updated by
+charge sharing, with direct acquisition in the first wake after reset. A SystemVerilog sequencer, run in ngspice through d_cosim,
 drives the channel. The integrator and the sink are drawn.
 
 ## 1 Block diagram
@@ -40,11 +41,11 @@ The blocks are listed below, one hand-written subcircuit a file.
 |---|---|---|
 | spot_pixel | spice/spot_pixel.spice | AMP 20/5 um, READ 2/2 um in triode, RESET |
 | spot_sink | spice/spot_sink.spice | replica pixel at VRST, auxiliary amplifier, cascoded and degenerated master and output (output gated by EN at its foot), 10 pF held gate updated by charge sharing, direct acquisition on ACQ |
-| spot_integrator | spice/spot_integrator.spice | PMOS-input folded cascode, C_F of nine unit cap_cmim in a ring of dummies, transmission-gate reset, power-down |
+| spot_integrator | spice/spot_integrator.spice | PMOS-input folded cascode with degenerated folding sinks on a bias line of their own, C_F of nine unit cap_cmim in a ring of dummies, transmission-gate reset, power-down |
 | spot_hold | spice/spot_hold.spice | unity-gain buffer with one PMOS input pair behind matched capacitive dividers, refreshed to VREF while IRST is closed and on OUT only while a hold is closed; two transmission gates, two 0.5 pF holds |
 | spot_bias | spice/spot_bias.spice | bias lines from IREF, power-down that keeps the lines charged |
 | spot_lvlshift | spice/spot_lvlshift.spice | 1.2 V to 3.3 V shifter that powers up with PD asserted |
-| spot_vrst | spice/spot_vrst.spice | reset-level servo holding a replica's transconductance at DI/DV, output stage into 33 nF, clamp one body-affected threshold below VDD |
+| spot_vrst | spice/spot_vrst.spice | reset-level servo holding a replica's transconductance at DI/DV by a gm loop of about 0.1 nA tails (a faster copy while FAST is high), replica follower inside the loop and a matched follower into the 33 nF line, clamp one body-affected threshold below VDD |
 | spot_column | spice/spot_column.spice | sink, integrator, hold, bias and seven level shifters (PD, EN, IRST, SMP, ACQ, SHR, SHS) |
 | spot_seq | rtl/spot_seq.sv | sequencer; spice/spot_logic.spice holds it with its bridges and buffers |
 
@@ -52,47 +53,55 @@ The blocks are listed below, one hand-written subcircuit a file.
 
 The table below gives every row of the specification from
 `signoff run signoff/spot.toml` that `.ci/run` made on a clean clone of
-commit 6a0c878 on 2026-12-23 (report `build/signoff/spot/report.json`), as
+commit e18bb15 on 2026-12-23 (report `build/signoff/spot/report.json`), as
 doc/datasheet.md gives it with the margins. The
 channel benches simulate the drawn spot_integrator and spot_sink as their
 devices with the wiring capacitance that Magic extracts from the layout
-(tagged extracted); the other blocks are schematics. The one row that is not
-met stands in `signoff/pending` with its reason.
+(tagged extracted); the other blocks are schematics. Every row is met and
+the run ends SIGNOFF PASS.
 
 | row | limit | typ | slow_cold | slow_hot | fast_cold | fast_hot | tag |
 |---|---|---|---|---|---|---|---|
-| function, output at 100,000 e (V) | 0.85 to 1.15 typ, 0.6 to 1.5 | 0.998 | 0.924 | 0.931 | 1.070 | 1.093 | extracted |
-| charge gain at 1 us | 17 to 23 typ, 14 to 26 | 19.92 | 20.25 | 20.41 | 19.27 | 19.70 | extracted |
-| inl (% of full scale) | at most 2 | 0.38 | 0.31 | 0.16 | 0.67 | 0.64 | extracted |
-| noise, array operation, estimate from .noise (e rms) | at most 300 | 356, not met | | | | | extracted |
-| wakeup (us) | at most 2 | 0.074 | 0.079 | 0.074 | 0.214 | 0.069 | extracted |
-| current per column over a row (uA) | at most 30 | 25.8 | | | | | extracted |
-| offset, sigma of 40 samples (mV) | at most 10 | 3.31 | | | | | extracted |
-| phase margin (deg) | at least 60 | 72.9 | 74.5 | 76.9 | 67.6 | 71.4 | extracted |
-| swing, 3 sigma of 30 samples (V) | at least 0 | | 0.247 | | | | extracted |
+| function, output at 100,000 e (V) | 0.85 to 1.15 typ, 0.6 to 1.5 | 1.001 | 0.915 | 0.932 | 1.080 | 1.110 | extracted |
+| charge gain at 1 us | 17 to 23 typ, 14 to 26 | 19.99 | 20.06 | 20.44 | 19.45 | 19.99 | extracted |
+| inl (% of full scale) | at most 2 | 1.28 | 1.03 | 1.19 | 1.42 | 1.48 | extracted |
+| noise, array operation, estimate from .noise (e rms) | at most 300 | 282.9 | | | | | extracted |
+| wakeup (us) | at most 2 | 0.454 | 0.454 | 0.464 | 0.449 | 0.464 | extracted |
+| current per column over a row (uA) | at most 30 | 29.7 | | | | | extracted |
+| offset, sigma of 40 samples (mV) | at most 10 | 1.23 | | | | | extracted |
+| phase margin (deg) | at least 60 | 70.7 | 71.6 | 73.4 | 67.9 | 69.7 | extracted |
+| swing, 3 sigma of 30 samples (V) | at least 0 | | 0.132 | | | | extracted |
 | leakage at 70 C (nA) | at most 1 | 0.0020 | 0.0020 | 0.0020 | 0.0021 | 0.0021 | schematic |
-| startup, first wake after a supply ramp (us) | at most 2 | 1.77 | 1.79 | 1.77 | 1.77 | 1.78 | extracted |
-| model_agreement, model gain against the transistors (%) | at most 3 | 0.008 | | | | | model |
+| startup, first wake after a supply ramp (us) | at most 2 | 1.77 | 1.76 | 1.76 | 1.77 | 1.77 | extracted |
+| model_agreement, model gain against the transistors (%) | at most 3 | -0.28 | | | | | model |
 | logic_bench, mismatches against the reference model | 0 | 0 | | | | | RTL |
 | logic_reset, outputs unknown after reset | 0 | 0 | | | | | RTL |
-| flow, worst setup and hold slack over slow and fast, 5% derate (ns) | at least 0 | 81.96, 0.13 | | | | | routed |
+| flow, worst setup and hold slack over slow and fast, 5% derate (ns) | at least 0 | 82.21, 0.14 | | | | | routed |
 | flow, router violations | 0 | 0 | | | | | routed |
 
-The stretch rows are printed and gate nothing: the gain stays within 17 to
-23 at every corner, and the noise is above 200 e. The project's own rows are
-met in the same run: the servo's phase margin (75.8 to 83.8 deg), its error
-under a full-scale row every 33.3 us (0.31 to 0.36 mV) and its start-up
-(1.64 to 2.25 ms), the sink's acquisition (0.24 to 0.49 us), loop margin
-(72.0 to 81.7 deg), headroom and held-gate drift per row (-0.004 to
-0.053 mV), the sequencer's timing and ACQ, the integrator's gain (81.3 to
-84.2 dB) and hold settling (0.91 to 1.06 us), and the overrange recovery
-(at most 0.62%). The three planted faults (a short pixel READ, ts_code
-reloaded at every start, a narrow pixel AMP) are caught by gain_typ,
-logic_bench and model_agreement. The noise row has had four recorded
-attempts, the first three judged with an earlier estimate that read 449 e
-at the same design (doc/design_failures.rst 4.1). Its terms are sink sample
-241 e, read 203 e, integrator and hold buffer 163 e and column reset 26 e,
-and the model, fitted from block .noise runs, gives 373 e in all.
+The noise estimate splits into the part common to a row, 49.6 e against the
+project's row_noise limit of 50 e (VRST through the sink sample 43.6 e, VREF
+at the density that its pin must meet 23.0 e), and the pixel's own part,
+278.5 e. Its terms are read 219 e, sink sample 134 e, integrator and hold
+114 e (taken jointly with the integrator's copy in the sink sample), column
+reset 25 e and VREF 23 e. The same run prints the estimate at three other
+corners: 264.3 e at slow_cold, 304.6 e at slow_hot and 272.8 e at
+fast_cold; at fast_hot the noise deck finds no operating point, which
+`signoff/pending` lists. The stretch rows are printed and gate nothing: the
+gain stays within 17 to 23 at every corner, and the noise is above 200 e.
+
+The project's own rows are met in the same run: the smear of full-scale
+rows on the servo line (5.8 to 19.8 e against 30 e), the sink's cascode
+margin (57.5 to 102.8 mV against 50 mV), the servo's phase margin (86.4 to
+87.5 deg), its error under a full-scale row every 33.3 us (0.42 to
+0.45 mV) and its start-up (1.25 to 2.79 ms), the sink's acquisition (0.22
+to 0.37 us), loop margin (67.4 to 77.7 deg), headroom and held-gate drift
+per row (0.015 to 0.062 mV), the sequencer's timing and ACQ, the
+integrator's gain (85.4 to 87.4 dB) and hold settling (0.95 to 1.12 us),
+and the overrange recovery (at most 0.39%). The three planted faults (a
+short pixel READ, ts_code reloaded at every start, a narrow pixel AMP) are
+caught by gain_typ, logic_bench and model_agreement. The noise row has had
+five recorded attempts (doc/design_failures.rst 4.1); the fifth meets it.
 
 The drawn blocks are signed off on their own by `signoff/spot_integrator.toml`
 and `signoff/spot_sink.toml`: zero DRC errors, an LVS match, and one row on
@@ -101,8 +110,8 @@ the same CI run.
 
 | block | size (um) | area (um2) | picture |
 |---|---|---|---|
-| spot_integrator | 93.4 x 130.6 | 12,193 | doc/datasheet/layout_spot_integrator.png |
-| spot_sink | 91.8 x 380.7 | 34,955 | doc/datasheet/layout_spot_sink.png |
+| spot_integrator | 96.4 x 181.7 | 17,511 | doc/datasheet/layout_spot_integrator.png |
+| spot_sink | 91.8 x 386.7 | 35,506 | doc/datasheet/layout_spot_sink.png |
 
 The datasheet, doc/datasheet.md, holds every row at each corner with its
 margin, the pins, the sequencer's timing, the drawn blocks, the model's
