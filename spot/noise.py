@@ -196,14 +196,6 @@ class Spectrum:
     def column(self):
         return np.clip(1 - self.frozen - self.at_output - self.at_hold, 0, 1)
 
-    def amplifier_transfer_squared(self, c_f, r_fb, c_col, delta, window, g_bench, g_read, k_col):
-        """|H|^2 from the amplifier's part of OUT in the bench to the held OUT
-        of a read: the read's transfer over the bench's noise gain, each with
-        the column's conductance of its own state."""
-        read = read_transfer(self.frequency, c_f, c_col, g_read, window, delta, k_col)
-        bench = bench_gain(self.frequency, c_f, r_fb, c_col, g_bench)
-        return np.abs(read / bench) ** 2
-
     def low_frequency_division(self, c_f, r_fb):
         """Loop gain squared of the column current from 10 Hz to 10 kHz. The
         amplifier is a transconductor, so with r_fb on its output it loses
@@ -327,12 +319,6 @@ class Density:
             if getattr(self, name) is None:
                 setattr(self, name, np.zeros_like(self.frequency))
 
-    def __iter__(self):
-        return iter((self.frequency, self.density))
-
-    def __getitem__(self, index):
-        return (self.frequency, self.density)[index]
-
     @property
     def rest(self):
         return np.clip(1 - self.row - self.vref - self.joint, 0, 1)
@@ -437,6 +423,18 @@ def sampled_voltage_variance(frequency, voltage_psd, t_frame):
     return total
 
 
+def share_filter(frequency, share, t_row):
+    """Held gate per sample, the latest sample taken at time zero."""
+    return share / (1 - (1 - share) * np.exp(-2j * np.pi * frequency * t_row))
+
+
+def share_grid(f_low, edge, share, t_row, t_frame):
+    """A linear grid that resolves both the frame term and the share
+    filter's peaks, each with at least POINTS_PER_PERIOD points."""
+    step = min(1 / t_frame, share / (2 * np.pi * t_row)) / POINTS_PER_PERIOD
+    return np.linspace(f_low, edge, int(np.ceil((edge - f_low) / step)) + 1)
+
+
 def shared_gate_variance(frequency, voltage_psd, share, t_row, t_frame):
     """Variance (V^2) of the difference of the held gate one frame apart, from
     the one-sided density S_v (V^2/Hz) of the node that is sampled once a row
@@ -451,10 +449,8 @@ def shared_gate_variance(frequency, voltage_psd, share, t_row, t_frame):
     if not 0 < share <= 1:
         raise NoiseError(f"share fraction {share} is outside 0 to 1")
     edge = min(f_high, LOW_ROWS / t_row)
-    # resolve both the frame term and the filter's peaks, each at least 40 points
-    step = min(1 / t_frame, share / (2 * np.pi * t_row)) / POINTS_PER_PERIOD
-    fine = np.linspace(f_low, edge, int(np.ceil((edge - f_low) / step)) + 1)
-    filter_squared = share ** 2 / np.abs(1 - (1 - share) * np.exp(-2j * np.pi * fine * t_row)) ** 2
+    fine = share_grid(f_low, edge, share, t_row, t_frame)
+    filter_squared = np.abs(share_filter(fine, share, t_row)) ** 2
     total = np.trapezoid(_loglog(frequency, voltage_psd, fine) * filter_squared
                          * 4 * np.sin(np.pi * fine * t_frame) ** 2, fine)
     if f_high > edge:
@@ -482,11 +478,6 @@ def vref_scale(frequency, scalars):
     return stated / thermal
 
 
-def share_filter(frequency, share, t_row):
-    """Held gate per sample, the latest sample taken at time zero."""
-    return share / (1 - (1 - share) * np.exp(-2j * np.pi * frequency * t_row))
-
-
 def joint_cross_variance(e_frequency, e_psd, read, sample_frequency, sample_psd, scalars, pixel_gain):
     """Cross term (C^2, input-referred) of the integrator's input noise e
     through the read and through its copy in the sink sample.
@@ -505,15 +496,14 @@ def joint_cross_variance(e_frequency, e_psd, read, sample_frequency, sample_psd,
     share = scalars["share_fraction"]
     f_low = max(e_frequency[0], sample_frequency[0])
     edge = min(e_frequency[-1], sample_frequency[-1], LOW_ROWS / t_row)
-    step = min(1 / t_frame, share / (2 * np.pi * t_row)) / POINTS_PER_PERIOD
-    grid = np.linspace(f_low, edge, int(np.ceil((edge - f_low) / step)) + 1)
+    grid = share_grid(f_low, edge, share, t_row, t_frame)
     omega = 2 * np.pi * grid
     e_grid = _loglog(e_frequency, e_psd, grid)
     floor = np.finfo(float).tiny
     transfer = np.sqrt(_loglog(sample_frequency, sample_psd, grid) / np.maximum(e_grid, floor))
     transfer = np.where(e_grid > floor, transfer, 0.0)
-    read_charge = scalars["cf"] * np.interp(grid, e_frequency, read.real) / scalars["charge_gain"] \
-        + 1j * scalars["cf"] * np.interp(grid, e_frequency, read.imag) / scalars["charge_gain"]
+    read_charge = scalars["cf"] / scalars["charge_gain"] * (np.interp(grid, e_frequency, read.real)
+                                                           + 1j * np.interp(grid, e_frequency, read.imag))
     held = -scalars["sink_gm"] * t_s * transfer * share_filter(grid, share, t_row) / pixel_gain
     before_hold = scalars["delta_s"]
     signal = held * np.exp(-1j * omega * (before_hold + scalars["sample_to_signal"]))
@@ -522,13 +512,6 @@ def joint_cross_variance(e_frequency, e_psd, read, sample_frequency, sample_psd,
     integrand = 2 * e_grid * np.real(read_charge * (np.conj(signal) * (1 - np.conj(frame))
                                                     + np.conj(reset) * (1 - frame)))
     return float(np.trapezoid(integrand, grid))
-
-
-def _as_density(value):
-    if value is None or isinstance(value, Density):
-        return value
-    frequency, density = value
-    return Density(np.asarray(frequency), np.asarray(density))
 
 
 def estimate(spectrum, scalars, reset=None, sample=None):
@@ -545,7 +528,6 @@ def estimate(spectrum, scalars, reset=None, sample=None):
     Each term is split into the part common to a row (array-wide devices,
     and VREF at the density that its pin must meet, which replaces the
     bench resistor's own) and the part of the pixel's own column."""
-    reset, sample = _as_density(reset), _as_density(sample)
     t_s, t_frame, c_f = scalars["t_s"], scalars["t_frame"], scalars["cf"]
     gain = scalars["charge_gain"]
     pixel_gain = scalars["pixel_gm"] * t_s / scalars["c_pix"]

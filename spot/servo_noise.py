@@ -10,8 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from spot.noise import NoiseError, shared_gate_variance
-from spot.raw import RawError, read_plot
+from spot.noise import NoiseError, read_output_density, shared_gate_variance
 
 SHARE = 0.015
 T_ROW = 33.3e-6
@@ -20,15 +19,8 @@ ELECTRONS_PER_UV = 7.5
 
 
 def row_noise_electrons(path):
-    try:
-        plot = read_plot(path, "noise spectral")
-        frequency = np.asarray(plot["frequency"], dtype=float)
-        density = np.abs(np.asarray(plot["onoise_spectrum"])) ** 2
-    except RawError as error:
-        raise NoiseError(str(error)) from None
-    if not np.all(np.isfinite(density)) or np.any(density <= 0):
-        raise NoiseError(f"{path}: onoise_spectrum is not positive and finite")
-    variance = shared_gate_variance(frequency, density, SHARE, T_ROW, T_FRAME)
+    density = read_output_density(path)
+    variance = shared_gate_variance(density.frequency, density.density ** 2, SHARE, T_ROW, T_FRAME)
     return np.sqrt(variance) * 1e6 * ELECTRONS_PER_UV
 
 

@@ -206,8 +206,8 @@ def test_column_term_without_the_switch_is_smaller(tmp_path):
     kept = noise.read_output_density(tmp_path / "noise_reset.raw", ["n.xcol.xint."],
                                      ["n.xcol.xint.xtgn."])
     dropped = noise.read_output_density(tmp_path / "noise_reset.raw", ["n.xcol.xint."])
-    assert kept[1] == pytest.approx(lorentzian(RESET_TOTAL, CORNER) * 0.5, rel=1e-6)
-    assert np.all(dropped[1] < 1e-6 * kept[1])
+    assert kept.density == pytest.approx(lorentzian(RESET_TOTAL, CORNER) * 0.5, rel=1e-6)
+    assert np.all(dropped.density < 1e-6 * kept.density)
 
 
 @pytest.mark.parametrize("switch", ["n.xcol.xint. spot_integrator irsx\n",
@@ -355,9 +355,9 @@ def test_amplifier_noise_through_reset_and_sample():
     # Slow noise is taken at IRST opening and again at the hold, so it cancels
     # (|H| near 1 against a bench noise gain near 1 at 0.1 Hz); fast noise adds
     # (1 + r)^2 + r^2 on average against the bench's (1 + r)^2.
-    zero = np.zeros_like(FREQUENCY)
-    spectrum = noise.Spectrum(FREQUENCY, zero, zero, zero, zero)
-    transfer = spectrum.amplifier_transfer_squared(320e-15, 1e6, 13e-12, 2.5e-6, 1e-6, 0.0, 0.0, 0.0)
+    read = noise.read_transfer(FREQUENCY, 320e-15, 13e-12, 0.0, 1e-6, 2.5e-6, 0.0)
+    bench = noise.bench_gain(FREQUENCY, 320e-15, 1e6, 13e-12, 0.0)
+    transfer = np.abs(read / bench) ** 2
     ratio = 13e-12 / 320e-15
     assert transfer[0] == pytest.approx(1, rel=1e-2)
     band = (FREQUENCY > 1e8) & (FREQUENCY < 1e9)
