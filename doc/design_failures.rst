@@ -353,6 +353,16 @@ fix. Figures are schematic figures from ``signoff sim`` at the corner named.
    kit probe devices of the cascodes' size at their terminal voltages,
    with a check that fails the bench when a probe's current is off.
 
+2.19 The model bench read the noise runs as tuples
+   Cause: a change of the noise script dropped the tuple form of its
+   density record; the model bench still unpacked it, so its post failed,
+   model_agreement had no value, the amp_width fault could catch nothing
+   and the sign-off of 1ee8916 failed in CI. The change had been checked by
+   rerunning the noise and servo posts and pytest, not the model bench.
+   Fix: the model bench reads the record's fields by name, and
+   tests/test_model_bench.py reads a folder of small written .noise runs
+   through the bench's own reader.
+
 3. Layout
 =========
 

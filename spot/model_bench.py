@@ -543,12 +543,13 @@ def noise_parameters(folder, figures, c_f, temp):
     sink_white, sink_flicker = fit_flicker(frequency[band], sink[band])
 
     try:
-        frequency, sample = noise.read_output_density(folder / "noise_sample.raw")
+        sampled = noise.read_output_density(folder / "noise_sample.raw")
+        frequency, sample = sampled.frequency, sampled.density
         # the amplifier and the reference are the integrator's term; the
         # reset switch stays in
         reset = noise.read_output_density(folder / "noise_reset.raw", ["n.xint.", "n.xbias.", "rref"],
                                           ["n.xint.xtgn.", "n.xint.xtgp."])
-        column = c_f ** 2 * noise.sampled_voltage_variance(reset[0], reset[1] ** 2, model.FRAME)
+        column = c_f ** 2 * noise.sampled_voltage_variance(reset.frequency, reset.density ** 2, model.FRAME)
         amplifier = noise.read_spectrum(folder / "noise_amplifier.raw", at_output=["n.xint.", "n.xbias.", "rref"])
     except noise.NoiseError as error:
         raise BenchError(str(error)) from None
