@@ -27,6 +27,11 @@ VSTEP  vrst vrst_servo pwl(0 0 11.1u 0 11.11u 10m 13.2u 10m 13.21u -10m)
 * The held sink gate and Cs have no DC path while SMP is high in a normal
 * row, the state whose noise the gate samples, so every node gets 1 TOhm.
 .option rshunt=1e12
+* The kit's default gmin of 1 pS on every junction left Newton without an
+* operating point at fast_hot, where the slow servo's 0.1 nA nodes meet the
+* leakage of 70 C; 0.1 pS converges at once, to the level that spot_vrst
+* alone finds there.
+.option gmin=1e-13
 
 * C_F by its area and fringe at this corner, as in the channel deck; the
 * extracted integrator has no instance name to read it from
@@ -249,9 +254,9 @@ alter @vpixs[acmag] = 0
 * ---------------------------------------------------------------- reset state
 * The state in which IRST opens: awake, IRST closed, SEL, EN and SMP low,
 * holds open, so that the sleeping hold buffer ties only its own node to OUT.
-* The held gate keeps only the level that rshunt gives it, which EN low keeps
-* off COL.
-alter @rgate[resistance] = 1e12
+* The held gate stays at its read level through RGATE, which EN low keeps
+* off COL; on 1 TOhm alone it left Newton without an operating point at
+* fast_hot, and the fallback took spot_vrst to its zero-current state.
 alter @vird[dc] = $lv_v
 alter @vshr[dc] = 0
 alter @vshs[dc] = 0
@@ -274,7 +279,9 @@ write noise_reset.raw
 
 * ---------------------------------------------------------------- sampling state
 * The state in which SMP opens in a normal row: IRST closed, SEL and EN high,
-* SMP high and ACQ low, so Cs follows MG and the held gate is apart.
+* SMP high and ACQ low, so Cs follows MG and the held gate is apart, on
+* 1 TOhm.
+alter @rgate[resistance] = 1e12
 alter @vsld[dc] = $lv_v
 alter @vsmd[dc] = $lv_v
 noise v(xcol.xsink.sh) itest dec 20 0.1 1g 1

@@ -363,6 +363,21 @@ fix. Figures are schematic figures from ``signoff sim`` at the corner named.
    tests/test_model_bench.py reads a folder of small written .noise runs
    through the bench's own reader.
 
+2.20 The noise deck found no operating point at fast_hot
+   Cause: at 70 C on the fast corner Newton found no operating point in the
+   read state nor in the reset state; gmin and source stepping failed, and
+   the transient fallback, which ramps the supplies, left spot_vrst in its
+   zero-current state (VRST 0.06 V), since its gm loop moves in seconds
+   with FAST low. Nodesets from spot_vrst's own operating point did not
+   help. The kit's gmin of 1 pS on every junction and the held gate on
+   1 TOhm alone in the reset state were the two hard spots. Fix: the deck
+   sets gmin to 0.1 pS, and the reset state holds the gate at its read
+   level through RGATE (EN low keeps it off COL); the sampling state puts
+   1 TOhm back. Every operating point now converges by Newton or dynamic
+   gmin stepping at the five corners' runs tried (typ and fast_hot, signoff
+   sim of 2026-12-23), and typ prints the same figures as before (282.9 e,
+   row 49.55 e); fast_hot reads 311.8 e, row 53.7 e.
+
 3. Layout
 =========
 
