@@ -373,10 +373,10 @@ fix. Figures are schematic figures from ``signoff sim`` at the corner named.
    1 TOhm alone in the reset state were the two hard spots. Fix: the deck
    sets gmin to 0.1 pS, and the reset state holds the gate at its read
    level through RGATE (EN low keeps it off COL); the sampling state puts
-   1 TOhm back. Every operating point now converges by Newton or dynamic
-   gmin stepping at the five corners' runs tried (typ and fast_hot, signoff
-   sim of 2026-12-23), and typ prints the same figures as before (282.9 e,
-   row 49.55 e); fast_hot reads 311.8 e, row 53.7 e.
+   1 TOhm back. In the runs of typ and fast_hot (signoff sim of
+   2026-12-23) every operating point converges by Newton or dynamic gmin
+   stepping, typ prints the same figures as before (282.9 e, row 49.55 e),
+   and fast_hot reads 311.8 e, row 53.7 e.
 
 3. Layout
 =========
