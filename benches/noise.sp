@@ -9,12 +9,14 @@ noise: input-referred noise in array operation, an estimate from .noise
 * spot_vrst sets VRST, and VPIXS holds the detector node at that level, which
 * the control section reads from the operating point. The pixel's reset
 * noise is common to both reads of a row, so the node carries none here.
-* RPIX rises to 300 MOhm to let PIX float on the detector for one AC run:
-* 230 times C_pix's impedance at 100 kHz, and 0.4 mV of drop against
-* rshunt's 1 TOhm at DC.
+* LPIX rises to 1 GH to let PIX float on the detector for one AC run, and
+* is a short at DC, so the operating point stays that of the other states.
+* A 300 MOhm resistor there left Newton without an operating point at
+* fast_cold.
 VPIXS  pix_src 0 dc 1.5
 VPIXD  pix_drv pix_src pwl(0 0 7.7u 0 7.71u -5m)
-RPIX   pix_drv pix 1m
+RPIX   pix_drv pix_tie 1m
+LPIX   pix_tie pix 1p
 
 * spot_vrst on the array's line with its decoupling, its start-up mode off;
 * VSTEP moves VRST by +10 mV and then by -20 mV for the two normal rows at
@@ -231,14 +233,14 @@ set y_f_im_v = "$&y_f_im"
 alter @itest[acmag] = 0
 
 * the column's conductance in a read, with PIX floating on the detector
-alter @rpix[resistance] = 300e6
+alter @lpix[inductance] = 1G
 alter @vrefs[acmag] = 1
 ac lin 1 100k 100k
 let y_read = (v(out) - v(col)) / v(col) * ($y_f_re_v + j($y_f_im_v))
 let g_read = mean(real(y_read))
 set g_read_v = "$&g_read"
 alter @vrefs[acmag] = 0
-alter @rpix[resistance] = 1m
+alter @lpix[inductance] = 1p
 
 * ---------------------------------------------------------------- detector node and pixel
 * C_pix from VPIXS's ac current and gm from the pixel's, the little that COL
