@@ -16,7 +16,7 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 }
 
 # ---------------------------------------------------------------- drive and load
-set inputs [list [get_ports rst_n] [get_ports start] [get_ports {ts_code[*]}]]
+set inputs [list [get_ports rst_n] [get_ports start] [get_ports {ts_code[*]}] [get_ports gain]]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X $inputs
 set_load 0.010 [all_outputs]
 set_max_fanout 8 [current_design]

@@ -8,6 +8,7 @@ module spot_seq #(
     input  logic       rst_n,
     input  logic       start,
     input  logic [3:0] ts_code,
+    input  logic       gain,
     output logic       pd,
     output logic       rst,
     output logic       sel,
@@ -17,6 +18,7 @@ module spot_seq #(
     output logic       acq,
     output logic       shr,
     output logic       shs,
+    output logic       rng,
     output logic       valid
 );
 
@@ -39,11 +41,12 @@ module spot_seq #(
     logic                  signal, signal_next;
     logic [4:0]            window, window_next;
     logic                  first, first_next;
+    logic                  rng_next;
     logic                  accept;
 
     // ------------------------------------------------------------ next state
-    // A start is taken only in sleep. The first start of a cycle latches T_S,
-    // which then holds for the signal read too.
+    // A start is taken only in sleep. The first start of a cycle latches T_S
+    // and the gain range, which then hold for the signal read too.
     assign accept = (phase == SLEEP) && start;
 
     always_comb begin
@@ -52,14 +55,17 @@ module spot_seq #(
         signal_next = signal;
         window_next = window;
         first_next  = first;
+        rng_next    = rng;
 
         case (phase)
             SLEEP: begin
                 count_next = '0;
                 if (accept) begin
                     phase_next = WAKE;
-                    if (!signal)
+                    if (!signal) begin
                         window_next = {1'b0, ts_code} + 5'd1;
+                        rng_next    = gain;
+                    end
                 end
             end
 
@@ -158,6 +164,7 @@ module spot_seq #(
             acq    <= 1'b0;
             shr    <= 1'b0;
             shs    <= 1'b0;
+            rng    <= 1'b0;
             valid  <= 1'b0;
         end else begin
             phase  <= phase_next;
@@ -174,6 +181,7 @@ module spot_seq #(
             acq    <= acq_next;
             shr    <= shr_next;
             shs    <= shs_next;
+            rng    <= rng_next;
             valid  <= valid_next;
         end
     end

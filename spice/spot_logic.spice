@@ -3,8 +3,8 @@
 * ============================================================================
 * The vdd_lv lines go to the level shifters in spot_column and, for RST and
 * SEL, to the row drivers.
-.subckt spot_logic clk rst_n start ts_code3 ts_code2 ts_code1 ts_code0
-+ PD_LV RST_LV SEL_LV EN_LV IRST_LV SMP_LV ACQ_LV SHR_LV SHS_LV VALID
+.subckt spot_logic clk rst_n start ts_code3 ts_code2 ts_code1 ts_code0 gain
++ PD_LV RST_LV SEL_LV EN_LV IRST_LV SMP_LV ACQ_LV SHR_LV SHS_LV RNG_LV VALID
 + VDDLV VSS params: vlogic=1.2
 
 * ---------------------------------------------------------------- sequencer
@@ -14,12 +14,13 @@
 .model seq_out dac_bridge out_low=0 out_high={vlogic} out_undef={0.5*vlogic} t_rise=1n t_fall=1n
 .model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/spot_seq.vvp"]
 
-AIN  [clk rst_n start ts_code3 ts_code2 ts_code1 ts_code0]
-+    [d_clk d_rst_n d_start d_ts3 d_ts2 d_ts1 d_ts0] seq_in
-ASEQ [d_clk d_rst_n d_start d_ts3 d_ts2 d_ts1 d_ts0]
-+    [d_pd d_rst d_sel d_en d_irst d_smp d_acq d_shr d_shs d_valid] seq_rtl
-AOUT [d_pd d_rst d_sel d_en d_irst d_smp d_acq d_shr d_shs d_valid]
-+    [pd_dac rst_dac sel_dac en_dac irst_dac smp_dac acq_dac shr_dac shs_dac valid_dac] seq_out
+AIN  [clk rst_n start ts_code3 ts_code2 ts_code1 ts_code0 gain]
++    [d_clk d_rst_n d_start d_ts3 d_ts2 d_ts1 d_ts0 d_gain] seq_in
+ASEQ [d_clk d_rst_n d_start d_ts3 d_ts2 d_ts1 d_ts0 d_gain]
++    [d_pd d_rst d_sel d_en d_irst d_smp d_acq d_shr d_shs d_rng d_valid] seq_rtl
+AOUT [d_pd d_rst d_sel d_en d_irst d_smp d_acq d_shr d_shs d_rng d_valid]
++    [pd_dac rst_dac sel_dac en_dac irst_dac smp_dac acq_dac shr_dac shs_dac rng_dac valid_dac]
++    seq_out
 
 * ---------------------------------------------------------------- vdd_lv buffers
 XBPD    PD_LV   pd_dac    VDDLV VSS sg13g2_buf_1
@@ -31,6 +32,7 @@ XBSMP   SMP_LV  smp_dac   VDDLV VSS sg13g2_buf_1
 XBACQ   ACQ_LV  acq_dac   VDDLV VSS sg13g2_buf_1
 XBSHR   SHR_LV  shr_dac   VDDLV VSS sg13g2_buf_1
 XBSHS   SHS_LV  shs_dac   VDDLV VSS sg13g2_buf_1
+XBRNG   RNG_LV  rng_dac   VDDLV VSS sg13g2_buf_1
 XBVALID VALID   valid_dac VDDLV VSS sg13g2_buf_1
 
 .ends spot_logic

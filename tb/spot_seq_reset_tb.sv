@@ -12,7 +12,8 @@ module spot_seq_reset_tb;
     logic       rst_n = 1'b1;
     logic       start = 1'bx;
     logic [3:0] ts_code = 4'bx;
-    logic       pd, rst, sel, en, irst, smp, acq, shr, shs, valid;
+    logic       gain = 1'bx;
+    logic       pd, rst, sel, en, irst, smp, acq, shr, shs, rng, valid;
 
     spot_seq dut (.*);
 
@@ -24,7 +25,7 @@ module spot_seq_reset_tb;
 
     // Icarus 13 reports a function's result as unknown under $isunknown, so
     // the outputs are gathered in a wire first.
-    wire [9:0] lines = {pd, rst, sel, en, irst, smp, acq, shr, shs, valid};
+    wire [10:0] lines = {pd, rst, sel, en, irst, smp, acq, shr, shs, rng, valid};
 
     task automatic inspect(input string when);
         int count;
@@ -49,6 +50,15 @@ module spot_seq_reset_tb;
         end
     endtask
 
+    // A wrong range stops the test before its figure, so the logic bench
+    // fails as it does when PD never moves.
+    task automatic expect_range(input logic level, input string when);
+        if (rng !== level) begin
+            $display("RNG %b %s, expected %b", rng, when, level);
+            $finish;
+        end
+    endtask
+
     // ------------------------------------------------------------ sequence
     // The registers power up unknown and the inputs stay unknown for a few
     // ticks. Reset then falls in the middle of a tick and is released on a
@@ -62,6 +72,7 @@ module spot_seq_reset_tb;
         rst_n = 1'b0;
         #1;
         inspect("right after reset fell");
+        expect_range(1'b0, "right after reset fell");
         repeat (3) begin
             @(negedge clk);
             inspect("during reset");
@@ -69,16 +80,19 @@ module spot_seq_reset_tb;
 
         start   = 1'b0;
         ts_code = 4'd9;
+        gain    = 1'b1;
         rst_n   = 1'b1;
         repeat (3) begin
             @(negedge clk);
             inspect("after reset");
+            expect_range(1'b0, "after reset with gain high before any start");
         end
 
         start = 1'b1;
         @(negedge clk);
         start   = 1'b0;
         ts_code = 4'd2;
+        gain    = 1'b0;
         wait_for("wake A", 1'b0);
         wait_for("the end of the reset read", 1'b1);
 
@@ -95,6 +109,7 @@ module spot_seq_reset_tb;
             inspect("after the cycle");
         end
 
+        expect_range(1'b1, "after a cycle whose first start saw gain high");
         if (valid !== 1'b1)
             $display("note: VALID not high after the cycle");
         $display("samples = %0d", samples);

@@ -16,7 +16,8 @@ module spot_seq_tb;
     logic       rst_n = 1'b0;
     logic       start = 1'b0;
     logic [3:0] ts_code = 4'd7;
-    logic       pd, rst, sel, en, irst, smp, acq, shr, shs, valid;
+    logic       gain = 1'b0;
+    logic       pd, rst, sel, en, irst, smp, acq, shr, shs, rng, valid;
 
     spot_seq #(.SETTLE(SETTLE)) dut (.*);
 
@@ -31,16 +32,18 @@ module spot_seq_tb;
     int       tick;
     bit       second;
     int       window;
+    bit       range_high;
     bit       fresh;
     bit       ready;
 
     task automatic model_reset();
-        stage  = ASLEEP;
-        tick   = 0;
-        second = 1'b0;
-        window = 1;
-        fresh  = 1'b1;
-        ready  = 1'b0;
+        stage      = ASLEEP;
+        tick       = 0;
+        second     = 1'b0;
+        window     = 1;
+        range_high = 1'b0;
+        fresh      = 1'b1;
+        ready      = 1'b0;
     endtask
 
     // Read length: the window, SETTLE ticks with the hold closed, one tick
@@ -50,15 +53,17 @@ module spot_seq_tb;
         return width + SETTLE + 2;
     endfunction
 
-    task automatic model_step(input bit starting, input logic [3:0] code);
+    task automatic model_step(input bit starting, input logic [3:0] code, input logic high_range);
         case (stage)
             ASLEEP:
                 if (starting) begin
                     stage = WAKING;
                     tick  = 0;
                     ready = 1'b0;
-                    if (!second)
-                        window = code + 1;
+                    if (!second) begin
+                        window     = code + 1;
+                        range_high = high_range;
+                    end
                 end
             WAKING:
                 if (tick == 15) begin
@@ -82,7 +87,7 @@ module spot_seq_tb;
     endtask
 
     typedef struct packed {
-        logic pd, rst, sel, en, irst, smp, acq, shr, shs, valid;
+        logic pd, rst, sel, en, irst, smp, acq, shr, shs, rng, valid;
     } lines_t;
 
     function automatic lines_t expected();
@@ -91,6 +96,7 @@ module spot_seq_tb;
         want       = '0;
         want.pd    = 1'b1;
         want.irst  = 1'b1;
+        want.rng   = range_high;
         want.valid = ready;
         case (stage)
             WAKING: begin
@@ -117,7 +123,7 @@ module spot_seq_tb;
     endfunction
 
     function automatic lines_t observed();
-        return {pd, rst, sel, en, irst, smp, acq, shr, shs, valid};
+        return {pd, rst, sel, en, irst, smp, acq, shr, shs, rng, valid};
     endfunction
 
     // ------------------------------------------------------------ failure count
@@ -138,7 +144,7 @@ module spot_seq_tb;
         if (!rst_n)
             model_reset();
         else begin
-            model_step(start, ts_code);
+            model_step(start, ts_code, gain);
             ticks++;
         end
     end
@@ -146,16 +152,18 @@ module spot_seq_tb;
     // ------------------------------------------------------------ output comparison
     // Outputs are compared in the middle of every tick, and once more shortly
     // after each reset edge since the reset is asynchronous.
-    const string NAMES[10] = '{"pd", "rst", "sel", "en", "irst", "smp", "acq", "shr", "shs", "valid"};
+    localparam int LINES = 11;
+    const string NAMES[LINES] = '{"pd", "rst", "sel", "en", "irst", "smp", "acq", "shr", "shs",
+                                  "rng", "valid"};
 
     task automatic compare(input longint at);
         lines_t want, got;
         want = expected();
         got  = observed();
-        for (int bit_index = 0; bit_index < 10; bit_index++)
-            if (got[9 - bit_index] !== want[9 - bit_index])
+        for (int bit_index = 0; bit_index < LINES; bit_index++)
+            if (got[LINES - 1 - bit_index] !== want[LINES - 1 - bit_index])
                 fail(at, $sformatf("%s is %b, model %b", NAMES[bit_index],
-                                   got[9 - bit_index], want[9 - bit_index]));
+                                   got[LINES - 1 - bit_index], want[LINES - 1 - bit_index]));
     endtask
 
     always @(negedge clk)
@@ -169,15 +177,20 @@ module spot_seq_tb;
     // ------------------------------------------------------------ property observers
     // These look at the outputs alone: PD holds in the tick a hold opens and
     // rises in the next, ACQ comes only with the first SMP pulse after reset,
-    // and the signal read's SEL width is the code of the cycle's first start.
+    // the signal read's SEL width is the code of the cycle's first start, and
+    // RNG is low after reset and moves only as a wake begins, to the gain of
+    // the cycle's first start.
     lines_t last;
     int     code_at_edge;
+    int     gain_at_edge;
     bit     pd_due;
     int     smp_pulses;
     int     sel_width;
     bit     reset_seen, signal_seen;
     int     wake_code, cycle_code;
+    int     wake_gain, cycle_gain;
     int     signal_reads = 0, code_changes = 0;
+    int     gain_changes = 0, reads_high = 0, reads_low = 0;
 
     always @(negedge clk) begin
         lines_t now;
@@ -199,8 +212,12 @@ module spot_seq_tb;
         if (now.smp && now.rst && !now.acq)
             fail(ticks, "SMP high while a row is reset, outside the first wake A");
 
-        if (!now.pd && last.pd)
+        if (!now.pd && last.pd) begin
             wake_code = code_at_edge;
+            wake_gain = gain_at_edge;
+        end else if (now.rng != last.rng)
+            fail(ticks, "RNG moved outside the first tick of a wake");
+
         if (!now.irst && now.sel)
             sel_width++;
         if (!now.irst && now.shr)
@@ -210,8 +227,11 @@ module spot_seq_tb;
         if (now.irst && !last.irst) begin
             if (reset_seen) begin
                 cycle_code = wake_code;
+                cycle_gain = wake_gain;
                 if (sel_width != cycle_code + 1)
                     fail(ticks, $sformatf("reset read SEL width %0d for code %0d", sel_width, cycle_code));
+                if (now.rng !== 1'(cycle_gain))
+                    fail(ticks, $sformatf("RNG %b in a reset read for gain %0d", now.rng, cycle_gain));
             end
             if (signal_seen) begin
                 signal_reads++;
@@ -219,6 +239,14 @@ module spot_seq_tb;
                     code_changes++;
                 if (sel_width != cycle_code + 1)
                     fail(ticks, $sformatf("signal read SEL width %0d for latched code %0d", sel_width, cycle_code));
+                if (wake_gain != cycle_gain)
+                    gain_changes++;
+                if (now.rng === 1'b1)
+                    reads_high++;
+                else
+                    reads_low++;
+                if (cycle_gain < 0 || now.rng !== 1'(cycle_gain))
+                    fail(ticks, $sformatf("RNG %b in a signal read for latched gain %0d", now.rng, cycle_gain));
             end
             sel_width   = 0;
             reset_seen  = 1'b0;
@@ -228,13 +256,17 @@ module spot_seq_tb;
         last = now;
     end
 
-    always @(posedge clk)
+    always @(posedge clk) begin
         code_at_edge = ts_code;
+        gain_at_edge = gain;
+    end
 
     // A reset drops the holds without PD following, so the observers restart
     // from the reset state.
     always @(negedge rst_n) begin
         #1;
+        if (rng !== 1'b0)
+            fail(ticks, $sformatf("RNG %b after reset", rng));
         last        = observed();
         smp_pulses  = 0;
         sel_width   = 0;
@@ -242,6 +274,7 @@ module spot_seq_tb;
         signal_seen = 1'b0;
         pd_due      = 1'b0;
         cycle_code  = -1;
+        cycle_gain  = -1;
     end
 
     // ------------------------------------------------------------ stimulus
@@ -273,6 +306,8 @@ module spot_seq_tb;
 
         if (draw(3) == 0)
             ts_code = draw(16);
+        if (draw(3) == 0)
+            gain = draw(2);
     endtask
 
     task automatic pulse_reset();
@@ -304,6 +339,10 @@ module spot_seq_tb;
             fail(ticks, $sformatf("only %0d signal reads in %0d ticks", signal_reads, ticks));
         if (code_changes == 0)
             fail(ticks, "no cycle changed ts_code between its two starts");
+        if (gain_changes == 0)
+            fail(ticks, "no cycle changed gain between its two starts");
+        if (reads_high == 0 || reads_low == 0)
+            fail(ticks, "no signal read in one of the two ranges");
         if (resets_in_wake == 0 || resets_in_read == 0)
             fail(ticks, "no reset inside a wake or inside a read");
         if (ignored_starts == 0 || held_starts == 0)
@@ -312,6 +351,9 @@ module spot_seq_tb;
         $display("ticks = %0d", ticks);
         $display("signal_reads = %0d", signal_reads);
         $display("code_changes = %0d", code_changes);
+        $display("gain_changes = %0d", gain_changes);
+        $display("reads_high = %0d", reads_high);
+        $display("reads_low = %0d", reads_low);
         $display("ignored_starts = %0d", ignored_starts);
         $display("held_starts = %0d", held_starts);
         $display("resets_in_wake = %0d", resets_in_wake);

@@ -2,6 +2,7 @@
 # test_flow.py: reading the flow's final reports
 # ============================================================================
 import json
+import re
 
 import pytest
 
@@ -153,3 +154,15 @@ def test_failed_flow_prints_nothing(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("FLOW_HOME", str(tmp_path / "nowhere"))
     assert flow.main([]) == 1
     assert capsys.readouterr().out == ""
+
+
+# ---------------------------------------------------------------- constraints
+
+def test_every_data_input_has_its_delay():
+    rtl = (flow.ROOT / "rtl" / "spot_seq.sv").read_text()
+    ports = re.findall(r"^\s*input\s+logic\s*(\[\d+:0\])?\s*(\w+)", rtl, re.M)
+    sdc = (flow.ROOT / "flow" / "spot_seq.sdc").read_text()
+    listed = re.search(r"^set inputs \[list (.*)\]$", sdc, re.M)
+    assert listed
+    wanted = [f"{{{name}[*]}}" if vector else name for vector, name in ports if name != "clk"]
+    assert re.findall(r"\[get_ports (\{[^}]*\}|\w+)\]", listed[1]) == wanted
