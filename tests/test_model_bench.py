@@ -1,9 +1,10 @@
 # ============================================================================
-# test_model_bench.py: the model bench's reading of the noise deck's runs
+# test_model_bench.py: the model bench's decks and noise runs
 # ============================================================================
 # Each .noise run is written as a small raw file with a known density, so
 # that the parameters the bench fits can be checked against that density.
 import math
+import re
 
 import numpy as np
 import pytest
@@ -80,3 +81,54 @@ def test_noise_parameters_fail_on_a_missing_run(folder):
     (folder / "noise_sample.raw").unlink()
     with pytest.raises(model_bench.BenchError):
         model_bench.noise_parameters(folder, FIGURES, C_F, TEMP)
+
+
+# ============================================================================
+# Model decks
+# ============================================================================
+# The names that each deck takes from the bench's values file; vdd comes
+# with the run's header and cap_carea with the kit's models.
+VALUES = {"model_blocks": set(), "model_pixel": {"vrst", "qin"}, "model_integrator": {"vrst", "qin"},
+          "model_noise": {"vrst", "gate", "c_f", "r_fb"}}
+OUTSIDE = {"vdd", "cap_carea"}
+NAME = re.compile(r"(?<![\w.])[A-Za-z_]\w*")
+
+
+def used_names(text):
+    """Names in the deck's brace expressions and .csparam lines."""
+    names = set()
+    for expression in re.findall(r"\{([^{}]*)\}", text):
+        names |= set(NAME.findall(expression))
+    names |= set(re.findall(r"^\.csparam\s+(\w+)", text, re.MULTILINE))
+    return names
+
+
+@pytest.mark.parametrize("name", sorted(VALUES))
+def test_model_deck_is_a_plain_deck(name):
+    text = (model_bench.ROOT / "benches" / f"{name}.sp").read_text()
+    title = text.splitlines()[0]
+    assert title.startswith("model ") and not title.startswith(("*", "."))
+    assert text.rstrip().endswith(".end")
+    assert "{{" not in text and "}}" not in text
+    assert not re.search(r"\{(header|root|sources)\}", text)
+    own = set(re.findall(r"^\.param\s+(\w+)", text, re.MULTILINE))
+    assert used_names(text) - own - OUTSIDE == VALUES[name]
+    include = f".include {name}_values.spice"
+    assert (include in text.splitlines()) == bool(VALUES[name])
+
+
+def test_model_deck_takes_its_values_and_header(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    text = model_bench.model_deck("model_noise", tmp_path, vrst=1.46297, gate=0.775175, c_f=np.float64(3.19921e-13),
+                                  r_fb=model_bench.R_FB)
+    lines = text.splitlines()
+    assert lines[0].startswith("model noise:")
+    assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
+    assert ".include model_noise_values.spice" in lines
+    assert ".subckt spot_column_load FAR NEAR VPIX VDD VSS" in lines
+    assert not any("lib/column_load" in line for line in lines)
+    values = (tmp_path / "model_noise_values.spice").read_text().splitlines()
+    assert values[0].startswith("*")
+    assert values[1:] == [".param vrst = 1.46297", ".param gate = 0.775175", ".param c_f = 3.19921e-13",
+                          ".param r_fb = 300000.0"]
