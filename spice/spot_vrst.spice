@@ -31,14 +31,16 @@ XPBN    PB    IREF_RST VSS VSS sg13_hv_nmos w=2u    l=8u    ng=1 as=0.68p ad=0.6
 XPB     PB    PB    VDD   VDD  sg13_hv_pmos w=2u    l=4u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ---------------------------------------------------------------- tracking sinks
-* 10 to 25 uA for each copy of the pixel; XTRA is eight times XTRB at the same
-* length, so that their ratio holds. W/L of 8 a copy keeps them saturated.
+* Near 3 uA for each copy of the pixel at typical, W/L of 2 a copy. XTRA is
+* eight times XTRB at the same length, so that their ratio holds. Both stay
+* saturated, 0.19 V of saturation voltage against 0.56 to 0.6 V across them.
 XTRA    RCOL  VX    VSS   VSS  sg13_hv_nmos w=1024u l=16u   ng=128 as=197p ad=194.6p ps=1089.24u pd=1072.64u
 XTRB    BCOL  VX    VSS   VSS  sg13_hv_nmos w=128u  l=16u   ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u
 
 * ---------------------------------------------------------------- tap, DV near VREF / 14
-* 1.3 MOhm from VREF in units of 100 kOhm, whose ratio holds over the corners;
-* XRT is trimmed to centre G_i at 20 on the drawn core at typical
+* 1.38 MOhm from VREF in units near 107 kOhm at typical, whose ratio holds
+* over the corners; XRT is trimmed to centre G_i at 20 on the drawn core at
+* typical
 XRT     VREF  TAP   VSS  rhigh w=1u l=66u
 XRB1    TAP   T1    VSS  rhigh w=1u l=72u
 XRB2    T1    T2    VSS  rhigh w=1u l=72u
@@ -56,11 +58,12 @@ XRB12   T11   VSS   VSS  rhigh w=1u l=72u
 * ---------------------------------------------------------------- gm loop, slow transconductor
 * Two pairs on one cascoded mirror: VX rises while RCOL - BCOL exceeds
 * VREF - TAP. Comparing the two differences keeps VRST out of this loop. The
-* gm loop only follows temperature, so tails near 0.1 nA on about 400 pF put
-* its crossover well under 1 Hz, where the frame difference takes out its
-* noise. The cascodes hold the mirror's drains and the pairs' drains at one
-* level, which keeps this amplifier's offset within tens of uV of the start-up
-* one's. XCXM is a PMOS in accumulation, its well at VSS.
+* gm loop only follows temperature, so tails near 0.1 nA on the 320 pF of VX
+* (XCX, XCXM and the tracking sinks' gates) put its crossover near 0.1 Hz,
+* where the frame difference takes out its noise. The cascodes hold the two
+* drains of the mirror at one level, which keeps this amplifier's offset
+* within tens of uV of the start-up one's (16 uV at typical). XCXM is a PMOS
+* in accumulation, its well at VSS.
 XSN     SB    IREF_RST VSS VSS sg13_hv_nmos w=2u    l=8u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XSP     SB    SB    VDD   VDD  sg13_hv_pmos w=64u   l=1u    ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u
 XST1    SS1   SB    VDD   VDD  sg13_hv_pmos w=1u    l=96u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -73,8 +76,9 @@ XSL     SM    SM    VSS   VSS  sg13_hv_nmos w=4u    l=64u   ng=1 as=1.36p ad=1.3
 XSO     SO    SM    VSS   VSS  sg13_hv_nmos w=4u    l=64u   ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XSLC    SD    SD    SM    VSS  sg13_hv_nmos w=4u    l=64u   ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XSOC    VX    SD    SO    VSS  sg13_hv_nmos w=4u    l=64u   ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* While FAST is high a copy of the mirror at 96 times the current holds SD and
-* SM at their levels, which the tails alone would take tens of ms to reach.
+* While FAST is high a copy of the mirror at 96 times its W/L (86 times the
+* current at typical) holds SD and SM at their levels, which the tails alone
+* would take tens of ms to reach.
 XSTP    SDP   SB    VDD   VDD  sg13_hv_pmos w=16u   l=16u   ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 XSLCP   SDP   SDP   SMP   VSS  sg13_hv_nmos w=96u   l=16u   ng=4 as=25.44p ad=18.24p ps=146.12u pd=97.52u
 XSLP    SMP   SMP   VSS   VSS  sg13_hv_nmos w=96u   l=16u   ng=4 as=25.44p ad=18.24p ps=146.12u pd=97.52u
@@ -84,9 +88,10 @@ XCX     VX    VSS   cap_cmim w=326u l=326u
 XCXM    VSS   VX    VSS   VSS  sg13_hv_pmos w=200u  l=200u  ng=8 as=45.5p ad=38p ps=253.64u pd=203.04u
 
 * ---------------------------------------------------------------- gm loop, start-up transconductor
-* The same pairs at 1 uA tails settle the gm loop within 2 ms while FAST is
-* high. XFS joins it to VX; once FAST falls it rails on its own node and the
-* slow transconductor holds VX. The loads are sized to put GD near VX.
+* Pairs on the same inputs at 1 uA tails settle the gm loop within 2 ms while
+* FAST is high. XFS joins VF to VX; once FAST falls VF is left on its own node,
+* 60 mV under VX at typical, and the slow transconductor holds VX. The loads
+* are sized to put GD near VX.
 XGT1    GS1   PB    VDD   VDD  sg13_hv_pmos w=32u   l=64u   ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u
 XGT2    GS2   PB    VDD   VDD  sg13_hv_pmos w=32u   l=64u   ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u
 XGA     GD    RCOL  GS1   VDD  sg13_hv_pmos w=80u   l=20u   ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u
@@ -125,7 +130,8 @@ XFOL    VSS   O1    VRST  VRST sg13_hv_pmos w=3200u l=1u    ng=64 as=623p ad=608
 * K1 sits one body-affected NMOS threshold below VDD, as the highest level that
 * RESET can pass; the clamp device takes the output stage's current once VRST
 * comes within a PMOS overdrive of it, which keeps RESET hard at slow and cold.
-* XCL is sized to take the 600 uA of XSRC at that level.
+* With VREF at 1.2 V, VRST stops at 2.04 V at typical, 0.11 V under K1, where
+* XCL carries half of the 0.51 mA of XSRC and XFOL the rest.
 XCN     VDD   VDD   K1    VSS  sg13_hv_nmos w=1u    l=1u    ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCP     K1    K2    K2    VDD  sg13_hv_pmos w=1u    l=1u    ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCS     K2    IREF_RST VSS VSS sg13_hv_nmos w=2u    l=8u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
