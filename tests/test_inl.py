@@ -1,18 +1,19 @@
 # ============================================================================
 # test_inl.py: the inl bench's post script
 # ============================================================================
+import shutil
+from pathlib import Path
+
 import pytest
 
 from spot import inl
 
+CASES = Path(__file__).resolve().parent / "cases"
 CHARGES = [1000, 10000, 25000, 50000, 75000, 100000]
 
 
-def write_log(folder, outputs, charges=CHARGES):
-    lines = ["Circuit: inl", "Doing analysis at TEMP = 27.000000"]
-    lines += [f"charge_{k}_e = {q}" for k, q in enumerate(charges)]
-    lines += [f"ds_{k} = {v:.6e}" for k, v in enumerate(outputs)]
-    (folder / "run.log").write_text("\n".join(lines) + "\n")
+def use_log(folder, case):
+    shutil.copy(CASES / case, folder / "run.log")
 
 
 def run(folder, monkeypatch, capsys):
@@ -24,7 +25,7 @@ def run(folder, monkeypatch, capsys):
 
 
 def test_straight_line_has_no_inl(tmp_path, monkeypatch, capsys):
-    write_log(tmp_path, [1e-5 * q + 0.002 for q in CHARGES])
+    use_log(tmp_path, "inl_straight.log")
     code, figures = run(tmp_path, monkeypatch, capsys)
     assert code == 0
     assert figures["inl_pct"] < 1e-6
@@ -36,7 +37,7 @@ def test_one_bent_point_gives_its_share_of_full_scale(tmp_path, monkeypatch, cap
     # is 20 mV less the line's own shift, known in closed form.
     outputs = [1e-5 * q for q in CHARGES]
     outputs[3] += 0.02
-    write_log(tmp_path, outputs)
+    use_log(tmp_path, "inl_bent.log")
     code, figures = run(tmp_path, monkeypatch, capsys)
     x = [float(q) for q in CHARGES]
     mean = sum(x) / len(x)
@@ -49,11 +50,9 @@ def test_one_bent_point_gives_its_share_of_full_scale(tmp_path, monkeypatch, cap
 
 
 def test_cycles_read_in_either_order(tmp_path, monkeypatch, capsys):
-    outputs = [1e-5 * q for q in CHARGES]
-    outputs[1] -= 0.01
-    write_log(tmp_path, outputs)
+    use_log(tmp_path, "inl_forward.log")
     first = run(tmp_path, monkeypatch, capsys)[1]["inl_pct"]
-    write_log(tmp_path, list(reversed(outputs)), list(reversed(CHARGES)))
+    use_log(tmp_path, "inl_reversed.log")
     second = run(tmp_path, monkeypatch, capsys)[1]["inl_pct"]
     assert first == pytest.approx(second, rel=1e-9)
     assert first > 0.5
@@ -64,12 +63,10 @@ def test_missing_log_fails(tmp_path, monkeypatch, capsys):
 
 
 def test_garbled_value_fails(tmp_path, monkeypatch, capsys):
-    write_log(tmp_path, [1e-5 * q for q in CHARGES])
-    text = (tmp_path / "run.log").read_text().replace("ds_2 = ", "ds_2 = 0.1x")
-    (tmp_path / "run.log").write_text(text)
+    use_log(tmp_path, "inl_garbled.log")
     assert run(tmp_path, monkeypatch, capsys)[0] == 1
 
 
 def test_missing_cycle_fails(tmp_path, monkeypatch, capsys):
-    write_log(tmp_path, [1e-5 * q for q in CHARGES[:-1]])
+    use_log(tmp_path, "inl_missing_cycle.log")
     assert run(tmp_path, monkeypatch, capsys)[0] == 1

@@ -1,23 +1,34 @@
 # ============================================================================
 # test_measure.py: waveform measurements against known answers
 # ============================================================================
+import filecmp
+import subprocess
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from spot import measure
 from spot.measure import MeasureError
 
+CASES = Path(__file__).resolve().parent / "cases"
 C_F = 320e-15
-T_S = 1e-6
-V_REF = 0.6
 
 
-def integrator(current, start=2e-6, t_s=T_S, stop=6e-6):
-    """A known current into C_F for t_s, on an uneven time grid."""
-    rng = np.random.default_rng(7)
-    time = np.sort(np.concatenate([[0.0, stop], rng.uniform(0, stop, 3000)]))
-    charge = current * np.clip(time - start, 0, t_s)
-    return time, V_REF + charge / C_F
+def columns(name):
+    """{column: values} of a case file of comma-separated columns."""
+    lines = [line for line in (CASES / name).read_text().splitlines() if not line.startswith("#")]
+    names = lines[0].split(",")
+    values = np.array([[float(item) for item in line.split(",")] for line in lines[1:]])
+    return {column: values[:, k] for k, column in enumerate(names)}
+
+
+def integrator(current):
+    """320 nA into C_F for 1 us from 2 us, either sign, on an uneven grid
+    from 0 to 6 us."""
+    ramp = columns("ramp.csv")
+    return ramp["time_s"], ramp["rising_v" if current > 0 else "falling_v"]
 
 
 # ============================================================================
@@ -65,9 +76,8 @@ def test_value_outside_waveform():
 # ============================================================================
 
 def pulse():
-    time = np.linspace(0, 10e-6, 1001)
-    level = np.interp(time, [0, 1e-6, 2e-6, 5e-6, 5.5e-6, 10e-6], [0, 0, 3.3, 3.3, 0, 0])
-    return time, level
+    case = columns("pulse.csv")
+    return case["time_s"], case["level_v"]
 
 
 def test_crossing_edges():
@@ -93,9 +103,8 @@ def test_crossing_refuses_unknown_edge_and_none_found():
 # ============================================================================
 
 def test_double_sampled_sign_and_swap():
-    time = np.linspace(0, 10e-6, 101)
-    outr = np.where(time >= 3e-6, 0.62, 0.0)
-    outs = np.where(time >= 8e-6, 1.62, 0.0)
+    case = columns("double_sampled.csv")
+    time, outr, outs = case["time_s"], case["outr_v"], case["outs_v"]
     assert measure.double_sampled(time, outs=outs, outr=outr, at=9e-6) == pytest.approx(1.0)
     assert measure.double_sampled(time, outs=outr, outr=outs, at=9e-6) == pytest.approx(-1.0)
     with pytest.raises(TypeError):
@@ -103,8 +112,8 @@ def test_double_sampled_sign_and_swap():
 
 
 def test_double_sampled_reads_order():
-    time = np.linspace(0, 10e-6, 101)
-    out = np.interp(time, [0, 3e-6, 4e-6, 7e-6, 8e-6, 10e-6], [0.6, 0.62, 0.62, 1.62, 1.62, 1.62])
+    case = columns("reads.csv")
+    time, out = case["time_s"], case["out_v"]
     assert measure.double_sampled_reads(time, out, t_reset=3.5e-6, t_signal=8.5e-6) == pytest.approx(1.0)
     with pytest.raises(MeasureError):
         measure.double_sampled_reads(time, out, t_reset=8.5e-6, t_signal=3.5e-6)
@@ -210,12 +219,26 @@ def test_settling_never_reached():
 # ---------------------------------------------------------------- ngspice log figures
 
 def test_log_figures_keep_only_number_lines():
-    text = ("Note: x = y\ncharge_gain         =  1.99191e+01\nGAIN_ERROR_PCT = 0.0077\n"
-            "No. of Data Rows : 10\nreset_residual_v = 5.43e-01 V\n")
+    text = (CASES / "figures.log").read_text()
     assert measure.log_figures(text) == {"charge_gain": pytest.approx(19.9191),
                                          "gain_error_pct": pytest.approx(0.0077)}
 
 
 def test_log_figures_garbled_number_fails():
     with pytest.raises(measure.MeasureError, match="garbled"):
-        measure.log_figures("ds_fullscale_v = 1.0e-3e\n")
+        measure.log_figures((CASES / "figures_garbled.log").read_text())
+
+
+# ============================================================================
+# Case files
+# ============================================================================
+
+def test_case_files_are_the_generator_output(tmp_path):
+    result = subprocess.run([sys.executable, str(CASES / "make_cases.py"), str(tmp_path)],
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    written = sorted(path.name for path in tmp_path.iterdir())
+    committed = sorted(path.name for path in CASES.iterdir() if path.is_file() and path.name != "make_cases.py")
+    assert written == committed
+    match, mismatch, errors = filecmp.cmpfiles(tmp_path, CASES, written, shallow=False)
+    assert mismatch == [] and errors == []

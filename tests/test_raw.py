@@ -3,6 +3,8 @@
 # ============================================================================
 import shutil
 import subprocess
+import tomllib
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -11,36 +13,15 @@ from spot.raw import RawError, read_plot, read_raw
 
 RC = 1e3 * 1e-9
 
-DECK = """* rc and divider for the raw reader
-vin in 0 dc 0 ac 1 pulse(0 1 0 1n 1n 1 2)
-r1 in out 1k
-c1 out 0 1n
-r2 in mid 3k
-r3 mid 0 1k
-.control
-set num_threads=1
-tran 5n 4u
-write tran_binary.raw v(out) v(mid)
-ac dec 10 1k 10meg
-write ac_binary.raw v(out)
-set filetype=ascii
-write ac_ascii.raw v(out)
-setplot tran1
-write tran_ascii.raw v(out) v(mid)
-set appendwrite
-write both.raw v(out)
-setplot ac1
-write both.raw v(out)
-.endc
-.end
-"""
+CASES = Path(__file__).resolve().parent / "cases"
+DAMAGE = tomllib.loads((CASES / "raw_damage.toml").read_text())
 
 
 @pytest.fixture(scope="module")
 def raws(tmp_path_factory):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     folder = tmp_path_factory.mktemp("raw")
-    (folder / "rc.sp").write_text(DECK)
+    shutil.copy(CASES / "raw_rc.sp", folder / "rc.sp")
     result = subprocess.run(["ngspice", "-b", "rc.sp"], cwd=folder,
                             capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stdout + result.stderr
@@ -100,39 +81,41 @@ def test_missing_vector(raws):
         read_plot(raws / "tran_binary.raw")["v(nowhere)"]
 
 
-@pytest.mark.parametrize("kind", ["binary", "ascii"])
-def test_truncated_file(raws, tmp_path, kind):
-    blob = (raws / f"tran_{kind}.raw").read_bytes()
-    (tmp_path / "cut.raw").write_bytes(blob[:-40])
+@pytest.mark.parametrize("source", DAMAGE["truncated"]["sources"])
+def test_truncated_file(raws, tmp_path, source):
+    blob = (raws / source).read_bytes()
+    (tmp_path / "cut.raw").write_bytes(blob[:-DAMAGE["truncated"]["drop_bytes"]])
     with pytest.raises(RawError):
         read_raw(tmp_path / "cut.raw")
 
 
 def test_garbled_ascii_value(raws, tmp_path):
-    text = (raws / "tran_ascii.raw").read_text()
+    edit = DAMAGE["garbled_value"]
+    text = (raws / edit["source"]).read_text()
     head, values = text.split("Values:\n")
     lines = values.splitlines()
-    lines[5] = "\t1.0x-03"
+    lines[edit["line"]] = edit["text"]
     (tmp_path / "garbled.raw").write_text(head + "Values:\n" + "\n".join(lines) + "\n")
     with pytest.raises(RawError):
         read_raw(tmp_path / "garbled.raw")
 
 
 def test_garbled_header(raws, tmp_path):
-    blob = (raws / "tran_binary.raw").read_bytes()
-    (tmp_path / "garbled.raw").write_bytes(blob.replace(b"No. Points:", b"No. Pints:", 1))
+    edit = DAMAGE["garbled_header"]
+    blob = (raws / edit["source"]).read_bytes()
+    (tmp_path / "garbled.raw").write_bytes(blob.replace(edit["old"].encode(), edit["new"].encode(), 1))
     with pytest.raises(RawError):
         read_raw(tmp_path / "garbled.raw")
 
 
 def test_extra_bytes(raws, tmp_path):
-    blob = (raws / "tran_binary.raw").read_bytes()
-    (tmp_path / "long.raw").write_bytes(blob + b"\x00" * 24)
+    edit = DAMAGE["extra_bytes"]
+    blob = (raws / edit["source"]).read_bytes()
+    (tmp_path / "long.raw").write_bytes(blob + b"\x00" * edit["zero_bytes"])
     with pytest.raises(RawError):
         read_raw(tmp_path / "long.raw")
 
 
-def test_not_a_raw_file(tmp_path):
-    (tmp_path / "noise.raw").write_bytes(bytes(range(256)) * 4)
+def test_not_a_raw_file():
     with pytest.raises(RawError):
-        read_raw(tmp_path / "noise.raw")
+        read_raw(CASES / "not_raw.bin")

@@ -3,6 +3,7 @@
 # ============================================================================
 import shutil
 import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -10,6 +11,7 @@ import pytest
 from spot import swing
 from spot.raw import read_plot
 
+CASES = Path(__file__).resolve().parent / "cases"
 PERIOD = 1.3e-6
 STEPS = 15
 LEVELS = {"reset7_v": 0.9, "signal7_v": 2.0, "reset15_v": 0.7,
@@ -75,17 +77,14 @@ def test_staircase_past_the_run_fails():
         swing.margins(short, waveforms(short, ranges), LEVELS)
 
 
-def test_missing_level_fails(tmp_path):
-    (tmp_path / "swing.txt").write_text("reset7_v = 0.9\nsignal7_v = 2.0\n")
+def test_missing_level_fails():
     with pytest.raises(swing.SwingError):
-        swing.read_levels(tmp_path / "swing.txt")
+        swing.read_levels(CASES / "swing_levels_missing.txt")
 
 
-def test_garbled_level_fails(tmp_path):
-    text = "".join(f"{name} = {value}\n" for name, value in LEVELS.items())
-    (tmp_path / "swing.txt").write_text(text.replace("signal7_v = 2.0", "signal7_v = 2.0.1"))
+def test_garbled_level_fails():
     with pytest.raises(swing.SwingError):
-        swing.read_levels(tmp_path / "swing.txt")
+        swing.read_levels(CASES / "swing_levels_garbled.txt")
 
 
 def test_missing_files_fail(tmp_path, monkeypatch):
@@ -98,26 +97,9 @@ def test_missing_files_fail(tmp_path, monkeypatch):
 # ============================================================================
 # The swing deck changes trtol at stops, which works only while ngspice applies
 # an option given at a stop when the run resumes.
-STOP_DECK = """* trtol changed at a stop
-vin in 0 sin(0 1 5meg)
-r1 in out 1k
-c1 out 0 1n
-.tran 1n 4u 0 100n
-.control
-set num_threads=1
-stop when time = 2u
-run
-option trtol={trtol}
-resume
-write stop.raw v(out)
-.endc
-.end
-"""
-
-
-def points_after_stop(folder, trtol):
+def points_after_stop(folder, case):
     folder.mkdir()
-    (folder / "stop.sp").write_text(STOP_DECK.format(trtol=trtol))
+    shutil.copy(CASES / case, folder / "stop.sp")
     result = subprocess.run(["ngspice", "-b", "stop.sp"], cwd=folder,
                             capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stdout + result.stderr
@@ -128,7 +110,7 @@ def points_after_stop(folder, trtol):
 
 def test_option_given_at_a_stop_applies_on_resume(tmp_path):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
-    tight = points_after_stop(tmp_path / "tight", 7)
-    loose = points_after_stop(tmp_path / "loose", 1000)
+    tight = points_after_stop(tmp_path / "tight", "stop_tight.sp")
+    loose = points_after_stop(tmp_path / "loose", "stop_loose.sp")
     assert loose < tight / 2
     assert loose >= 20
