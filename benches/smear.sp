@@ -39,6 +39,7 @@ RIRST   iref_rst 0   10Meg
 .param nrows = 30
 .param tstop = {t0 + nrows*trow}
 .param qrow = {1000 * 16.0218f}
+.param light = 1
 .csparam t0 = {t0}
 .csparam trow = {trow}
 .csparam tk = {tk}
@@ -48,7 +49,7 @@ RIRST   iref_rst 0   10Meg
 .param lv = {vdd_lv}
 XROWRES vrst rst_far pix_row 0 sg13_hv_nmos w=0.6u l=0.6u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u m=1000
 CROWPIX pix_row 0 1.2n
-IPH     pix_row 0 pulse(0 {qrow / 25u} {t0 + (ndark-1)*trow + 58*tk} 10n 10n 25u {trow})
+IPH     pix_row 0 pulse(0 {light * qrow / 25u} {t0 + (ndark-1)*trow + 58*tk} 10n 10n 25u {trow})
 * RST is high until shortly before t0, so the operating point has every
 * detector node at VRST.
 VRSTL1  rst_a   0 pwl(0 {lv} {t0-0.5u} {lv} {t0-0.5u+2n} 0)
@@ -115,54 +116,92 @@ set c_pix_v = "$&c_pix"
 set pixel_gm_v = "$&pixel_gm"
 alter @vpac[acmag] = 0
 
-* ---------------------------------------------------------------- rows
+* ---------------------------------------------------------------- dark rows
+* The gate is read 3 ticks after each share, when SMP has fallen.
+alterparam light = 0
+reset
+save v(xsink.sh) v(xsink.gate) v(vrst)
+tran 10n $&tstop 0 100n
+let t_first = t0 + 13 * tk - 20n
+let t_last0 = t_first + (nrows - 3) * trow
+let t_last1 = t_first + (nrows - 2) * trow
+let t_last2 = t_first + (nrows - 1) * trow
+meas tran dark0 find v(xsink.sh) at=$&t_last0
+meas tran dark1 find v(xsink.sh) at=$&t_last1
+meas tran dark2 find v(xsink.sh) at=$&t_last2
+meas tran vrst_dark0 find v(vrst) at=$&t_last0
+meas tran vrst_dark1 find v(vrst) at=$&t_last1
+meas tran vrst_dark2 find v(vrst) at=$&t_last2
+let t_acquired = t0 - 0.5u
+let t_share0 = t0 + 16 * tk
+let t_share1 = t_share0 + trow
+let t_share_next = t_share0 + (nrows - 2) * trow
+let t_share_last = t_share0 + (nrows - 1) * trow
+meas tran gate_acquired  find v(xsink.gate) at=$&t_acquired
+meas tran gate_row1      find v(xsink.gate) at=$&t_share0
+meas tran gate_row2      find v(xsink.gate) at=$&t_share1
+meas tran gate_row_next  find v(xsink.gate) at=$&t_share_next
+meas tran gate_row_last  find v(xsink.gate) at=$&t_share_last
+let dark = (dark0 + dark1 + dark2) / 3
+let vrst_dark = (vrst_dark0 + vrst_dark1 + vrst_dark2) / 3
+let gate_walk = gate_row_last - gate_acquired
+let gate_first_step = gate_row1 - gate_acquired
+let gate_second_step = gate_row2 - gate_row1
+let gate_last_step = gate_row_last - gate_row_next
+* the next run's plot cannot see these vectors
+set dark_v = "$&dark"
+set vrst_dark_v = "$&vrst_dark"
+set gate_walk_v = "$&gate_walk"
+set gate_first_step_v = "$&gate_first_step"
+set gate_second_step_v = "$&gate_second_step"
+set gate_last_step_v = "$&gate_last_step"
+
+* ---------------------------------------------------------------- bright rows
+alterparam light = 1
+reset
 save v(xsink.sh) v(vrst)
 tran 10n $&tstop 0 100n
-* three dark rows before the first bright reset, and the last three rows
 let t_first = t0 + 13 * tk - 20n
-let t_dark0 = t_first + (ndark - 3) * trow
 let t_last0 = t_first + (nrows - 3) * trow
 let t_before0 = t_first + (nrows - 6) * trow
-let t_dark1 = t_first + (ndark - 2) * trow
 let t_last1 = t_first + (nrows - 2) * trow
 let t_before1 = t_first + (nrows - 5) * trow
-let t_dark2 = t_first + (ndark - 1) * trow
 let t_last2 = t_first + (nrows - 1) * trow
 let t_before2 = t_first + (nrows - 4) * trow
-meas tran dark0   find v(xsink.sh) at=$&t_dark0
 meas tran bright0 find v(xsink.sh) at=$&t_last0
 meas tran before0 find v(xsink.sh) at=$&t_before0
-meas tran vrst_dark0   find v(vrst) at=$&t_dark0
 meas tran vrst_bright0 find v(vrst) at=$&t_last0
-meas tran dark1   find v(xsink.sh) at=$&t_dark1
 meas tran bright1 find v(xsink.sh) at=$&t_last1
 meas tran before1 find v(xsink.sh) at=$&t_before1
-meas tran vrst_dark1   find v(vrst) at=$&t_dark1
 meas tran vrst_bright1 find v(vrst) at=$&t_last1
-meas tran dark2   find v(xsink.sh) at=$&t_dark2
 meas tran bright2 find v(xsink.sh) at=$&t_last2
 meas tran before2 find v(xsink.sh) at=$&t_before2
-meas tran vrst_dark2   find v(vrst) at=$&t_dark2
 meas tran vrst_bright2 find v(vrst) at=$&t_last2
-let dark = (dark0 + dark1 + dark2) / 3
 let bright = (bright0 + bright1 + bright2) / 3
 let bright_before = (before0 + before1 + before2) / 3
-let vrst_dark = (vrst_dark0 + vrst_dark1 + vrst_dark2) / 3
 let vrst_bright = (vrst_bright0 + vrst_bright1 + vrst_bright2) / 3
 
 * ---------------------------------------------------------------- figures
 * The held gate settles to the sample, so a shift of the sample becomes a
 * sink current sink_gm times as large in every read; over T_S it equals an
-* input charge C_PIX / pixel_gm times that current.
+* input charge C_PIX / pixel_gm times that current. A step of the held gate
+* at a share falls between the frame's reset read and its signal read, so
+* its current through XOUT, the master's copy, is read in that frame.
 let sink_gm = $sink_gm_v
 let per_volt = sink_gm * $c_pix_v / ($pixel_gm_v * 1.602177e-19)
-let smear_e = (bright - dark) * per_volt
+let smear_e = (bright - $dark_v) * per_volt
 let smear_change_e = (bright - bright_before) * per_volt
-let vrst_shift_uv = (vrst_bright - vrst_dark) * 1e6
+let vrst_shift_uv = (vrst_bright - $vrst_dark_v) * 1e6
+let gate_walk_mv = $gate_walk_v * 1e3
+let gate_first_step_e = $gate_first_step_v * per_volt
+let gate_second_step_e = $gate_second_step_v * per_volt
+let gate_last_step_e = $gate_last_step_v * per_volt
 let c_pix_ff = $c_pix_v * 1e15
 let pixel_gm_us = $pixel_gm_v * 1e6
 let sink_gm_us = sink_gm * 1e6
 print smear_e smear_change_e vrst_shift_uv c_pix_ff pixel_gm_us sink_gm_us
+let walk_rows = nrows
+print gate_walk_mv gate_first_step_e gate_second_step_e gate_last_step_e walk_rows
 * batch mode would run the analysis a second time
 quit
 .endc

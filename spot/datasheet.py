@@ -440,6 +440,57 @@ UNITS = {"pct_mv": "%/mV", "us": "uS", "ms": "mS", "ua": "uA", "kohm": "kOhm", "
          "ff": "fF", "pf": "pF", "e": "e rms", "mv": "mV", "uv": "uV", "mhz": "MHz"}
 
 
+def whole_feedback(values, spec_folder):
+    """Lines on the charge gain counted on the whole feedback capacitance."""
+    path = spec_folder / "noise" / "typ" / "noise.txt"
+    try:
+        scalars = read_values(path)
+        c_f, c_total = scalars["cf"], scalars["cf_total"]
+        (gain,) = values["gain_typ"]["typ"]
+    except (MeasureError, KeyError, ValueError) as error:
+        raise DatasheetError(f"{path} or gain_typ at typ: {error}") from None
+    return [
+        "The rows count the output charge on C_F's nine units, "
+        f"{c_f * 1e15:.1f} fF at typ. The whole",
+        "capacitance between OUT and the column, read by the noise bench at 100 kHz",
+        f"on the extracted integrator, is {c_total * 1e15:.1f} fF, so the charge that leaves the",
+        f"column is {gain * c_total / c_f:.2f} times the input charge where the row reads {gain:.2f}.",
+    ]
+
+
+def first_frame(spec_folder, run):
+    """Lines on the held gate's walk from the smear bench's dark rows at typ."""
+    path = spec_folder / "smear" / "typ" / "run.log"
+    figures = log_figures(path)
+    names = ("gate_first_step_e", "gate_second_step_e", "gate_last_step_e", "gate_walk_mv", "walk_rows")
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise DatasheetError(f"{path}: no {', '.join(missing)}")
+    first, second, last, rows = (figures[name] for name in names[:3] + ("walk_rows",))
+    rows = int(round(rows))
+    lines = [
+        "Only the first wake after rst_n acquires the sink gate directly, and every",
+        "later row moves it by charge sharing. The gate therefore walks from the",
+        "acquired level to its periodic one during the first frame. A share falls",
+        "between a row's reset read and its signal read, so the gate's step at it",
+        "is read as signal in that row. In the smear bench's dark run of "
+        f"{rows} rows at typ ({run}), the step referred to the input is "
+        f"{first:.0f} e in the first row, {second:.1f} e in the second and {last:.1f} e in row {rows}.",
+    ]
+    if second * last > 0 and abs(last) < abs(second):
+        ratio = (last / second) ** (1 / (rows - 2))
+        below = rows + math.log(abs(last)) / -math.log(ratio) if abs(last) > 1 else rows
+        lines += [
+            f"The step falls by {(1 - ratio) * 100:.1f} % a row, so it stays above 1 e for about",
+            f"{below:.0f} rows. The first frame after reset must be discarded, and from the",
+            "second frame the gate is periodic.",
+        ]
+    else:
+        lines += ["The steps do not decay geometrically in this run, so the first frame after",
+                  "reset must be discarded and the walk is not extrapolated."]
+    return lines
+
+
 def model_figures(spec_folder):
     """The model bench's printed figures, with the unit that each name ends in."""
     figures = log_figures(spec_folder / "model" / "typ" / "command.log")
@@ -481,7 +532,7 @@ DIAGRAM = """\
                                    +------+-----+   +---------+-------+
                       VRST ------->| spot_sink  |   | spot_integrator |-- OUT --> spot_hold --> OUTR, OUTS
                                    +------------+   +-----------------+
- clk, rst_n, start, ts_code --> spot_seq --> spot_lvlshift --> PD, EN, IRST, SMP, ACQ, SHR, SHS
+ clk, rst_n, start, ts_code, gain --> spot_seq --> spot_lvlshift --> PD, EN, IRST, SMP, ACQ, SHR, SHS
  IREF --> spot_bias;  IREF_RST, VREF --> spot_vrst --> VRST (array-wide)"""
 
 PINS = [
@@ -496,12 +547,14 @@ PINS = [
      "sequencer outputs, level-shifted inside the column"),
     ("VDD, VDDLV, VSS", "supply", "3.3 V, 1.2 V, 0 V", "analog supply, logic supply, ground"),
     ("IREF_RST", "current in", "2 uA", "spot_vrst reference, one an array"),
+    ("FAST", "digital in", "3.3 V", "spot_vrst start-up mode, held high for 3 ms after the chip's reset, low in operation"),
     ("clk", "digital in", "1.2 V", "sequencer clock, 8 MHz (125 ns tick)"),
     ("rst_n", "digital in", "1.2 V", "sequencer reset, active low"),
     ("start", "digital in", "1.2 V", "starts a read, two a row, taken only in sleep"),
-    ("ts_code[3:0]", "digital in", "1.2 V", "read window (ts_code + 1) x 125 ns, latched at start"),
+    ("ts_code[3:0]", "digital in", "1.2 V", "read window (ts_code + 1) x 125 ns, latched at a cycle's first start"),
+    ("gain", "digital in", "1.2 V", "gain range, high for the second, latched with ts_code"),
     ("valid", "digital out", "1.2 V", "OUTR and OUTS hold a row"),
-    ("pd, en, irst, smp, acq, shr, shs", "digital out", "1.2 V", "to the column's *_LV pins"),
+    ("pd, en, irst, smp, acq, shr, shs, rng", "digital out", "1.2 V", "to the column's *_LV pins; rng is the latched gain"),
     ("rst, sel", "digital out", "1.2 V", "to the row drivers of RST and SEL"),
 ]
 
@@ -633,6 +686,10 @@ def write(root, build, out):
         "charge sharing. VALID rises as SHS opens at",
         "the end of the signal read, and stays high until the next accepted start.",
         "",
+        "### 4.1 First frame after reset",
+        "",
+        *first_frame(spec_folder, run),
+        "",
         "## 5 Operating conditions",
         "",
         "The channel is specified over the corners below, which the sign-off run",
@@ -683,6 +740,8 @@ def write(root, build, out):
         "The charge gain is judged at the five corners of the sign-off run. The typical",
         "process is also run at 0 and 70 C by `make datasheet` on the same tree, where",
         "it reads " + " and ".join(f"{value:.2f} at {temp} C" for temp, value in gains.items()) + ".",
+        "",
+        *whole_feedback(values, spec_folder),
         "",
         "![gain over temperature](datasheet/gain_temperature.png)",
         "",

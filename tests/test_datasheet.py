@@ -151,3 +151,43 @@ def test_model_figures_take_their_units(tmp_path):
     (folder / "command.log").write_text("model_gm_us = 30.8\n")
     with pytest.raises(DatasheetError, match="gain_error_pct"):
         datasheet.model_figures(tmp_path)
+
+
+# ---------------------------------------------------------------- first frame
+
+def write_smear_log(folder, **figures):
+    log = folder / "smear" / "typ" / "run.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("".join(f"{name:<20}=  {value:e}\n" for name, value in figures.items()))
+
+
+def test_first_frame_extrapolates_a_geometric_walk(tmp_path):
+    write_smear_log(tmp_path, gate_first_step_e=1437.0, gate_second_step_e=-54.0,
+                    gate_last_step_e=-54.0 * 0.98 ** 28, gate_walk_mv=0.06, walk_rows=30)
+    text = " ".join(datasheet.first_frame(tmp_path, "run"))
+    assert "1437 e in the first row" in text
+    assert "2.0 % a row" in text
+    # 54 e falls below 1 e after ln(54) / -ln(0.98) = 197 rows past the second
+    assert "about\n" not in text and "199 rows" in text
+
+
+def test_first_frame_without_a_decay_is_not_extrapolated(tmp_path):
+    write_smear_log(tmp_path, gate_first_step_e=10.0, gate_second_step_e=-5.0,
+                    gate_last_step_e=6.0, gate_walk_mv=0.01, walk_rows=30)
+    assert "not extrapolated" in " ".join(datasheet.first_frame(tmp_path, "run"))
+
+
+def test_first_frame_needs_the_walk(tmp_path):
+    write_smear_log(tmp_path, gate_first_step_e=10.0)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.first_frame(tmp_path, "run")
+
+
+def test_whole_feedback_scales_the_row(tmp_path):
+    folder = tmp_path / "noise" / "typ"
+    folder.mkdir(parents=True)
+    (folder / "noise.txt").write_text("cf = 320e-15\ncf_total = 340e-15\n")
+    text = " ".join(datasheet.whole_feedback({"gain_typ": {"typ": [20.0]}}, tmp_path))
+    assert "340.0 fF" in text and "21.25 times" in text
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.whole_feedback({}, tmp_path)
