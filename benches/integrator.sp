@@ -55,7 +55,7 @@ RSHSB   shsb_src  shsb   1k
 
 * ---------------------------------------------------------------- blocks
 XBIAS   iref pd pdb vbp vbpc vbn vbnc vdd_bias 0 spot_bias
-XINT    inn vref out irst irstb pd pdb vbp vbpc vbn vbnc vdd_int 0 spot_integrator
+XINT    inn vref out irst irstb pd pdb 0 vdd vbp vbpc vbn vbnc vdd_int 0 spot_integrator
 XHOLD   out shr shrb shs shsb irst irstb vref vbp vbn outr outs vdd_hold 0 spot_hold
 .ic v(outs)=0.6 v(outr)=2.4
 
@@ -97,9 +97,9 @@ IREFDC  0       iref_dc  2u
 RIREFDC iref_dc 0        10Meg
 XBIASDC iref_dc 0 vdd vbp_dc vbpc_dc vbn_dc vbnc_dc vdd 0 spot_bias
 VSHIFT  out_fb  inn_fb   0.85
-XFB     inn_fb  vref  out_fb  0 vdd 0 vdd vbp_dc vbpc_dc vbn_dc vbnc_dc vdd 0 spot_integrator
+XFB     inn_fb  vref  out_fb  0 vdd 0 vdd 0 vdd vbp_dc vbpc_dc vbn_dc vbnc_dc vdd 0 spot_integrator
 VOL     inn_ol  0        0.6
-XOL     inn_ol  vref  out_ol  0 vdd 0 vdd vbp_dc vbpc_dc vbn_dc vbnc_dc vdd 0 spot_integrator
+XOL     inn_ol  vref  out_ol  0 vdd 0 vdd 0 vdd vbp_dc vbpc_dc vbn_dc vbnc_dc vdd 0 spot_integrator
 
 .control
 set num_threads=1

@@ -13,7 +13,7 @@ integrator_gain: open-loop gain of spot_integrator at three output levels
 IREF    VSS   IREF  2u
 RIREF   IREF  VSS   10Meg
 XBIAS   IREF  VSS   VDD   VBP   VBPC  VBN   VBNC  VDD   VSS   spot_bias
-XINT    INN   VREF  OUT   VSS   VDD   VSS   VDD   VBP   VBPC  VBN   VBNC  VDD VSS spot_integrator
+XINT    INN   VREF  OUT   VSS   VDD   VSS   VDD   VSS   VDD   VBP   VBPC  VBN   VBNC  VDD VSS spot_integrator
 XLOAD   OUT   VSS   cparasitic c=0.4p
 .ends gain_copy
 

@@ -41,7 +41,7 @@ XC4     C4    VSS   cparasitic c=2.5p
 IREF    VSS   IREF  2u
 RIREF   IREF  VSS   10Meg
 XBIAS   IREF  VSS   VDD   VBP   VBPC  VBN   VBNC  VDD   VSS   spot_bias
-XINT    INN   VREF  OUT   IRST  IRSTB VSS   VDD   VBP   VBPC  VBN   VBNC  VDD VSS spot_integrator
+XINT    INN   VREF  OUT   IRST  IRSTB VSS   VDD   VSS   VDD   VBP   VBPC  VBN   VBNC  VDD VSS spot_integrator
 XHOLD   OUT   SH    SHB   SH    SHB   IRST  IRSTB VREF  VBP   VBN   OUTR  OUTS  VDD VSS spot_hold
 BGIN    GINDC VSS   v = v(VREF) + 0.7 * (v(XHOLD.PLATE) - v(VREF))
 BGFB    GFBDC VSS   v = v(VREF) + 0.7 * (v(XHOLD.BUF) - v(VREF))

@@ -428,6 +428,23 @@ fix. Figures are schematic figures from ``signoff sim`` at the corner named.
    20 um from an n-tie (LU.a). Fix: fingers of 34 um at most, and a 2/2 um
    bias mirror to keep the block under 100 um wide (96.4 um).
 
+3.10 The second range's ratio missed on the drawn bank
+   Cause: the second range's charge gain over the first counts every
+   femtofarad between OUT and the plates' top nets. On the first drawn
+   6 x 6 array INN's tracks ran beside OUT's and CB's in the new rows'
+   channels, which put 27.4 fF from INN to OUT and 16.0 fF from INN to CB
+   against 17.4 fF from CB to OUT (Magic). CB is shorted to OUT in the
+   first range, so the ratio would have read 0.274. Fix: INN runs between
+   grounded tracks and spines, and CB's tracks and spine run beside OUT's.
+   That leaves 6.4, 38.5 and 4.2 fF, and range2_ratio reads 0.2500 at all
+   five corners (range_ratio bench, drawn integrator).
+
+3.11 Tap vias past the strip's Metal1
+   Cause: the array's row is 64.21 um long, and the ptap1 PCell's Metal1
+   then starts 0.235 um in, where the tap's first via also starts (V1.c,
+   V1.c1). Fix: the vias run inside the strip's own Metal1, 0.05 um from
+   its ends.
+
 4. Attempts at rows still open
 ==============================
 

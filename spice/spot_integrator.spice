@@ -3,7 +3,7 @@
 * ============================================================================
 * Junction areas and perimeters by the kit rule: 0.34 um end, 0.38 um shared.
 
-.subckt spot_integrator INN VREF OUT IRST IRSTB PD PDB VBP VBPC VBN VBNC VDD VSS
+.subckt spot_integrator INN VREF OUT IRST IRSTB PD PDB RNG RNGB VBP VBPC VBN VBNC VDD VSS
 
 * ---------------------------------------------------------------- power-down switches
 * The tail and the folding sinks are opened at their drains, so their sources
@@ -81,7 +81,7 @@ XPCASN  OUT   VBPC  UPN   VDD   sg13_hv_pmos w=20u  l=1u   ng=4  as=5.3p  ad=3.8
 XPCASP  MIR   VBPC  UPP   VDD   sg13_hv_pmos w=20u  l=1u   ng=4  as=5.3p  ad=3.8p  ps=32.12u  pd=21.52u
 
 * ---------------------------------------------------------------- feedback capacitor and reset
-* C_F, nine units of 35.5 fF in three columns, 319.9 fF at typical
+* C_F, nine units of 35.5 fF, 319.9 fF at typical
 XCF1    INN   OUT   cap_cmim w=4.815u l=4.815u
 XCF2    INN   OUT   cap_cmim w=4.815u l=4.815u
 XCF3    INN   OUT   cap_cmim w=4.815u l=4.815u
@@ -91,7 +91,35 @@ XCF6    INN   OUT   cap_cmim w=4.815u l=4.815u
 XCF7    INN   OUT   cap_cmim w=4.815u l=4.815u
 XCF8    INN   OUT   cap_cmim w=4.815u l=4.815u
 XCF9    INN   OUT   cap_cmim w=4.815u l=4.815u
-* ring of dummy units around them, both plates on VSS
+* second range: 27 more units, C_F of 1.28 pF with the nine
+XCB1    CB    OUT   cap_cmim w=4.815u l=4.815u
+XCB2    CB    OUT   cap_cmim w=4.815u l=4.815u
+XCB3    CB    OUT   cap_cmim w=4.815u l=4.815u
+XCB4    CB    OUT   cap_cmim w=4.815u l=4.815u
+XCB5    CB    OUT   cap_cmim w=4.815u l=4.815u
+XCB6    CB    OUT   cap_cmim w=4.815u l=4.815u
+XCB7    CB    OUT   cap_cmim w=4.815u l=4.815u
+XCB8    CB    OUT   cap_cmim w=4.815u l=4.815u
+XCB9    CB    OUT   cap_cmim w=4.815u l=4.815u
+XCB10   CB    OUT   cap_cmim w=4.815u l=4.815u
+XCB11   CB    OUT   cap_cmim w=4.815u l=4.815u
+XCB12   CB    OUT   cap_cmim w=4.815u l=4.815u
+XCB13   CB    OUT   cap_cmim w=4.815u l=4.815u
+XCB14   CB    OUT   cap_cmim w=4.815u l=4.815u
+XCB15   CB    OUT   cap_cmim w=4.815u l=4.815u
+XCB16   CB    OUT   cap_cmim w=4.815u l=4.815u
+XCB17   CB    OUT   cap_cmim w=4.815u l=4.815u
+XCB18   CB    OUT   cap_cmim w=4.815u l=4.815u
+XCB19   CB    OUT   cap_cmim w=4.815u l=4.815u
+XCB20   CB    OUT   cap_cmim w=4.815u l=4.815u
+XCB21   CB    OUT   cap_cmim w=4.815u l=4.815u
+XCB22   CB    OUT   cap_cmim w=4.815u l=4.815u
+XCB23   CB    OUT   cap_cmim w=4.815u l=4.815u
+XCB24   CB    OUT   cap_cmim w=4.815u l=4.815u
+XCB25   CB    OUT   cap_cmim w=4.815u l=4.815u
+XCB26   CB    OUT   cap_cmim w=4.815u l=4.815u
+XCB27   CB    OUT   cap_cmim w=4.815u l=4.815u
+* ring of dummy units around the 6 x 6 array, both plates on VSS
 XCFD1   VSS   VSS   cap_cmim w=4.815u l=4.815u
 XCFD2   VSS   VSS   cap_cmim w=4.815u l=4.815u
 XCFD3   VSS   VSS   cap_cmim w=4.815u l=4.815u
@@ -108,8 +136,32 @@ XCFD13  VSS   VSS   cap_cmim w=4.815u l=4.815u
 XCFD14  VSS   VSS   cap_cmim w=4.815u l=4.815u
 XCFD15  VSS   VSS   cap_cmim w=4.815u l=4.815u
 XCFD16  VSS   VSS   cap_cmim w=4.815u l=4.815u
+XCFD17  VSS   VSS   cap_cmim w=4.815u l=4.815u
+XCFD18  VSS   VSS   cap_cmim w=4.815u l=4.815u
+XCFD19  VSS   VSS   cap_cmim w=4.815u l=4.815u
+XCFD20  VSS   VSS   cap_cmim w=4.815u l=4.815u
+XCFD21  VSS   VSS   cap_cmim w=4.815u l=4.815u
+XCFD22  VSS   VSS   cap_cmim w=4.815u l=4.815u
+XCFD23  VSS   VSS   cap_cmim w=4.815u l=4.815u
+XCFD24  VSS   VSS   cap_cmim w=4.815u l=4.815u
+XCFD25  VSS   VSS   cap_cmim w=4.815u l=4.815u
+XCFD26  VSS   VSS   cap_cmim w=4.815u l=4.815u
+XCFD27  VSS   VSS   cap_cmim w=4.815u l=4.815u
+XCFD28  VSS   VSS   cap_cmim w=4.815u l=4.815u
 * at most 2.8 kOhm over 0.5 to 1.0 V at slow_cold; small to keep injection low
 XTGN    INN   IRST  OUT   VSS   sg13_hv_nmos w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u   pd=2.68u
 XTGP    INN   IRSTB OUT   VDD   sg13_hv_pmos w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u   pd=2.68u
+
+* ---------------------------------------------------------------- range switches
+* In the first range CB is shorted to OUT, not tied to VREF: the bank then
+* neither loads OUT nor draws its charge from the array's VREF line. The open
+* gate to INN holds up to 1.9 V, but each half is at least 0.5 V beyond off,
+* so it leaks no more than its junctions.
+* INN-CB: 1.0 to 1.3 kOhm over 0.5 to 1.0 V at slow_cold, about 1 ns with the bank
+XRGN    INN   RNG   CB    VSS   sg13_hv_nmos w=2u   l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u   pd=4.68u
+XRGP    INN   RNGB  CB    VDD   sg13_hv_pmos w=2u   l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u   pd=4.68u
+* CB-OUT: carries only CB's own wiring, so the reset gate's size
+XBSN    CB    RNGB  OUT   VSS   sg13_hv_nmos w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u   pd=2.68u
+XBSP    CB    RNG   OUT   VDD   sg13_hv_pmos w=1u   l=0.5u ng=1  as=0.34p ad=0.34p ps=2.68u   pd=2.68u
 
 .ends spot_integrator

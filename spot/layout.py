@@ -289,16 +289,27 @@ STRAP = 1.64            # TopMetal1 strap width, flush with the plate's upper or
 
 
 def cap_array_unit(name, plate, stack_top, stack_bottom, rows, columns, top_net, bottom_net,
-                   dummy_net):
+                   dummy_net, pattern=None, feeds=None):
     """rows x columns equal cap_cmim plates inside a ring of dummy plates of
     the same size, all on one pitch. The active plates are joined by Metal5
     bridges (bottom plates) and TopMetal1 straps (top plates) across the gaps
     between them, and the dummies the same way around the ring. Each net goes
     down a via stack to a Metal2 wire that runs up a column gap, under the
-    ring, to a bar above the array."""
+    ring, to a bar above the array.
+
+    With a pattern (one string a row, top row first, one letter a plate) the
+    top plates form one group a letter, top_net maps each letter to its net,
+    and feeds gives each letter's gap as the (column, row) of the plate left
+    of it, counted from 1 at the lower left. Every group must be joined
+    through its own neighbours, since straps cannot cross."""
     if rows < 2 or columns < 3:
         raise LayoutError(f"{name}: an array needs at least 2 rows and 3 columns, "
                           f"not {rows} x {columns}")
+    if pattern is None:
+        pattern, top_net, feeds = ["A" * columns] * rows, {"A": top_net}, {"A": (1, rows)}
+    label = {(column, row): pattern[rows - row][column - 1]
+             for column in range(1, columns + 1) for row in range(1, rows + 1)}
+    check_pattern(name, label, top_net, feeds, rows, columns)
     cell = gdstk.Cell(name)
     mim = shapes_on(plate, MIM)[0]
     top_plate = shapes_on(plate, TOP_METAL1)[0]
@@ -331,29 +342,65 @@ def cap_array_unit(name, plate, stack_top, stack_bottom, rows, columns, top_net,
             if bridge:
                 box(cell, METAL5, x0 + BRIDGE[0], y0 + height + 0.5, x0 + BRIDGE[1], y1 - 0.5)
 
-    # Active plates: each net is joined along the rows and down one column
-    # only, because every strap over a bottom plate's rim adds to C_F. The top
-    # plates come down in the top row's first gap, which takes no bridge, so
-    # that row's other plates reach the bottom plates through the last column.
-    top_gap, bottom_gap = 1, columns - 1
-    for row in range(1, rows + 1):
+    # Active plates: each group's top plates are joined along the rows and
+    # then by as few upward straps as join it, leftmost first, because every
+    # strap over a bottom plate's rim adds to its capacitance. The bottom
+    # plates are joined along the rows, but not across a gap that takes a
+    # feed, and up the first column; a part of a row that this leaves apart
+    # is joined up the last column, or else the first that reaches it.
+    feed_gaps = {(column, row) for column, row in feeds.values()}
+    top_groups, bottom_groups = {place: place for place in label}, {place: place for place in label}
+
+    def root(groups, place):
+        while groups[place] != place:
+            place = groups[place]
+        return place
+
+    def merge(groups, first, second):
+        groups[root(groups, first)] = root(groups, second)
+
+    for (column, row), letter in sorted(label.items(), key=lambda item: item[0][::-1]):
+        if column < columns:
+            strap = label[(column + 1, row)] == letter
+            bridge = (column, row) not in feed_gaps
+            join_across((column, row), (column + 1, row), strap=strap, bridge=bridge)
+            if strap:
+                merge(top_groups, (column, row), (column + 1, row))
+            if bridge:
+                merge(bottom_groups, (column, row), (column + 1, row))
+    straps, bridges = set(), set()
+    for row in range(1, rows):
         for column in range(1, columns + 1):
-            if column < columns:
-                join_across((column, row), (column + 1, row),
-                            bridge=(column, row) != (top_gap, rows))
-            if row < rows:
-                join_across((column, row), (column, row + 1), strap=column == 2,
-                            bridge=column == 1 or (column, row) == (columns, rows - 1))
-    x_top = corner(top_gap, 0)[0] + width + PLATE_SPACE / 2
-    x_bottom = corner(bottom_gap, 0)[0] + width + PLATE_SPACE / 2
-    _, y_row = corner(0, rows)
-    top_via_y = y_row + inset[3] - STRAP / 2
-    top_stack_y = snap(top_via_y - 0.85)
-    box(cell, METAL5, x_top - 0.35, top_stack_y - 0.305, x_top + 0.35, top_via_y + 0.31)
-    box(cell, TOP_VIA1, x_top - 0.21, top_via_y - 0.21, x_top + 0.21, top_via_y + 0.21)
-    cell.add(gdstk.Reference(stack_bottom, (snap(x_top), top_stack_y)))
-    bottom_stack_y = snap(y_row + sum(BRIDGE) / 2)
+            low, high = (column, row), (column, row + 1)
+            if label[low] == label[high] and root(top_groups, low) != root(top_groups, high):
+                merge(top_groups, low, high)
+                straps.add(low)
+    for column in [1, columns] + list(range(2, columns)):
+        for row in range(1, rows):
+            low, high = (column, row), (column, row + 1)
+            if column == 1 or root(bottom_groups, low) != root(bottom_groups, high):
+                merge(bottom_groups, low, high)
+                bridges.add(low)
+    for row in range(1, rows):
+        for column in range(1, columns + 1):
+            if (column, row) in straps or (column, row) in bridges:
+                join_across((column, row), (column, row + 1), strap=(column, row) in straps,
+                            bridge=(column, row) in bridges)
+
+    # each group down through a TopVia1 on the strap of its feed gap
+    feed_points = []
+    for letter, (column, row) in sorted(feeds.items()):
+        x_top = corner(column, 0)[0] + width + PLATE_SPACE / 2
+        top_via_y = corner(0, row)[1] + inset[3] - STRAP / 2
+        top_stack_y = snap(top_via_y - 0.85)
+        box(cell, METAL5, x_top - 0.35, top_stack_y - 0.305, x_top + 0.35, top_via_y + 0.31)
+        box(cell, TOP_VIA1, x_top - 0.21, top_via_y - 0.21, x_top + 0.21, top_via_y + 0.21)
+        cell.add(gdstk.Reference(stack_bottom, (snap(x_top), top_stack_y)))
+        feed_points.append((x_top, top_stack_y, top_net[letter]))
+    x_bottom = corner(columns - 1, 0)[0] + width + PLATE_SPACE / 2
+    bottom_stack_y = snap(corner(0, rows)[1] + sum(BRIDGE) / 2)
     cell.add(gdstk.Reference(stack_bottom, (snap(x_bottom), bottom_stack_y)))
+    feed_points.append((x_bottom, bottom_stack_y, bottom_net))
 
     # dummy ring, shorted once above its upper right corner
     ring = ([(column, 0) for column in range(columns + 2)]
@@ -374,13 +421,40 @@ def cap_array_unit(name, plate, stack_top, stack_bottom, rows, columns, top_net,
     # Metal2 up the column gaps to the bars
     bar_y = snap(dummy_stack_y + 1.2)
     bars = []
-    for x, y, net in ((x_top, top_stack_y, top_net), (x_bottom, bottom_stack_y, bottom_net),
-                      (x_dummy, dummy_stack_y, dummy_net)):
+    for x, y, net in feed_points + [(x_dummy, dummy_stack_y, dummy_net)]:
         box(cell, METAL2, x - TRACK / 2, y, x + TRACK / 2, bar_y)
         box(cell, METAL2, x - 1.2, bar_y - BAR / 2, x + 1.2, bar_y + BAR / 2)
         bars.append(Bar(net, x - 1.2, x + 1.2, bar_y - BAR / 2, bar_y + BAR / 2))
     right = corner(columns + 1, 0)[0] + width + 0.6
     return Unit(name, cell, right, -1.2, bar_y + BAR / 2, bars, 0.0)
+
+
+def check_pattern(name, label, top_net, feeds, rows, columns):
+    """Every letter of the pattern has a net and a feed gap between two of its
+    own plates in a row, its plates touch one another, and no two feeds, nor
+    the bottom plates' feed, share a gap."""
+    letters = set(label.values())
+    if letters != set(top_net) or letters != set(feeds):
+        raise LayoutError(f"{name}: the letters {sorted(letters)} need a net and a feed each")
+    gaps = [(columns - 1, rows)]
+    for letter, (column, row) in sorted(feeds.items()):
+        if label.get((column, row)) != letter or label.get((column + 1, row)) != letter:
+            raise LayoutError(f"{name}: the feed of {letter} is not between two of its plates")
+        if (column, row) in gaps:
+            raise LayoutError(f"{name}: the feed of {letter} shares a gap")
+        gaps.append((column, row))
+    for letter in letters:
+        places = {place for place, mark in label.items() if mark == letter}
+        reached, edge = set(), [min(places)]
+        while edge:
+            column, row = edge.pop()
+            if (column, row) in reached:
+                continue
+            reached.add((column, row))
+            edge += [place for place in ((column + 1, row), (column - 1, row), (column, row + 1),
+                                         (column, row - 1)) if place in places]
+        if reached != places:
+            raise LayoutError(f"{name}: the plates of {letter} are not joined by neighbours")
 
 
 def res_unit(name, resistor, first, second):
@@ -479,10 +553,14 @@ def build_row(name, kind, body, units, cells):
             bars.append(Bar(bar.net, bar.x0 + x, bar.x1 + x, bar.y0, bar.y1))
     strip = tap_strip(cells, kind, length)
     tap_height = 0.78 if kind == "n" else 1.0
+    # vias inside the strip's own Metal1, with room for the Via1 end rule
+    strip_metal = shapes_on(strip, METAL1)
+    via_left = max(0.2, min(shape[0] for shape in strip_metal) + 0.05)
+    via_right = min(length - 0.2, max(shape[2] for shape in strip_metal) - 0.05)
     for y in (bottom - TAP_GAP - tap_height, top + TAP_GAP):
         row.add(gdstk.Reference(strip, (0, snap(y))))
         middle = y + tap_height / 2
-        vias_along(row, VIA1, 0.2, length - 0.2, middle)
+        vias_along(row, VIA1, via_left, via_right, middle)
         box(row, METAL2, -0.3, middle - BAR / 2, length + 0.3, middle + BAR / 2)
         bars.append(Bar(body, -0.3, length + 0.3, middle - BAR / 2, middle + BAR / 2))
     low, high = bottom - TAP_GAP - tap_height, top + TAP_GAP + tap_height
@@ -500,11 +578,21 @@ def build_row(name, kind, body, units, cells):
 # (device, fingers). A unit named "dummy" copies the device after it in finger
 # width and length, with every terminal on the body net. A unit named in
 # "arrays" is drawn as the netlist's capacitors NAME1, NAME2, ... in that many
-# columns, inside a ring of the dummies NAMED1, NAMED2, ...
+# columns, or in the places of a pattern's letters, inside a ring of the
+# dummies NAMED1, NAMED2, ...
 
 BLOCKS = {
     "spot_integrator": {
         "netlist": "spice/spot_integrator.spice",
+        # room for the risers beside INN's guarded ones
+        "long_bars": {"XTGN": 4.2, "XTGP": 4.2, "XRGN": 4.2, "XRGP": 4.2, "XBSN": 4.2, "XBSP": 4.2},
+        # The range ratio counts every femtofarad between OUT and the plates'
+        # top nets. INN is shielded, so that its wiring adds almost nothing
+        # to C_F, and CB runs beside OUT, so that the bank's wiring adds
+        # three times C_F's plus four times the INN-CB coupling, which CB
+        # carries into C_F while it is shorted to OUT in the first range.
+        "shield": ["INN"],
+        "beside": {"CB": "OUT"},
         "rows": [
             ("n", "VSS", [("XRSN1", None), ("XRSP1", None), ("XRSP2", None), ("XRSN2", None),
                           ("XRBF1", None), ("XRBF2", None), ("XRBF3", None), ("XRBF4", None),
@@ -515,15 +603,29 @@ BLOCKS = {
                           ("XSINKN", 5), ("dummy", 1), ("XSSWN", 4), ("XSSWP", 4), ("XTGN", 1),
                           ("XBFN", 1), ("XBFM", 1)]),
             ("n", "VSS", [("dummy", 1), ("XNCASN", 4), ("XNCASP", 4), ("XNCASP", 4),
-                          ("XNCASN", 4), ("dummy", 1), ("XCF", None)]),
+                          ("XNCASN", 4), ("dummy", 1)]),
             ("p", "TAIL", [("dummy", 1), ("XINN", 4), ("XINP", 4), ("XINP", 5), ("XINN", 5),
                            ("XINN", 5), ("XINP", 5), ("XINP", 4), ("XINN", 4), ("dummy", 1)]),
             ("p", "VDD", [("XTAIL", 8), ("XTSW", 4), ("XHEAD", 2), ("XBFQ", 1), ("XBFP", 1),
                           ("dummy", 1), ("XPSRCN", 2),
                           ("XPSRCP", 2), ("XPSRCP", 2), ("XPSRCN", 2), ("dummy", 1),
-                          ("XPCASN", 2), ("XPCASP", 2), ("XPCASP", 2), ("XPCASN", 2), ("XTGP", 1)]),
+                          ("XPCASN", 2), ("XPCASP", 2), ("XPCASP", 2), ("XPCASN", 2)]),
+            ("p", "VDD", [("XTGP", 1), ("XRGP", 1), ("XBSP", 1)]),
+            ("n", "VSS", [("XCF", None), ("XRGN", 1), ("XBSN", 1)]),
         ],
-        "arrays": {"XCF": 3},
+        "arrays": {
+            # C_F's nine units (F) inside the second range's bank (B), their
+            # centroid 1/18 of a pitch from the array's centre in each
+            # axis, the least that nine units in a 6 x 6 array allow
+            "XCF": {"pattern": ["BBBBBB",
+                                "BBBBFB",
+                                "BFFFFB",
+                                "BFFBFB",
+                                "BFBBBB",
+                                "BBBBBB"],
+                    "units": {"F": "XCF", "B": "XCB"},
+                    "feeds": {"F": (3, 4), "B": (1, 6)}},
+        },
     },
     "spot_sink": {
         "netlist": "spice/spot_sink.spice",
@@ -572,8 +674,12 @@ def make_unit(name, variant, nets, cells, options=None):
     if variant.startswith("array_"):
         shape, plate = variant[6:].split("*")
         rows, columns = (int(count) for count in shape.split("x"))
+        options = dict(options or {})
+        *tops, bottom_net, dummy_net = nets
+        letters = options.pop("letters", None)
+        top_net = dict(zip(letters, tops)) if letters else tops[0]
         return cap_array_unit(name, cells[plate], cells["stack_m2_tm1"], cells["stack_m2_m5"],
-                              rows, columns, *nets)
+                              rows, columns, top_net, bottom_net, dummy_net, **options)
     if variant.startswith("cmim_"):
         plates, kind = variant.split("*")
         return cap_unit(name, [cells[kind]] * int(plates[5:]), cells["stack_m2_tm1"],
@@ -581,19 +687,25 @@ def make_unit(name, variant, nets, cells, options=None):
     return mos_unit(name, cells[variant], *nets, **(options or {}))
 
 
-def array_members(key, devices):
+def array_members(key, devices, shape=None):
     """The capacitors KEY1, KEY2, ... and the dummies KEYD1, KEYD2, ... of an
-    array, in the netlist's order."""
-    units = [device for device in devices if re.fullmatch(rf"{re.escape(key)}\d+", device.name)]
+    array, in the netlist's order. A patterned array's units are those of
+    every group that it names."""
+    keys = sorted(set(shape["units"].values())) if isinstance(shape, dict) else [key]
+    units = [device for name in keys for device in devices
+             if re.fullmatch(rf"{re.escape(name)}\d+", device.name)]
     dummies = [device for device in devices if re.fullmatch(rf"{re.escape(key)}D\d+", device.name)]
     return units, dummies
 
 
-def array_spec(key, columns, devices):
+def array_spec(key, shape, devices):
     """The PCell variant and nets of an array, after checking that its units
-    are equal capacitors in parallel and that a full ring of dummies of the
-    same size, each shorted, surrounds them."""
-    units, dummies = array_members(key, devices)
+    are equal capacitors, each group in parallel, and that a full ring of
+    dummies of the same size, each shorted, surrounds them. shape is the
+    number of columns, or a pattern with the unit names of each letter
+    (cap_array_unit); the nets are then each letter's top plate in
+    alphabetical order, the bottom plate and the dummies'."""
+    units, dummies = array_members(key, devices, shape)
     if not units:
         raise LayoutError(f"{key}: no units {key}1, {key}2, ... in the netlist")
     first = units[0]
@@ -603,23 +715,52 @@ def array_spec(key, columns, devices):
         if (device.params.get("w"), device.params.get("l")) != (first.params.get("w"),
                                                                 first.params.get("l")):
             raise LayoutError(f"{device.name}: not the size of {first.name}")
-    if any(device.nodes != first.nodes for device in units):
-        raise LayoutError(f"{key}: units on different nets")
-    if len(units) % columns:
-        raise LayoutError(f"{key}: {len(units)} units do not fill {columns} columns")
-    rows = len(units) // columns
+    if isinstance(shape, dict):
+        pattern = shape["pattern"]
+        rows, columns = len(pattern), len(pattern[0])
+        if any(len(line) != columns for line in pattern):
+            raise LayoutError(f"{key}: the pattern's rows differ in length")
+        tops = []
+        for letter, name in sorted(shape["units"].items()):
+            group = array_members(name, devices)[0]
+            count = sum(line.count(letter) for line in pattern)
+            if len(group) != count:
+                raise LayoutError(f"{key}: {len(group)} units {name}, the pattern has {count}")
+            if any(device.nodes != group[0].nodes for device in group):
+                raise LayoutError(f"{name}: units on different nets")
+            if group[0].nodes[1] != first.nodes[1]:
+                raise LayoutError(f"{name}: bottom plate not on {first.nodes[1]}")
+            tops.append(group[0].nodes[0])
+        if len(set(tops)) != len(tops) or first.nodes[1] in tops:
+            raise LayoutError(f"{key}: every group needs a top plate of its own")
+        nets = (*tops, first.nodes[1])
+    else:
+        if any(device.nodes != first.nodes for device in units):
+            raise LayoutError(f"{key}: units on different nets")
+        if len(units) % shape:
+            raise LayoutError(f"{key}: {len(units)} units do not fill {shape} columns")
+        rows, columns = len(units) // shape, shape
+        nets = tuple(first.nodes)
     ring = 2 * (rows + columns) + 4
     if len(dummies) != ring:
         raise LayoutError(f"{key}: {len(dummies)} dummies, a ring around "
                           f"{rows} x {columns} needs {ring}")
     dummy_nets = {node for device in dummies for node in device.nodes}
-    if len(dummy_nets) != 1 or dummy_nets & set(first.nodes):
+    if len(dummy_nets) != 1 or dummy_nets & set(nets):
         raise LayoutError(f"{key}: every dummy must have both plates on one net that is "
                           f"neither plate of the units")
     plate = f"cap_{first.params['w']}_{first.params['l']}"
     entry = {"name": plate, "pcell": "cmim",
              "params": {"w": first.params["w"], "l": first.params["l"]}}
-    return f"array_{rows}x{columns}*{plate}", (*first.nodes, dummy_nets.pop()), entry
+    return f"array_{rows}x{columns}*{plate}", (*nets, dummy_nets.pop()), entry
+
+
+def array_options(shape):
+    """What cap_array_unit needs beyond the nets: nothing for a plain array."""
+    if not isinstance(shape, dict):
+        return {}
+    return {"pattern": list(shape["pattern"]), "feeds": dict(shape["feeds"]),
+            "letters": sorted(shape["units"])}
 
 
 def unit_specs(block, devices):
@@ -636,7 +777,8 @@ def unit_specs(block, devices):
                 variant, nets, entry = array_spec(name, block["arrays"][name], devices)
                 entries[entry["name"]] = entry
                 entries.update(STACKS)
-                units.append((f"{name}_{index}_{position}", variant, nets, {}))
+                units.append((f"{name}_{index}_{position}", variant, nets,
+                              array_options(block["arrays"][name])))
                 continue
             reference = name.split("+")[0]
             if name == "dummy":
@@ -698,7 +840,7 @@ def check_fingers(block, devices):
     for _, _, slots in block["rows"]:
         for name, fingers in slots:
             if name in block.get("arrays", {}):
-                for device in sum(array_members(name, devices), []):
+                for device in sum(array_members(name, devices, block["arrays"][name]), []):
                     drawn[device.name] = drawn.get(device.name, 0) + 1
                 continue
             for part in name.split("+"):
@@ -768,14 +910,27 @@ def pick_columns(bars, guarded=(), drives=None):
     return columns
 
 
-def channel_order(nets, shielded=(), drives=None):
+def next_to(nets, beside=None):
+    """nets in their order, each net named in beside moved to just after the
+    net that it names there, where both are present."""
+    nets = list(nets)
+    for net, neighbour in (beside or {}).items():
+        if net in nets and neighbour in nets:
+            nets.remove(net)
+            nets.insert(nets.index(neighbour) + 1, net)
+    return nets
+
+
+def channel_order(nets, shielded=(), drives=None, beside=None):
     """The channel's tracks from the row upwards, as (net, None) for a net's
     own track and (None, net) for a shield track beside net. Drive nets named
-    "first" come lowest and those named "last" highest."""
+    "first" come lowest and those named "last" highest, and a net named in
+    beside runs right above the net that it names there."""
     rank = {"first": 0, "last": 2}
     drives = drives or {}
     order = []
-    for net in sorted(nets, key=lambda net: (rank.get(drives.get(net), 1), net)):
+    for net in next_to(sorted(nets, key=lambda net: (rank.get(drives.get(net), 1), net)),
+                       beside):
         if net in shielded:
             order += [(None, net), (net, None), (None, net)]
         else:
@@ -807,7 +962,7 @@ def draw(block_name, folder):
         bars = [Bar(bar.net, bar.x0, bar.x1, bar.y0 + shift, bar.y1 + shift) for bar in row.bars]
         nets = sorted({bar.net for bar in bars})
         channel_base = base + row.height + CHANNEL_MARGIN
-        order = channel_order(nets, shield, drives)
+        order = channel_order(nets, shield, drives, block.get("beside"))
         levels = [channel_base + TRACK / 2 + position * TRACK_PITCH
                   for position in range(len(order))]
         tracks = {net: y for (net, _), y in zip(order, levels) if net is not None}
@@ -843,7 +998,7 @@ def draw(block_name, folder):
     for net in shielded:
         order += [None, net]
     order += [None] if shielded else []
-    order += [net for net in spanning if net not in shielded]
+    order += next_to([net for net in spanning if net not in shielded], block.get("beside"))
     spine_x = {}
     shield_spines = []
     for position, net in enumerate(order):

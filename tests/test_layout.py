@@ -142,6 +142,14 @@ def test_channel_order_shields_and_drives():
     assert channel_order(["B", "A"]) == [("A", None), ("B", None)]
 
 
+def test_channel_order_puts_a_net_beside_another():
+    order = channel_order(["CB", "INN", "OUT", "VSS"], ["INN"], beside={"CB": "OUT"})
+    assert order == [(None, "INN"), ("INN", None), (None, "INN"), ("OUT", None), ("CB", None),
+                     ("VSS", None)]
+    # a missing neighbour leaves the order alone
+    assert channel_order(["CB", "VSS"], beside={"CB": "OUT"}) == [("CB", None), ("VSS", None)]
+
+
 def fake_nmos():
     """A one-finger transistor with the shapes that mos_unit reads."""
     cell = gdstk.Cell("fake_nmos")
@@ -205,6 +213,67 @@ def test_array_units_must_be_equal(tmp_path):
     _, devices = read_subckt(write(tmp_path, text), "amp")
     with pytest.raises(LayoutError, match="XC4: not the size"):
         array_spec("XC", 3, devices)
+
+
+PATTERN = {"pattern": ["BBB", "BFF"], "units": {"F": "XF", "B": "XB"}, "feeds": {"F": (2, 1),
+                                                                                "B": (1, 2)}}
+
+
+def pattern_netlist(first=2, second=4, dummies=14):
+    lines = ["* patterned array netlist", ".subckt amp IN OUT VSS"]
+    lines += [f"XF{index} IN OUT cap_cmim w=5u l=5u" for index in range(1, first + 1)]
+    lines += [f"XB{index} CB OUT cap_cmim w=5u l=5u" for index in range(1, second + 1)]
+    lines += [f"XFD{index} VSS VSS cap_cmim w=5u l=5u" for index in range(1, dummies + 1)]
+    return "\n".join(lines + [".ends amp", ""])
+
+
+def test_pattern_array_spec_names_each_group(tmp_path):
+    _, devices = read_subckt(write(tmp_path, pattern_netlist()), "amp")
+    variant, nets, _ = array_spec("XF", PATTERN, devices)
+    assert variant == "array_2x3*cap_5u_5u"
+    assert nets == ("CB", "IN", "OUT", "VSS")
+    units, dummies = array_members("XF", devices, PATTERN)
+    assert len(units) == 6 and len(dummies) == 14
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"first": 3}, "3 units XF, the pattern has 2"),
+    ({"second": 3}, "3 units XB, the pattern has 4"),
+    ({"dummies": 12}, "12 dummies"),
+])
+def test_pattern_array_spec_refuses_a_broken_array(tmp_path, changes, message):
+    _, devices = read_subckt(write(tmp_path, pattern_netlist(**changes)), "amp")
+    with pytest.raises(LayoutError, match=message):
+        array_spec("XF", PATTERN, devices)
+
+
+def test_pattern_array_splits_the_top_plates():
+    top, bottom = fake_stacks()
+    unit = cap_array_unit("array", fake_plate(), top, bottom, 2, 3, {"F": "IN", "B": "CB"},
+                          "OUT", "VSS", pattern=PATTERN["pattern"], feeds=PATTERN["feeds"])
+    bottoms = plate_groups(unit.cell, METAL5)
+    tops = plate_groups(unit.cell, TOP_METAL1)
+    xs = sorted({x for x, _ in tops})
+    ys = sorted({y for _, y in tops})
+    # bottom plates of all six units joined, top plates in the pattern's two groups
+    assert len({bottoms[(x, y)] for x in xs[1:-1] for y in ys[1:-1]}) == 1
+    first = {tops[(x, ys[1])] for x in xs[2:4]}
+    second = {tops[(x, y)] for x, y in [(xs[1], ys[1])] + [(x, ys[2]) for x in xs[1:4]]}
+    assert len(first) == 1 and len(second) == 1 and first != second
+    assert sorted(bar.net for bar in unit.bars) == ["CB", "IN", "OUT", "VSS"]
+
+
+@pytest.mark.parametrize("pattern, feeds, message", [
+    (["FBBF", "FFBB"], {"F": (1, 1), "B": (2, 2)}, "not joined by neighbours"),
+    (["FFB", "BBB"], {"F": (2, 2), "B": (1, 1)}, "not between two of its plates"),
+    (["FFB", "BBB"], {"F": (1, 2)}, "need a net and a feed each"),
+])
+def test_pattern_array_refuses_what_straps_cannot_join(pattern, feeds, message):
+    top, bottom = fake_stacks()
+    with pytest.raises(LayoutError, match=message):
+        cap_array_unit("array", fake_plate(), top, bottom, 2, len(pattern[0]),
+                       {"F": "IN", "B": "CB"},
+                       "OUT", "VSS", pattern=pattern, feeds=feeds)
 
 
 def test_array_counts_every_unit_and_dummy_as_drawn(tmp_path):
@@ -293,13 +362,24 @@ def test_array_needs_room_for_its_feeds():
 def test_integrator_feedback_capacitor_is_the_drawn_array():
     from spot.layout import ROOT
     block = BLOCKS["spot_integrator"]
+    shape = block["arrays"]["XCF"]
     _, devices = read_subckt(ROOT / block["netlist"], "spot_integrator")
     units, dummies = array_members("XCF", devices)
-    variant, nets, _ = array_spec("XCF", block["arrays"]["XCF"], devices)
+    bank, _ = array_members("XCB", devices)
+    variant, nets, _ = array_spec("XCF", shape, devices)
     rows, columns = (int(count) for count in variant[6:].split("*")[0].split("x"))
-    assert rows * columns == len(units) == 9
+    assert len(units) == 9 and len(bank) == 27
+    assert rows * columns == len(units) + len(bank)
     assert len(dummies) == 2 * (rows + columns) + 4
-    assert nets == ("INN", "OUT", "VSS")
+    assert nets == ("CB", "INN", "OUT", "VSS")
+    # the second range is set by unit counts alone
+    assert {(unit.params["w"], unit.params["l"]) for unit in units + bank} == {("4.815u", "4.815u")}
+    # C_F's units about the array's centre, within 1/18 of a pitch in each axis
+    places = [(column, row) for row, line in enumerate(shape["pattern"])
+              for column, letter in enumerate(line) if letter == "F"]
+    for axis, size in ((0, columns), (1, rows)):
+        centroid = sum(place[axis] for place in places) / len(places)
+        assert abs(centroid - (size - 1) / 2) <= 1 / 18 + 1e-9
     # the kit's cap_cmim at typical: 1.5 fF/um2 and 40 aF/um of edge
     total = sum(1.5e-15 * um(unit.params["w"]) * um(unit.params["l"])
                 + 2 * (um(unit.params["w"]) + um(unit.params["l"])) * 40e-18 for unit in units)
@@ -314,10 +394,13 @@ def test_drawn_integrator_holds_every_unit_and_dummy(tmp_path):
     from spot.layout import ROOT, draw
     top = draw("spot_integrator", tmp_path)
     _, devices = read_subckt(ROOT / BLOCKS["spot_integrator"]["netlist"], "spot_integrator")
-    units, dummies = array_members("XCF", devices)
-    groups = plate_groups(top, METAL5)
-    assert len(groups) == len(units) + len(dummies)
-    sizes = {}
-    for group in groups.values():
-        sizes[group] = sizes.get(group, 0) + 1
-    assert sorted(sizes.values()) == [len(units), len(dummies)]
+    units, dummies = array_members("XCF", devices, BLOCKS["spot_integrator"]["arrays"]["XCF"])
+    bank, _ = array_members("XCB", devices)
+    for layer, expected in ((METAL5, [len(dummies), len(units)]),
+                            (TOP_METAL1, [len(units) - len(bank), len(bank), len(dummies)])):
+        groups = plate_groups(top, layer)
+        assert len(groups) == len(units) + len(dummies)
+        sizes = {}
+        for group in groups.values():
+            sizes[group] = sizes.get(group, 0) + 1
+        assert sorted(sizes.values()) == sorted(expected)

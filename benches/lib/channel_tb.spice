@@ -43,6 +43,11 @@ XLSEL   sel_near sel_far 0 spot_row_line
 VACQDEF acq_default 0 {vdd_lv}
 RACQDEF acq_default acq_lv 1G
 
+* A deck that leaves the range line undriven holds it low through 1 GOhm,
+* in the first range.
+VRNGDEF rng_default 0 0
+RRNGDEF rng_default rng_lv 1G
+
 * ---------------------------------------------------------------- pixel and detector
 * 1 pF detector; its photocurrent IPH is each deck's own. 1 POhm keeps the
 * operating point of the floating node solvable.
@@ -54,7 +59,7 @@ VPIXI   col_pix col_far 0
 XLOAD   col_far col vrst vdd 0 spot_column_load
 
 * ---------------------------------------------------------------- column
-XCOL    col vref vrst iref pd_lv en_lv irst_lv smp_lv acq_lv shr_lv shs_lv out outr outs vdd vdd_lv 0 spot_column
+XCOL    col vref vrst iref pd_lv en_lv irst_lv smp_lv acq_lv shr_lv shs_lv rng_lv out outr outs vdd vdd_lv 0 spot_column
 * next stage: 2 pF on each output
 XLOADR  outr 0 cap_cmim w=36.5u l=36.5u
 XLOADS  outs 0 cap_cmim w=36.5u l=36.5u
