@@ -434,7 +434,7 @@ fix. Figures are schematic figures from ``signoff sim`` at the corner named.
    6 x 6 array INN's tracks ran beside OUT's and CB's in the new rows'
    channels, which put 27.4 fF from INN to OUT and 16.0 fF from INN to CB
    against 17.4 fF from CB to OUT (Magic). CB is shorted to OUT in the
-   first range, so the ratio would have read 0.274. Fix: INN runs between
+   first range, so these alone set the ratio to 0.274. Fix: INN runs between
    grounded tracks and spines, and CB's tracks and spine run beside OUT's.
    That leaves 6.4, 38.5 and 4.2 fF, and range2_ratio reads 0.2500 at all
    five corners (range_ratio bench, drawn integrator).

@@ -112,10 +112,11 @@ def test_array_units_and_dummies_keep_their_names():
 def test_integrator_netlist_keeps_its_unit_array():
     root = Path(__file__).resolve().parent.parent
     schematic = (root / "spice" / "spot_integrator.spice").read_text()
-    ports = "INN VREF OUT IRST IRSTB PD PDB VBP VBPC VBN VBNC VDD VSS"
+    ports = "INN VREF OUT IRST IRSTB PD PDB RNG RNGB VBP VBPC VBN VBNC VDD VSS"
     extracted = f".subckt spot_integrator {ports}\nCw0 INN OUT 1e-15\n.ends spot_integrator\n"
     text, _ = join("spot_integrator", schematic, extracted)
     units = [line for line in text.splitlines() if re.match(r"XCF\d+\s+INN\s+OUT\s+cap_cmim", line)]
+    bank = [line for line in text.splitlines() if re.match(r"XCB\d+\s+CB\s+OUT\s+cap_cmim", line)]
     dummies = [line for line in text.splitlines()
                if re.match(r"XCFD\d+\s+VSS\s+VSS\s+cap_cmim", line)]
-    assert (len(units), len(dummies)) == (9, 16)
+    assert (len(units), len(bank), len(dummies)) == (9, 27, 28)
