@@ -37,7 +37,7 @@ RSHSB   shsb_src  shsb  1k
 
 * ---------------------------------------------------------------- blocks
 XBIAS   iref pd pdb vbp vbpc vbn vbnc vdd 0 spot_bias
-XINT    col vref out irst irstb pd pdb vbp vbpc vbn vbnc vdd 0 spot_integrator
+XINT    col vref out irst irstb pd pdb 0 vdd vbp vbpc vbn vbnc vdd 0 spot_integrator
 XHOLD   out shr shrb shs shsb irst irstb vref vbp vbn outr outs vdd 0 spot_hold
 XLOADR  outr 0 cap_cmim w=36.5u l=36.5u
 XLOADS  outs 0 cap_cmim w=36.5u l=36.5u

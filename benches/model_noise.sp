@@ -59,7 +59,7 @@ CDETC   pixc     0  1p
 XPIXC   pixc far vdd vrst off sel 0 spot_pixel
 XLOAD   far col vrst vdd 0 spot_column_load
 XSINKC  col vdd vrst en enb smp smpb off on pd pdb vbn 0 spot_sink
-XINT    col vref out irst irstb pd pdb vbp vbpc vbn vbnc vdd 0 spot_integrator
+XINT    col vref out irst irstb pd pdb 0 vdd vbp vbpc vbn vbnc vdd 0 spot_integrator
 XWCOL   col      0  cparasitic c=20f
 XWOUT   out      0  cparasitic c=20f
 VGATEC  gatec    0  {gate}
