@@ -540,9 +540,51 @@ README or datasheet names the sign-off run.
      - moderate
      - The noise deck steps VRST by +10 mV and then -20 mV ahead of two
        normal rows and takes the fraction from the difference of the two
-       steps, so the switch charge drops out (0.0170 at typ). A bench of
-       many normal rows that prints the gate's walk is not built yet.
-     - noise bench (share_fraction in noise.txt).
+       steps, so the switch charge drops out (0.0170 at typ). The smear
+       bench's dark run of 30 normal rows after a direct acquisition
+       prints the held gate's walk. At typ the share moves the gate by
+       1,436 e referred to the input in the first row, -53.9 e in the
+       second and -32.5 e in the thirtieth, 1.8 % less a row, so the
+       first frame after reset is described apart in the datasheet.
+     - noise bench (share_fraction in noise.txt); smear bench
+       (gate_first_step_e, gate_second_step_e, gate_last_step_e).
+   * - R14
+     - The offset, swing, inl and overrange benches and the channel
+       bench's reset read wake with ACQ high, which the array does only in
+       its first wake after reset, so they judge the first frame.
+     - moderate
+     - Open. The walk above shows what the first frame carries, and the
+       datasheet gives it apart. The judged benches still take their cycle
+       after a direct acquisition; their periodic state needs about 200
+       normal rows, or a preset of the held gate to its periodic level,
+       which is not built.
+     - listed in signoff/pending.
+   * - R15
+     - The charge gain counts C_F's nine units, while the whole extracted
+       feedback capacitance is about 5 % larger.
+     - minor
+     - The row keeps the charge on C_F, and the datasheet gives the gain
+       on the whole feedback capacitance that the noise bench reads
+       beside it.
+     - datasheet section 8.1, from the run's noise.txt.
+   * - R16
+     - The measurement code's cases were built inside the tests.
+     - minor
+     - Small case files in tests/cases/, written by
+       tests/cases/make_cases.py; a test reruns it and compares the files
+       byte for byte.
+     - tests/test_measure.py and the tests that read the cases.
+   * - R17
+     - The model bench carried its decks as Python strings, and two
+       comments of spot_vrst were not true.
+     - minor
+     - The blocks, pixel, integrator and noise decks are plain decks in
+       benches/model_*.sp, filled through an included file of .param
+       lines; the model bench printed the same figures before and after
+       the move. spot_vrst's comments give the currents, sizes and levels
+       of its typical operating point.
+     - tests/test_model_bench.py (the decks exist and hold no
+       placeholders); model bench.
 
 The integrator's term is now taken jointly with its copy in the sink
 sample: the sample moves the sink current against the pixel's, so a slow
