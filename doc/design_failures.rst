@@ -378,6 +378,20 @@ fix. Figures are schematic figures from ``signoff sim`` at the corner named.
    stepping, typ prints the same figures as before (282.9 e, row 49.55 e),
    and fast_hot reads 311.8 e, row 53.7 e.
 
+2.21 The inl and offset benches judged the first frame after reset
+   Cause: both took their cycles from the first wake after reset, whose
+   sink acquires its gate directly, and inl took its 1,000 e point from
+   that cycle. A run of four cycles at typ shows the held gate stepping by
+   about 1.2 mV at each share of a normal row and back before the next
+   wake A, so a normal row's dark double-sampled output reads +9.9 to
+   +10.3 mV against -6.9 mV in the first cycle. The 17 mV between them
+   bent the transfer curve: inl rose to 1.03 to 1.48 % when the sink's
+   sample moved to wake B. Fix: each bench runs the first wake as a cycle
+   of its own and judges normal rows after it; inl reads 0.33 % and the dark
+   offset +9.9 mV at typ (signoff sim of 2026-12-23). The gate still walks
+   by tens of microvolts a row after one normal row, which these benches do
+   not wait out.
+
 3. Layout
 =========
 
