@@ -324,22 +324,22 @@ def plot_gain(values, extra, corners, rows, path, run):
            f"extracted core; {run}", legend="lower right")
 
 
-def plot_inl(spec_folder, path, run):
+def plot_inl(spec_folder, path, run, bench="inl", title="integral nonlinearity, ts_code 7"):
     figure, axis = plt.subplots(figsize=(6, 3.8))
     for name in CORNERS:
-        log = spec_folder / "inl" / name / "run.log"
+        log = spec_folder / bench / name / "run.log"
         try:
             charges, outputs = read_cycles(log)
             fit = inl_percent(charges, outputs)
         except (InlError, MeasureError) as error:
-            raise DatasheetError(f"inl at {name}: {error}") from None
+            raise DatasheetError(f"{bench} at {name}: {error}") from None
         charges, outputs = np.array(charges), np.array(outputs)
         span = abs(fit.slope) * (charges.max() - charges.min())
         error = 100 * (outputs - (fit.slope * charges + fit.offset)) / span
         axis.plot(charges / 1e3, error, "o-", ms=3, label=f"{name}, {fit.percent:.2f} %")
     axis.axhline(0, color="gray", lw=0.8)
     finish(figure, axis, path, ("input charge (thousand electrons)", "deviation from the best-fit line (% of full scale)",
-                                "integral nonlinearity, ts_code 7"), f"extracted core; {run}")
+                                title), f"extracted core; {run}")
 
 
 NOISE_TERMS = [("noise_sink_sample_e", "sink sample"), ("noise_amplifier_e", "integrator and hold"),
