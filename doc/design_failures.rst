@@ -386,9 +386,12 @@ fix. Figures are schematic figures from ``signoff sim`` at the corner named.
    wake A, so a normal row's dark double-sampled output reads +9.9 to
    +10.3 mV against -6.9 mV in the first cycle. The 17 mV between them
    bent the transfer curve: inl rose to 1.03 to 1.48 % when the sink's
-   sample moved to wake B. Fix: each bench runs the first wake as a cycle
-   of its own and judges normal rows after it; inl reads 0.33 % and the dark
-   offset +9.9 mV at typ (signoff sim of 2026-12-23). The gate still walks
+   sample moved to wake B. The swing bench left ACQ high in every wake.
+   Fix: each bench runs the first wake as a cycle of its own and judges
+   normal rows after it, and the swing bench drives ACQ; inl reads 0.33 %
+   and the dark offset +9.9 mV at typ, and the swing margin without
+   mismatch 0.376 V at typ and 0.417 V at slow_cold (signoff sim of
+   2026-12-23). The gate still walks
    by tens of microvolts a row after one normal row, which these benches do
    not wait out.
 

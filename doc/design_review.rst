@@ -553,16 +553,16 @@ README or datasheet names the sign-off run.
        bench's reset read wake with ACQ high, which the array does only in
        its first wake after reset, so they judge the first frame.
      - moderate
-     - Partly. The offset and inl benches run the first wake as a cycle of
-       its own and judge normal rows after it, as the overrange bench
-       already did (design failures 2.21). The swing bench and the channel
-       bench's reset read still wake with ACQ. After one normal row the
+     - Partly. The offset, inl and swing benches run the first wake as a
+       cycle of its own and judge normal rows after it, as the overrange
+       bench already did (design failures 2.21). The channel bench's reset
+       read still follows the first wake. After one normal row the
        gate still walks by tens of microvolts a row; waiting out the walk
        needs about 200 rows, or a preset of the held gate and the sample
        to their periodic levels, which a first try missed (a preset of the
        gate alone landed 57 mV off, because the sample's own state moves
        the first share).
-     - offset, inl and overrange benches; the rest listed in
+     - offset, inl, swing and overrange benches; the rest listed in
        signoff/pending.
    * - R15
      - The charge gain counts C_F's nine units, while the whole extracted
