@@ -22,6 +22,8 @@ VPD     pd       0  0
 VPDB    pdb      0  {vdd}
 VON     on       0  {vdd}
 VOFF    off      0  0
+VRNG    rng      0  0
+VRNGB   rngb     0  {vdd}
 XVRST   iref_rst vref vrst model_fast vdd 0 spot_vrst
 VMODELFAST model_fast 0 0
 CVRST   vrst     0  10n
@@ -59,7 +61,7 @@ CDETC   pixc     0  1p
 XPIXC   pixc far vdd vrst off sel 0 spot_pixel
 XLOAD   far col vrst vdd 0 spot_column_load
 XSINKC  col vdd vrst en enb smp smpb off on pd pdb vbn 0 spot_sink
-XINT    col vref out irst irstb pd pdb 0 vdd vbp vbpc vbn vbnc vdd 0 spot_integrator
+XINT    col vref out irst irstb pd pdb rng rngb vbp vbpc vbn vbnc vdd 0 spot_integrator
 XWCOL   col      0  cparasitic c=20f
 XWOUT   out      0  cparasitic c=20f
 VGATEC  gatec    0  {gate}
@@ -205,6 +207,58 @@ alter @eqf[gain] = $plate_v
 noise v(qc) itest dec 10 1 1g 1
 setplot previous
 write noise_reset.raw
+alter @itest[acmag] = 0
+
+* ---------------------------------------------------------------- second range
+* RNG high, then the integrating and reset states again: C_F with its
+* wiring, the amplifier's noise in the faster loop, the column's reset charge
+alter @vrng[dc] = $vdd_v
+alter @vrngb[dc] = 0
+alter @virst[dc] = 0
+alter @virstb[dc] = $vdd_v
+alter @vsel[dc] = $vdd_v
+alter @ven[dc] = $vdd_v
+alter @venb[dc] = 0
+alter @rfb[resistance] = r_fb
+alter @vrefs[acmag] = 1
+ac lin 1 100k 100k
+let ratio = (v(out) - v(col)) / v(col)
+let tmp = mean(real(ratio))
+set ratio_re = "$&tmp"
+let tmp = mean(imag(ratio))
+set ratio_im = "$&tmp"
+alter @vrefs[acmag] = 0
+alter @itest[acmag] = 1
+ac lin 1 100k 100k
+let omega = 2 * pi * 100e3
+let ratio = $ratio_re + j($ratio_im)
+let y_f = 1 / (ratio * v(col) + v(col) - v(out))
+let tmp = mean(imag(y_f)) / omega
+set c_f_total2_v = "$&tmp"
+echo "c_f_total_range2 = $c_f_total2_v"
+let y_col = ratio * y_f
+let tmp = mean(imag(y_col)) / omega
+echo "c_col_range2 = $&tmp"
+alter @itest[acmag] = 0
+alter @vrefs[acmag] = 1
+noise v(out) vrefs dec 10 1 1g 1
+setplot previous
+write noise_amplifier_range2.raw
+alter @vrefs[acmag] = 0
+
+alter @virst[dc] = $vdd_v
+alter @virstb[dc] = 0
+alter @vsel[dc] = 0
+alter @ven[dc] = 0
+alter @venb[dc] = $vdd_v
+alter @rfb[resistance] = 1e12
+let plate = $c_f_total2_v / c_f
+set plate_v = "$&plate"
+alter @eqf[gain] = $plate_v
+alter @itest[acmag] = 1
+noise v(qc) itest dec 10 1 1g 1
+setplot previous
+write noise_reset_range2.raw
 quit
 .endc
 .end

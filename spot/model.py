@@ -28,6 +28,9 @@ SETTLE_TICKS = 12
 # grid of the noise integrals, fine enough for the integrator's sin^2 term
 FREQUENCY = np.geomspace(1.0, 1e9, 9001)
 
+# unit capacitors of C_F in each gain range
+UNITS = {1: 9, 2: 36}
+
 
 class ModelError(ValueError):
     """A parameter file or parameter that is missing, garbled or out of range."""
@@ -43,9 +46,9 @@ class Parameters:
     gm_o: float            # integrator input transconductance, S
     k: float               # column voltage per net current during the read, V/A
     dc_gain: float         # integrator open-loop gain, V/V
-    e_settle: float        # charge fraction that the nine units of C_F miss at the hold
+    e_settle: float        # charge fraction that C_F misses at the hold, first range
     hold_transfer: float   # held step over the integrator's step
-    c_f: float             # feedback capacitance, F
+    c_f: float             # feedback capacitance of the first range, nine units, F
     c_f_total: float       # the same with its wiring, F
     c_par: float           # capacitance on PIX besides the detector, F
     c_col: float           # column capacitance, F
@@ -71,6 +74,14 @@ class Parameters:
     hold_flicker: float    # V^2
     hold_corner: float     # buffer onto the hold, noise bandwidth, Hz
     offset_sigma: float    # double-sampled offset spread, V
+    # second range, 36 units, where C_F sets them
+    c_f_total_range2: float  # C_F with its wiring, F
+    k_range2: float          # column voltage per net current, V/A
+    e_settle_range2: float   # charge fraction that C_F misses at the hold
+    amp_white_range2: float  # integrator input noise in its closed loop, V^2/Hz
+    amp_flicker_range2: float
+    amp_corner_range2: float
+    c_reset_range2: float    # kT/C capacitance of the column's reset charge, F
 
     def __post_init__(self):
         for field in fields(self):
@@ -88,16 +99,49 @@ class Parameters:
                     raise ModelError(f"{field.name} must not be negative, not {value!r}")
             elif value <= 0:
                 raise ModelError(f"{field.name} must be positive, not {value!r}")
-        if not -0.5 < self.e_settle < 0.5:
-            raise ModelError(f"e_settle of {self.e_settle} is not a small fraction")
+        for name in ("e_settle", "e_settle_range2"):
+            if not -0.5 < getattr(self, name) < 0.5:
+                raise ModelError(f"{name} of {getattr(self, name)} is not a small fraction")
         if not self.share < 1:
             raise ModelError(f"share of {self.share} is not a fraction")
         if not 0.98 <= self.c_f_total / self.c_f <= 1.5:
             raise ModelError(f"c_f_total of {self.c_f_total} is not C_F with its wiring")
+        if not 0.98 <= self.c_f_total_range2 / (self.c_f / UNITS[1] * UNITS[2]) <= 1.5:
+            raise ModelError(f"c_f_total_range2 of {self.c_f_total_range2} is not the second range's C_F "
+                             "with its wiring")
 
 
-SIGNED = {"temp_c", "e_settle", "gm_slope"}
-NONNEGATIVE = {"pixel_flicker", "sink_flicker", "sample_flicker", "amp_flicker", "hold_flicker"}
+SIGNED = {"temp_c", "e_settle", "gm_slope", "e_settle_range2"}
+NONNEGATIVE = {"pixel_flicker", "sink_flicker", "sample_flicker", "amp_flicker", "hold_flicker",
+               "amp_flicker_range2"}
+
+
+@dataclass(frozen=True)
+class Feedback:
+    """What the gain range sets: C_F and its wiring, the column's voltage per
+    current, the charge that C_F misses at the hold, the integrator's noise
+    in its closed loop and the column's reset charge."""
+    c_f: float
+    c_f_total: float
+    k: float
+    e_settle: float
+    amp_white: float
+    amp_flicker: float
+    amp_corner: float
+    c_reset: float
+
+
+def feedback(p, gain_range=1):
+    """C_F by unit count, each unit the first range's ninth, and the values
+    fitted in that range."""
+    if gain_range == 1:
+        return Feedback(p.c_f, p.c_f_total, p.k, p.e_settle, p.amp_white, p.amp_flicker, p.amp_corner,
+                        p.c_reset)
+    if gain_range == 2:
+        unit = p.c_f / UNITS[1]
+        return Feedback(unit * UNITS[2], p.c_f_total_range2, p.k_range2, p.e_settle_range2, p.amp_white_range2,
+                        p.amp_flicker_range2, p.amp_corner_range2, p.c_reset_range2)
+    raise ModelError(f"gain_range must be 1 or 2, not {gain_range!r}")
 
 
 def load(path):
@@ -132,8 +176,8 @@ def window(ts_code):
     return (ts_code + 1) * TICK
 
 
-def e_a(p):
-    return p.c_col / (p.c_f * p.dc_gain)
+def e_a(p, gain_range=1):
+    return p.c_col / (feedback(p, gain_range).c_f * p.dc_gain)
 
 
 def pixel_drop(p, electrons):
@@ -153,30 +197,33 @@ def transconductance(p, electrons=None):
     return pixel_drop(p, electrons)[1] * (C_PIX + p.c_par) / (electrons * ELECTRON)
 
 
-def charge_gain(p, ts_code=7, electrons=None):
+def charge_gain(p, ts_code=7, electrons=None, gain_range=1):
     t_s = window(ts_code)
-    return (transconductance(p, electrons) * t_s * (1 - e_a(p) - p.e_settle)
-            / ((C_PIX + p.c_par) * (1 + p.g * p.k)))
+    fb = feedback(p, gain_range)
+    return (transconductance(p, electrons) * t_s * (1 - e_a(p, gain_range) - fb.e_settle)
+            / ((C_PIX + p.c_par) * (1 + p.g * fb.k)))
 
 
-def output_gain(p, ts_code=7, electrons=None):
+def output_gain(p, ts_code=7, electrons=None, gain_range=1):
     """Charge gain as the channel bench reads it, at the holds."""
-    return charge_gain(p, ts_code, electrons) * p.hold_transfer
+    return charge_gain(p, ts_code, electrons, gain_range) * p.hold_transfer
 
 
-def output(p, electrons, ts_code=7):
+def output(p, electrons, ts_code=7, gain_range=1):
     """Double-sampled output in volts, clipped at the swing's top."""
-    volts = output_gain(p, ts_code, electrons) * electrons * ELECTRON / p.c_f
+    volts = output_gain(p, ts_code, electrons, gain_range) * electrons * ELECTRON / feedback(p, gain_range).c_f
     return min(volts, p.v_full)
 
 
-def full_scale(p, ts_code=7):
+def full_scale(p, ts_code=7, gain_range=1):
     """Electrons that fill the output swing, or that reach the pixel's
     largest current drop if that comes first."""
-    def unclipped(electrons):
-        return output_gain(p, ts_code, electrons) * electrons * ELECTRON / p.c_f
+    c_f = feedback(p, gain_range).c_f
 
-    high = p.v_full * p.c_f / (output_gain(p, ts_code) * ELECTRON)
+    def unclipped(electrons):
+        return output_gain(p, ts_code, electrons, gain_range) * electrons * ELECTRON / c_f
+
+    high = p.v_full * c_f / (output_gain(p, ts_code, gain_range=gain_range) * ELECTRON)
     if p.gm_slope > 0:
         high = max(high, p.gm / p.gm_slope * (C_PIX + p.c_par) / ELECTRON)
     while unclipped(high) < p.v_full and high < 1e12:
@@ -221,17 +268,18 @@ def gate_variance(p):
     return sampled + noise.partition_variance(p.c_share, p.share, p.temp_c)
 
 
-def amplifier_variance(p, ts_code=7):
+def amplifier_variance(p, ts_code=7, gain_range=1):
     """Held output's variance (V^2) between the two reads from the
     integrator's input noise e: OUT takes (1 + r)e(t) - r e(t0), r =
     C_COL/C_F, the hold opening delta after IRST, and (G/C_F) times e's
     integral over the window, each current of the window reduced by
     1 + G·K, and reaches the hold through the buffer's bandwidth."""
+    fb = feedback(p, gain_range)
     delta = window(ts_code) + SETTLE_TICKS * TICK
-    transfer = np.abs(noise.read_transfer(FREQUENCY, p.c_f_total, p.c_col, p.g_read, window(ts_code),
-                                          delta, p.k)) ** 2
+    transfer = np.abs(noise.read_transfer(FREQUENCY, fb.c_f_total, p.c_col, p.g_read, window(ts_code),
+                                          delta, fb.k)) ** 2
     buffer = 1 / (1 + (FREQUENCY / p.hold_corner) ** 2)
-    density = transfer * buffer * spectrum(p.amp_white, p.amp_flicker, p.amp_corner)
+    density = transfer * buffer * spectrum(fb.amp_white, fb.amp_flicker, fb.amp_corner)
     return noise.sampled_voltage_variance(FREQUENCY, density, FRAME)
 
 
@@ -240,25 +288,26 @@ def hold_variance(p):
     return noise.sampled_voltage_variance(FREQUENCY, density, FRAME)
 
 
-def noise_terms(p, ts_code=7):
+def noise_terms(p, ts_code=7, gain_range=1):
     """Input-referred noise in electrons rms, array operation, each term over
     the two reads. Column currents and the charge left on the column when
     IRST opens reach the input as the signal current does; OUT's noise as
     the signal's output charge does."""
+    fb = feedback(p, gain_range)
     kt = BOLTZMANN * (p.temp_c + 273.15)
     to_input = column_to_input(p, ts_code) / ELECTRON
-    at_out = p.c_f / (charge_gain(p, ts_code) * ELECTRON)
-    at_hold = p.c_f / (output_gain(p, ts_code) * ELECTRON)
+    at_out = fb.c_f / (charge_gain(p, ts_code, gain_range=gain_range) * ELECTRON)
+    at_hold = fb.c_f / (output_gain(p, ts_code, gain_range=gain_range) * ELECTRON)
     sink_charge = p.gm_sink * window(ts_code) * math.sqrt(gate_variance(p))
     return {
         "pixel_e": math.sqrt(read_variance(p.pixel_white, p.pixel_flicker, ts_code)) * to_input,
         "sink_running_e": math.sqrt(read_variance(p.sink_white, p.sink_flicker, ts_code)) * to_input,
         "sink_sample_e": sink_charge * to_input,
-        "column_reset_e": math.sqrt(2 * kt * p.c_reset) * to_input,
-        "integrator_e": math.sqrt(amplifier_variance(p, ts_code)) * at_out,
+        "column_reset_e": math.sqrt(2 * kt * fb.c_reset) * to_input,
+        "integrator_e": math.sqrt(amplifier_variance(p, ts_code, gain_range)) * at_out,
         "hold_e": math.sqrt(hold_variance(p)) * at_hold,
     }
 
 
-def read_noise(p, ts_code=7):
-    return math.sqrt(sum(value ** 2 for value in noise_terms(p, ts_code).values()))
+def read_noise(p, ts_code=7, gain_range=1):
+    return math.sqrt(sum(value ** 2 for value in noise_terms(p, ts_code, gain_range).values()))

@@ -2,10 +2,11 @@
 # model_bench.py: fit the model from block runs, compare with the channel
 # ============================================================================
 """Command bench of the model. Runs the model decks of benches/ (blocks,
-pixel, integrator, noise), the offset deck and the whole channel deck
+pixel, integrator in each range, noise), the offset deck and the whole channel deck
 through $SIGNOFF_HEADER and $SIGNOFF_NETLIST at the corner in
 $SIGNOFF_CORNER, writes model.json in $SIGNOFF_DIR and prints the fitted
-parameters and gain_error_pct."""
+parameters with gain_error_pct, and gain_error_range2_pct from the
+integrator step and the channel again in the second range."""
 
 import math
 import os
@@ -30,6 +31,8 @@ MODEL_SECTION = re.compile(r"^(\.lib\s+\S*corner(?:MOSlv|MOShv|RES|CAP|HBT)\.lib
 FULL_SCALE = 100_000
 OFFSET_SEEDS = (101, 102, 103)
 R_FB = 300e3
+# the second range's charge over the first's, for the same output
+RANGE2_CHARGE = 4
 
 
 class BenchError(RuntimeError):
@@ -99,6 +102,22 @@ def need(figures, names, deck):
     if missing:
         raise BenchError(f"{deck}: {', '.join(missing)} not measured")
     return [figures[name] for name in names]
+
+
+def range2_channel(deck, charge):
+    """The channel deck in the second range: its charge set, C_F's unit
+    count 36 and rng_lv driven high through 100 Ohm. Each edit must find
+    its line exactly once, so a changed channel deck fails here."""
+    edits = [
+        (r"^\.param qin = \S+$", f".param qin = {charge!r}\nVRNGHI rng_high 0 {{vdd_lv}}\nRRNGHI rng_high rng_lv 100"),
+        (r"^\.param cf = \{9\*", ".param cf = {36*"),
+        (r"^write channel\.raw$", "write channel_range2.raw"),
+    ]
+    for pattern, replacement in edits:
+        deck, count = re.subn(pattern, replacement, deck, flags=re.MULTILINE)
+        if count != 1:
+            raise BenchError(f"channel deck: {pattern} found {count} times, not once")
+    return deck
 
 
 # ---------------------------------------------------------------- spectra
@@ -171,45 +190,64 @@ def noise_parameters(folder, figures, c_f, temp):
 
     try:
         sampled = noise.read_output_density(folder / "noise_sample.raw")
-        frequency, sample = sampled.frequency, sampled.density
-        # the amplifier and the reference are the integrator's term; the
-        # reset switch stays in
-        reset = noise.read_output_density(folder / "noise_reset.raw", ["n.xint.", "n.xbias.", "rref"],
-                                          ["n.xint.xtgn.", "n.xint.xtgp."])
-        column = c_f ** 2 * noise.sampled_voltage_variance(reset.frequency, reset.density ** 2, model.FRAME)
-        amplifier = noise.read_spectrum(folder / "noise_amplifier.raw", at_output=["n.xint.", "n.xbias.", "rref"])
     except noise.NoiseError as error:
         raise BenchError(str(error)) from None
-    sample_white, sample_flicker, sample_corner = fit_rolloff(frequency, sample ** 2)
+    sample_white, sample_flicker, sample_corner = fit_rolloff(sampled.frequency, sampled.density ** 2)
 
-    # The amplifier's part of OUT over the noise gain that RFB and the column
-    # give, 1 + Y_col·Z_F, is its input noise rolled off by its loop. The
-    # selected pixel's conductance is part of Y_col and sets that gain below
-    # about 500 kHz. The amplifier is a transconductor, so RFB on its output
-    # costs that gain a further G/gm_o, which the run's own gain from VREF
-    # to OUT shows between 10 Hz and 10 kHz.
-    c_share, c_gate, c_col, g_col, c_f_total, g_read = need(
-        figures, ["c_share", "c_gate", "c_col", "g_col", "c_f_total", "g_read"], "noise")
-    ideal = np.abs(noise.bench_gain(amplifier.frequency, c_f_total, R_FB, c_col, g_col))
-    band = (amplifier.frequency >= 10) & (amplifier.frequency <= 1e4)
-    if np.count_nonzero(band) < 3:
-        raise BenchError("noise_amplifier.raw must cover 10 Hz to 10 kHz")
-    division = float(np.median((amplifier.output / amplifier.current / ideal)[band]))
-    gain = (ideal * division) ** 2
-    amp_white, amp_flicker, amp_corner = fit_rolloff(
-        amplifier.frequency, amplifier.output ** 2 * amplifier.at_output / gain)
+    c_share, c_gate, c_col, g_col, c_f_total, g_read, c_f_total_range2 = need(
+        figures, ["c_share", "c_gate", "c_col", "g_col", "c_f_total", "g_read", "c_f_total_range2"], "noise")
+    amp_white, amp_flicker, amp_corner = amplifier_noise(folder / "noise_amplifier.raw", c_f_total, c_col, g_col)
+    amp_range2 = amplifier_noise(folder / "noise_amplifier_range2.raw", c_f_total_range2, c_col, g_col)
 
     frequency, hold = kept_density(folder / "noise_hold.raw", ["n.xhold."])
     hold_white, hold_flicker, hold_corner = fit_rolloff(frequency, hold)
 
-    kt = model.BOLTZMANN * (temp + 273.15)
     return dict(
         pixel_white=pixel_white, pixel_flicker=pixel_flicker, sink_white=sink_white, sink_flicker=sink_flicker,
         sample_white=sample_white, sample_flicker=sample_flicker, sample_corner=sample_corner,
-        share=c_share / (c_share + c_gate), c_share=c_share, c_reset=column / (2 * kt),
+        share=c_share / (c_share + c_gate), c_share=c_share,
+        c_reset=reset_capacitance(folder / "noise_reset.raw", c_f, temp),
         amp_white=amp_white, amp_flicker=amp_flicker, amp_corner=amp_corner,
         hold_white=hold_white, hold_flicker=hold_flicker, hold_corner=hold_corner, c_col=c_col,
-        c_f_total=c_f_total, g_read=g_read)
+        c_f_total=c_f_total, g_read=g_read, c_f_total_range2=c_f_total_range2,
+        amp_white_range2=amp_range2[0], amp_flicker_range2=amp_range2[1], amp_corner_range2=amp_range2[2],
+        c_reset_range2=reset_capacitance(folder / "noise_reset_range2.raw", c_f, temp))
+
+
+def amplifier_noise(path, c_f_total, c_col, g_col):
+    """(W, K, f_c) of the integrator's input noise in its closed loop.
+
+    The amplifier's part of OUT over the noise gain that RFB and the column
+    give, 1 + Y_col·Z_F, is its input noise rolled off by its loop. The
+    selected pixel's conductance is part of Y_col and sets that gain below
+    about 500 kHz. The amplifier is a transconductor, so RFB on its output
+    costs that gain a further G/gm_o, which the run's own gain from VREF to
+    OUT shows between 10 Hz and 10 kHz."""
+    try:
+        amplifier = noise.read_spectrum(path, at_output=["n.xint.", "n.xbias.", "rref"])
+    except noise.NoiseError as error:
+        raise BenchError(str(error)) from None
+    ideal = np.abs(noise.bench_gain(amplifier.frequency, c_f_total, R_FB, c_col, g_col))
+    band = (amplifier.frequency >= 10) & (amplifier.frequency <= 1e4)
+    if np.count_nonzero(band) < 3:
+        raise BenchError(f"{Path(path).name} must cover 10 Hz to 10 kHz")
+    division = float(np.median((amplifier.output / amplifier.current / ideal)[band]))
+    gain = (ideal * division) ** 2
+    return fit_rolloff(amplifier.frequency, amplifier.output ** 2 * amplifier.at_output / gain)
+
+
+def reset_capacitance(path, c_f, temp):
+    """kT/C capacitance of the charge that the column net keeps as IRST
+    opens, from the reset state's charge over the nine units of C_F. The
+    amplifier and the reference are the integrator's term; the reset switch
+    stays in."""
+    try:
+        reset = noise.read_output_density(path, ["n.xint.", "n.xbias.", "rref"], ["n.xint.xtgn.", "n.xint.xtgp."])
+        column = c_f ** 2 * noise.sampled_voltage_variance(reset.frequency, reset.density ** 2, model.FRAME)
+    except noise.NoiseError as error:
+        raise BenchError(str(error)) from None
+    kt = model.BOLTZMANN * (temp + 273.15)
+    return column / (2 * kt)
 
 
 # ---------------------------------------------------------------- offset
@@ -277,6 +315,13 @@ def fit(folder):
         step, ["out_0", "far_0", "far_mid", "out_hold", "out_end", "col_0", "col_hold", "col_end", "c_f",
                "gm_o_op", "outr_v", "outs_v"], "integrator")
 
+    # the second range's step, four times the charge for the same output step
+    qin_range2 = RANGE2_CHARGE * qin
+    step = run(model_deck("model_integrator_range2", folder, vrst=vrst, qin=qin_range2), "model_integrator_range2",
+               folder)
+    out_0_range2, far_0_range2, far_mid_range2, out_hold_range2 = need(
+        step, ["out_0", "far_0", "far_mid", "out_hold"], "integrator_range2")
+
     figures = run(model_deck("model_noise", folder, vrst=vrst, gate=gate, c_f=c_f, r_fb=R_FB), "model_noise", folder)
     noisy = noise_parameters(folder, figures, c_f, temp)
     offset_mean, offset_sigma = offset_spread(folder)
@@ -285,14 +330,19 @@ def fit(folder):
     # settled column against the settled output gives the open-loop gain.
     current = qin / 1.01e-6
     k = (far_0 - far_mid) / current
+    k_range2 = (far_0_range2 - far_mid_range2) / (RANGE2_CHARGE * current)
     dc_gain = (out_end - out_0) / (col_0 - col_end)
     parameters = model.Parameters(
         corner=corner, temp_c=temp, gm=gm, g=g, i_pixel=i_pixel, gm_o=gm_o, k=k,
         dc_gain=dc_gain, e_settle=0.0, hold_transfer=(outs - outr) / (out_hold - out_0), c_f=c_f, c_par=c_par,
-        i_sink=i_sink, gm_sink=gm_sink, v_full=1.0, gm_slope=gm_slope, offset_sigma=offset_sigma, **noisy)
+        i_sink=i_sink, gm_sink=gm_sink, v_full=1.0, gm_slope=gm_slope, offset_sigma=offset_sigma,
+        k_range2=k_range2, e_settle_range2=0.0, **noisy)
     transfer = c_f * (out_hold - out_0) / qin
     e_settle = 1 - model.e_a(parameters) - transfer
-    parameters = replace(parameters, e_settle=e_settle)
+    c_f_range2 = model.feedback(parameters, 2).c_f
+    transfer_range2 = c_f_range2 * (out_hold_range2 - out_0_range2) / qin_range2
+    parameters = replace(parameters, e_settle=e_settle,
+                         e_settle_range2=1 - model.e_a(parameters, 2) - transfer_range2)
 
     # The sequencer's output buffers are the kit's standard cells.
     cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELLS
@@ -301,11 +351,16 @@ def fit(folder):
     charge_gain, ds_fullscale, cf_ff = need(channel, ["charge_gain", "ds_fullscale_v", "cf_ff"], "channel")
     parameters = replace(parameters, v_full=ds_fullscale)
     electrons = ds_fullscale * cf_ff * 1e-15 / (charge_gain * model.ELECTRON)
+
+    deck = range2_channel(deck, RANGE2_CHARGE * FULL_SCALE * model.ELECTRON)
+    channel = run(deck.replace("\n", f"\n{top}.include {cells}\n", 1), "channel_range2", folder)
+    gain_range2, ds_range2, cf_range2_ff = need(channel, ["charge_gain", "ds_fullscale_v", "cf_ff"], "channel_range2")
+    electrons_range2 = ds_range2 * cf_range2_ff * 1e-15 / (gain_range2 * model.ELECTRON)
     # e_settle is all that the nine units of C_F miss at the hold; the
     # charge still on the column is only part of it.
     e_column = parameters.c_col * (col_0 - col_hold) / qin
     extra = dict(gm_op=gm_op, g_held=g_held, c_load=c_load, offset_mean=offset_mean, electrons=electrons,
-                 e_column=e_column)
+                 e_column=e_column, gain_range2=gain_range2, electrons_range2=electrons_range2)
     return parameters, charge_gain, extra
 
 
@@ -319,6 +374,8 @@ def main():
         return 1
     model.save(parameters, folder / "model.json")
     gain = model.output_gain(parameters, 7, extra["electrons"])
+    gain_range2 = model.output_gain(parameters, 7, extra["electrons_range2"], gain_range=2)
+    terms_range2 = model.noise_terms(parameters, gain_range=2)
     figures = {
         "model_charge_gain": gain,
         "transistor_charge_gain": transistors,
@@ -356,6 +413,27 @@ def main():
         "model_noise_read_e": math.hypot(terms["pixel_e"], terms["sink_running_e"]),
         "model_noise_amplifier_e": math.hypot(terms["integrator_e"], terms["hold_e"]),
         "model_noise_total_e": model.read_noise(parameters),
+    })
+
+    # second range
+    figures.update({
+        "model_charge_gain_range2": gain_range2,
+        "transistor_charge_gain_range2": extra["gain_range2"],
+        "gain_error_range2_pct": (gain_range2 - extra["gain_range2"]) / extra["gain_range2"] * 100,
+        "model_charge_gain_small_range2": model.output_gain(parameters, gain_range=2),
+        "model_k_range2_kohm": parameters.k_range2 * 1e-3,
+        "model_e_a_range2_pct": model.e_a(parameters, 2) * 100,
+        "model_e_settle_range2_pct": parameters.e_settle_range2 * 100,
+        "model_c_f_range2_ff": model.feedback(parameters, 2).c_f * 1e15,
+        "model_c_f_total_range2_ff": parameters.c_f_total_range2 * 1e15,
+        "model_c_reset_range2_ff": parameters.c_reset_range2 * 1e15,
+        "model_amp_corner_range2_mhz": parameters.amp_corner_range2 * 1e-6,
+    })
+    figures.update({f"model_noise_{name[:-2]}_range2_e": value for name, value in terms_range2.items()})
+    figures.update({
+        "model_noise_read_range2_e": math.hypot(terms_range2["pixel_e"], terms_range2["sink_running_e"]),
+        "model_noise_amplifier_range2_e": math.hypot(terms_range2["integrator_e"], terms_range2["hold_e"]),
+        "model_noise_total_range2_e": model.read_noise(parameters, gain_range=2),
     })
     for name, value in figures.items():
         print(f"{name} = {value:.5g}")

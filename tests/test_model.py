@@ -15,7 +15,9 @@ KNOWN = dict(corner="typ", temp_c=27.0, gm=25e-6, g=32.5e-6, i_pixel=3e-6, gm_o=
              pixel_white=4e-25, pixel_flicker=0.0, sink_white=2e-25, sink_flicker=0.0,
              sample_white=3e-14, sample_flicker=0.0, sample_corner=1e6, share=0.02, c_share=180e-15,
              c_reset=1e-12, amp_white=1e-16, amp_flicker=0.0, amp_corner=1e7,
-             hold_white=3e-15, hold_flicker=0.0, hold_corner=2e6, offset_sigma=3e-3)
+             hold_white=3e-15, hold_flicker=0.0, hold_corner=2e6, offset_sigma=3e-3,
+             c_f_total_range2=1.295e-12, k_range2=3000.0, e_settle_range2=0.012, amp_white_range2=1e-16,
+             amp_flicker_range2=0.0, amp_corner_range2=3e7, c_reset_range2=1.5e-12)
 KT_300 = model.BOLTZMANN * 300.15
 
 
@@ -166,6 +168,52 @@ def test_secant_gain_falls_with_charge():
 @pytest.mark.parametrize("change", [{"share": 1.0}, {"pixel_flicker": -1e-21}, {"c_reset": 0.0},
                                     {"g_read": 0.0}, {"c_f_total": 300e-15}])
 def test_bad_noise_parameter_fails(change):
+    with pytest.raises(model.ModelError):
+        model.Parameters(**{**KNOWN, **change})
+
+
+def test_feedback_by_unit_count(parameters):
+    assert model.feedback(parameters, 1).c_f == 320e-15
+    assert model.feedback(parameters, 2).c_f == pytest.approx(36 * 320e-15 / 9, rel=1e-15)
+    assert model.feedback(parameters, 2).k == 3000.0
+    with pytest.raises(model.ModelError):
+        model.feedback(parameters, 3)
+
+
+def test_first_range_by_default(parameters):
+    assert model.charge_gain(parameters, 7, 5e4) == model.charge_gain(parameters, 7, 5e4, gain_range=1)
+    assert model.noise_terms(parameters) == model.noise_terms(parameters, gain_range=1)
+
+
+def test_hand_computed_gain_second_range(parameters):
+    # e_A = 12.8 pF / (1.28 pF x 10,000) = 0.001, g·K = 0.0975
+    expected = 25e-6 * 1e-6 * (1 - 0.001 - 0.012) / (1.2e-12 * 1.0975)
+    assert expected == pytest.approx(18.74, abs=0.01)
+    assert model.charge_gain(parameters, 7, gain_range=2) == pytest.approx(expected, rel=1e-9)
+
+
+def test_second_range_takes_four_times_the_charge():
+    # with the same K and settling, only e_A tells the ranges apart
+    same = model.Parameters(**{**KNOWN, "k_range2": 4000.0, "e_settle_range2": 0.01})
+    ratio = (1 - 0.001 - 0.01) / (1 - 0.004 - 0.01)
+    assert model.output(same, 2e5, 7, gain_range=2) == pytest.approx(model.output(same, 5e4) * ratio, rel=1e-12)
+    assert model.full_scale(same, 7, gain_range=2) == pytest.approx(4 * model.full_scale(same) / ratio, rel=1e-9)
+    assert model.output(same, 10 * model.full_scale(same, 7, 2), 7, gain_range=2) == 1.0
+
+
+def test_hold_noise_referred_through_the_second_range(parameters):
+    # the same held voltage is four times the charge on C_F
+    first, second = model.noise_terms(parameters), model.noise_terms(parameters, gain_range=2)
+    gains = model.output_gain(parameters) / model.output_gain(parameters, gain_range=2)
+    assert second["hold_e"] == pytest.approx(4 * gains * first["hold_e"], rel=1e-12)
+    assert second["pixel_e"] == first["pixel_e"]
+    assert second["column_reset_e"] == pytest.approx(first["column_reset_e"] * math.sqrt(1.5), rel=1e-12)
+    assert model.read_noise(parameters, gain_range=2) > model.read_noise(parameters)
+
+
+@pytest.mark.parametrize("change", [{"c_f_total_range2": 1.2e-12}, {"e_settle_range2": 0.6},
+                                    {"amp_flicker_range2": -1e-12}, {"k_range2": 0.0}])
+def test_bad_second_range_parameter_fails(change):
     with pytest.raises(model.ModelError):
         model.Parameters(**{**KNOWN, **change})
 

@@ -13,7 +13,7 @@ from spot import model, model_bench, noise
 
 FREQUENCY = np.geomspace(1.0, 1e10, 1001)
 FIGURES = dict(c_share=100e-15, c_gate=5.8e-12, c_col=12e-12, g_col=34e-6, c_f_total=340e-15,
-               g_read=33e-6)
+               g_read=33e-6, c_f_total_range2=1.34e-12)
 C_F, TEMP = 320e-15, 27.0
 WHITE, FLICKER, CORNER = 1e-14, 1e-11, 1e6
 # the bias line and the reference resistor, which the bench counts with the amplifier
@@ -61,6 +61,17 @@ def folder(tmp_path):
                                                                      **AMPLIFIER_REST},
           current=density)
     write(tmp_path / "noise_hold.raw", density, {"onoise_n.xhold.xin.nsg13_hv_nmos": 1.0})
+    # second range: the same amplifier through the larger C_F, and the
+    # switch with half of the reset run's power
+    ideal = np.abs(noise.bench_gain(FREQUENCY, FIGURES["c_f_total_range2"], model_bench.R_FB,
+                                    FIGURES["c_col"], FIGURES["g_col"]))
+    write(tmp_path / "noise_amplifier_range2.raw", density * ideal, {"onoise_n.xint.xinn.nsg13_hv_pmos": 0.9,
+                                                                            **AMPLIFIER_REST},
+          current=density)
+    write(tmp_path / "noise_reset_range2.raw", density, {"onoise_n.xint.xtgn.nsg13_hv_nmos": 0.3,
+                                                        "onoise_n.xint.xtgp.sg13_hv_pmos": 0.2,
+                                                        "onoise_n.xint.xinn.nsg13_hv_pmos": 0.4,
+                                                        **AMPLIFIER_REST})
     return tmp_path
 
 
@@ -77,6 +88,29 @@ def test_noise_parameters_read_every_run(folder):
     assert found["share"] == pytest.approx(100e-15 / (100e-15 + 5.8e-12))
 
 
+def test_noise_parameters_of_the_second_range(folder):
+    found = model_bench.noise_parameters(folder, FIGURES, C_F, TEMP)
+    assert found["c_f_total_range2"] == FIGURES["c_f_total_range2"]
+    assert found["amp_flicker_range2"] == pytest.approx(FLICKER, rel=0.05)
+    assert found["amp_corner_range2"] == pytest.approx(CORNER, rel=0.1)
+    assert found["amp_white_range2"] == pytest.approx(found["amp_white"], rel=1e-6)
+    assert found["c_reset_range2"] == pytest.approx(2 * found["c_reset"], rel=1e-9)
+    # the run's parameters make a model that loads
+    model.Parameters(corner="typ", temp_c=TEMP, gm=25e-6, g=34e-6, i_pixel=3e-6, gm_o=0.5e-3, k=4400.0,
+                     dc_gain=27000.0, e_settle=0.03, hold_transfer=1.0, c_f=C_F, c_par=240e-15, i_sink=3e-6,
+                     gm_sink=13e-6, v_full=1.0, gm_slope=0.0, offset_sigma=1.5e-3, k_range2=3000.0,
+                     e_settle_range2=0.03, **found)
+
+
+def test_noise_parameters_fail_without_the_second_range(folder):
+    (folder / "noise_amplifier_range2.raw").unlink()
+    with pytest.raises(model_bench.BenchError):
+        model_bench.noise_parameters(folder, FIGURES, C_F, TEMP)
+    with pytest.raises(model_bench.BenchError, match="c_f_total_range2"):
+        figures = {key: value for key, value in FIGURES.items() if key != "c_f_total_range2"}
+        model_bench.noise_parameters(folder, figures, C_F, TEMP)
+
+
 def test_noise_parameters_fail_on_a_missing_run(folder):
     (folder / "noise_sample.raw").unlink()
     with pytest.raises(model_bench.BenchError):
@@ -89,6 +123,7 @@ def test_noise_parameters_fail_on_a_missing_run(folder):
 # The names that each deck takes from the bench's values file; vdd comes
 # with the run's header and cap_carea with the kit's models.
 VALUES = {"model_blocks": set(), "model_pixel": {"vrst", "qin"}, "model_integrator": {"vrst", "qin"},
+          "model_integrator_range2": {"vrst", "qin"},
           "model_noise": {"vrst", "gate", "c_f", "r_fb"}}
 OUTSIDE = {"vdd", "cap_carea"}
 NAME = re.compile(r"(?<![\w.])[A-Za-z_]\w*")
@@ -132,3 +167,29 @@ def test_model_deck_takes_its_values_and_header(tmp_path, monkeypatch):
     assert values[0].startswith("*")
     assert values[1:] == [".param vrst = 1.46297", ".param gate = 0.775175", ".param c_f = 3.19921e-13",
                           ".param r_fb = 300000.0"]
+
+
+# ============================================================================
+# Channel in the second range
+# ============================================================================
+
+def test_channel_deck_in_the_second_range():
+    deck = model_bench.inline(model_bench.ROOT / "benches" / "channel.sp")
+    charge = model_bench.RANGE2_CHARGE * model_bench.FULL_SCALE * model.ELECTRON
+    text = model_bench.range2_channel(deck, charge)
+    lines = text.splitlines()
+    assert f".param qin = {charge!r}" in lines
+    assert "VRNGHI rng_high 0 {vdd_lv}" in lines and "RRNGHI rng_high rng_lv 100" in lines
+    assert any(line.startswith(".param cf = {36*(") for line in lines)
+    assert "write channel_range2.raw" in lines and "write channel.raw" not in lines
+    # the rest of the deck as it was
+    assert len(lines) == len(deck.splitlines()) + 2
+
+
+@pytest.mark.parametrize("line", [".param qin = 16.0218f", "write channel.raw"])
+def test_channel_deck_that_has_changed_fails(line):
+    deck = model_bench.inline(model_bench.ROOT / "benches" / "channel.sp")
+    with pytest.raises(model_bench.BenchError, match="found 0 times"):
+        model_bench.range2_channel(deck.replace(line, "* gone"), 1e-14)
+    with pytest.raises(model_bench.BenchError, match="found 2 times"):
+        model_bench.range2_channel(deck.replace(line, f"{line}\n{line}"), 1e-14)
