@@ -106,10 +106,11 @@ def need(figures, names, deck):
 
 def range2_channel(deck, charge):
     """The channel deck in the second range: its charge set, C_F's unit
-    count 36 and rng_lv driven high through 100 Ohm. Each edit must find
-    its line exactly once, so a changed channel deck fails here."""
+    count 36 and gain high at the sequencer's input, so that each cycle
+    latches the second range. Each edit must find its line exactly once, so
+    a changed channel deck fails here."""
     edits = [
-        (r"^\.param qin = \S+$", f".param qin = {charge!r}\nVRNGHI rng_high 0 {{vdd_lv}}\nRRNGHI rng_high rng_lv 100"),
+        (r"^\.param qin = \S+$", f".param qin = {charge!r}\n.param gain_level = 1"),
         (r"^\.param cf = \{9\*", ".param cf = {36*"),
         (r"^write channel\.raw$", "write channel_range2.raw"),
     ]

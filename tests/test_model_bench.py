@@ -179,11 +179,11 @@ def test_channel_deck_in_the_second_range():
     text = model_bench.range2_channel(deck, charge)
     lines = text.splitlines()
     assert f".param qin = {charge!r}" in lines
-    assert "VRNGHI rng_high 0 {vdd_lv}" in lines and "RRNGHI rng_high rng_lv 100" in lines
+    assert ".param gain_level = 1" in lines
     assert any(line.startswith(".param cf = {36*(") for line in lines)
     assert "write channel_range2.raw" in lines and "write channel.raw" not in lines
     # the rest of the deck as it was
-    assert len(lines) == len(deck.splitlines()) + 2
+    assert len(lines) == len(deck.splitlines()) + 1
 
 
 @pytest.mark.parametrize("line", [".param qin = 16.0218f", "write channel.raw"])
