@@ -16,7 +16,9 @@ range_change: reads paired across a change of gain range
 *   2       first        second
 *   3       second       second
 *   4       second       first
-* The line changes as wake B begins, as the sequencer changes it at a wake.
+* In the array the range changes at another row's wake A, between this
+* pixel's two reads. Here the line changes as wake B begins, with the
+* integrator still held in reset, as the sequencer changes it at a wake.
 VRNG    rng_src 0 pwl(0 0 {t0+2*tper+tb} 0 {t0+2*tper+tb+2n} {lv}
 +                     {t0+4*tper+tb} {lv} {t0+4*tper+tb+2n} 0)
 RTRNG   rng_src rng_lv 100

@@ -200,6 +200,20 @@ fix. Figures are schematic figures from ``signoff sim`` at the corner named.
    swing row fell to 0.033 V. Fix: wider folding sinks and VBNC about
    26 mV lower, floor 0.38 V.
 
+1.31 The second range's transfer curve bows at fast_cold (open)
+   Cause: 400,000 electrons lower the pixel's gate by 64 mV, which takes
+   more than half of its current away, and the weakly inverted AMP bends
+   more as the die gets colder. The range's INL reads 2.55% at fast_cold,
+   against 1.36 to 1.93% at the other four corners (range2_inl, schematic),
+   and the incremental gain falls by a third from the low end to full
+   scale. A DC sweep of spot_pixel alone, run outside the benches with COL
+   held at 0.6 V and the gate where dI/dV is 25 uS, bows by 4.4% over the
+   same 64 mV at fast_cold and by 2.4 to 3.5% at the other corners, in the
+   same order. The first range, at 16 mV, bows four times less. Fix: not
+   made. The pixel must be more linear over 64 mV, for example with more
+   of its composite gm set by READ's degeneration or with a larger bias
+   current at the same gm, which the noise budget weighs against.
+
 2. Benches
 ==========
 
