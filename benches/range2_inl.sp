@@ -1,6 +1,6 @@
-range2_inl: six charges from 4,000 to 400,000 electrons in the second range
+range2_inl: six charges from 4,000 to 400,000 electrons in the second range, normal rows
 * ============================================================================
-* range2_inl.sp: transfer curve of the channel, second range, six cycles
+* range2_inl.sp: transfer curve of the channel, second range
 * ============================================================================
 .include lib/supplies.spice
 .include lib/channel_tb.spice
@@ -9,12 +9,16 @@ range2_inl: six charges from 4,000 to 400,000 electrons in the second range
 .include lib/tick_drive.spice
 
 * ---------------------------------------------------------------- range
+* held high throughout, so every read is in the second range
 VRNG    rng_src 0 {lv}
 RTRNG   rng_src rng_lv 100
 
 * ---------------------------------------------------------------- cycles
-* Six cycles of 11 us from 0.5 us, each charge over ticks 38 to 58, as in
-* the inl deck at four times its charges.
+* Seven cycles of 11 us from 0.5 us (tick_drive.spice). The first is the
+* first wake after reset, whose sink acquires its gate directly, and takes
+* no charge; its double-sampled output sits about 17 mV from a normal row's.
+* As in the inl deck at four times its charges. Cycle k + 1 takes charge k over ticks 38 to 58 (2.5 us plus 10 ns edges),
+* between its reset read and its signal read.
 .param q1 = {4000*1.602177e-19}
 .param q2 = {40000*1.602177e-19}
 .param q3 = {100000*1.602177e-19}
@@ -22,21 +26,23 @@ RTRNG   rng_src rng_lv 100
 .param q5 = {300000*1.602177e-19}
 .param q6 = {400000*1.602177e-19}
 .param tq = {20*tk+10n}
-IPH1    pix 0 pulse(0 {q1/tq} {t0+38*tk+0*tper} 10n 10n {20*tk} 1)
-IPH2    pix 0 pulse(0 {q2/tq} {t0+38*tk+1*tper} 10n 10n {20*tk} 1)
-IPH3    pix 0 pulse(0 {q3/tq} {t0+38*tk+2*tper} 10n 10n {20*tk} 1)
-IPH4    pix 0 pulse(0 {q4/tq} {t0+38*tk+3*tper} 10n 10n {20*tk} 1)
-IPH5    pix 0 pulse(0 {q5/tq} {t0+38*tk+4*tper} 10n 10n {20*tk} 1)
-IPH6    pix 0 pulse(0 {q6/tq} {t0+38*tk+5*tper} 10n 10n {20*tk} 1)
+IPH1    pix 0 pulse(0 {q1/tq} {t0+38*tk+1*tper} 10n 10n {20*tk} 1)
+IPH2    pix 0 pulse(0 {q2/tq} {t0+38*tk+2*tper} 10n 10n {20*tk} 1)
+IPH3    pix 0 pulse(0 {q3/tq} {t0+38*tk+3*tper} 10n 10n {20*tk} 1)
+IPH4    pix 0 pulse(0 {q4/tq} {t0+38*tk+4*tper} 10n 10n {20*tk} 1)
+IPH5    pix 0 pulse(0 {q5/tq} {t0+38*tk+5*tper} 10n 10n {20*tk} 1)
+IPH6    pix 0 pulse(0 {q6/tq} {t0+38*tk+6*tper} 10n 10n {20*tk} 1)
 
-* options of the inl deck
+* A truncation tolerance of 10 shortens the run by about a tenth and moves no
+* output by more than 0.2 mV. A charge tolerance of 100 fC and the KLU solver
+* take the run at typ from 91 to 54 s of CPU and move no output by more than
+* 0.6 mV (runs of 2026-12-23 at typ, each option set against the last).
 .option trtol=10 rshunt=1e12 chgtol=1e-13 klu
-.tran 5n 66.4u 0 10n
+.tran 5n 77.4u 0 10n
 
 .control
 save v(outr) v(outs)
 run
-rusage time
 echo "charge_0_e = 4000"
 echo "charge_1_e = 40000"
 echo "charge_2_e = 100000"
@@ -45,13 +51,15 @@ echo "charge_4_e = 300000"
 echo "charge_5_e = 400000"
 let k = 0
 while k < 6
-  let t_end = 10.9e-6 + k * 11e-6
+* both holds are open from tick 80 of each cycle
+  let t_end = 21.9e-6 + k * 11e-6
   meas tran outr_k find v(outr) at=$&t_end
   meas tran outs_k find v(outs) at=$&t_end
   let ds = outs_k - outr_k
   echo "ds_$&k = $&ds"
   let k = k + 1
 end
+* batch mode would run the analysis a second time
 quit
 .endc
 .end

@@ -209,8 +209,9 @@ fix. Figures are schematic figures from ``signoff sim`` at the corner named.
    scale. A DC sweep of spot_pixel alone, run outside the benches with COL
    held at 0.6 V and the gate where dI/dV is 25 uS, bows by 4.4% over the
    same 64 mV at fast_cold and by 2.4 to 3.5% at the other corners, in the
-   same order. The first range, at 16 mV, bows four times less. Fix: not
-   made. The pixel must be more linear over 64 mV, for example with more
+   same order. The first range, at 16 mV, bows four times less. Those
+   figures took the first wake's cycle; with the normal rows that the inl
+   benches now judge, typ reads 1.84 %. Fix: not made. The pixel must be more linear over 64 mV, for example with more
    of its composite gm set by READ's degeneration or with a larger bias
    current at the same gm, which the noise budget weighs against.
 
@@ -408,6 +409,17 @@ fix. Figures are schematic figures from ``signoff sim`` at the corner named.
    2026-12-23). The gate still walks
    by tens of microvolts a row after one normal row, which these benches do
    not wait out.
+
+2.22 The model's agreement moved with the normal row
+   Cause: the channel bench now judges the normal row after the first
+   wake's cycle, whose dark double-sampled output sits about 17 mV above
+   the first cycle's, while the model carries no offset. The transistors'
+   charge gain rose from 19.95 to 20.33 at typ, and model_agreement moved
+   from -0.56 % to -2.41 % (met), the second range's from -2.93 % to -3.60 %
+   (missed; signoff sim of 2026-12-23). Fix: not made. The model needs the
+   normal row's offset charge, or the bench must compare the gain less the
+   dark output; the second range also compresses more in the transistors
+   than in the model at 400,000 electrons.
 
 3. Layout
 =========
