@@ -458,6 +458,29 @@ def whole_feedback(values, spec_folder):
     ]
 
 
+def range_change(spec_folder, run):
+    """Lines on the frame that pairs reads of two ranges, from its bench at typ."""
+    path = spec_folder / "range_change" / "typ" / "run.log"
+    figures = log_figures(path)
+    names = ("ds_range1_v", "ds_range2_v", "ds_mixed_v", "ds_reverse_v")
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise DatasheetError(f"{path}: no {', '.join(missing)}")
+    first, second, mixed, reverse = (figures[name] for name in names)
+    return [
+        "A pixel's reset read and its signal read lie a frame apart, so the first",
+        "frame read after gain changes pairs reset reads of the old range with",
+        "signal reads of the new one. That frame must be discarded, and the next one",
+        "is wholly in the new range. In the range change bench at typ "
+        f"({run}), 100,000",
+        f"electrons read {first:.3f} V in the first range and {second:.3f} V in the second, "
+        f"but {mixed:.3f} V",
+        f"with the reset read in the first and the signal read in the second, and {reverse:.3f} V",
+        "the other way round, because each range leaves its own reset residual on",
+        "its own capacitance.",
+    ]
+
+
 def first_frame(spec_folder, run):
     """Lines on the held gate's walk from the smear bench's dark rows at typ."""
     path = spec_folder / "smear" / "typ" / "run.log"
@@ -515,7 +538,8 @@ and 1.2 V logic. The selected pixel turns the voltage on its 1 pF detector
 node into a column current. A cascoded baseline sink, copied from a replica
 pixel at the reset level, removes the pixel's bias current, and a
 folded-cascode integrator collects the rest on 320 fF of cap_cmim for a read
-window T_S of (ts_code + 1) ticks of 125 ns. A buffer copies the integrator's
+window T_S of (ts_code + 1) ticks of 125 ns, or on 1.28 pF in the second
+gain range, where 400,000 electrons give 1.0 V. A buffer copies the integrator's
 output onto two switched holds, and the double-sampled output is
 V(OUTS) - V(OUTR), 1.0 V at 100,000 electrons and ts_code 7. A servo shared
 by the array sets the reset level VRST so that a replica pixel keeps a set
@@ -532,7 +556,7 @@ DIAGRAM = """\
                                    +------+-----+   +---------+-------+
                       VRST ------->| spot_sink  |   | spot_integrator |-- OUT --> spot_hold --> OUTR, OUTS
                                    +------------+   +-----------------+
- clk, rst_n, start, ts_code, gain --> spot_seq --> spot_lvlshift --> PD, EN, IRST, SMP, ACQ, SHR, SHS
+ clk, rst_n, start, ts_code, gain --> spot_seq --> spot_lvlshift --> PD, EN, IRST, SMP, ACQ, SHR, SHS, RNG
  IREF --> spot_bias;  IREF_RST, VREF --> spot_vrst --> VRST (array-wide)"""
 
 PINS = [
@@ -543,7 +567,7 @@ PINS = [
     ("VREF", "analog in", "0.6 V", "integrator, hold and servo reference, shared by the array"),
     ("VRST", "analog in", "3.3 V", "reset level from spot_vrst, shared by the array"),
     ("IREF", "current in", "2 uA", "bias reference of spot_bias, one a column"),
-    ("PD_LV, EN_LV, IRST_LV, SMP_LV, ACQ_LV, SHR_LV, SHS_LV", "digital in", "1.2 V",
+    ("PD_LV, EN_LV, IRST_LV, SMP_LV, ACQ_LV, SHR_LV, SHS_LV, RNG_LV", "digital in", "1.2 V",
      "sequencer outputs, level-shifted inside the column"),
     ("VDD, VDDLV, VSS", "supply", "3.3 V, 1.2 V, 0 V", "analog supply, logic supply, ground"),
     ("IREF_RST", "current in", "2 uA", "spot_vrst reference, one an array"),
@@ -623,6 +647,8 @@ def write(root, build, out):
     plot_gain(values, gains, corners, rows, pictures / "gain_temperature.png",
               run + ", typ at 0 and 70 C from runs of `make datasheet`")
     plot_inl(spec_folder, pictures / "inl.png", run)
+    plot_inl(spec_folder, pictures / "range2_inl.png", run, bench="range2_inl",
+             title="integral nonlinearity, second range, ts_code 7")
     noise = noise_terms(spec_folder)
     noise_limit = row_named(rows, "noise")["max"]
     plot_noise(noise, modelled_noise(terms), noise_limit, pictures / "noise_terms.png", run)
@@ -679,6 +705,9 @@ def write(root, build, out):
         "",
         table(["phase", "ticks", "lines asserted"], TIMING),
         "",
+        "The first start of a cycle also latches gain, and rng follows it from the",
+        "tick that begins that wake until the next cycle's first start.",
+        "",
         "The sink samples in the second wake, which resets no row, so VRST has",
         "recovered from the last row's reset. Only the first wake after rst_n",
         "samples too, with ACQ asserted beside SMP, and acquires the sink gate",
@@ -689,6 +718,10 @@ def write(root, build, out):
         "### 4.1 First frame after reset",
         "",
         *first_frame(spec_folder, run),
+        "",
+        "### 4.2 First frame after a change of gain",
+        "",
+        *range_change(spec_folder, run),
         "",
         "## 5 Operating conditions",
         "",
@@ -749,7 +782,11 @@ def write(root, build, out):
         "",
         "![inl](datasheet/inl.png)",
         "",
-        "### 8.3 Noise by term",
+        "### 8.3 Integral nonlinearity in the second range",
+        "",
+        "![inl, second range](datasheet/range2_inl.png)",
+        "",
+        "### 8.4 Noise by term",
         "",
         "The noise is an estimate from .noise in array operation, because ngspice has",
         "no periodic noise analysis. At typical it is "
@@ -765,15 +802,15 @@ def write(root, build, out):
         "",
         "![noise by term](datasheet/noise_terms.png)",
         "",
-        "### 8.4 Wake-up",
+        "### 8.5 Wake-up",
         "",
         "![wake-up](datasheet/wakeup.png)",
         "",
-        "### 8.5 One cycle at typical",
+        "### 8.6 One cycle at typical",
         "",
         "![channel at typ](datasheet/channel_typ.png)",
         "",
-        "### 8.6 Photon transfer and linearity of every code",
+        "### 8.7 Photon transfer and linearity of every code",
         "",
         f"The model fitted at typ in the same run reads synthetic {records.SIDE} x {records.SIDE} frames",
         f"with Poisson signal and a fixed seed. Its read-noise floor is {floor * 1e3:.2f} mV at",
@@ -786,7 +823,8 @@ def write(root, build, out):
         "",
         "The model bench fits the model's parameters at typ from block simulations,",
         "and runs the channel on transistors at the same corner. Its figures are",
-        "listed below, tagged model except transistor_charge_gain (extracted).",
+        "listed below, tagged model except transistor_charge_gain and",
+        "transistor_charge_gain_range2 (extracted).",
         "",
         table(["figure", "value", "unit"], model_figures(spec_folder)),
         "",

@@ -191,3 +191,14 @@ def test_whole_feedback_scales_the_row(tmp_path):
     assert "340.0 fF" in text and "21.25 times" in text
     with pytest.raises(datasheet.DatasheetError):
         datasheet.whole_feedback({}, tmp_path)
+
+
+def test_range_change_names_the_mixed_frame(tmp_path):
+    log = tmp_path / "range_change" / "typ" / "run.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("ds_range1_v = 1.0\nds_range2_v = 0.26\nds_mixed_v = -0.12\nds_reverse_v = 1.39\n")
+    text = " ".join(datasheet.range_change(tmp_path, "run"))
+    assert "must be discarded" in text and "-0.120 V" in text
+    log.write_text("ds_range1_v = 1.0\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.range_change(tmp_path, "run")

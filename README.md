@@ -6,7 +6,9 @@ sg13_hv devices on 3.3 V (3.0 to 3.6 V, 0 to 70 C) and 1.2 V logic. The
 selected pixel turns the voltage on its 1 pF detector node into a column
 current. A cascoded baseline sink, copied from a replica pixel at the reset
 level, removes the pixel's bias current, and a folded-cascode integrator
-collects the rest on 320 fF of cap_cmim, nine unit capacitors. A buffer with
+collects the rest on 320 fF of cap_cmim, nine unit capacitors, or in the
+second gain range on 1.28 pF, where a bank of 27 more units joins them
+behind a transmission gate and 400,000 electrons give 1.0 V. A buffer with
 one PMOS input pair, driven through capacitive dividers that are set to VREF
 while the integrator is in reset, copies OUT onto two switched holds, which
 keep the reset-level read and the signal read. The double-sampled output is
@@ -15,8 +17,10 @@ that a replica pixel keeps a set transconductance, which holds the charge
 gain over process, supply and temperature; its gm loop crosses over near
 0.1 Hz, with a start-up mode on its FAST pin. The sink samples in the wake
 of the signal read, which resets no row, and its sampled gate is updated by
-charge sharing, with direct acquisition in the first wake after reset. A SystemVerilog sequencer, run in ngspice through d_cosim,
-drives the channel. The integrator and the sink are drawn.
+charge sharing, with direct acquisition in the first wake after reset. A
+SystemVerilog sequencer, run in ngspice through d_cosim, drives the channel
+and latches the gain range with the read window at a cycle's first start.
+The integrator and the sink are drawn.
 
 ## 1 Block diagram
 
