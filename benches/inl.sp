@@ -32,7 +32,10 @@ IPH6    pix 0 pulse(0 {q6/tq} {t0+38*tk+6*tper} 10n 10n {20*tk} 1)
 * output by more than 0.2 mV. A charge tolerance of 100 fC and the KLU solver
 * take the run at typ from 91 to 54 s of CPU and move no output by more than
 * 0.6 mV (runs of 2026-12-23 at typ, each option set against the last).
-.option trtol=10 rshunt=1e12 chgtol=1e-13 klu
+* With the first wake's cycle ahead, a truncation tolerance of 10 stopped
+* the run on 'timestep too small' at fast_hot, where SEL falls as SHR rises
+* in the fourth cycle; 7 passes.
+.option trtol=7 rshunt=1e12 chgtol=1e-13 klu
 .tran 5n 77.4u 0 10n
 
 .control

@@ -421,6 +421,14 @@ fix. Figures are schematic figures from ``signoff sim`` at the corner named.
    dark output; the second range also compresses more in the transistors
    than in the model at 400,000 electrons.
 
+2.23 Timestep too small in the inl bench at fast_hot
+   Cause: with the first wake's cycle ahead of the six judged ones, the run
+   stopped at 47.5 us at fast_hot, where SEL falls as SHR rises (trouble
+   at node vref), in the clean-clone run of 2cae58c. Fix: a truncation
+   tolerance of 7 in place of 10; the five corners pass (signoff sim of
+   2026-12-23), and a largest step of 5 ns or no charge tolerance passed
+   too.
+
 3. Layout
 =========
 
