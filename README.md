@@ -57,55 +57,73 @@ The blocks are listed below, one hand-written subcircuit a file.
 
 The table below gives every row of the specification from
 `signoff run signoff/spot.toml` that `.ci/run` made on a clean clone of
-commit e18bb15 on 2026-12-23 (report `build/signoff/spot/report.json`), as
-doc/datasheet.md gives it with the margins. The
-channel benches simulate the drawn spot_integrator and spot_sink as their
-devices with the wiring capacitance that Magic extracts from the layout
-(tagged extracted); the other blocks are schematics. Every row is met and
-the run ends SIGNOFF PASS.
+commit 7bdbba0 on 2026-12-23 (report `build/signoff/spot/report.json`), as
+doc/datasheet.md gives it with the margins. The channel benches simulate the
+drawn spot_integrator and spot_sink as their devices with the wiring
+capacitance that Magic extracts from the layout (tagged extracted); the other
+blocks are schematics. Every row of the specification is met. Two of the
+project's own rows for the second range are not, and stand in
+signoff/pending, so the run ends SIGNOFF OPEN. The judged benches take a
+normal row after the first wake's cycle, whose sink acquires its gate
+directly (design failures 2.21).
 
 | row | limit | typ | slow_cold | slow_hot | fast_cold | fast_hot | tag |
 |---|---|---|---|---|---|---|---|
-| function, output at 100,000 e (V) | 0.85 to 1.15 typ, 0.6 to 1.5 | 1.001 | 0.915 | 0.932 | 1.080 | 1.110 | extracted |
-| charge gain at 1 us | 17 to 23 typ, 14 to 26 | 19.99 | 20.06 | 20.44 | 19.45 | 19.99 | extracted |
-| inl (% of full scale) | at most 2 | 1.28 | 1.03 | 1.19 | 1.42 | 1.48 | extracted |
-| noise, array operation, estimate from .noise (e rms) | at most 300 | 282.9 | | | | | extracted |
-| wakeup (us) | at most 2 | 0.454 | 0.454 | 0.464 | 0.449 | 0.464 | extracted |
-| current per column over a row (uA) | at most 30 | 29.7 | | | | | extracted |
-| offset, sigma of 40 samples (mV) | at most 10 | 1.23 | | | | | extracted |
-| phase margin (deg) | at least 60 | 70.7 | 71.6 | 73.4 | 67.9 | 69.7 | extracted |
-| swing, 3 sigma of 30 samples (V) | at least 0 | | 0.132 | | | | extracted |
+| function, output at 100,000 e (V) | 0.85 to 1.15 typ, 0.6 to 1.5 | 1.018 | 0.934 | 0.951 | 1.091 | 1.118 | extracted |
+| charge gain at 1 us | 17 to 23 typ, 14 to 26 | 20.33 | 20.47 | 20.84 | 19.66 | 20.14 | extracted |
+| inl (% of full scale) | at most 2 | 0.35 | 0.35 | 0.21 | 0.45 | 0.32 | extracted |
+| noise, array operation, estimate from .noise (e rms) | at most 300 | 283.3 | | | | | extracted |
+| wakeup (us) | at most 2 | 0.454 | 0.449 | 0.464 | 0.444 | 0.459 | extracted |
+| current per column over a row (uA) | at most 30 | 29.66 | | | | | extracted |
+| offset, sigma of 40 samples (mV) | at most 10 | 0.468 | | | | | extracted |
+| phase margin (deg) | at least 60 | 71.3 | 72.2 | 73.9 | 68.6 | 70.4 | extracted |
+| swing, 3 sigma of 30 samples (V) | at least 0 | | 0.127 | | | | extracted |
 | leakage at 70 C (nA) | at most 1 | 0.0020 | 0.0020 | 0.0020 | 0.0021 | 0.0021 | schematic |
 | startup, first wake after a supply ramp (us) | at most 2 | 1.77 | 1.76 | 1.76 | 1.77 | 1.77 | extracted |
-| model_agreement, model gain against the transistors (%) | at most 3 | -0.28 | | | | | model |
+| model_agreement, model gain against the transistors (%) | at most 3 | -2.41 | | | | | model |
 | logic_bench, mismatches against the reference model | 0 | 0 | | | | | RTL |
 | logic_reset, outputs unknown after reset | 0 | 0 | | | | | RTL |
-| flow, worst setup and hold slack over slow and fast, 5% derate (ns) | at least 0 | 82.21, 0.14 | | | | | routed |
+| flow, worst setup and hold slack over slow and fast, 5% derate (ns) | at least 0 | 82.36, 0.15 | | | | | routed |
 | flow, router violations | 0 | 0 | | | | | routed |
 
-The noise estimate splits into the part common to a row, 49.6 e against the
-project's row_noise limit of 50 e (VRST through the sink sample 43.6 e, VREF
-at the density that its pin must meet 23.0 e), and the pixel's own part,
-278.5 e. Its terms are read 219 e, sink sample 134 e, integrator and hold
-114 e (taken jointly with the integrator's copy in the sink sample), column
-reset 25 e and VREF 23 e. The same run prints the estimate at three other
-corners: 264.3 e at slow_cold, 304.6 e at slow_hot and 272.8 e at
-fast_cold; at fast_hot the noise deck finds no operating point, which
-`signoff/pending` lists. The stretch rows are printed and gate nothing: the
-gain stays within 17 to 23 at every corner, and the noise is above 200 e.
+The second gain range puts 1.28 pF in the feedback. Its own rows in the same
+run are given below.
 
-The project's own rows are met in the same run: the smear of full-scale
-rows on the servo line (5.8 to 19.8 e against 30 e), the sink's cascode
-margin (57.5 to 102.8 mV against 50 mV), the servo's phase margin (86.4 to
-87.5 deg), its error under a full-scale row every 33.3 us (0.42 to
-0.45 mV) and its start-up (1.25 to 2.79 ms), the sink's acquisition (0.22
-to 0.37 us), loop margin (67.4 to 77.7 deg), headroom and held-gate drift
-per row (0.015 to 0.062 mV), the sequencer's timing and ACQ, the
-integrator's gain (85.4 to 87.4 dB) and hold settling (0.95 to 1.12 us),
-and the overrange recovery (at most 0.39%). The three planted faults (a
-short pixel READ, ts_code reloaded at every start, a narrow pixel AMP) are
-caught by gain_typ, logic_bench and model_agreement. The noise row has had
-five recorded attempts (doc/design_failures.rst 4.1); the fifth meets it.
+| row | limit | typ | slow_cold | slow_hot | fast_cold | fast_hot | status |
+|---|---|---|---|---|---|---|---|
+| range2_ratio, gain against the first range, drawn integrator | 0.2475 to 0.2525 | 0.250 | 0.250 | 0.250 | 0.250 | 0.250 | met |
+| range2_fullscale, output at 400,000 e (V) | 0.85 to 1.15 typ, 0.6 to 1.5 | 0.952 | 0.870 | 0.930 | 0.985 | 1.069 | met |
+| range2_inl (% of full scale) | at most 2 | 1.84 | 1.82 | 1.13 | 2.47 | 1.68 | not met at fast_cold |
+| range2_swing, 3 sigma of 30 samples (V) | at least 0 | | 0.159 | | | | met |
+| model_agreement_range2 (%) | -3 to 3 | -3.60 | | | | | not met |
+| noise_range2, printed (e rms) | stretch, 300 | 286.4 | | | | | met |
+
+The second range's INL follows the pixel, which bends over the 64 mV that
+400,000 electrons take off its gate (design failures 1.31). The model misses
+the transistors there because it carries no offset of the normal row and
+less compression than the pixel shows (design failures 2.22). A change of
+gain leaves one frame whose reset reads and signal reads lie in different
+ranges, and that frame must be discarded (datasheet section 4.2).
+
+The noise estimate splits into the part common to a row, 49.65 e against the
+project's row_noise limit of 50 e, and the pixel's own part. The same run
+prints the estimate at the other corners, 264.8 to 312.2 e (above 300 e at
+slow_hot and fast_hot, where the row is not judged). The stretch rows are
+printed and gate nothing: the gain stays within 17 to 23 at every corner,
+and the noise is above 200 e.
+
+The project's other rows are met in the same run, among them the smear of
+full-scale rows on the servo line (9.4 to 18.1 e against 30 e), the sink's
+cascode margin (57.5 to 102.8 mV against 50 mV), the servo's phase margin
+(86.4 to 87.5 deg), its error under a full-scale row every 33.3 us (0.42 to
+0.45 mV) and its start-up (1.25 to 2.80 ms), the sink's acquisition and
+loop, the sequencer's timing, ACQ and range line, the integrator's gain
+(85.8 to 87.6 dB) and hold settling (0.95 to 1.28 us), and the overrange
+recovery (at most 0.25%). The four planted faults of the channel (a short
+pixel READ, ts_code reloaded at every start, a narrow pixel AMP, the range
+bank's short swapped) are caught. Only the first wake after reset acquires
+the sink gate directly; the datasheet (section 4.1) gives the walk of the
+held gate over the first frame, which must be discarded.
 
 The drawn blocks are signed off on their own by `signoff/spot_integrator.toml`
 and `signoff/spot_sink.toml`: zero DRC errors, an LVS match, and one row on
@@ -114,14 +132,15 @@ the same CI run.
 
 | block | size (um) | area (um2) | picture |
 |---|---|---|---|
-| spot_integrator | 96.4 x 181.7 | 17,511 | doc/datasheet/layout_spot_integrator.png |
+| spot_integrator | 97.5 x 239.4 | 23,334 | doc/datasheet/layout_spot_integrator.png |
 | spot_sink | 91.8 x 386.7 | 35,506 | doc/datasheet/layout_spot_sink.png |
 
 The datasheet, doc/datasheet.md, holds every row at each corner with its
-margin, the pins, the sequencer's timing, the drawn blocks, the model's
-figures and the characteristic curves (gain over corners and temperature,
-INL, noise by term, wake-up, one cycle at typ, the photon-transfer curve and
-the layouts). `make datasheet` writes it from the last sign-off run, and
+margin, the pins, the sequencer's timing, the first frames after reset and
+after a change of gain, the drawn blocks, the model's figures and the
+characteristic curves (gain over corners and temperature, INL in both
+ranges, noise by term, wake-up, one cycle at typ, the photon-transfer curve
+and the layouts). `make datasheet` writes it from the last sign-off run, and
 every figure in it names that run.
 
 ## 3 Set-up
