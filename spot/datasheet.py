@@ -458,15 +458,20 @@ def whole_feedback(values, spec_folder):
     ]
 
 
-def range_change(spec_folder, run):
-    """Lines on the frame that pairs reads of two ranges, from its bench at typ."""
-    path = spec_folder / "range_change" / "typ" / "run.log"
+def typ_figures(spec_folder, bench, names):
+    """The named figures of a bench's run log at typ, in order."""
+    path = spec_folder / bench / "typ" / "run.log"
     figures = log_figures(path)
-    names = ("ds_range1_v", "ds_range2_v", "ds_mixed_v", "ds_reverse_v")
     missing = [name for name in names if name not in figures]
     if missing:
         raise DatasheetError(f"{path}: no {', '.join(missing)}")
-    first, second, mixed, reverse = (figures[name] for name in names)
+    return [figures[name] for name in names]
+
+
+def range_change(spec_folder, run):
+    """Lines on the frame that pairs reads of two ranges, from its bench at typ."""
+    first, second, mixed, reverse = typ_figures(
+        spec_folder, "range_change", ("ds_range1_v", "ds_range2_v", "ds_mixed_v", "ds_reverse_v"))
     return [
         "A pixel's reset read and its signal read lie a frame apart, so the first",
         "frame read after gain changes pairs reset reads of the old range with",
@@ -483,13 +488,9 @@ def range_change(spec_folder, run):
 
 def first_frame(spec_folder, run):
     """Lines on the held gate's walk from the smear bench's dark rows at typ."""
-    path = spec_folder / "smear" / "typ" / "run.log"
-    figures = log_figures(path)
-    names = ("gate_first_step_e", "gate_second_step_e", "gate_last_step_e", "gate_walk_mv", "walk_rows")
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise DatasheetError(f"{path}: no {', '.join(missing)}")
-    first, second, last, rows = (figures[name] for name in names[:3] + ("walk_rows",))
+    first, second, last, _, rows = typ_figures(
+        spec_folder, "smear", ("gate_first_step_e", "gate_second_step_e", "gate_last_step_e", "gate_walk_mv",
+                               "walk_rows"))
     rows = int(round(rows))
     lines = [
         "Only the first wake after rst_n acquires the sink gate directly, and every",
