@@ -37,6 +37,13 @@ CORNERS = ["typ", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
 TEMPERATURE_RUNS = [0, 70]
 DPI = 80
 
+# The limits' descriptions are fixed, so what a figure counts beyond them is
+# added here.
+ABOUT_ADDED = {
+    "current": "counting a thousandth of the reset-level servo with its IREF_RST and of the row drivers, "
+               "which 1,000 columns share",
+}
+
 
 class DatasheetError(ValueError):
     """A sign-off run that is missing, garbled or of other sources."""
@@ -512,7 +519,17 @@ def first_frame(spec_folder, run):
     else:
         lines += ["The steps do not decay geometrically in this run, so the first frame after",
                   "reset must be discarded and the walk is not extrapolated."]
-    return lines
+    return lines + [
+        "",
+        "The benches that judge reads start the held gate below its level. After a",
+        "supply ramp every level shifter comes up asserted, so SMP and ACQ are closed",
+        "while PD holds the replica off, and the auxiliary amplifier drives the held",
+        "gate far above its level. The first wake's acquisition must then pull the",
+        "gate down through the amplifier's NMOS mirror, and at slow_hot it does not",
+        "finish before the first read. The first rows of the first frame after",
+        "power-up therefore read saturated, until charge sharing has walked the gate",
+        "back to its level.",
+    ]
 
 
 def model_figures(spec_folder):
@@ -620,7 +637,9 @@ def spec_table(rows, values, report, spec_folder, stretch=False, own=False):
 
 
 def about_table(rows):
-    return table(["row", "what is measured"], [[row["name"], row["about"]] for row in rows])
+    described = [[row["name"], ", ".join(filter(None, (row["about"], ABOUT_ADDED.get(row["name"]))))]
+                 for row in rows]
+    return table(["row", "what is measured"], described)
 
 
 def write(root, build, out):
@@ -711,9 +730,10 @@ def write(root, build, out):
         "",
         "The sink samples in the second wake, which resets no row, so VRST has",
         "recovered from the last row's reset. Only the first wake after rst_n",
-        "samples too, with ACQ asserted beside SMP, and acquires the sink gate",
-        "directly before the first read. Every later sample updates the gate by",
-        "charge sharing. VALID rises as SHS opens at",
+        "samples too, with ACQ asserted beside SMP, and drives the sink gate",
+        "directly to its level before the first read when the gate starts below that",
+        "level (section 4.1 gives the first wake after a supply ramp). Every later",
+        "sample updates the gate by charge sharing. VALID rises as SHS opens at",
         "the end of the signal read, and stays high until the next accepted start.",
         "",
         "### 4.1 First frame after reset",

@@ -183,6 +183,22 @@ def test_first_frame_needs_the_walk(tmp_path):
         datasheet.first_frame(tmp_path, "run")
 
 
+def test_first_frame_names_the_supply_ramp(tmp_path):
+    write_smear_log(tmp_path, gate_first_step_e=1437.0, gate_second_step_e=-54.0,
+                    gate_last_step_e=-30.0, gate_walk_mv=0.06, walk_rows=30)
+    text = " ".join(datasheet.first_frame(tmp_path, "run"))
+    assert "After a supply ramp" in text and "slow_hot" in text
+
+
+def test_current_row_says_what_it_counts():
+    rows = [{"name": "current", "about": "average current per column over a 33 us row"},
+            {"name": "offset", "about": "offset sigma"}]
+    text = datasheet.about_table(rows)
+    assert "over a 33 us row, counting a thousandth of the reset-level servo" in text
+    assert "which 1,000 columns share" in text
+    assert "| offset sigma |" in text
+
+
 def test_whole_feedback_scales_the_row(tmp_path):
     folder = tmp_path / "noise" / "typ"
     folder.mkdir(parents=True)

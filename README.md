@@ -74,7 +74,7 @@ directly (design failures 2.21).
 | inl (% of full scale) | at most 2 | 0.35 | 0.35 | 0.21 | 0.45 | 0.32 | extracted |
 | noise, array operation, estimate from .noise (e rms) | at most 300 | 283.3 | | | | | extracted |
 | wakeup (us) | at most 2 | 0.454 | 0.449 | 0.464 | 0.444 | 0.459 | extracted |
-| current per column over a row (uA) | at most 30 | 29.66 | | | | | extracted |
+| current per column over a row, with a thousandth of the servo and row drivers that 1,000 columns share (uA) | at most 30 | 29.66 | | | | | extracted |
 | offset, sigma of 40 samples (mV) | at most 10 | 0.468 | | | | | extracted |
 | phase margin (deg) | at least 60 | 71.3 | 72.2 | 73.9 | 68.6 | 70.4 | extracted |
 | swing, 3 sigma of 30 samples (V) | at least 0 | | 0.127 | | | | extracted |
@@ -122,8 +122,9 @@ loop, the sequencer's timing, ACQ and range line, the integrator's gain
 recovery (at most 0.25%). The four planted faults of the channel (a short
 pixel READ, ts_code reloaded at every start, a narrow pixel AMP, the range
 bank's short swapped) are caught. Only the first wake after reset acquires
-the sink gate directly; the datasheet (section 4.1) gives the walk of the
-held gate over the first frame, which must be discarded.
+the sink gate directly, and after a supply ramp it can fall short. The
+datasheet (section 4.1) gives the walk of the held gate over the first frame,
+which must be discarded.
 
 The drawn blocks are signed off on their own by `signoff/spot_integrator.toml`
 and `signoff/spot_sink.toml`: zero DRC errors, an LVS match, and one row on
