@@ -57,7 +57,7 @@ The blocks are listed below, one hand-written subcircuit a file.
 
 The table below gives every row of the specification from
 `signoff run signoff/spot.toml` that `.ci/run` made on a clean clone of
-commit 7bdbba0 on 2026-12-23 (report `build/signoff/spot/report.json`), as
+commit 45e49f8 on 2026-12-24 (report `build/signoff/spot/report.json`), as
 doc/datasheet.md gives it with the margins. The channel benches simulate the
 drawn spot_integrator and spot_sink as their devices with the wiring
 capacitance that Magic extracts from the layout (tagged extracted); the other

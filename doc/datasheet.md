@@ -1,6 +1,6 @@
 # spot-readout datasheet
 
-Written by `make datasheet` (spot/datasheet.py) from the sign-off run of commit 7bdbba0 on 2026-12-23; edit the
+Written by `make datasheet` (spot/datasheet.py) from the sign-off run of commit 45e49f8 on 2026-12-24; edit the
 generator, not this file. Every figure is tagged: extracted (the drawn
 spot_integrator and spot_sink simulated with the wiring capacitance of their
 extraction, the other blocks as schematics), schematic, model (the Python
@@ -87,9 +87,10 @@ tick that begins that wake until the next cycle's first start.
 
 The sink samples in the second wake, which resets no row, so VRST has
 recovered from the last row's reset. Only the first wake after rst_n
-samples too, with ACQ asserted beside SMP, and acquires the sink gate
-directly before the first read. Every later sample updates the gate by
-charge sharing. VALID rises as SHS opens at
+samples too, with ACQ asserted beside SMP, and drives the sink gate
+directly to its level before the first read when the gate starts below that
+level (section 4.1 gives the first wake after a supply ramp). Every later
+sample updates the gate by charge sharing. VALID rises as SHS opens at
 the end of the signal read, and stays high until the next accepted start.
 
 ### 4.1 First frame after reset
@@ -98,17 +99,26 @@ Only the first wake after rst_n acquires the sink gate directly, and every
 later row moves it by charge sharing. The gate therefore walks from the
 acquired level to its periodic one during the first frame. A share falls
 between a row's reset read and its signal read, so the gate's step at it
-is read as signal in that row. In the smear bench's dark run of 30 rows at typ (sign-off run of commit 7bdbba0 on 2026-12-23), the step referred to the input is 1436 e in the first row, -53.9 e in the second and -32.5 e in row 30.
+is read as signal in that row. In the smear bench's dark run of 30 rows at typ (sign-off run of commit 45e49f8 on 2026-12-24), the step referred to the input is 1436 e in the first row, -53.9 e in the second and -32.5 e in row 30.
 The step falls by 1.8 % a row, so it stays above 1 e for about
 222 rows. The first frame after reset must be discarded, and from the
 second frame the gate is periodic.
+
+The benches that judge reads start the held gate below its level. After a
+supply ramp every level shifter comes up asserted, so SMP and ACQ are closed
+while PD holds the replica off, and the auxiliary amplifier drives the held
+gate far above its level. The first wake's acquisition must then pull the
+gate down through the amplifier's NMOS mirror, and at slow_hot it does not
+finish before the first read. The first rows of the first frame after
+power-up therefore read saturated, until charge sharing has walked the gate
+back to its level.
 
 ### 4.2 First frame after a change of gain
 
 A pixel's reset read and its signal read lie a frame apart, so the first
 frame read after gain changes pairs reset reads of the old range with
 signal reads of the new one. That frame must be discarded, and the next one
-is wholly in the new range. In the range change bench at typ (sign-off run of commit 7bdbba0 on 2026-12-23), 100,000
+is wholly in the new range. In the range change bench at typ (sign-off run of commit 45e49f8 on 2026-12-24), 100,000
 electrons read 1.009 V in the first range and 0.262 V in the second, but -0.118 V
 with the reset read in the first and the signal read in the second, and 1.393 V
 the other way round, because each range leaves its own reset residual on
@@ -131,7 +141,7 @@ of 1,000 to 100,000 electrons, and a row lasts 33.3 us.
 ## 6 Electrical characteristics
 
 The table below holds every row of the specification at each corner that it
-names, from the sign-off run of commit 7bdbba0 on 2026-12-23. The margin is the distance of the worst
+names, from the sign-off run of commit 45e49f8 on 2026-12-24. The margin is the distance of the worst
 figure inside its limit, negative where the limit is missed.
 
 | row (unit) | limit | typ | slow_cold | slow_hot | fast_cold | fast_hot | margin | status | tag |
@@ -203,7 +213,7 @@ Each row measures the following.
 | inl | integral nonlinearity over 1,000 to 100,000 electrons, of full scale |
 | noise | input-referred noise with double sampling in array operation (the two reads a frame apart, the sink sampled again for each), an estimate from .noise |
 | wakeup | from the power-up edge, out of the sleep that a repeated 33.3 us row leaves, to within 1 mV of the settled reset level |
-| current | average current per column over a 33 us row |
+| current | average current per column over a 33 us row, counting a thousandth of the reset-level servo with its IREF_RST and of the row drivers, which 1,000 columns share |
 | offset | double-sampled output offset before any correction, sigma of 40 fixed-seed mismatch runs |
 | phase_margin | integrator phase margin with its column load |
 | swing | room left inside the integrator's linear swing by the reset-level residual plus full scale, 3 sigma of mismatch |
